@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml)
+TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all gds views check test signoff clean
+
+all: gds
+
+gds: build/.views
+
+build/.views: $(SOURCES)
+	$(PYTHON) -m tel.views --gds build/gds --lef build/lef
+	@touch $@
+
+# copy freshly built LEF into the committed views
+views: build/.views
+	cp build/lef/*.lef lef/
+
+test: build/.views
+	$(call TIMED,$(PYTHON) -m pytest -q tests,test)
+
+signoff: build/.views
+	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+from . import tel_inv
+
+CELLS = {module.NAME: module for module in (tel_inv,)}

@@ -1,0 +1,163 @@
+import math
+
+import gdstk
+
+
+class Canvas:
+    """Rectangles by layer and net, drawn in one half and mirrored into the other."""
+
+    def __init__(self, rules, template, name):
+        self.rules = rules
+        self.template = template
+        self.name = name
+        self.shapes = []
+        self.labels = []
+        self.mirror_axis = None
+        self.nets = {}
+
+    def _map(self, y0, y1):
+        if self.mirror_axis is None:
+            return y0, y1
+        return 2 * self.mirror_axis - y1, 2 * self.mirror_axis - y0
+
+    def net(self, name):
+        return self.nets.get(name, name) if name else name
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        local = tuple(round(v, 4) for v in (x0, y0, x1, y1))
+        y0, y1 = self._map(y0, y1)
+        self.shapes.append((layer, tuple(round(v, 4) for v in (x0, y0, x1, y1)), self.net(net)))
+        return local
+
+    def label(self, text, x, y):
+        y, _ = self._map(y, y)
+        self.labels.append((self.net(text), round(x, 4), round(y, 4)))
+
+    def mirrored(self, axis, nets):
+        half = Canvas(self.rules, self.template, self.name)
+        half.shapes = self.shapes
+        half.labels = self.labels
+        half.mirror_axis = axis
+        half.nets = nets
+        return half
+
+    def boxes(self, layer, net=None):
+        return [box for name, box, owner in self.shapes if name == layer and (net is None or owner == net)]
+
+    def cell(self):
+        cell = gdstk.Cell(self.name)
+        layers = sorted({layer for layer, _, _ in self.shapes}, key=self.template.layer)
+        for layer in layers:
+            number, datatype = self.template.layer(layer)
+            polygons = [gdstk.rectangle(box[:2], box[2:]) for box in self.boxes(layer)]
+            merged = gdstk.boolean(polygons, [], "or", precision=1e-4, layer=number, datatype=datatype)
+            merged.sort(key=lambda polygon: tuple(polygon.bounding_box()[0]) + tuple(polygon.bounding_box()[1]))
+            for polygon in merged:
+                cell.add(polygon)
+        number, datatype = self.template.layer("Metal1_text")
+        for text, x, y in sorted(self.labels):
+            cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+        return cell
+
+
+def place_columns(rules, start, sequence):
+    """x centres of contact columns ('c'), gates (length) and diffusion breaks ('break')."""
+    contact = rules["Cnt.a"]
+    to_gate = contact / 2 + rules["Cnt.f"]
+    split = contact + 2 * rules["Cnt.c"] + rules["Act.b"]
+    centres = []
+    x = start
+    previous = None
+    for item in sequence:
+        if item == "break":
+            previous = ("break", None)
+            continue
+        if centres:
+            kind, size = previous
+            if kind == "break":
+                x += split
+            elif item == "c" and kind == "c":
+                raise ValueError("two contact columns need a gate or a break between them")
+            elif item == "c":
+                x += size / 2 + to_gate
+            elif kind == "c":
+                x += to_gate + item / 2
+            else:
+                x += size / 2 + rules["Gat.b"] + item / 2
+        centres.append(x)
+        previous = ("c", None) if item == "c" else ("g", item)
+    return centres
+
+
+def active(canvas, x0, x1, y0, y1):
+    canvas.rect("Activ", x0, y0, x1, y1)
+
+
+def gate(canvas, x, length, y0, y1):
+    canvas.rect("GatPoly", x - length / 2, y0, x + length / 2, y1)
+
+
+def diffusion_contacts(canvas, x, y0, y1, net):
+    """A column of contacts across active from y0 to y1; returns its Metal1."""
+    rules = canvas.rules
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    room = y1 - y0 - 2 * rules["Cnt.c"]
+    count = int(math.floor(round((room + space) / (size + space), 6)))
+    if count < 1:
+        raise ValueError(f"{canvas.name}: active {y1 - y0:.3f} um is too narrow for a contact")
+    span = count * size + (count - 1) * space
+    bottom = (y0 + y1 - span) / 2
+    bottom = round(bottom / rules.grid) * rules.grid
+    for index in range(count):
+        low = bottom + index * (size + space)
+        canvas.rect("Cont", x - size / 2, low, x + size / 2, low + size)
+    cap = rules["M1.c1"]
+    return canvas.rect("Metal1", x - size / 2, bottom - cap, x + size / 2, bottom + span + cap, net)
+
+
+def poly_contact(canvas, x, y, net):
+    """A contact on a GatPoly pad; returns the pad and the Metal1."""
+    rules = canvas.rules
+    half = rules["Cnt.a"] / 2
+    pad = half + rules["Cnt.d"]
+    canvas.rect("Cont", x - half, y - half, x + half, y + half)
+    poly = canvas.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
+    cap = rules["M1.c1"]
+    metal = canvas.rect("Metal1", x - half - cap, y - half, x + half + cap, y + half, net)
+    return poly, metal
+
+
+def wire(canvas, net, x0, y0, x1, y1):
+    width = canvas.rules["M1.a"]
+    if abs(x1 - x0) < width - 1e-9 or abs(y1 - y0) < width - 1e-9:
+        raise ValueError(f"{canvas.name}: {net} wire narrower than M1.a")
+    return canvas.rect("Metal1", x0, y0, x1, y1, net)
+
+
+def pin(canvas, net, x0, y0, x1, y1):
+    canvas.rect("Metal1_pin", x0, y0, x1, y1, net)
+    canvas.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def covering_track(canvas, x, limit_low, limit_high):
+    """x range of a Metal1 strip centred on x, widened to cover the nearest Metal2 track."""
+    rules, template = canvas.rules, canvas.template
+    half = rules["M1.a"] / 2
+    pitch = template["m2_track_pitch"]
+    low, high = x - half, x + half
+    track = round(x / pitch) * pitch
+    low, high = min(low, track - half), max(high, track + half)
+    if low < limit_low - 1e-9 or high > limit_high + 1e-9:
+        raise ValueError(f"{canvas.name}: no Metal2 track within reach of the strip at x = {x:.3f}")
+    return low, high
+
+
+def tracks_covered(template, low, high, pitch_key):
+    pitch = template[pitch_key]
+    first = math.ceil(round(low / pitch, 6))
+    last = math.floor(round(high / pitch, 6))
+    return max(0, last - first + 1)

@@ -1,0 +1,83 @@
+import filecmp
+from pathlib import Path
+
+import pytest
+
+from tel import build, primitives, rules, views
+from tel.cells import CELLS, tel_inv
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load(), rules.template()
+
+
+def test_gds_is_identical_on_a_second_run(tmp_path):
+    build.build("TEL_INV", tmp_path / "first")
+    build.build("TEL_INV", tmp_path / "second")
+    first = (tmp_path / "first" / "TEL_INV.gds").read_bytes()
+    second = (tmp_path / "second" / "TEL_INV.gds").read_bytes()
+    assert first == second
+
+
+def test_committed_lef_equals_a_fresh_build(tmp_path):
+    views.write(sorted(CELLS), tmp_path / "gds", tmp_path / "lef")
+    for built in sorted((tmp_path / "lef").glob("*.lef")):
+        assert filecmp.cmp(built, ROOT / "lef" / built.name, shallow=False), built.name
+
+
+def test_every_signal_pin_reaches_a_track(table):
+    canvas, _ = tel_inv.draw_cell(*table)
+    assert views.pin_access(canvas, tel_inv.PINS, table[1], table[0]) == []
+
+
+def _strip(table, x0, y0, x1, y1):
+    canvas = primitives.Canvas(*table, "probe")
+    canvas.rect("Metal1", x0, y0, x1, y1, "A")
+    return views.pin_access(canvas, ["A"], table[1], table[0])
+
+
+def test_pin_on_the_track_edge_passes(table):
+    assert _strip(table, 0.88, 0.40, 1.04, 0.86) == []
+
+
+@pytest.mark.parametrize("box", [
+    (0.885, 0.40, 1.04, 0.86),
+    (0.88, 0.40, 1.035, 0.86),
+    (0.88, 0.425, 1.04, 0.86),
+    (0.88, 0.40, 1.04, 0.835),
+])
+def test_pin_one_grid_step_short_fails(table, box):
+    assert _strip(table, *box) != []
+
+
+def test_pin_without_metal_fails(table):
+    canvas = primitives.Canvas(*table, "probe")
+    assert views.pin_access(canvas, ["A"], table[1], table[0]) == ["A: no Metal1"]
+
+
+def test_lef_refuses_an_unlabelled_pin(table):
+    canvas, width = tel_inv.draw_cell(*table)
+    canvas.labels = [label for label in canvas.labels if label[0] != "CLK"]
+    with pytest.raises(ValueError, match="CLK"):
+        views.macro_lef(tel_inv, canvas, width, table[1])
+
+
+def test_adjacent_contact_columns_are_refused(table):
+    with pytest.raises(ValueError):
+        primitives.place_columns(table[0], 0.0, ["c", "c"])
+
+
+def test_contacted_pitch_follows_the_rules(table):
+    rule = table[0]
+    centres = primitives.place_columns(rule, 0.0, ["c", 0.13, "c", "break", "c"])
+    assert centres[1] == pytest.approx(rule["Cnt.a"] / 2 + rule["Cnt.f"] + 0.065)
+    assert centres[2] - centres[1] == pytest.approx(centres[1])
+    assert centres[3] - centres[2] == pytest.approx(rule["Cnt.a"] + 2 * rule["Cnt.c"] + rule["Act.b"])
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(SystemExit):
+        build.main(["NO_SUCH_CELL", "--out", "/nonexistent"])
