@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views check test signoff clean
+.PHONY: all gds views check test signoff sizing clean
 
 all: gds
 
@@ -25,6 +25,10 @@ signoff: build/.views
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
 check: test signoff
+
+# keeper and delay sizing of TEL_INV at schematic level, outside CI
+sizing:
+	ngspice -b benches/tel_inv_sizing.sp
 
 clean:
 	rm -rf build

@@ -65,31 +65,47 @@ class Canvas:
 
 
 def place_columns(rules, start, sequence):
-    """x centres of contact columns ('c'), gates (length) and diffusion breaks ('break')."""
+    """x centres of contact columns ('c'), gates and diffusion breaks ('break').
+
+    A gate is its length, or a tuple of its length and flags: "notch" for a gate on a
+    narrowed strip, "pad" for a gate with a contact pad in line with the columns."""
     contact = rules["Cnt.a"]
-    to_gate = contact / 2 + rules["Cnt.f"]
     split = contact + 2 * rules["Cnt.c"] + rules["Act.b"]
     centres = []
     x = start
     previous = None
     for item in sequence:
         if item == "break":
-            previous = ("break", None)
+            previous = ("break", 0.0, 0.0)
             continue
+        if item == "c":
+            current = ("c", 0.0, 0.0)
+        else:
+            length, *flags = item if isinstance(item, tuple) else (item,)
+            unknown = set(flags) - {"notch", "pad"}
+            if unknown:
+                raise ValueError(f"unknown gate flags {sorted(unknown)}")
+            clear = contact / 2 + rules["Cnt.f"] + length / 2
+            if "notch" in flags:
+                # the wide strip stops Gat.d short of the gate and still encloses the contact
+                clear = max(clear, contact / 2 + rules["Cnt.c"] + rules["Gat.d"] + length / 2)
+            if "pad" in flags:
+                clear = max(clear, contact + rules["M1.b"] + rules["M1.c1"])
+            current = ("g", length, clear)
         if centres:
-            kind, size = previous
+            kind, size, clear = previous
             if kind == "break":
                 x += split
-            elif item == "c" and kind == "c":
+            elif current[0] == "c" and kind == "c":
                 raise ValueError("two contact columns need a gate or a break between them")
-            elif item == "c":
-                x += size / 2 + to_gate
+            elif current[0] == "c":
+                x += clear
             elif kind == "c":
-                x += to_gate + item / 2
+                x += current[2]
             else:
-                x += size / 2 + rules["Gat.b"] + item / 2
+                x += size / 2 + rules["Gat.b"] + current[1] / 2
         centres.append(x)
-        previous = ("c", None) if item == "c" else ("g", item)
+        previous = current
     return centres
 
 
@@ -143,21 +159,20 @@ def pin(canvas, net, x0, y0, x1, y1):
     canvas.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+def pin_half_width(rules):
+    return rules["V1.a"] / 2 + rules["V1.c"]
+
+
 def covering_track(canvas, x, limit_low, limit_high):
-    """x range of a Metal1 strip centred on x, widened to cover the nearest Metal2 track."""
+    """x range of a Metal1 pin strip at x, widened to hold a Via1 on the nearest reachable Metal2 track."""
     rules, template = canvas.rules, canvas.template
     half = rules["M1.a"] / 2
+    landing = pin_half_width(rules)
     pitch = template["m2_track_pitch"]
-    low, high = x - half, x + half
-    track = round(x / pitch) * pitch
-    low, high = min(low, track - half), max(high, track + half)
-    if low < limit_low - 1e-9 or high > limit_high + 1e-9:
-        raise ValueError(f"{canvas.name}: no Metal2 track within reach of the strip at x = {x:.3f}")
-    return low, high
-
-
-def tracks_covered(template, low, high, pitch_key):
-    pitch = template[pitch_key]
-    first = math.ceil(round(low / pitch, 6))
-    last = math.floor(round(high / pitch, 6))
-    return max(0, last - first + 1)
+    nearest = round(x / pitch)
+    for index in sorted((nearest - 1, nearest, nearest + 1), key=lambda k: abs(k * pitch - x)):
+        track = index * pitch
+        low, high = min(x - half, track - landing), max(x + half, track + landing)
+        if low >= limit_low - 1e-9 and high <= limit_high + 1e-9:
+            return round(low, 4), round(high, 4)
+    raise ValueError(f"{canvas.name}: no Metal2 track within reach of the strip at x = {x:.3f}")

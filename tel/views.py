@@ -44,10 +44,11 @@ def site_lef(template):
 
 
 def pin_access(canvas, pins, template, rules):
-    """Signal pins that no Metal1 strip brings onto a Metal2 track over two Metal1 tracks."""
-    half = rules["M1.a"] / 2
+    """Signal pins with no Metal1 strip that holds a Via1 on a Metal2 track and spans two Metal1 tracks."""
     across = template["m2_track_pitch"]
     along = template["m1_track_pitch"]
+    landing_x = rules["V1.a"] / 2 + rules["V1.c"]
+    landing_y = rules["V1.a"] / 2 + rules["V1.c1"]
     problems = []
     for pin in pins:
         if pin in POWER:
@@ -56,17 +57,22 @@ def pin_access(canvas, pins, template, rules):
         if not boxes:
             problems.append(f"{pin}: no Metal1")
             continue
-        reached = False
-        for x0, y0, x1, y1 in boxes:
-            track = math.ceil(round((x0 + half) / across, 6)) * across
-            first = math.ceil(round(y0 / along, 6))
-            last = math.floor(round(y1 / along, 6))
-            if track + half <= x1 + 1e-9 and last - first >= 1:
-                reached = True
-                break
-        if not reached:
-            problems.append(f"{pin}: no Metal1 strip covers a Metal2 track over two Metal1 tracks")
+        if not any(_reaches(box, across, along, landing_x, landing_y) for box in boxes):
+            problems.append(f"{pin}: no Metal1 strip holds a Via1 on a Metal2 track over two Metal1 tracks")
     return problems
+
+
+def _reaches(box, across, along, landing_x, landing_y):
+    x0, y0, x1, y1 = box
+    track = math.ceil(round((x0 + landing_x) / across, 6)) * across
+    if track + landing_x > x1 + 1e-9:
+        return False
+    first = math.ceil(round(y0 / along, 6))
+    last = math.floor(round(y1 / along, 6))
+    if last - first < 1:
+        return False
+    lines = [index * along for index in range(first, last + 1)]
+    return any(line - landing_y >= y0 - 1e-9 and line + landing_y <= y1 + 1e-9 for line in lines)
 
 
 def macro_lef(module, canvas, width, template):

@@ -39,15 +39,15 @@ def _strip(table, x0, y0, x1, y1):
     return views.pin_access(canvas, ["A"], table[1], table[0])
 
 
-def test_pin_on_the_track_edge_passes(table):
-    assert _strip(table, 0.88, 0.40, 1.04, 0.86) == []
+def test_pin_holding_a_via_on_the_track_passes(table):
+    assert _strip(table, 0.855, 0.40, 1.065, 0.985) == []
 
 
 @pytest.mark.parametrize("box", [
-    (0.885, 0.40, 1.04, 0.86),
-    (0.88, 0.40, 1.035, 0.86),
-    (0.88, 0.425, 1.04, 0.86),
-    (0.88, 0.40, 1.04, 0.835),
+    (0.86, 0.40, 1.065, 0.985),
+    (0.855, 0.40, 1.06, 0.985),
+    (0.855, 0.425, 1.065, 0.985),
+    (0.855, 0.40, 1.065, 0.98),
 ])
 def test_pin_one_grid_step_short_fails(table, box):
     assert _strip(table, *box) != []
@@ -81,3 +81,8 @@ def test_contacted_pitch_follows_the_rules(table):
 def test_unknown_cell_is_refused():
     with pytest.raises(SystemExit):
         build.main(["NO_SUCH_CELL", "--out", "/nonexistent"])
+
+
+def test_cell_height_is_eighteen_metal1_tracks(table):
+    template = table[1]
+    assert round(2 * template["row_height"] / template["m1_track_pitch"], 6) == 18

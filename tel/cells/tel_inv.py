@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 from .. import primitives as draw
 from .. import template as frame
 
@@ -8,124 +10,126 @@ DIRECTIONS = {"Y": "OUTPUT", "Y_N": "OUTPUT"}
 # channel widths and lengths in um
 W_N = 0.50
 W_P = 0.80
+W_KEEPER = 0.15
 L = 0.13
-L_KEEPER = 0.52
+L_KEEPER = 0.26
 
 FALSE_RAIL = {"A_N": "A", "Y": "Y_N", "DYN": "DYN_N", "FOOT": "FOOT_N"}
 
 
 def draw_cell(rules, template):
     canvas = draw.Canvas(rules, template, NAME)
-    row = template["row_height"]
-    rail = template["rail.half_width"]
-    tap = template["tap.half_height"]
-    contact = rules["Cnt.a"]
-    half = contact / 2
-    cap = rules["M1.c1"]
-    edge_to_contact = rules["Cnt.c"] + half
-    m1_space = rules["M1.b"]
-
-    # columns: CLK footer and precharge, A_N evaluation over the keeper, output inverter
-    sequence = ["c", L, "c", max(L, L_KEEPER), "c", "break", "c", L, "c"]
-    relative = draw.place_columns(rules, 0.0, sequence)
-    pitch = template["m2_track_pitch"]
-    least = rules["Act.b"] / 2 + edge_to_contact
-    first_track = -(-round((least + relative[2]) / pitch, 6) // 1) * pitch
-    x = [first_track - relative[2] + value for value in relative]
-    source, clock, dynamic, evaluate, inner, outer, output, out = x
-    width = frame.width_for(template, out + edge_to_contact + rules["Act.b"] / 2)
-
-    # rows: nMOS above the VSS rail, three wiring levels, pMOS below the VDD rail
-    psd_edge = template["psd.tap_half_height"]
-    n_low = max(tap + rules["Act.b"], tap + rules["Gat.d"] + rules["Gat.c"],
-                psd_edge + rules["pSD.d"], psd_edge + rules["pSD.j"])
-    n_high = n_low + W_N
-    level_step = rules["M1.a"] + m1_space
-    contact_clear = m1_space + half + rules["Cnt.c"] - cap
-    level_input = n_high + max(contact_clear, rules["Cnt.e"] + half)
-    level_dynamic = level_input + level_step
-    level_output = level_dynamic + level_step
-    p_low = rules.snap_up(max(template["nwell.bottom"] + rules["NW.c"], level_output + contact_clear))
-    p_high = p_low + W_P
-    if p_high + rules["Gat.c"] + rules["Gat.d"] > template["tap.ntap_bottom"]:
-        raise ValueError(f"{NAME}: pMOS row runs into the well tap")
-
-    gaps = [(clock - L / 2 - rules["Gat.d"], clock + L / 2 + rules["Gat.d"])]
-    frame.frame(canvas, width, gaps)
+    at = _plan(rules, template)
+    frame.frame(canvas, at.width, [(at.clock - L / 2 - rules["Gat.d"], at.clock + L / 2 + rules["Gat.d"])])
 
     # CLK gate runs through both rows and the gap in the well tap
-    draw.gate(canvas, clock, L, n_low - rules["Gat.c"], 2 * row - n_low + rules["Gat.c"])
-
-    low_rail, high_rail = rail + m1_space, row - rail - m1_space
-    for half_cell in (canvas, canvas.mirrored(row, FALSE_RAIL)):
-        _draw_rail(half_cell, rules, template, locals())
-
-    return canvas, width
-
-
-def _draw_rail(canvas, rules, template, at):
-    x = at["x"]
-    source, clock, dynamic, evaluate, inner, outer, output, out = x
-    half = at["half"]
-    cap = at["cap"]
-    edge_to_contact = at["edge_to_contact"]
-    n_low, n_high, p_low, p_high = at["n_low"], at["n_high"], at["p_low"], at["p_high"]
-    level_input, level_dynamic, level_output = at["level_input"], at["level_dynamic"], at["level_output"]
-    low_rail, high_rail = at["low_rail"], at["high_rail"]
-    rail = at["rail"]
     row = template["row_height"]
-    endcap = rules["Gat.c"]
+    draw.gate(canvas, at.clock, L, at.n_low - rules["Gat.c"], 2 * row - at.n_low + rules["Gat.c"])
 
-    # diffusion
-    draw.active(canvas, source - edge_to_contact, inner + edge_to_contact, n_low, n_high)
-    draw.active(canvas, outer - edge_to_contact, out + edge_to_contact, n_low, n_high)
-    draw.active(canvas, source - edge_to_contact, out + edge_to_contact, p_low, p_high)
+    for half_cell in (canvas, canvas.mirrored(row, FALSE_RAIL)):
+        _draw_rail(half_cell, at)
+    return canvas, at.width
+
+
+def _plan(rules, template):
+    at = SimpleNamespace()
+    half = rules["Cnt.a"] / 2
+    at.edge_to_contact = rules["Cnt.c"] + half
+
+    # columns: CLK footer and precharge, A_N evaluation under the keeper, output inverter
+    sequence = ["c", L, "c", (L_KEEPER, "notch", "pad"), "c", "break", "c", L, "c"]
+    relative = draw.place_columns(rules, 0.0, sequence)
+    pitch = template["m2_track_pitch"]
+    least = rules["Act.b"] / 2 + at.edge_to_contact
+    first_track = -(-round((least + relative[2]) / pitch, 6) // 1) * pitch
+    at.x = [first_track - relative[2] + value for value in relative]
+    at.source, at.clock, at.dynamic, at.evaluate, at.inner, at.outer, at.output, at.out = at.x
+    at.width = frame.width_for(template, at.out + at.edge_to_contact + rules["Act.b"] / 2)
+
+    # rows: nMOS above the VSS rail, three wiring levels, pMOS below the VDD rail
+    tap = template["tap.half_height"]
+    psd_edge = template["psd.tap_half_height"]
+    at.n_low = max(tap + rules["Act.b"], tap + rules["Gat.d"] + rules["Gat.c"],
+                   psd_edge + rules["pSD.d"], psd_edge + rules["pSD.j"])
+    at.n_high = at.n_low + W_N
+    step = rules["M1.a"] + rules["M1.b"]
+    clear = rules["M1.b"] + half + rules["Cnt.c"] - rules["M1.c1"]
+    at.level_input = at.n_high + max(clear, rules["Cnt.e"] + half)
+    at.level_dynamic = at.level_input + step
+    at.level_output = at.level_dynamic + step
+    at.p_low = rules.snap_up(max(template["nwell.bottom"] + rules["NW.c"], at.level_output + clear))
+    at.p_high = at.p_low + W_P
+    if at.p_high + rules["Gat.c"] + rules["Gat.d"] > template["tap.ntap_bottom"]:
+        raise ValueError(f"{NAME}: pMOS row runs into the well tap")
+    return at
+
+
+def _draw_rail(canvas, at):
+    rules, template = canvas.rules, canvas.template
+    row = template["row_height"]
+    rail = template["rail.half_width"]
+    half = rules["Cnt.a"] / 2
+    cap = rules["M1.c1"]
+    space = rules["M1.b"]
+    endcap = rules["Gat.c"]
+    pad = half + rules["Cnt.d"]
+    edge = at.edge_to_contact
+
+    # diffusion, with the pMOS strip narrowed under the keeper
+    draw.active(canvas, at.source - edge, at.inner + edge, at.n_low, at.n_high)
+    draw.active(canvas, at.outer - edge, at.out + edge, at.n_low, at.n_high)
+    notch = L_KEEPER / 2 + rules["Gat.d"]
+    draw.active(canvas, at.source - edge, at.evaluate - notch, at.p_low, at.p_high)
+    draw.active(canvas, at.evaluate - notch, at.evaluate + notch, at.p_low, at.p_low + W_KEEPER)
+    draw.active(canvas, at.evaluate + notch, at.out + edge, at.p_low, at.p_high)
 
     # gates
-    pad = half + rules["Cnt.d"]
-    draw.gate(canvas, evaluate, L, n_low - endcap, level_input + pad)
-    draw.gate(canvas, evaluate, L_KEEPER, level_output - pad, p_high + endcap)
-    draw.gate(canvas, output, L, n_low - endcap, p_high + endcap)
+    draw.gate(canvas, at.evaluate, L, at.n_low - endcap, at.level_input + pad)
+    draw.gate(canvas, at.evaluate, L_KEEPER, at.level_output - pad, at.p_low + W_KEEPER + endcap)
+    draw.gate(canvas, at.output, L, at.n_low - endcap, at.p_high + endcap)
 
     # supply contacts
-    for column in (source, outer):
-        metal = draw.diffusion_contacts(canvas, column, n_low, n_high, "VSS")
-        draw.wire(canvas, "VSS", column - half, rail - 2 * rail, column + half, metal[3])
-    for column in (source, inner, outer):
-        metal = draw.diffusion_contacts(canvas, column, p_low, p_high, "VDD")
+    for column in (at.source, at.outer):
+        metal = draw.diffusion_contacts(canvas, column, at.n_low, at.n_high, "VSS")
+        draw.wire(canvas, "VSS", column - half, -rail, column + half, metal[3])
+    for column in (at.source, at.inner, at.outer):
+        metal = draw.diffusion_contacts(canvas, column, at.p_low, at.p_high, "VDD")
         draw.wire(canvas, "VDD", column - half, metal[1], column + half, row)
 
     # CLK: pad beside the gate, pin strip over the source column
-    draw.poly_contact(canvas, source, level_dynamic, "CLK")
-    canvas.rect("GatPoly", source, level_dynamic - pad, clock, level_dynamic + pad)
-    strip_low = n_high - rules["Cnt.c"] + cap + rules["M1.b"]
-    strip_high = p_low + rules["Cnt.c"] - cap - rules["M1.b"]
-    left, right = draw.covering_track(canvas, source, 0.0, dynamic - half - rules["M1.b"])
+    draw.poly_contact(canvas, at.source, at.level_dynamic, "CLK")
+    canvas.rect("GatPoly", at.source, at.level_dynamic - pad, at.clock, at.level_dynamic + pad)
+    strip_low = at.n_high - rules["Cnt.c"] + cap + space
+    strip_high = at.p_low + rules["Cnt.c"] - cap - space
+    left, right = draw.covering_track(canvas, at.source, 0.0, at.dynamic - half - space)
     draw.wire(canvas, "CLK", left, strip_low, right, strip_high)
     draw.pin(canvas, "CLK", left, strip_low, right, strip_high)
 
     # A_N: pad on the evaluation gate, pin strip over the footer node
-    _, metal = draw.poly_contact(canvas, evaluate, level_input, "A_N")
-    left, right = draw.covering_track(canvas, dynamic, source + half + rules["M1.b"], inner - half - rules["M1.b"])
+    _, metal = draw.poly_contact(canvas, at.evaluate, at.level_input, "A_N")
+    left, right = draw.covering_track(canvas, at.dynamic, at.source + half + space, at.inner - half - space)
+    bottom = rail + space
     draw.wire(canvas, "A_N", left, metal[1], metal[2], metal[3])
-    draw.wire(canvas, "A_N", left, low_rail, right, metal[3])
-    draw.pin(canvas, "A_N", left, low_rail, right, metal[3])
+    draw.wire(canvas, "A_N", left, bottom, right, metal[3])
+    draw.pin(canvas, "A_N", left, bottom, right, metal[3])
+
+    # output strip, placed first because the DYN pad keeps its distance from it
+    n_metal = draw.diffusion_contacts(canvas, at.out, at.n_low, at.n_high, "Y")
+    p_metal = draw.diffusion_contacts(canvas, at.out, at.p_low, at.p_high, "Y")
+    out_left, out_right = draw.covering_track(canvas, at.out, at.outer + half + space, at.width)
 
     # dynamic node: evaluation drain, precharge drain and the output gate
-    n_metal = draw.diffusion_contacts(canvas, inner, n_low, n_high, "DYN")
-    p_metal = draw.diffusion_contacts(canvas, dynamic, p_low, p_high, "DYN")
-    pad_x = out - half - rules["M1.b"] - half - cap
-    _, metal = draw.poly_contact(canvas, pad_x, level_dynamic, "DYN")
-    canvas.rect("GatPoly", pad_x, level_dynamic - pad, output, level_dynamic + pad)
-    draw.wire(canvas, "DYN", inner - half, n_metal[3], inner + half, metal[3])
-    draw.wire(canvas, "DYN", dynamic - half, metal[1], dynamic + half, p_metal[1])
-    draw.wire(canvas, "DYN", dynamic - half, metal[1], metal[2], metal[3])
+    n_dynamic = draw.diffusion_contacts(canvas, at.inner, at.n_low, at.n_high, "DYN")
+    p_dynamic = draw.diffusion_contacts(canvas, at.dynamic, at.p_low, at.p_high, "DYN")
+    pad_x = out_left - space - half - cap
+    _, metal = draw.poly_contact(canvas, pad_x, at.level_dynamic, "DYN")
+    canvas.rect("GatPoly", pad_x, at.level_dynamic - pad, at.output, at.level_dynamic + pad)
+    draw.wire(canvas, "DYN", at.inner - half, n_dynamic[3], at.inner + half, metal[3])
+    draw.wire(canvas, "DYN", at.dynamic - half, metal[1], at.dynamic + half, p_dynamic[1])
+    draw.wire(canvas, "DYN", at.dynamic - half, metal[1], metal[2], metal[3])
 
-    # output: inverter drains, keeper gate
-    n_metal = draw.diffusion_contacts(canvas, out, n_low, n_high, "Y")
-    p_metal = draw.diffusion_contacts(canvas, out, p_low, p_high, "Y")
-    _, metal = draw.poly_contact(canvas, evaluate, level_output, "Y")
-    left, right = draw.covering_track(canvas, out, outer + half + rules["M1.b"], at["width"])
-    draw.wire(canvas, "Y", left, n_metal[1], right, p_metal[3])
-    draw.wire(canvas, "Y", metal[0], metal[1], right, metal[3])
-    draw.pin(canvas, "Y", left, n_metal[1], right, p_metal[3])
+    # output: inverter drains and the keeper gate
+    _, metal = draw.poly_contact(canvas, at.evaluate, at.level_output, "Y")
+    draw.wire(canvas, "Y", out_left, n_metal[1], out_right, p_metal[3])
+    draw.wire(canvas, "Y", metal[0], metal[1], out_right, metal[3])
+    draw.pin(canvas, "Y", out_left, n_metal[1], out_right, p_metal[3])

@@ -1,0 +1,288 @@
+Design review findings
+======================
+
+The *Design review of the architecture* worked concrete cases through the
+*emery-trace architecture* before any cell was drawn, and raised twelve
+findings, R1 to R12. The plan was changed for each of them. The review
+simulated stand-in domino stages rather than library cells, so its numbers
+give the size of each problem and are not figures of the library.
+
+Every finding must be covered by a test or run. The block, the study, the
+Liberty views, TEL_DFFR, the converters and the die are not built yet, so at
+this stage no covering test exists for any finding. The table names the test
+or run that is planned for each one, and the pending row that stands for it
+until that test exists. The rows are under the ``review:`` entry of the
+sign-off pending list, which CI prints.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Planned test or run
+     - Pending row
+   * - R1. Skew between input pairs reverses the rail order
+     - blocker
+     - Mapped straight onto AND and OR, the S-box is 11 levels deep with
+       some gate inputs 7 levels apart, and because Y of a TEL_AND2 follows
+       the later asserted input and Y_N the earlier late input, the spread
+       eats delta. At a delta of 300 ps, 9792 of 16384 output bits over all
+       4096 input vectors came out in the wrong order.
+     - The dual-rail mapper balances depth with TEL_INV buffers and splits
+       fanout. Delta is set at the slow corner from a rail-timing pass with
+       the characterised delays. SR2TEL_X1 holds D for delta.
+     - Rail-timing pass with its test cases, and the block_order bench on
+       the extracted routed block.
+     - ``review:R1``
+   * - R2. filler_placement can't place TEL_DECAP_MIM
+     - major
+     - OpenROAD stops with DPL-0002 on the double-height filter cell, and
+       with kit fill in the list it places only sg13g2_fill_1. The filtered
+       block would silently equal the unfiltered one.
+     - Filter cells are instances of the block netlist and are placed with
+       the logic. The build records the C_F it placed and fails below the
+       filter study's value.
+     - Block build test that counts the filter cells and their capacitance.
+     - ``review:R2``
+   * - R3. The mapped block has no TEL_INV
+     - major
+     - OR becomes TEL_AND2 on swapped rails and NOT becomes a swap, so no
+       TEL_INV is instantiated. The routed check of signoff needs every row
+       cell in the block.
+     - The balancing buffers are TEL_INV. The block build fails if a row
+       cell has no instance.
+     - Routed check of signoff, and the cell count of the block build.
+     - ``review:R3``
+   * - R4. Characterising in TEL order misses the arcs check
+     - major
+     - With A and B rising together the TEL_AND2 true rail is 11% to 39%
+       slower at typ than with B settled high. Signoff re-simulates with B
+       settled and allows 5% or 2 ps.
+     - Arcs are characterised with the side inputs settled at their
+       non-controlling values. The delta bench measures the
+       simultaneous-arrival penalty and the delta budget carries it.
+     - Arcs check of signoff, and the delta bench.
+     - ``review:R4``
+   * - R5. The filtered and unfiltered blocks would route differently
+     - major
+     - The via stacks of TEL_DECAP_MIM are obstructions on Metal2 to Metal4
+       and kit fill has none. Two separate routings wire Y and Y_N
+       differently, and the energy ratio then mixes a routing change with
+       the filter.
+     - The filtered block is routed once. The unfiltered block replaces each
+       filter cell by kit fill of equal width in both rows and keeps the
+       routing.
+     - Check that the two builds have equal signal wiring.
+     - ``review:R5``
+   * - R6. The filter is sized on the wrong quantity and the block can't hold
+       it
+     - blocker
+     - Below a few picofarads the energy ratio is above 1, so a filter sized
+       on a cutoff at 1/(2 delta) (1.9 pF) makes the residue worse. A
+       block-sized model reached 0.5 only near 25 to 60 pF, while the free
+       sites at 50% utilisation hold 4.4 to 9.3 pF.
+     - C_F is sized on the ratio curve over a sweep that spans 0.5. The block
+       core is set from C_F at 1.35 fF/um2 over 84% of a filter cell. The
+       whole curve is reported.
+     - Sweep and report of the filter study, and the spec row
+       filter_energy_ratio (max 0.5).
+     - ``review:R6``
+   * - R7. The supply model moves the timing between builds
+     - major
+     - Behind a 50 ohm source a block-sized load sags 148 mV at typ and
+       slows the 11-level path by 25%. The filtered outputs arrive about
+       0.1 ns earlier, so a window taken from the unfiltered run is
+       misplaced.
+     - Each run takes its window from its own rails. The default supply
+       model (pad and package R and L with a measuring resistor) keeps the
+       sag under 2% of VDD. The 50 ohm run is kept for comparison.
+     - Window tests with shifted rails, and the study report.
+     - ``review:R7``
+   * - R8. The study does not fit in CI at a 1 ps step
+     - blocker
+     - One run of 2,800 transistors over 8 ns took 528 s and 856 MB at a
+       1 ps step. Both classes, 32 traces, both builds and both corners at
+       that step would take 47 core-hours.
+     - Traces are written every 10 ps. CI runs a fixed set of about 24 runs,
+       and the sweeps run outside CI, which the report states.
+     - Stage times printed by ``.ci/run``.
+     - ``review:R8``
+   * - R9. Characterisation and sign-off over-run their budget lines
+     - major
+     - About 104 delay arcs and 10 constraint tables at 5 by 5 come to some
+       10,200 runs, 13.6 minutes on 2 cores at 10 ps against a 12-minute
+       line. The DRC deck of the kit took 37.8 s on one small cell.
+     - Constraint tables are 3 by 3, each deck carries many points, and
+       every stage has its own budget line.
+     - Stage times printed by ``.ci/run``.
+     - ``review:R9``
+   * - R10. TEL_DFFR's arcs would be split on the wrong signal
+     - major
+     - At a CLK rise the order of Q and Q_N is set by the bit stored in the
+       previous cycle while D and D_N are low. A ``when`` on D leaves that
+       bit free, signoff takes the late rail as the slow side state, and an
+       asserted-rail table would be off by delta.
+     - Both rails carry the late-rail delay in Liberty. The asserted-rail
+       delay comes from the project benches and goes into the datasheet.
+     - Arcs check of signoff on TEL_DFFR, and the order bench.
+     - ``review:R10``
+   * - R11. The SR2TEL swap fault would be caught by lvs
+     - major
+     - The CDL is written apart from the layout, so a rail swap patched into
+       the generator alone fails lvs first. The order row then never turns
+       from pass to fail.
+     - The patch swaps the rails in both the CDL and the generator. A
+       generator-only swap is a second, lesser entry that fails lvs.
+     - Faults check of signoff on the ``sr2tel_swapped_rails`` entry.
+     - ``review:R11``
+   * - R12. The converter ring oscillator can't measure converter delay
+     - major (release 3)
+     - SR2TEL settles to CLK whatever D is, and TEL2SR changes only after an
+       evaluation. With a free-running CLK an edge crosses the pair only at
+       the next CLK rise, and the ring runs at f_CLK/2.
+     - The CLK of the pair is made from the ring, and its precharge starts
+       from DONE. The period is simulated at typ and slow before layout.
+     - Ring oscillator bench of release 3.
+     - ``review:R12``
+
+Found sound
+-----------
+
+The review also checked the points below and found them sound. Three of
+them are covered by the project at this stage, and one estimate is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Point
+     - Covered now by
+   * - The NWell, pSD, tap and rail edges of the template match sg13g2_inv_1
+       and its mirror about y = 3.78 um.
+     - ``tests/test_template.py``, which compares the template values and
+       the drawn frame with the kit cell and its mirror.
+   * - 7.56 um is 18 Metal1 tracks.
+     - ``tests/test_views.py``, which checks the cell height against the
+       Metal1 track pitch, and the pin check of the generator, which needs
+       every signal pin over two Metal1 tracks.
+   * - A keeper with its only contact removed leaves a terminal floating,
+       which lvs sees.
+     - The ``[[fault]]`` entry ``keeper_contact_tel_inv`` in the sign-off
+       configuration, which removes a keeper gate contact in TEL_INV and
+       must fail the lvs check of signoff. The cells still to be drawn get
+       their own entries.
+   * - TelSite rows from ``-additional_sites`` start in R0, so double-height
+       cells land only on row pairs with VSS at the bottom, and pdngen
+       followpins put the right nets on mixed rows.
+     - not covered yet
+   * - With the clock stopped high or low, every dynamic node is driven.
+     - not covered yet
+   * - A block run needs about 1.1 GB.
+     - not covered yet
+   * - TEL_INV fits in 5 to 6 sites and TEL_AND2 in about 6.
+     - Not met for TEL_INV, which is 7 sites wide (3.36 um, 25.40 um2 in
+       the sign-off figure TEL_INV.area_um2). The long keeper gate and the
+       break in the nMOS diffusion cost the extra site. The area budget of
+       6 times sg13g2_inv_1 (32.64 um2) still holds. TEL_AND2 is not drawn
+       yet.
+
+Cases read from the plan
+------------------------
+
+Five further cases come from reading the plan, without simulation. No
+simulation was run for any of them. Each adds a rule to a part that is not
+built yet, so the status of every case is "not built yet", and each has a
+pending row under the ``review:`` entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 14 16
+
+   * - Case
+     - Part
+     - Status
+     - Pending row
+   * - Delta shrinks at every level, not once
+     - delta study
+     - not built yet
+     - ``review:delta_accumulated_loss``
+   * - TEL_DFFR can capture only while CLK is high
+     - TEL_DFFR characterisation and benches
+     - not built yet
+     - ``review:dffr_setup_falling_edge``
+   * - The block_order row counts wrong orders only
+     - block_order bench
+     - not built yet
+     - ``review:block_dffr_separation``
+   * - TEL_DTRIM's CLKD output has no cell to drive
+     - release 2 SR2TEL and TEL_DFFR, delta bench
+     - not built yet
+     - ``review:dtrim_clkd_input``
+   * - TEL2SR's Y during CLK low is not defined
+     - TEL2SR
+     - not built yet
+     - ``review:tel2sr_hold_low``
+
+Delta shrinks at every level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With depth balancing, both inputs of a gate arrive together. The
+simultaneous-arrival penalty (11% to 39% on the asserted rail) is then lost
+at every level of an OR chain, not once, and five levels can take 110 to
+390 ps of a 500 ps delta. The timing constraints of *Design and validation
+through a frequency-based metric of a new countermeasure to protect nanometer
+ICs from side-channel attacks*, section 3.5, likewise sum the loss over every
+gate of the path.
+
+The delta study must propagate both rails through the whole block with
+simultaneous-arrival delays and wire loads. Delta is set from the largest
+accumulated loss at any gate or TEL_DFFR input, plus skew and setup.
+
+Setup of TEL_DFFR against the falling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+TEL_DFFR can capture only while CLK is high, because every rail discharges
+when CLK falls. Static timing that checks against the next rising edge would
+report slack for data that arrives after CLK has fallen.
+
+The setup of D and D_N must be defined against the falling edge of CLK, for
+the asserted and for the late rail, and characterised. A bench captures at
+the shortest permitted high phase.
+
+Separation of D and D_N in the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block_order row counts wrong orders only. A routed block with 5 ps left
+between D and D_N at a flip-flop whose setup needs more would pass.
+
+The block_order bench must gain a row for the least separation of D and D_N at
+every TEL_DFFR of the extracted block. Its minimum is the setup of TEL_DFFR
+plus an allowance for skew and mismatch.
+
+CLKD input for the delay trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CLKD output of TEL_DTRIM has no cell to drive. Delta is made inside
+SR2TEL_X1 and TEL_DFFR, and feeding CLKD to their CLK delays both rails
+together.
+
+The release 2 variants of SR2TEL and TEL_DFFR must take a CLKD input that
+launches the late rail. The delta bench runs them with TEL_DTRIM at every trim
+setting.
+
+TEL2SR output during CLK low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The value of Y on TEL2SR while CLK is low is not defined. If Y returned to
+zero, a kit flip-flop sampling it at the next CLK rise would read 0 for every
+value.
+
+Y must hold the decoded bit through CLK low until the next evaluation
+decides it, with a hold time after CLK rises. A bench with a kit flip-flop
+samples Y.

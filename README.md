@@ -1,0 +1,66 @@
+# emery-trace
+
+emery-trace is a library of time-enclosed logic (TEL) cells for the IHP SG13G2
+process. A TEL pair discharges while CLK is low. When CLK rises, the asserted
+rail rises first and its partner follows a time delta later, so the supply
+current of a gate depends on the data only inside that window. Every cell is
+drawn by the Python package `tel` with gdstk from one table of the kit's rule
+values (`tech/sg13g2_rules.toml`) and judged by the kit's own decks through
+`signoff`.
+
+## Running it
+
+On a fresh machine, from the project's root:
+
+```
+python3 -m pip install -r requirements.txt && make
+make check
+```
+
+The first command installs the Python packages and builds every cell's GDS
+and LEF into `build/`. The second runs the tests and then
+`signoff run signoff/tel.toml` over the whole library. `bash .ci/run` does
+both, installs what is missing, prints `signoff/pending` and the time of
+each stage.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with gdstk and pytest | generator, LEF writer, tests |
+| IHP SG13G2 under `$PDK_ROOT` | rule deck values, models, kit cells for abutment |
+| `signoff` | the project's sign-off: KLayout DRC, Magic and Netgen LVS, extraction, LEF, originality, abutment, logic, rebuilt views, faults |
+| KLayout, Magic, Netgen, ngspice 45 | run by `signoff` |
+
+`signoff` is a tool the project needs and does not ship. Its last line is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on `signoff/pending`, which still holds rows, so the library
+is not signed off yet.
+
+## Cells
+
+| cell | function (CLK high) | size | area | against the kit |
+|---|---|---|---|---|
+| TEL_INV | Y = CLK & A_N, Y_N = CLK & A | 7 sites, 3.36 by 7.56 um | 25.40 um2 | 4.67 times sg13g2_inv_1 (5.44 um2), budget 6 times |
+
+The area is the figure TEL_INV.area_um2 of `signoff run signoff/tel.toml`
+on 2026-12-20 (build/signoff/tel/report.json). The circuit, sizes and layout
+of TEL_INV are in `doc/tel_inv.rst`, the double-height template in
+`doc/cell_template.rst`.
+
+## Repository
+
+| path | holds |
+|---|---|
+| tech/ | the rule table and the template values |
+| tel/ | the generator: rules, primitives, template, cells, views |
+| cells/ | CDL schematics, written apart from the layout |
+| lef/ | generated LEF (TelSite and one file a cell), held to a fresh build |
+| verilog/ | behavioural models |
+| benches/ | SPICE decks |
+| signoff/ | tel.toml, the locked tel.limits.toml, pending |
+| doc/ | template, cells, design review |
+| tests/ | pytest, tests/faults (planted faults for signoff) |
+
+`make views` copies a fresh build of the LEF into `lef/`, where the rebuilt
+check of `signoff` compares it with the build.
