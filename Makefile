@@ -24,11 +24,13 @@ test: build/.views
 signoff: build/.views
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test signoff
+check: test sizing signoff
 
-# keeper and delay sizing of TEL_INV at schematic level, outside CI
+# keeper and delay sizing of TEL_INV at schematic level
 sizing:
-	ngspice -b benches/tel_inv_sizing.sp
+	@mkdir -p build
+	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt,sizing)
+	@sed -n -E '/^(typ|slow|calibration)_/p' build/sizing.txt
 
 clean:
 	rm -rf build

@@ -86,3 +86,24 @@ def test_unknown_cell_is_refused():
 def test_cell_height_is_eighteen_metal1_tracks(table):
     template = table[1]
     assert round(2 * template["row_height"] / template["m1_track_pitch"], 6) == 18
+
+
+@pytest.mark.parametrize("x, expected", [(0.62, (0.375, 0.7)), (0.82, (0.74, 1.065))])
+def test_strip_takes_the_nearer_track(table, x, expected):
+    canvas = primitives.Canvas(*table, "probe")
+    assert primitives.covering_track(canvas, x, 0.0, 2.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x, limits, expected", [
+    (0.62, (0.50, 2.0), (0.54, 1.065)),
+    (0.82, (0.0, 1.0), (0.375, 0.9)),
+])
+def test_strip_falls_back_to_the_farther_track(table, x, limits, expected):
+    canvas = primitives.Canvas(*table, "probe")
+    assert primitives.covering_track(canvas, x, *limits) == pytest.approx(expected)
+
+
+def test_strip_with_no_reachable_track_is_refused(table):
+    canvas = primitives.Canvas(*table, "probe")
+    with pytest.raises(ValueError, match="no Metal2 track"):
+        primitives.covering_track(canvas, 0.72, 0.60, 0.84)

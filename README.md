@@ -18,8 +18,9 @@ make check
 ```
 
 The first command installs the Python packages and builds every cell's GDS
-and LEF into `build/`. The second runs the tests and then
-`signoff run signoff/tel.toml` over the whole library. `bash .ci/run` does
+and LEF into `build/`. The second runs the tests, the TEL_INV sizing
+testbench (`make sizing`, which checks its own measurements against closed
+forms first) and then `signoff run signoff/tel.toml` over the whole library. `bash .ci/run` does
 both, installs what is missing, prints `signoff/pending` and the time of
 each stage.
 
@@ -30,7 +31,8 @@ each stage.
 | Python 3.11 with gdstk and pytest | generator, LEF writer, tests |
 | IHP SG13G2 under `$PDK_ROOT` | rule deck values, models, kit cells for abutment |
 | `signoff` | the project's sign-off: KLayout DRC, Magic and Netgen LVS, extraction, LEF, originality, abutment, logic, rebuilt views, faults |
-| KLayout, Magic, Netgen, ngspice 45 | run by `signoff` |
+| ngspice 45 | the sizing testbench, and `signoff`'s simulations |
+| KLayout, Magic, Netgen | run by `signoff` |
 
 `signoff` is a tool the project needs and does not ship. Its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
