@@ -29,7 +29,7 @@ check: test sizing signoff
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
 	@mkdir -p build
-	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt,sizing)
+	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt 2>&1 || { tail -40 build/sizing.txt; false; },sizing)
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/sizing.txt
 
 clean:
