@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import build as builder
+from . import primitives
 from . import rules as rule_table
 from .cells import CELLS
 
@@ -47,7 +48,7 @@ def pin_access(canvas, pins, template, rules):
     """Signal pins with no Metal1 strip that holds a Via1 on a Metal2 track and spans two Metal1 tracks."""
     across = template["m2_track_pitch"]
     along = template["m1_track_pitch"]
-    landing_x = rules["V1.a"] / 2 + rules["V1.c"]
+    landing_x = primitives.pin_half_width(rules)
     landing_y = rules["V1.a"] / 2 + rules["V1.c1"]
     problems = []
     for pin in pins:
