@@ -155,6 +155,7 @@ def wire(canvas, net, x0, y0, x1, y1):
 
 
 def pin(canvas, net, x0, y0, x1, y1):
+    wire(canvas, net, x0, y0, x1, y1)
     canvas.rect("Metal1_pin", x0, y0, x1, y1, net)
     canvas.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 

@@ -24,7 +24,6 @@ def frame(canvas, width, ntap_gaps=()):
 
     # rails
     for net, y in (("VSS", 0.0), ("VDD", row), ("VSS", top)):
-        primitives.wire(canvas, net, 0.0, y - rail, width, y + rail)
         primitives.pin(canvas, net, 0.0, y - rail, width, y + rail)
 
     # wells and implants

@@ -102,7 +102,6 @@ def _draw_rail(canvas, at):
     strip_low = at.n_high - rules["Cnt.c"] + cap + space
     strip_high = at.p_low + rules["Cnt.c"] - cap - space
     left, right = draw.covering_track(canvas, at.source, 0.0, at.dynamic - half - space)
-    draw.wire(canvas, "CLK", left, strip_low, right, strip_high)
     draw.pin(canvas, "CLK", left, strip_low, right, strip_high)
 
     # A_N: pad on the evaluation gate, pin strip over the footer node
@@ -110,7 +109,6 @@ def _draw_rail(canvas, at):
     left, right = draw.covering_track(canvas, at.dynamic, at.source + half + space, at.inner - half - space)
     bottom = rail + space
     draw.wire(canvas, "A_N", left, metal[1], metal[2], metal[3])
-    draw.wire(canvas, "A_N", left, bottom, right, metal[3])
     draw.pin(canvas, "A_N", left, bottom, right, metal[3])
 
     # output strip, placed first because the DYN pad keeps its distance from it
@@ -130,6 +128,5 @@ def _draw_rail(canvas, at):
 
     # output: inverter drains and the keeper gate
     _, metal = draw.poly_contact(canvas, at.evaluate, at.level_output, "Y")
-    draw.wire(canvas, "Y", out_left, n_metal[1], out_right, p_metal[3])
     draw.wire(canvas, "Y", metal[0], metal[1], out_right, metal[3])
     draw.pin(canvas, "Y", out_left, n_metal[1], out_right, p_metal[3])
