@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml)
+SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all gds views check test signoff sizing clean
@@ -11,12 +11,14 @@ all: gds
 gds: build/.views
 
 build/.views: $(SOURCES)
-	$(PYTHON) -m tel.views --gds build/gds --lef build/lef
+	$(PYTHON) -m tel.views --gds build/gds --lef build/lef --verilog build/verilog --pins build/doc/pins
 	@touch $@
 
-# copy freshly built LEF into the committed views
+# copy the freshly built views into the committed ones
 views: build/.views
 	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+	mkdir -p doc/pins && cp build/doc/pins/*.rst doc/pins/
 
 test: build/.views
 	$(call TIMED,$(PYTHON) -m pytest -q tests,test)

@@ -6,28 +6,7 @@ both outputs are 0. After CLK rises, Y follows A_N and Y_N follows A, so the
 rail order of the input pair passes to the output pair unchanged and the
 inversion costs nothing but the swap of the rails.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 70
-
-   * - Pin
-     - Direction
-     - Function
-   * - A, A_N
-     - input
-     - TEL input pair, both low while CLK is low
-   * - CLK
-     - input
-     - precharge while low, evaluation while high
-   * - Y
-     - output
-     - CLK & A_N
-   * - Y_N
-     - output
-     - CLK & A
-   * - VDD, VSS
-     - supply
-     - the two VSS rails are joined in the grid above
+.. include:: pins/TEL_INV.rst
 
 Circuit
 -------

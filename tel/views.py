@@ -3,11 +3,12 @@ import sys
 from pathlib import Path
 
 from . import build as builder
+from . import definition
 from . import primitives
 from . import rules as rule_table
 from .cells import CELLS
 
-POWER = {"VDD": "POWER", "VSS": "GROUND"}
+USE = {"power": "POWER", "ground": "GROUND"}
 
 
 def _number(value):
@@ -52,8 +53,6 @@ def pin_access(canvas, pins, template, rules):
     landing_y = rules["V1.a"] / 2 + rules["V1.c1"]
     problems = []
     for pin in pins:
-        if pin in POWER:
-            continue
         boxes = canvas.boxes("Metal1", pin)
         if not boxes:
             problems.append(f"{pin}: no Metal1")
@@ -76,14 +75,13 @@ def _reaches(box, across, along, landing_x, landing_y):
     return any(line - landing_y >= y0 - 1e-9 and line + landing_y <= y1 + 1e-9 for line in lines)
 
 
-def macro_lef(module, canvas, width, template):
-    name = module.NAME
+def macro_lef(cell, canvas, width, template):
+    name = cell.name
     height = 2 * template["row_height"]
     labelled = {text for text, _, _ in canvas.labels}
-    missing = set(module.PINS) - labelled
+    missing = set(cell.pin_names) - labelled
     if missing:
         raise ValueError(f"{name}: pins {sorted(missing)} have no label in the layout")
-    directions = getattr(module, "DIRECTIONS", {})
     lines = _header("python -m tel.views")
     lines += [
         f"MACRO {name}",
@@ -94,17 +92,17 @@ def macro_lef(module, canvas, width, template):
         "  SYMMETRY X Y ;",
         f"  SITE {template['site']} ;",
     ]
-    for pin in module.PINS:
-        boxes = sorted(set(canvas.boxes("Metal1", pin)))
-        lines.append(f"  PIN {pin}")
-        if pin in POWER:
-            lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
+    for pin in cell.pins:
+        boxes = sorted(set(canvas.boxes("Metal1", pin.name)))
+        lines.append(f"  PIN {pin.name}")
+        if pin.direction in USE:
+            lines += ["    DIRECTION INOUT ;", f"    USE {USE[pin.direction]} ;", "    SHAPE ABUTMENT ;"]
         else:
-            lines += [f"    DIRECTION {directions.get(pin, 'INPUT')} ;", "    USE SIGNAL ;"]
+            lines += [f"    DIRECTION {pin.direction.upper()} ;", "    USE SIGNAL ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        {_rect(box)}" for box in boxes]
-        lines += ["    END", f"  END {pin}"]
-    hidden = sorted({box for layer, box, net in canvas.shapes if layer == "Metal1" and net not in module.PINS})
+        lines += ["    END", f"  END {pin.name}"]
+    hidden = sorted({box for layer, box, net in canvas.shapes if layer == "Metal1" and net not in cell.pin_names})
     if hidden:
         lines += ["  OBS", "    LAYER Metal1 ;"]
         lines += [f"      {_rect(box)}" for box in hidden]
@@ -113,18 +111,24 @@ def macro_lef(module, canvas, width, template):
     return "\n".join(lines) + "\n"
 
 
-def write(cells, gds_out, lef_out):
+def write(cells, gds_out, lef_out, verilog_out=None, pins_out=None):
     rules = rule_table.load()
     template = rule_table.template()
     lef_out = Path(lef_out)
     lef_out.mkdir(parents=True, exist_ok=True)
     (lef_out / "tel_site.lef").write_text(site_lef(template))
     for name in cells:
+        cell = CELLS[name].CELL
         canvas, width = builder.build(name, gds_out, rules, template)
-        problems = pin_access(canvas, CELLS[name].PINS, template, rules)
+        problems = pin_access(canvas, cell.signals, template, rules)
         if problems:
             raise SystemExit(f"{name}: " + "; ".join(problems))
-        (lef_out / f"{name}.lef").write_text(macro_lef(CELLS[name], canvas, width, template))
+        (lef_out / f"{name}.lef").write_text(macro_lef(cell, canvas, width, template))
+        source = f"cells/{name}.toml"
+        for folder, text, suffix in ((verilog_out, definition.verilog, ".v"), (pins_out, definition.pin_table, ".rst")):
+            if folder is not None:
+                Path(folder).mkdir(parents=True, exist_ok=True)
+                (Path(folder) / f"{name}{suffix}").write_text(text(cell, source))
 
 
 def main(argv=None):
@@ -134,11 +138,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--verilog", default="build/verilog")
+    parser.add_argument("--pins", default="build/doc/pins")
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         parser.error(f"unknown cells {unknown}; cells are {', '.join(sorted(CELLS))}")
-    write(args.cells, args.gds, args.lef)
+    write(args.cells, args.gds, args.lef, args.verilog, args.pins)
     return 0
 
 

@@ -22,15 +22,22 @@ def test_gds_is_identical_on_a_second_run(tmp_path):
     assert first == second
 
 
-def test_committed_lef_equals_a_fresh_build(tmp_path):
-    views.write(sorted(CELLS), tmp_path / "gds", tmp_path / "lef")
-    for built in sorted((tmp_path / "lef").glob("*.lef")):
-        assert filecmp.cmp(built, ROOT / "lef" / built.name, shallow=False), built.name
+@pytest.mark.parametrize("built, committed, pattern", [
+    ("lef", "lef", "*.lef"),
+    ("verilog", "verilog", "*.v"),
+    ("pins", "doc/pins", "*.rst"),
+])
+def test_committed_views_equal_a_fresh_build(tmp_path, built, committed, pattern):
+    views.write(sorted(CELLS), tmp_path / "gds", tmp_path / "lef", tmp_path / "verilog", tmp_path / "pins")
+    files = sorted((tmp_path / built).glob(pattern))
+    assert len(files) >= len(CELLS)
+    for path in files:
+        assert filecmp.cmp(path, ROOT / committed / path.name, shallow=False), path.name
 
 
 def test_every_signal_pin_reaches_a_track(table):
     canvas, _ = tel_inv.draw_cell(*table)
-    assert views.pin_access(canvas, tel_inv.PINS, table[1], table[0]) == []
+    assert views.pin_access(canvas, tel_inv.CELL.signals, table[1], table[0]) == []
 
 
 def _strip(table, x0, y0, x1, y1):
@@ -62,7 +69,7 @@ def test_lef_refuses_an_unlabelled_pin(table):
     canvas, width = tel_inv.draw_cell(*table)
     canvas.labels = [label for label in canvas.labels if label[0] != "CLK"]
     with pytest.raises(ValueError, match="CLK"):
-        views.macro_lef(tel_inv, canvas, width, table[1])
+        views.macro_lef(tel_inv.CELL, canvas, width, table[1])
 
 
 def test_adjacent_contact_columns_are_refused(table):

@@ -1,11 +1,11 @@
 from types import SimpleNamespace
 
+from .. import definition
 from .. import primitives as draw
 from .. import template as frame
 
 NAME = "TEL_INV"
-PINS = ["A", "A_N", "CLK", "Y", "Y_N", "VDD", "VSS"]
-DIRECTIONS = {"Y": "OUTPUT", "Y_N": "OUTPUT"}
+CELL = definition.load(NAME)
 
 # channel widths and lengths in um
 W_N = 0.50
