@@ -1,0 +1,374 @@
+import itertools
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tel import block
+from tel.block import MappingError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests/cases/sbox_core_tb.v"
+TABLE = ROOT / "tests/fixtures/des_s1.txt"
+
+
+def read_table(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            rows.append([int(word) for word in line.split()])
+    if len(rows) != 4 or any(len(row) != 16 for row in rows):
+        raise ValueError(f"{path}: expected 4 rows of 16 entries")
+    return rows
+
+
+S1 = read_table(TABLE)
+
+LINE = re.compile(r"vector (\d+) (\d+) ([0-9a-fx]{2}) ([0-9a-fx]{2}) ([0-9a-fx]{2}) ([0-9a-fx]{2})$")
+
+
+def s1(bits):
+    row = (bits >> 4) & 2 | bits & 1
+    return S1[row][(bits >> 1) & 15]
+
+
+# small netlists in the form that yosys writes
+
+def netlist(cells, inputs=("a", "b", "c"), outputs=("y",), top="t"):
+    ports = {}
+    net = 2
+    for name in inputs:
+        ports[name] = {"direction": "input", "bits": [net]}
+        net += 1
+    for name, bits in zip(outputs, itertools.count(100)):
+        ports[name] = {"direction": "output", "bits": [bits]}
+    table = {}
+    for index, (kind, *pins) in enumerate(cells):
+        names = ["A", "B"][: len(pins) - 1] + ["Y"]
+        table[f"c{index}"] = {"type": kind, "connections": {pin: [bit] for pin, bit in zip(names, pins)}}
+    return {"modules": {top: {"ports": ports, "cells": table}}}
+
+
+def logic(cells, **keywords):
+    data = netlist(cells, **keywords)
+    top = next(iter(data["modules"]))
+    return block.logic_of(data["modules"][top], top, "case")
+
+
+FUNCTIONS = {
+    "TEL_AND2": {"Y": lambda p: p["A"] and p["B"], "Y_N": lambda p: p["A_N"] or p["B_N"]},
+    "TEL_INV": {"Y": lambda p: p["A_N"], "Y_N": lambda p: p["A"]},
+}
+
+
+def window(text, values):
+    """Rails of a written core with CLK high and only the asserted input rails risen."""
+    rails = {}
+    for port, value in values.items():
+        rails[f"{port}[0]"] = value
+        rails[f"{port}_n[0]"] = not value
+    for cell, pins in re.findall(r"^  (TEL_\w+) \w+ \((.*)\);$", text, re.M):
+        connections = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
+        levels = {pin: rails[net] for pin, net in connections.items() if pin not in ("Y", "Y_N", "CLK")}
+        for pin, function in FUNCTIONS[cell].items():
+            rails[connections[pin]] = function(levels)
+    return rails
+
+
+def check_function(core, function, names=("a", "b", "c")):
+    text = block.verilog(core, "case")
+    for values in itertools.product([False, True], repeat=len(names)):
+        rails = window(text, dict(zip(names, values)))
+        expected = function(*values)
+        assert (rails["y[0]"], rails["y_n[0]"]) == (expected, not expected), values
+
+
+# mapping of small cases
+
+def test_or_maps_to_and_on_swapped_rails():
+    core = block.dualrail(logic([("$_OR_", 2, 3, 100)]))
+    assert [instance.cell for instance in core.instances] == ["TEL_AND2"]
+    text = block.verilog(core, "case")
+    assert ".A(a_n[0]), .A_N(a[0]), .B(b_n[0]), .B_N(b[0])" in text
+    assert ".Y(y_n[0]), .Y_N(y[0])" in text
+    check_function(core, lambda a, b, c: a or b)
+
+
+def test_not_costs_no_cell():
+    core = block.dualrail(logic([("$_NOT_", 2, 10), ("$_AND_", 10, 3, 11), ("$_NOT_", 11, 100)]))
+    assert [instance.cell for instance in core.instances] == ["TEL_AND2"]
+    check_function(core, lambda a, b, c: not (not a and b))
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_late_input_is_buffered_on_either_pin(deep_first):
+    deep = ("$_AND_", 10, 4, 11)
+    last = ("$_AND_", 11, 2, 100) if deep_first else ("$_AND_", 2, 11, 100)
+    core = block.dualrail(logic([("$_AND_", 2, 3, 10), deep, last], inputs=("a", "b", "c", "d")))
+    assert core.depth == 3
+    for instance in core.instances:
+        for driver, _ in instance.inputs:
+            assert (0 if isinstance(driver, tuple) else driver.level) == instance.level - 1
+    assert core.count("TEL_INV") == 3
+    check_function(core, lambda a, b, c, d: a and b and c, ("a", "b", "c", "d"))
+
+
+def test_late_inputs_share_one_buffer_chain():
+    cells = [("$_AND_", 2, 3, 10), ("$_AND_", 10, 3, 11), ("$_AND_", 11, 4, 100), ("$_OR_", 11, 4, 101)]
+    core = block.dualrail(logic(cells, outputs=("y", "z")))
+    assert core.count("TEL_INV") == 3
+    last = [instance for instance in core.instances if instance.level == 3]
+    assert len(last) == 2
+    assert last[0].inputs[1][0] is last[1].inputs[1][0]
+    assert last[0].inputs[1][0].cell == "TEL_INV"
+
+
+def fanout_case(users):
+    # one AND drives `users` ANDs, each with its own side input
+    inputs = ["a", "b"] + [f"i{index}" for index in range(users)]
+    outputs = [f"o{index}" for index in range(users)]
+    cells = [("$_AND_", 2, 3, 50)]
+    cells += [("$_AND_", 50, 4 + index, 100 + index) for index in range(users)]
+    return logic(cells, inputs=inputs, outputs=outputs)
+
+
+def test_fanout_at_the_limit_is_kept():
+    core = block.dualrail(fanout_case(4), fanout=4)
+    assert core.count("TEL_AND2") == 5
+    assert max(core.loads().values()) == 4
+
+
+def test_fanout_past_the_limit_is_split():
+    core = block.dualrail(fanout_case(5), fanout=4)
+    assert core.count("TEL_AND2") == 7
+    first = [instance for instance in core.instances if instance.level == 1 and instance.cell == "TEL_AND2"]
+    assert sorted(core.loads()[instance.name] for instance in first) == [2, 3]
+    assert core.loads()[("a", 0)] == 2
+
+
+def test_input_fanout_past_the_limit_fails():
+    cells = [("$_AND_", 2, 3 + index, 100 + index) for index in range(3)]
+    case = logic(cells, inputs=("a", "b", "c", "d"), outputs=("x", "y", "z"))
+    assert block.dualrail(case, fanout=3).count("TEL_AND2") == 3
+    with pytest.raises(MappingError, match=r"input a\[0\] drives 3 cell inputs, above the fanout limit of 2"):
+        block.dualrail(case, fanout=2)
+
+
+def test_outputs_of_one_node_get_drivers_of_their_own():
+    core = block.dualrail(logic([("$_AND_", 2, 3, 100), ("$_NOT_", 100, 101)], outputs=("y", "z")))
+    assert core.count("TEL_AND2") == 2
+    text = block.verilog(core, "case")
+    assert ".Y(y[0]), .Y_N(y_n[0])" in text
+    assert ".Y(z_n[0]), .Y_N(z[0])" in text
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_output_behind_buffers_reads_them_crossed(deep_first):
+    deep, shallow = ("$_AND_", 10, 4, 100), ("$_NOT_", 2, 101)
+    if not deep_first:
+        deep, shallow = ("$_AND_", 10, 4, 101), ("$_NOT_", 2, 100)
+    core = block.dualrail(logic([("$_AND_", 2, 3, 10), deep, shallow], outputs=("y", "z")))
+    assert core.depth == 2
+    text = block.verilog(core, "case")
+    late = "z" if deep_first else "y"
+    for values in itertools.product([False, True], repeat=3):
+        rails = window(text, dict(zip("abc", values)))
+        assert (rails[f"{late}[0]"], rails[f"{late}_n[0]"]) == (not values[0], values[0])
+
+
+# unreadable netlists
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(MappingError, match="no such file"):
+        block.read_netlist(tmp_path / "none.json", "t")
+
+
+def test_garbled_netlist(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"modules": {"t": ')
+    with pytest.raises(MappingError, match="not a JSON netlist"):
+        block.read_netlist(path, "t")
+
+
+def test_missing_top(tmp_path):
+    path = tmp_path / "other.json"
+    path.write_text(json.dumps(netlist([("$_AND_", 2, 3, 100)], top="other")))
+    with pytest.raises(MappingError, match="no module t; it holds other"):
+        block.read_netlist(path, "t")
+
+
+@pytest.mark.parametrize("cells, message", [
+    ([("$_XOR_", 2, 3, 100)], r"cell c0 is \$_XOR_"),
+    ([("$_AND_", 2, "1", 100)], "constant '1'"),
+    ([("$_AND_", 2, 60, 100)], "net 60 has no driver"),
+    ([("$_AND_", 2, 101, 100), ("$_AND_", 100, 3, 101)], "combinational loop"),
+    ([("$_AND_", 2, 3, 100), ("$_OR_", 2, 3, 100)], "net 100 has two drivers"),
+])
+def test_netlists_the_mapper_refuses(cells, message):
+    with pytest.raises(MappingError, match=message):
+        logic(cells)
+
+
+def test_output_straight_from_an_input_fails():
+    with pytest.raises(MappingError, match="no gate between"):
+        block.dualrail(logic([("$_NOT_", 2, 100)]))
+
+
+def test_inout_port_fails():
+    data = netlist([("$_AND_", 2, 3, 100)])
+    data["modules"]["t"]["ports"]["a"]["direction"] = "inout"
+    with pytest.raises(MappingError, match="port a is inout"):
+        block.logic_of(data["modules"]["t"], "t", "case")
+
+
+def test_port_named_like_a_false_rail_fails():
+    with pytest.raises(MappingError, match="clash"):
+        block.dualrail(logic([("$_AND_", 2, 3, 100)], inputs=("a", "a_n", "c")))
+
+
+def test_missing_yosys(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MappingError, match="yosys is not on PATH"):
+        block.synthesize(ROOT / "block/sbox.v", "sbox", tmp_path / "n.json", tmp_path / "log")
+
+
+def test_row_cell_without_instance_is_named():
+    core = block.dualrail(logic([("$_AND_", 2, 3, 100)]))
+    assert block.missing_cells(core, ["TEL_AND2", "TEL_INV"]) == ["TEL_INV"]
+
+
+# the S-box
+
+@pytest.fixture(scope="module")
+def sbox(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("block")
+    netlist_path = block.synthesize(ROOT / "block/sbox.v", "sbox", folder / "sbox.json", folder / "synth.log")
+    core = block.dualrail(block.read_netlist(netlist_path, "sbox"))
+    verilog = folder / "sbox_tel.v"
+    verilog.write_text(block.verilog(core, "block/sbox.v"))
+    return core, verilog
+
+
+def test_garbled_table_is_refused(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(TABLE.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(ValueError, match="4 rows of 16"):
+        read_table(short)
+
+
+def test_s1_table_is_the_standard():
+    for row in S1:
+        assert sorted(row) == list(range(16))
+    # the standard's own example: 011011 gives row 1, column 13 and 0101
+    assert s1(0b011011) == 0b0101
+
+
+def test_every_cell_input_comes_from_the_level_below(sbox):
+    core, _ = sbox
+    for sink in core.instances + core.outputs:
+        for driver, _ in sink.inputs:
+            assert (0 if isinstance(driver, tuple) else driver.level) == sink.level - 1, sink.name
+    assert core.count("TEL_INV") > 0
+
+
+def test_fanout_stays_within_the_limit_and_rails_load_alike(sbox):
+    core, verilog = sbox
+    assert max(core.loads().values()) <= block.FANOUT
+    text = verilog.read_text()
+    loads = {}
+    for pin, net in re.findall(r"\.(A|A_N|B|B_N)\(([^)]*)\)", text):
+        loads[net] = loads.get(net, 0) + 1
+    for net, count in loads.items():
+        if net.endswith("_y"):
+            assert loads.get(net + "_n") == count, net
+        elif "_n[" not in net:
+            false = net.replace("[", "_n[")
+            assert loads.get(false) == count, net
+
+
+def simulate(verilog, top):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    models = [ROOT / "verilog" / f"{cell}.v" for cell in ("TEL_AND2", "TEL_INV")]
+    missing = [str(model) for model in models if not model.is_file()]
+    assert not missing, f"no cell model {', '.join(missing)}"
+    program = verilog.with_suffix(f".{top}.vvp")
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", f"-DDUT={top}", "-s", "sbox_core_tb", "-o", str(program), str(BENCH), str(verilog)]
+        + [str(model) for model in models],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def tel_order_errors(output):
+    seen = set()
+    errors = []
+    for line in output.splitlines():
+        if not line.startswith("vector"):
+            continue
+        match = LINE.match(line)
+        assert match, f"cannot read testbench line {line!r}"
+        e, k = int(match[1]), int(match[2])
+        seen.add((e, k))
+        discharged, waiting, window, settled = match.group(3, 4, 5, 6)
+        value = s1(e ^ k)
+        expected = f"{value << 4 | (~value & 15):02x}"
+        if (discharged, waiting, window, settled) != ("00", "00", expected, "ff"):
+            errors.append(f"e={e} k={k}: (s, s_n) {discharged} {waiting} {window} {settled}, "
+                          f"expected 00 00 {expected} ff")
+    missing = 4096 - len(seen)
+    assert missing == 0, f"the testbench printed {len(seen)} of 4096 vectors"
+    return errors
+
+
+@pytest.mark.parametrize("top", ["sbox_tel_core", "sbox_tel"])
+def test_core_computes_s1_in_tel_order(sbox, top):
+    _, verilog = sbox
+    errors = tel_order_errors(simulate(verilog, top))
+    assert not errors, f"{len(errors)} of 4096 vectors break S1 or TEL order, first {errors[0]}"
+
+
+def test_reader_of_the_testbench_output():
+    good = "\n".join(f"vector {e} {k} 00 00 {s1(e ^ k) << 4 | (~s1(e ^ k) & 15):02x} ff"
+                     for e in range(64) for k in range(64))
+    assert tel_order_errors(good) == []
+    assert len(tel_order_errors(good.replace("vector 0 0 00 00 e1 ff", "vector 0 0 00 00 e0 ff"))) == 1
+    with pytest.raises(AssertionError, match="4095 of 4096"):
+        tel_order_errors(good.replace("vector 0 0 00 00 e1 ff", ""))
+    with pytest.raises(AssertionError, match="cannot read"):
+        tel_order_errors(good.replace("vector 0 0 00 00 e1 ff", "vector 0 0 00 00 e1"))
+
+
+def test_build_fails_when_a_row_cell_has_no_instance(tmp_path, monkeypatch, capsys):
+    from tel import cells
+
+    monkeypatch.setattr(cells, "CELLS", {**cells.CELLS, "TEL_AND2": None, "TEL_DFFR": None})
+    assert block.main(["--rtl", str(ROOT / "block/sbox.v"), "--out", str(tmp_path)]) == 1
+    assert "row cells with no instance in sbox_tel: TEL_DFFR" in capsys.readouterr().err
+
+
+def test_netlist_is_identical_on_a_second_run(sbox, tmp_path):
+    assert block.main(["--rtl", str(ROOT / "block/sbox.v"), "--out", str(tmp_path)]) == 0
+    first = (tmp_path / "sbox_tel.v").read_text()
+    _, verilog = sbox
+    assert first.splitlines()[1:] == verilog.read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_gate_with_inputs_from_different_levels_is_refused(deep_first):
+    # a AND b meets c at the second gate, with c on either pin; the buffer on c is then bypassed
+    second = ("$_AND_", 10, 4, 100) if deep_first else ("$_AND_", 4, 10, 100)
+    core = block.dualrail(logic([("$_AND_", 2, 3, 10), second]))
+    last = next(instance for instance in core.instances if instance.cell == "TEL_AND2" and instance.level == 2)
+    pin = 1 if deep_first else 0
+    buffer, inverted = last.inputs[pin]
+    assert buffer.cell == "TEL_INV"
+    last.inputs[pin] = (buffer.inputs[0][0], inverted)
+    with pytest.raises(MappingError, match="not all from level 1"):
+        block.check_levels(core)
