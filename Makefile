@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views check test signoff sizing clean
+.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper clean
 
-all: gds
+all: gds block
 
 gds: build/.views
 
@@ -26,13 +26,37 @@ test: build/.views
 signoff: build/.views
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test sizing signoff
+check: test sizing and2-rails and2-keeper signoff
 
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
 	@mkdir -p build
-	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt 2>&1 || { tail -40 build/sizing.txt; false; },sizing)
+	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt 2>&1 && ! grep -q '^Error' build/sizing.txt || { tail -40 build/sizing.txt; false; },sizing)
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/sizing.txt
+
+# the extracted TEL_AND2 for its own testbenches
+build/extracted/TEL_AND2.spice: build/.views cells/TEL_AND2.cdl
+	$(call TIMED,$(SIGNOFF) extract signoff/tel.toml TEL_AND2,extract)
+
+# rail delays, output delta and wiring capacitance of the extracted TEL_AND2
+and2-rails: build/extracted/TEL_AND2.spice
+	@mkdir -p build/and2
+	$(call TIMED,ngspice -b benches/tel_and2_rails.sp > build/and2/rails.txt 2>&1 && ! grep -q '^Error' build/and2/rails.txt || { tail -40 build/and2/rails.txt; false; },and2-rails)
+	@sed -n -E '/^(typ|slow|calibration)_/p' build/and2/rails.txt
+
+# keeper of the extracted TEL_AND2 against charge sharing, noise and leakage
+and2-keeper: build/extracted/TEL_AND2.spice
+	@mkdir -p build/and2
+	$(call TIMED,ngspice -b benches/tel_and2_keeper.sp > build/and2/keeper.txt 2>&1 && ! grep -q '^Error' build/and2/keeper.txt || { tail -40 build/and2/keeper.txt; false; },and2-keeper)
+	@sed -n -E '/^(typ|slow|calibration)_/p' build/and2/keeper.txt
+
+# S-box block: yosys and the dual-rail mapper
+BLOCK_SOURCES := block/sbox.v tel/block.py $(wildcard tel/cells/*.py cells/*.toml)
+
+block: build/block/sbox_tel.v
+
+build/block/sbox_tel.v: $(BLOCK_SOURCES)
+	$(call TIMED,$(PYTHON) -m tel.block --rtl block/sbox.v --top sbox --out build/block,map)
 
 clean:
 	rm -rf build

@@ -17,22 +17,27 @@ python3 -m pip install -r requirements.txt && make
 make check
 ```
 
-The first command installs the Python packages and builds every cell's GDS
-and LEF into `build/`. The second runs the tests, the TEL_INV sizing
+The first command installs the Python packages and builds every cell's GDS,
+LEF and Verilog model and the routed S-box block into `build/`. The second
+runs the tests (the block's function test among them), the TEL_INV sizing
 testbench (`make sizing`, which checks its own measurements against closed
-forms first) and then `signoff run signoff/tel.toml` over the whole library. `bash .ci/run` does
-both, installs what is missing, prints `signoff/pending` and the time of
-each stage.
+forms first) and then `signoff run signoff/tel.toml` over the whole library
+and the block. `bash .ci/run` does both, installs what is missing, prints
+`signoff/pending` and the time of each stage.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 with gdstk and pytest | generator, LEF writer, tests |
+| Python 3.11 with gdstk and pytest | generator, LEF writer, dual-rail mapper, tests |
 | IHP SG13G2 under `$PDK_ROOT` | rule deck values, models, kit cells for abutment |
 | `signoff` | the project's sign-off: KLayout DRC, Magic and Netgen LVS, extraction, LEF, originality, abutment, logic, rebuilt views, faults |
 | ngspice 45 | the sizing testbench, and `signoff`'s simulations |
-| KLayout, Magic, Netgen | run by `signoff` |
+| Yosys | maps the S-box RTL to AND, OR and NOT for the dual-rail mapper |
+| Icarus Verilog | function test of the TEL core over all 4096 vectors |
+| OpenROAD | places and routes the block |
+| KLayout | merges the routed block with the cells' GDS; run by `signoff` for DRC |
+| Magic, Netgen | run by `signoff` |
 
 `signoff` is a tool the project needs and does not ship. Its last line is the
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -56,13 +61,15 @@ of TEL_INV are in `doc/tel_inv.rst`, the double-height template in
 |---|---|
 | tech/ | the rule table and the template values |
 | tel/ | the generator: rules, primitives, template, cells, views |
-| cells/ | CDL schematics, written apart from the layout |
+| cells/ | one definition a cell (pins, directions, functions) and the CDL schematics, written apart from the layout |
 | lef/ | generated LEF (TelSite and one file a cell), held to a fresh build |
-| verilog/ | behavioural models |
+| verilog/ | behavioural models, generated from the definitions |
+| block/ | S-box RTL, OpenROAD script, SDC, GDS merge |
 | benches/ | SPICE decks |
 | signoff/ | tel.toml, the locked tel.limits.toml, pending |
-| doc/ | template, cells, design review |
-| tests/ | pytest, tests/faults (planted faults for signoff) |
+| doc/ | template, cells, block, design review; doc/pins is generated |
+| tests/ | pytest, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted faults for signoff) |
 
-`make views` copies a fresh build of the LEF into `lef/`, where the rebuilt
-check of `signoff` compares it with the build.
+`make views` copies a fresh build of the LEF, the Verilog models and the
+documents' pin tables into `lef/`, `verilog/` and `doc/pins/`, where the
+rebuilt check of `signoff` compares them with the build.
