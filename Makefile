@@ -23,7 +23,7 @@ views: build/.views
 test: build/.views
 	$(call TIMED,$(PYTHON) -m pytest -q tests,test)
 
-signoff: build/.views
+signoff: build/.views build/block/6_final.gds
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
 check: test sizing and2-rails and2-keeper signoff
@@ -53,10 +53,22 @@ and2-keeper: build/extracted/TEL_AND2.spice
 # S-box block: yosys and the dual-rail mapper
 BLOCK_SOURCES := block/sbox.v tel/block.py $(wildcard tel/cells/*.py cells/*.toml)
 
-block: build/block/sbox_tel.v
+block: build/block/6_final.gds
 
 build/block/sbox_tel.v: $(BLOCK_SOURCES)
 	$(call TIMED,$(PYTHON) -m tel.block --rtl block/sbox.v --top sbox --out build/block,map)
+
+# place and route in OpenROAD, then one GDS with the kit's and the library's cells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_SOURCES := block/place_route.tcl block/route_report.tcl block/sbox.sdc lef/tel_site.lef
+
+build/block/6_final.odb: build/block/sbox_tel.v build/.views $(LAYOUT_SOURCES)
+	$(call TIMED,NETLIST=$< TOP=sbox_tel LEF_DIR=build/lef OUT_DIR=build/block openroad -exit -no_init block/place_route.tcl > build/block/place_route.log 2>&1 || { tail -40 build/block/place_route.log; false; },place_route)
+	@grep '^place_route:' build/block/place_route.log
+	@cat build/block/6_final.txt
+
+build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
+	$(call TIMED,$(KLAYOUT_PYTHON) block/merge_gds.py build/block/6_final.def $@ --top sbox_tel,merge)
 
 clean:
 	rm -rf build

@@ -7,12 +7,13 @@ findings, R1 to R12. The plan was changed for each of them. The review
 simulated stand-in domino stages rather than library cells, so its numbers
 give the size of each problem and are not figures of the library.
 
-Every finding must be covered by a test or run. The block, the study, the
-Liberty views, TEL_DFFR, the converters and the die are not built yet, so at
-this stage no covering test exists for any finding. The table names the test
-or run that is planned for each one, and the pending row that stands for it
-until that test exists. The rows are under the ``review:`` entry of the
-sign-off pending list, which CI prints.
+Every finding must be covered by a test or run. The routed S-box block on
+TEL_INV and TEL_AND2 now covers R3, and its mapper covers the balancing half
+of R1. The study, the Liberty views, TEL_DFFR, the converters and the die
+are not built yet, so the other findings have no covering test yet. The
+table names the test or run for each one, and the pending row that stands
+for it until that test exists. The rows are under the ``review:`` entry of
+the sign-off pending list, which CI prints.
 
 Findings
 --------
@@ -37,8 +38,10 @@ Findings
      - The dual-rail mapper balances depth with TEL_INV buffers and splits
        fanout. Delta is set at the slow corner from a rail-timing pass with
        the characterised delays. SR2TEL_X1 holds D for delta.
-     - Rail-timing pass with its test cases, and the block_order bench on
-       the extracted routed block.
+     - Balancing is covered by the mapper, which refuses a cell whose input
+       pairs come from different levels, and by its tests in
+       ``tests/test_block.py``. The rail-timing pass and the block_order
+       bench on the extracted routed block are still to come.
      - ``review:R1``
    * - R2. filler_placement can't place TEL_DECAP_MIM
      - major
@@ -57,8 +60,11 @@ Findings
        cell in the block.
      - The balancing buffers are TEL_INV. The block build fails if a row
        cell has no instance.
-     - Routed check of signoff, and the cell count of the block build.
-     - ``review:R3``
+     - Covered by the routed check of signoff on the block of TEL_INV and
+       TEL_AND2, and by the block build (``python -m tel.block``), which
+       fails when a row cell has no instance (tested in
+       ``tests/test_block.py``).
+     - none
    * - R4. Characterising in TEL order misses the arcs check
      - major
      - With A and B rising together the TEL_AND2 true rail is 11% to 39%
@@ -67,7 +73,9 @@ Findings
      - Arcs are characterised with the side inputs settled at their
        non-controlling values. The delta bench measures the
        simultaneous-arrival penalty and the delta budget carries it.
-     - Arcs check of signoff, and the delta bench.
+     - Arcs check of signoff, and the delta bench. The TEL_AND2 rails
+       testbench already measures the penalty on the extracted cell (8.5% at
+       typ, 8.7% at slow, 50 ps edges, 5 fF), but there is no Liberty yet.
      - ``review:R4``
    * - R5. The filtered and unfiltered blocks would route differently
      - major
@@ -154,7 +162,7 @@ Findings
 Found sound
 -----------
 
-The review also checked the points below and found them sound. Three of
+The review also checked the points below and found them sound. Four of
 them are covered by the project at this stage, and one estimate is not met.
 
 .. list-table::
@@ -180,17 +188,21 @@ them are covered by the project at this stage, and one estimate is not met.
    * - TelSite rows from ``-additional_sites`` start in R0, so double-height
        cells land only on row pairs with VSS at the bottom, and pdngen
        followpins put the right nets on mixed rows.
-     - not covered yet
+     - The routed S-box block (``block/place_route.tcl``), whose placement
+       is checked by ``check_placement`` and whose GDS passes the DRC and
+       LVS of the routed check of signoff.
    * - With the clock stopped high or low, every dynamic node is driven.
      - not covered yet
    * - A block run needs about 1.1 GB.
      - not covered yet
    * - TEL_INV fits in 5 to 6 sites and TEL_AND2 in about 6.
-     - Not met for TEL_INV, which is 7 sites wide (3.36 um, 25.40 um2 in
-       the sign-off figure TEL_INV.area_um2). The long keeper gate and the
-       break in the nMOS diffusion cost the extra site. The area budget of
-       6 times sg13g2_inv_1 (32.64 um2) still holds. TEL_AND2 is not drawn
-       yet.
+     - Not met. TEL_INV is 7 sites wide (3.36 um, 25.40 um2 in the sign-off
+       figure TEL_INV.area_um2). The long keeper gate and the break in the
+       nMOS diffusion cost the extra site. TEL_AND2 is 8 sites wide (3.84 um,
+       29.03 um2 in TEL_AND2.area_um2), because the false rail needs room
+       for the A_N and B_N pin strips beside its two footers. Both area
+       budgets hold: 6 times sg13g2_inv_1 (32.64 um2) and 2.5 times
+       sg13g2_and2_1 plus sg13g2_or2_1 (45.36 um2).
 
 Cases read from the plan
 ------------------------
@@ -286,3 +298,57 @@ value.
 Y must hold the decoded bit through CLK low until the next evaluation
 decides it, with a hold time after CLK rises. A bench with a kit flip-flop
 samples Y.
+
+Review of the next three issues
+-------------------------------
+
+Before TEL_AND2, the Liberty views and SR2TEL_X1 were started, the plan and
+those three pieces of work were read once more, with small Icarus, signoff
+and Yosys probes. Five more cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 30 14
+
+   * - Case
+     - Fix
+     - Covered by
+     - Pending row
+   * - T1. The block's function test goes blind behind SR2TEL_X1, whose
+       Verilog gives Y = Y_N = CLK and keeps its order in specify delays
+     - The mapper writes the TEL core as a module of its own with pair
+       ports. The zero-delay TEL-order test and the mapper fault stay on the
+       core. The wrapper gets a test that reads the bit stored in each
+       TEL_DFFR model.
+     - The core half: ``test_core_computes_s1_in_tel_order`` on
+       ``sbox_tel_core`` over all 4096 vectors, and the ``mapper_or_rails``
+       fault, which must fail it. The wrapper's test comes with TEL_DFFR.
+     - ``review:T1``
+   * - T2. The lowered-spacing proof was not per cell
+     - One fault entry for each drawn cell with ``fails = "drc:CELL"``, on a
+       spacing that the cell uses at its minimum, and a pending row for each
+       cell not drawn yet.
+     - The faults ``rule_spacing_tel_inv`` and ``rule_spacing_tel_and2``,
+       both on M1.b, which both cells use at its minimum. The rows
+       ``release1:fault:rule_spacing:*`` stand for the cells still to come.
+     - none
+   * - T3. SR2TEL's setup of D was unchecked and its hold bench expected the
+       wrong failure
+     - Setup and hold are benched at their Liberty values and 30% short of
+       each, a row each, expecting a wrong order for the short setup and a
+       short margin for the short hold.
+     - Not built yet. It comes with SR2TEL_X1.
+     - ``review:T3``
+   * - T4. The budgets did not close
+     - About 2 minutes of characterisation for the two central cells,
+       printed cell by cell, and budget lines that add up to 55 minutes with
+       a line for the small stages.
+     - Not built yet. ``.ci/run`` prints the time of each stage, but there is
+       no characterisation stage yet.
+     - ``review:T4``
+   * - T5. The rails-swap patch could stop being caught
+     - The patch swaps which output inverter drives each pin, in the device
+       lines and the layout labels, and keeps every port list. A test
+       asserts the patched CDL's port order.
+     - Not built yet. It comes with SR2TEL_X1.
+     - ``review:T5``

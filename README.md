@@ -49,11 +49,45 @@ is not signed off yet.
 | cell | function (CLK high) | size | area | against the kit |
 |---|---|---|---|---|
 | TEL_INV | Y = CLK & A_N, Y_N = CLK & A | 7 sites, 3.36 by 7.56 um | 25.40 um2 | 4.67 times sg13g2_inv_1 (5.44 um2), budget 6 times |
+| TEL_AND2 | Y = CLK & A & B, Y_N = CLK & (A_N \| B_N) | 8 sites, 3.84 by 7.56 um | 29.03 um2 | 1.60 times sg13g2_and2_1 plus sg13g2_or2_1 (18.14 um2), budget 2.5 times |
 
-The area is the figure TEL_INV.area_um2 of `signoff run signoff/tel.toml`
-on 2026-12-20 (build/signoff/tel/report.json). The circuit, sizes and layout
-of TEL_INV are in `doc/tel_inv.rst`, the double-height template in
-`doc/cell_template.rst`.
+The areas are the figures TEL_INV.area_um2 and TEL_AND2.area_um2 of
+`signoff run signoff/tel.toml` on 2026-12-20 (build/signoff/tel/report.json).
+The circuits, sizes and layouts are in `doc/tel_inv.rst` and
+`doc/tel_and2.rst`, the double-height template in `doc/cell_template.rst`.
+
+The rail delays of the extracted TEL_AND2 at the slow corner
+(slow_1p08V_125C, 50 ps input edges, 5 fF a rail) come from `make
+and2-rails` (`benches/tel_and2_rails.sp`) on 2026-12-20.
+
+| arc, side input settled | true rail (ps) | false rail (ps) |
+|---|---|---|
+| A to Y, against A_N to Y_N | 169.7 | 176.3 |
+| B to Y, against B_N to Y_N | 175.1 | 175.6 |
+| both inputs together | 184.4 | 124.8 |
+
+With the side input settled the two rails lie within 7 ps of each other.
+When both input pairs arrive together, as they do in a depth-balanced block,
+the true rail is 59.6 ps slower than the false rail, so an AND whose output
+is 1 (or an OR whose output is 0) passes on a delta about 60 ps shorter. The
+delta study still has to add this loss up along the block's paths.
+
+## Block
+
+The S-box block (the key XOR and S-box 1 of DES, six bits E and six key
+bits K) is mapped onto TEL_AND2 and TEL_INV by `python -m tel.block`, placed
+and routed by OpenROAD and judged by the routed check of `signoff`. Its
+design is in `doc/block.rst`. The figures come from `make block` on
+2026-12-20 (build/block/mapping.txt and build/block/6_final.txt).
+
+| figure | value |
+|---|---|
+| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers) |
+| depth | 12 levels of TEL_AND2 |
+| largest fanout | 6, the mapper's limit |
+| core | 120.48 by 120.96 um, 14573 um2 |
+| utilisation | 0.495 (7207 um2 of cells, fill aside) |
+| routed wire | 12873 um on Metal2 to Metal4 |
 
 ## Repository
 
