@@ -46,6 +46,14 @@ def frame(canvas, width, ntap_gaps=()):
     canvas.rect("prBoundary", 0.0, 0.0, width, top)
 
 
+def clocked_frame(canvas, width, clock, length, n_low):
+    """The frame with one CLK gate line through both rows and a gap for it in the well tap."""
+    rules = canvas.rules
+    frame(canvas, width, [(clock - length / 2 - rules["Gat.d"], clock + length / 2 + rules["Gat.d"])])
+    top = 2 * canvas.template["row_height"]
+    primitives.gate(canvas, clock, length, n_low - rules["Gat.c"], top - n_low + rules["Gat.c"])
+
+
 def _tap_strip(canvas, x0, x1, y0, y1, gaps):
     rules, template = canvas.rules, canvas.template
     pieces = []

@@ -20,11 +20,8 @@ FALSE_RAIL = {"A_N": "A", "Y": "Y_N", "DYN": "DYN_N", "FOOT": "FOOT_N"}
 def draw_cell(rules, template):
     canvas = draw.Canvas(rules, template, NAME)
     at = _plan(rules, template)
-    frame.frame(canvas, at.width, [(at.clock - L / 2 - rules["Gat.d"], at.clock + L / 2 + rules["Gat.d"])])
-
-    # CLK gate runs through both rows and the gap in the well tap
+    frame.clocked_frame(canvas, at.width, at.clock, L, at.n_low)
     row = template["row_height"]
-    draw.gate(canvas, at.clock, L, at.n_low - rules["Gat.c"], 2 * row - at.n_low + rules["Gat.c"])
 
     for half_cell in (canvas, canvas.mirrored(row, FALSE_RAIL)):
         _draw_rail(half_cell, at)
