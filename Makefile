@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper clean
+.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper order-check clean
 
 all: gds block
 
@@ -26,7 +26,7 @@ test: build/.views
 signoff: build/.views build/block/6_final.gds
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test sizing and2-rails and2-keeper signoff
+check: test sizing and2-rails and2-keeper signoff order-check
 
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
@@ -49,6 +49,10 @@ and2-keeper: build/extracted/TEL_AND2.spice
 	@mkdir -p build/and2
 	$(call TIMED,ngspice -b benches/tel_and2_keeper.sp > build/and2/keeper.txt 2>&1 && ! grep -q '^Error' build/and2/keeper.txt || { tail -40 build/and2/keeper.txt; false; },and2-keeper)
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/and2/keeper.txt
+
+# second simulation of one point of the order bench, against the values of the last signoff run
+order-check: build/extracted/TEL_AND2.spice
+	$(call TIMED,$(PYTHON) -m tel.order_check,order-check)
 
 # S-box block: yosys and the dual-rail mapper
 BLOCK_SOURCES := block/sbox.v tel/block.py $(wildcard tel/cells/*.py cells/*.toml)

@@ -1,0 +1,415 @@
+Order bench
+===========
+
+The order bench proves the time order of the TEL rails of TEL_INV and
+TEL_AND2. For every legal input vector it checks that the output rail that
+rises first is the one the cell's function selects, and it measures how far
+the late rail trails the asserted one. It also gives the loss of delta
+through each gate when both asserted inputs arrive together, and the charge
+that each cell draws from VDD in one cycle. signoff runs it as the
+``[[bench]]`` named ``order`` on the extracted netlists, at
+typ_1p20V_25C and slow_1p08V_125C, and 30 more times at the typical corner
+with mismatch.
+
+The deck is ``benches/order.sp``. It simulates every case at once, each cell
+instance with its own input sources and its own VDD source, and prints the
+50% crossing times and the supply charge of each case. The post script
+``python3 -m tel.order`` reads them from the run's log, picks the worst
+case of each cell and prints the figures.
+
+Cases
+-----
+
+An input pair is asserted as 1 when its true rail rises first. The cell's
+function, read from the cell definition, selects the output rail that rises
+first: the one that is high while CLK and only the asserted input rails are
+high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 38 16
+
+   * - Cell
+     - Vectors
+     - Arrival of the input pairs
+     - Cases
+   * - TEL_INV
+     - A = 0, 1
+     - one pair
+     - 2
+   * - TEL_AND2
+     - (A, B) = (0, 0), (0, 1), (1, 0), (1, 1)
+     - aligned; A first by 10% and 20% of delta; B first by 10% and 20% of
+       delta
+     - 20
+
+A skewed pair keeps its own delta and is shifted as a whole, so both of its
+rails arrive later by the same time.
+
+Stimulus
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - input delta, typ_1p20V_25C / slow_1p08V_125C
+     - 300 ps / 500 ps
+   * - largest skew between the pairs of TEL_AND2
+     - 20% of delta: 60 ps / 100 ps
+   * - clock
+     - 3 ns period, 1.5 ns high, two cycles
+   * - asserted rail of the first pair
+     - rises 100 ps after CLK starts to rise
+   * - every input rail
+     - falls 100 ps after CLK starts to fall
+   * - edges (CLK and inputs)
+     - 50 ps, linear, 0 to 100%
+   * - load
+     - 5 fF on each output rail
+   * - crossing threshold
+     - 50% of VDD, for inputs and outputs
+   * - measured cycle
+     - the second; the first settles the internal nets (the node between
+       the series devices of TEL_AND2 keeps its charge from one cycle to
+       the next)
+   * - charge window
+     - one clock period, from a quarter period before the second CLK rise
+   * - time step
+     - 10 ps at most
+
+The deck can tell the corner only by its supply. It applies 300 ps of delta
+at 1.2 V and 500 ps below 1.14 V. The post script holds the applied delta of
+every pair to the corner's estimate within 0.5 ps, and the skew of every
+case to its stated fraction, so a supply swept away from a corner, or a
+case wired to the wrong skew, stops the run.
+
+The charge is the integral of the current from each case's own VDD source
+over the window. It contains everything that the cell and its loads take
+from VDD, and none of the charge that the ideal CLK and input sources
+deliver.
+
+Measurement
+-----------
+
+The deck contains a calibration case made of ideal parts whose answers are
+closed forms. Its Y and Y_N are RC stages (10 kohm and 14 kohm into 10 fF)
+behind 1 ps steps 230 ps apart, so the late rail trails the asserted one by
+230 ps plus 4 kohm times 10 fF times ln 2 (257.7 ps). A current sink draws
+20 uA for 1 ns from its supply in the measured cycle (20 fC) and twice that
+in the first cycle, and the steps of the first cycle are spaced differently,
+so that a figure taken from the wrong cycle or outside the window is far off.
+Its input pairs come from the same sources as the cells', with pair B 20% of
+delta late. The post script computes the margin, charge, delta and skew of
+this case with the same code as for the cells and stops the run if any is
+more than 2% from its closed form.
+
+A crossing that is not found leaves its measurement without a value. The
+post script then exits with an error that names the case and the rail, and
+signoff counts the run as void, so every row of the bench goes unmeasured
+and fails. A value that cannot be read, or a closed form that the deck did
+not print, stops the post script in the same way. A copy of the deck that
+asked for a second crossing after the second CLK rise was run once this way
+and gave no value at the typical corner or in any of the 30 samples.
+
+Figures, per cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Definition
+   * - ``wrong_orders_inv``, ``wrong_orders_and2``
+     - cases whose late rail does not cross after the asserted rail (equal
+       times count as wrong); ``wrong_orders`` is their sum
+   * - ``margin_inv_ps``, ``margin_and2_ps``
+     - least over the cases of the late rail's crossing less the asserted
+       rail's; ``_pct`` is the same in percent of the applied delta
+   * - ``shrink_inv_ps``, ``shrink_and2_ps``
+     - greatest over the aligned cases of the input delta less the output
+       margin; ``_pct`` in percent of the applied delta
+   * - ``charge_inv_V_fc``, ``charge_and2_AB_fc``
+     - charge from VDD over one cycle, aligned case of each vector
+   * - ``charge_spread_inv_fc``, ``charge_spread_and2_fc``
+     - greatest less least of these charges over the cell's vectors
+   * - ``margin_CASE_ps``
+     - margin of each case
+
+Limits
+------
+
+The bench applies each corner's first delta estimate from the plan, 300 ps
+at the typical corner and 500 ps at the slow one. The margin and shrink
+rows are in percent of that delta, so one limit holds at both corners.
+
+Skew. In a depth-balanced block every gate's input pairs come from the same
+level, so the spread between them is the difference between the asserted
+rail delays of their drivers. On the extracted TEL_AND2 those range from
+81.2 to 117.3 ps at the typical corner and from 124.8 to 184.4 ps at the
+slow one (both parallel inputs together against both series inputs
+together, see TEL_AND2, Figures), a spread of 36.1 ps and 59.6 ps, which is
+12% of delta at each corner. The bench covers up to 20% (60 ps and 100 ps),
+which leaves room for wire and fanout differences of one level. The design
+review's rail-timing model of the balanced block (Review of the next three
+issues) kept its order while the rails stayed within about 60 ps of each
+other at the slow corner, and kept only 14 ps of margin at 110 ps, so a
+larger spread is a fault of the block, not of the gate. The
+rail-timing pass and the delta study must keep every gate inside this
+range.
+
+Margin, min 60%. When the output of TEL_AND2 is 1, the asserted output
+follows the later asserted input and the late output the earlier late input,
+so the output delta is the input delta less the spread (emery-trace
+architecture, Encoding).
+The largest skew takes 20% of delta. A further 20% is allowed for the
+gate's own loss. The second review of the plan (case S1) found 22 to 78 ps lost
+a level at the slow corner, at most 16% of 500 ps, and 20% covers its
+largest case.
+60% is 180 ps at the typical corner and 300 ps at the slow one.
+
+Shrink, max 20%. The same allowance for one gate's own loss, 60 ps at the
+typical corner and 100 ps at the slow one. The loss accumulated over the
+levels of a block is the delta study's row, not this one.
+
+Wrong orders, max 0, at both corners and in each of the 30 mismatch
+samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 16 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+   * - order_wrong_tel_inv
+     - order.wrong_orders_inv
+     - max 0
+     -
+   * - order_wrong_tel_and2
+     - order.wrong_orders_and2
+     - max 0
+     -
+   * - order_wrong_mismatch
+     - order.wrong_orders
+     - max 0
+     - 30
+   * - order_margin_tel_inv
+     - order.margin_inv_pct
+     - min 60
+     -
+   * - order_margin_tel_and2
+     - order.margin_and2_pct
+     - min 60
+     -
+   * - order_shrink_tel_inv
+     - order.shrink_inv_pct
+     - max 20
+     -
+   * - order_shrink_tel_and2
+     - order.shrink_and2_pct
+     - max 20
+     -
+
+The margins in ps, the margin of TEL_AND2 at (1, 1) aligned and every charge
+figure are recorded by rows with ``stretch = true`` and a bound of at least
+0, which gate nothing. The charge rows serve the datasheets.
+
+Results
+-------
+
+The figures come from ``signoff run build/order/order_probe.toml -j 2
+--only spec`` on 2026-12-20, a copy of the sign-off configuration with the
+rows of this bench added, on the netlists that signoff extracted from the
+current layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - applied delta / largest skew (ps)
+     - 300 / 60
+     - 500 / 100
+   * - wrong orders, TEL_INV / TEL_AND2
+     - 0 / 0
+     - 0 / 0
+   * - least margin, TEL_INV (ps)
+     - 299.3 (99.8%)
+     - 497.8 (99.6%)
+   * - least margin, TEL_AND2 (ps)
+     - 236.6 (78.9%)
+     - 395.9 (79.2%)
+   * - case of the least margin, TEL_AND2
+     - (1, 1), A first by 20%
+     - (1, 1), A first by 20%
+   * - shrink, TEL_INV (ps)
+     - 0.7 (0.2%)
+     - 2.2 (0.4%)
+   * - shrink, TEL_AND2, at (1, 1) (ps)
+     - 34.6 (11.5%)
+     - 56.9 (11.4%)
+   * - charge per cycle, TEL_INV, A = 0 / 1 (fC)
+     - 35.133 / 35.133
+     - 31.591 / 31.591
+   * - charge per cycle, TEL_AND2, (0, 0) / (0, 1) (fC)
+     - 40.092 / 40.375
+     - 35.810 / 36.039
+   * - charge per cycle, TEL_AND2, (1, 0) / (1, 1) (fC)
+     - 40.341 / 40.081
+     - 36.040 / 35.814
+   * - charge spread, TEL_INV / TEL_AND2 (fC)
+     - 0.000 / 0.294
+     - 0.000 / 0.230
+
+Margin of each TEL_AND2 case, late less asserted output rail (ps):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - (A, B), corner
+     - aligned
+     - A first 10%
+     - A first 20%
+     - B first 10%
+     - B first 20%
+   * - (0, 0), typ
+     - 333.3
+     - 345.5
+     - 362.2
+     - 341.8
+     - 358.8
+   * - (0, 1), typ
+     - 296.9
+     - 296.9
+     - 296.9
+     - 297.2
+     - 297.3
+   * - (1, 0), typ
+     - 301.1
+     - 301.6
+     - 301.5
+     - 301.1
+     - 301.0
+   * - (1, 1), typ
+     - 265.4
+     - 253.7
+     - 236.6
+     - 257.4
+     - 240.1
+   * - (0, 0), slow
+     - 553.5
+     - 574.2
+     - 601.5
+     - 568.4
+     - 596.3
+   * - (0, 1), slow
+     - 493.2
+     - 493.2
+     - 493.2
+     - 493.8
+     - 494.3
+   * - (1, 0), slow
+     - 499.6
+     - 500.3
+     - 500.9
+     - 499.6
+     - 499.5
+   * - (1, 1), slow
+     - 443.1
+     - 423.1
+     - 395.9
+     - 428.8
+     - 401.0
+
+At (1, 1) with the pairs aligned the gate loses 34.6 ps at the typical
+corner and 56.9 ps at the slow one, because the series stack is slow and the
+parallel branches fast when both inputs arrive together. With a skew of 20%
+the margin is the input delta less the skew to within 4.1 ps, as the
+encoding rule says, and at 10% part of the simultaneous-arrival loss
+remains. At (0, 0) the window widens by about the skew.
+A first by 20% is 3.5 ps worse than B first at the typical corner, because B
+is the input next to the footer (see TEL_AND2, Order of the series stack).
+
+Over the 30 mismatch samples at the typical corner no case had a wrong
+order. The post logs of those runs give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure over 30 samples, typ_1p20V_25C
+     - least
+     - greatest
+   * - least margin, TEL_INV (ps)
+     - 293.2
+     - 303.7
+   * - least margin, TEL_AND2 (ps)
+     - 231.3
+     - 239.2
+   * - shrink, TEL_AND2 (ps)
+     - 29.1
+     - 38.8
+   * - charge spread, TEL_INV / TEL_AND2 (fC)
+     - 0.003 / 0.075
+     - 0.471 / 0.697
+
+The time step is bounded at 10 ps to fit the run time. An earlier form of
+the deck with a 4 ns clock, run at 1 ps and at 10 ps, differed by at most
+0.35 ps in any crossing, 0.3% in any charge and 0.004 fC in the charge spread
+of TEL_AND2. The present deck at 5 ps and at 10 ps differs by at most
+0.25 ps, 0.07 fC and 0.009 fC.
+
+Second simulation
+-----------------
+
+signoff does not simulate the order margin or the charge again, so one
+point of each is checked by a separately written simulation:
+``python3 -m tel.order_check`` (``make order-check``). It writes its own
+plain ngspice deck for the extracted TEL_AND2 from ``signoff extract``, at
+the typical corner, with (A, B) = (1, 1) and both pairs aligned. Its
+stimulus is built from pulse sources with a 5 ns clock, and it measures the
+third cycle: the margin with one trigger-to-target measurement from Y to
+Y_N, the charge as the mean supply current over one period times the period.
+It then reads the bench's rows order_margin_tel_and2_11_aligned and
+order_charge_tel_and2_11 at typ_1p20V_25C from the values table of the
+signoff run, and fails if either differs from its own figure by more than
+2%. The figures below come from ``python3 -m tel.order_check --values
+build/signoff/order_probe/spec/values.csv`` on 2026-12-20, against the run
+named under Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - typ_1p20V_25C, (1, 1) aligned
+     - order bench
+     - second simulation
+     - difference
+   * - margin (ps)
+     - 265.41
+     - 265.36
+     - 0.02%
+   * - charge per cycle (fC)
+     - 40.081
+     - 40.130
+     - 0.12%
+
+A swapped pair of output rails turns the margin to about -265 ps, 200% away,
+and a factor of 2 in either figure is 50% or 100% away, so both fall far
+outside 2%. The tests of the comparison hold it at just inside and just
+past 2% in both directions, and at a swapped rail and a factor of 2.
+
+Run time
+--------
+
+On 2 workers the spec check took 174 s for both corners and the 30 samples,
+including signoff's extraction of both cells. One run of the deck takes
+about 10 s. The second simulation takes about 4 s, the post script well
+under 1 s.

@@ -1,0 +1,119 @@
+import pytest
+
+from tel import order_check
+
+SECOND = {"margin": 265.4, "charge": 40.13}
+
+
+def values_csv(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},extracted" for row, where, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def both(margin="265.446", charge="40.1056", corner="typ_1p20V_25C"):
+    return [
+        ("order_margin_tel_and2_11_aligned", corner, margin, "ps"),
+        ("order_margin_tel_and2_11_aligned", "slow_1p08V_125C", "440.1", "ps"),
+        ("order_charge_tel_and2_11", corner, charge, "fC"),
+        ("order_charge_tel_and2_11", "slow_1p08V_125C", "35.85", "fC"),
+    ]
+
+
+def test_bench_values_at_the_typical_corner(tmp_path):
+    assert order_check.read_bench(values_csv(tmp_path, both())) == {"margin": 265.446, "charge": 40.1056}
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(order_check.CheckError, match="values.csv is missing"):
+        order_check.read_bench(tmp_path / "values.csv")
+
+
+def test_missing_row_fails(tmp_path):
+    rows = [row for row in both() if row[0] != "order_charge_tel_and2_11"]
+    with pytest.raises(order_check.CheckError, match="no value of order_charge_tel_and2_11 at typ_1p20V_25C"):
+        order_check.read_bench(values_csv(tmp_path, rows))
+
+
+def test_row_only_at_another_corner_fails(tmp_path):
+    rows = [row for row in both() if not (row[0] == "order_margin_tel_and2_11_aligned" and row[1] == "typ_1p20V_25C")]
+    with pytest.raises(order_check.CheckError, match="no value of order_margin_tel_and2_11_aligned"):
+        order_check.read_bench(values_csv(tmp_path, rows))
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(order_check.CheckError, match="cannot read 'n/a'"):
+        order_check.read_bench(values_csv(tmp_path, both(charge="n/a")))
+
+
+def test_file_without_columns_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("order_charge_tel_and2_11 40.1\n")
+    with pytest.raises(order_check.CheckError, match="no row, where and value columns"):
+        order_check.read_bench(path)
+
+
+@pytest.mark.parametrize(
+    "margin, charge, agree",
+    [
+        (265.4 * 1.019, 40.13, True),
+        (265.4 * 0.981, 40.13, True),
+        (265.4 * 1.021, 40.13, False),
+        (265.4 * 0.979, 40.13, False),
+        (265.4, 40.13 * 1.021, False),
+        (265.4, 40.13 * 0.979, False),
+    ],
+)
+def test_agreement_at_two_percent(margin, charge, agree):
+    _, result = order_check.compare(SECOND, {"margin": margin, "charge": charge})
+    assert result is agree
+
+
+@pytest.mark.parametrize(
+    "bench",
+    [
+        {"margin": -265.4, "charge": 40.13},
+        {"margin": 2 * 265.4, "charge": 40.13},
+        {"margin": 265.4 / 2, "charge": 40.13},
+        {"margin": 265.4, "charge": 2 * 40.13},
+        {"margin": 265.4, "charge": 40.13 / 2},
+    ],
+)
+def test_swapped_rail_or_factor_of_two_disagrees(bench):
+    lines, result = order_check.compare(SECOND, bench)
+    assert result is False
+    assert any("differs by more than 2%" in line for line in lines)
+
+
+def test_second_simulation_log_is_read():
+    assert order_check.read_second("second_margin = 265.363\nsecond_charge = 40.13\n") == {"margin": 265.363, "charge": 40.13}
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        ("second_margin = 265.363\n", "printed no charge"),
+        ("second_margin = 26x5\nsecond_charge = 40.13\n", "cannot read a number"),
+        ("Error: measure  late_less_asserted  (TRIG) : out of interval\nsecond_charge = 40.13\n", "ngspice: Error"),
+    ],
+)
+def test_second_simulation_log_faults(log, message):
+    with pytest.raises(order_check.CheckError, match=message):
+        order_check.read_second(log)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(order_check.CheckError, match="TEL_AND2.spice is missing"):
+        order_check.simulate(tmp_path / "TEL_AND2.spice", tmp_path / "work", tmp_path)
+
+
+def test_kit_of_another_name_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(order_check.CheckError, match="no ihp-sg13g2 ngspice models"):
+        order_check.kit_root()
+
+
+def test_main_fails_without_the_bench_values(tmp_path, capsys):
+    assert order_check.main(["--values", str(tmp_path / "values.csv"), "--work", str(tmp_path / "work")]) == 1
+    assert "run signoff run signoff/tel.toml first" in capsys.readouterr().err

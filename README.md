@@ -72,6 +72,13 @@ the true rail is 59.6 ps slower than the false rail, so an AND whose output
 is 1 (or an OR whose output is 0) passes on a delta about 60 ps shorter. The
 delta study still has to add this loss up along the block's paths.
 
+The order bench (`benches/order.sp` with its post script `tel/order.py`,
+described in `doc/order_bench.rst`) runs inside `signoff run` on the
+extracted cells at both corners and over 30 mismatch samples. It counts
+wrong rail orders and measures the least margin, the delta shrink and the
+charge per cycle. `make order-check` then compares one point of it with a
+second simulation written apart (`tel/order_check.py`).
+
 ## Block
 
 The S-box block (the key XOR and S-box 1 of DES, six bits E and six key
