@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper order-check clean
+.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper order-check characterise clean
 
 all: gds block
 
@@ -15,15 +15,16 @@ build/.views: $(SOURCES)
 	@touch $@
 
 # copy the freshly built views into the committed ones
-views: build/.views
+views: build/.views build/.specify
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	mkdir -p doc/pins && cp build/doc/pins/*.rst doc/pins/
+	mkdir -p lib && cp build/lib/*.lib lib/
 
 test: build/.views
 	$(call TIMED,$(PYTHON) -m pytest -q tests,test)
 
-signoff: build/.views build/block/6_final.gds
+signoff: build/.views build/.specify build/block/6_final.gds
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
 check: test sizing and2-rails and2-keeper signoff order-check
@@ -34,9 +35,23 @@ sizing:
 	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt 2>&1 && ! grep -q '^Error' build/sizing.txt || { tail -40 build/sizing.txt; false; },sizing)
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/sizing.txt
 
-# the extracted TEL_AND2 for its own testbenches
-build/extracted/TEL_AND2.spice: build/.views cells/TEL_AND2.cdl
-	$(call TIMED,$(SIGNOFF) extract signoff/tel.toml TEL_AND2,extract)
+# the extracted cells, for the characteriser and the cells' own testbenches
+build/extracted/%.spice: build/.views cells/%.cdl
+	$(call TIMED,$(SIGNOFF) extract signoff/tel.toml $*,extract)
+
+# Liberty at typ and slow from the extracted cells, then the Verilog delays from the typical one
+CHARACTERISED := TEL_INV TEL_AND2
+CHARACTERISE_SOURCES := $(wildcard tel/characterise/*.py) signoff/tel.limits.toml
+
+characterise: build/.lib
+
+build/.lib: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISE_SOURCES)
+	$(call TIMED,$(PYTHON) -m tel.characterise $(CHARACTERISED) --workers 2,characterise)
+	@touch $@
+
+build/.specify: build/.lib build/.views tel/specify.py tel/definition.py
+	$(PYTHON) -m tel.specify $(CHARACTERISED) --lib build/lib/tel_typ_1p20V_25C.lib --out build/verilog
+	@touch $@
 
 # rail delays, output delta and wiring capacitance of the extracted TEL_AND2
 and2-rails: build/extracted/TEL_AND2.spice

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tel import build, primitives, rules, views
+from tel import build, primitives, rules, specify, views
 from tel.cells import CELLS, tel_inv
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ def test_gds_is_identical_on_a_second_run(tmp_path):
 
 @pytest.mark.parametrize("built, committed, pattern", [
     ("lef", "lef", "*.lef"),
-    ("verilog", "verilog", "*.v"),
     ("pins", "doc/pins", "*.rst"),
 ])
 def test_committed_views_equal_a_fresh_build(tmp_path, built, committed, pattern):
@@ -33,6 +32,14 @@ def test_committed_views_equal_a_fresh_build(tmp_path, built, committed, pattern
     assert len(files) >= len(CELLS)
     for path in files:
         assert filecmp.cmp(path, ROOT / committed / path.name, shallow=False), path.name
+
+
+def test_committed_verilog_is_the_specify_build(tmp_path):
+    specify.write(sorted(CELLS), ROOT / "lib/tel_typ_1p20V_25C.lib", tmp_path, "tel_typ_1p20V_25C.lib")
+    files = sorted(tmp_path.glob("*.v"))
+    assert len(files) == len(CELLS)
+    for path in files:
+        assert filecmp.cmp(path, ROOT / "verilog" / path.name, shallow=False), path.name
 
 
 def test_every_signal_pin_reaches_a_track(table):

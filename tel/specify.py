@@ -1,0 +1,277 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import definition as cell_definition
+
+GENERATOR = "python -m tel.specify"
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+# the table point that the Verilog delays are taken at (ns, pF)
+SLEW = 0.05
+LOAD = 0.005
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def named(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def _tokens(text, source):
+    position = 0
+    line = 1
+    tokens = []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                break
+            raise LibertyError(f"{source}:{line}: cannot read {text[position:position + 20]!r}")
+        line += text.count("\n", position, match.start())
+        if match.group(2):
+            tokens.append((match.group(2)[1:-1], line, True))
+        elif not (match.group(1) or match.group(4)):
+            tokens.append((match.group(3) or match.group(5), line, False))
+        line += text.count("\n", match.start(), match.end())
+        position = match.end()
+    return tokens
+
+
+def parse(text, source="liberty"):
+    """The top group of a Liberty file, read strictly: anything unexpected is an error."""
+    tokens = _tokens(text, source)
+    if not tokens:
+        raise LibertyError(f"{source}: empty")
+    group, index = _group(tokens, 0, source)
+    if index != len(tokens):
+        raise LibertyError(f"{source}:{tokens[index][1]}: text after the library group")
+    return group
+
+
+def _expect(tokens, index, value, source):
+    if index >= len(tokens):
+        raise LibertyError(f"{source}: ends where {value!r} was expected")
+    token, line, quoted = tokens[index]
+    if token != value or quoted:
+        raise LibertyError(f"{source}:{line}: {token!r} where {value!r} was expected")
+    return index + 1
+
+
+def _arguments(tokens, index, source):
+    index = _expect(tokens, index, "(", source)
+    values = []
+    while True:
+        if index >= len(tokens):
+            raise LibertyError(f"{source}: ends inside parentheses")
+        token, _, quoted = tokens[index]
+        if token == ")" and not quoted:
+            return values, index + 1
+        if token == "," and not quoted:
+            index += 1
+            continue
+        values.append(token)
+        index += 1
+
+
+def _group(tokens, index, source):
+    kind, line, _ = tokens[index]
+    arguments, index = _arguments(tokens, index + 1, source)
+    index = _expect(tokens, index, "{", source)
+    group = Group(kind, arguments)
+    while True:
+        if index >= len(tokens):
+            raise LibertyError(f"{source}: group {kind} from line {line} is not closed")
+        name, here, quoted = tokens[index]
+        if name == "}" and not quoted:
+            return group, index + 1
+        if index + 1 >= len(tokens):
+            raise LibertyError(f"{source}:{here}: {name!r} ends the file")
+        following = tokens[index + 1][0]
+        if following == ":":
+            if index + 2 >= len(tokens):
+                raise LibertyError(f"{source}:{here}: attribute {name} has no value")
+            group.attributes[name] = tokens[index + 2][0]
+            index = _expect(tokens, index + 3, ";", source)
+        elif following == "(":
+            arguments, after = _arguments(tokens, index + 1, source)
+            if after < len(tokens) and tokens[after][0] == "{":
+                child, index = _group(tokens, index, source)
+                group.groups.append(child)
+            else:
+                group.complex[name] = arguments
+                index = _expect(tokens, after, ";", source)
+        else:
+            raise LibertyError(f"{source}:{here}: {name!r} is neither an attribute nor a group")
+
+
+def numbers(text, source):
+    try:
+        return [float(value) for value in text.split(",") if value.strip()]
+    except ValueError:
+        raise LibertyError(f"{source}: {text!r} holds something that is not a number") from None
+
+
+def table_value(table, slew, load, source):
+    """The table's entry at the index points nearest to slew and load."""
+    try:
+        slews = numbers(table.complex["index_1"][0], source)
+        loads = numbers(table.complex["index_2"][0], source)
+        rows = [numbers(row, source) for row in table.complex["values"]]
+    except KeyError as error:
+        raise LibertyError(f"{source}: {table.kind} has no {error.args[0]}") from None
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{source}: {table.kind} is not {len(slews)} by {len(loads)}")
+    row = min(range(len(slews)), key=lambda index: (abs(slews[index] - slew), index))
+    column = min(range(len(loads)), key=lambda index: (abs(loads[index] - load), index))
+    return rows[row][column]
+
+
+def interpolate(table, slew, load, source):
+    """Bilinear between the four table points around slew and load; outside the index is an error."""
+    try:
+        slews = numbers(table.complex["index_1"][0], source)
+        loads = numbers(table.complex["index_2"][0], source)
+        rows = [numbers(row, source) for row in table.complex["values"]]
+    except KeyError as error:
+        raise LibertyError(f"{source}: {table.kind} has no {error.args[0]}") from None
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{source}: {table.kind} is not {len(slews)} by {len(loads)}")
+    row = _bracket(slews, slew, "slew", source)
+    column = _bracket(loads, load, "load", source)
+    share_slew = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    share_load = (load - loads[column]) / (loads[column + 1] - loads[column])
+    low = rows[row][column] + share_load * (rows[row][column + 1] - rows[row][column])
+    high = rows[row + 1][column] + share_load * (rows[row + 1][column + 1] - rows[row + 1][column])
+    return low + share_slew * (high - low)
+
+
+def _bracket(index, value, what, source):
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise LibertyError(f"{source}: the {what} index does not increase")
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{source}: {what} {value} lies outside {index[0]} to {index[-1]}")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position
+    return len(index) - 2
+
+
+def kit_delays(library, cell, pin, output, slew=SLEW, load=LOAD, source="liberty"):
+    """Rise and fall delay of one arc of a cell, interpolated at slew and load."""
+    groups = [group for group in library.named("cell") if group.arguments == [cell]]
+    if not groups:
+        raise LibertyError(f"{source}: no cell {cell}")
+    for group in groups[0].named("pin"):
+        if group.arguments != [output]:
+            continue
+        for timing in group.named("timing"):
+            if timing.attributes.get("related_pin") == pin:
+                tables = {table.kind: table for table in timing.groups}
+                where = f"{source}: {cell} {pin} to {output}"
+                return {edge: interpolate(tables[f"cell_{edge}"], slew, load, where)
+                        for edge in ("rise", "fall") if f"cell_{edge}" in tables}
+    raise LibertyError(f"{source}: {cell} has no arc from {pin} to {output}")
+
+
+def kit_cycle_charge(library, cell, pin, output, vdd, slew=SLEW, load=LOAD, source="liberty"):
+    """Charge from VDD in fC for one rise and one fall of the output, from the internal energy tables.
+
+    The internal energy is taken as the supply energy less the C V^2 that charges the load, so one
+    cycle draws (E_rise + E_fall) / V + C V."""
+    groups = [group for group in library.named("cell") if group.arguments == [cell]]
+    if not groups:
+        raise LibertyError(f"{source}: no cell {cell}")
+    for group in groups[0].named("pin"):
+        if group.arguments != [output]:
+            continue
+        for power in group.named("internal_power"):
+            if power.attributes.get("related_pin") != pin:
+                continue
+            tables = {table.kind: table for table in power.groups}
+            where = f"{source}: {cell} {pin} to {output} internal power"
+            missing = {"rise_power", "fall_power"} - set(tables)
+            if missing:
+                raise LibertyError(f"{where}: no {', '.join(sorted(missing))}")
+            energy = sum(interpolate(tables[kind], slew, load, where) for kind in ("rise_power", "fall_power"))
+            # pJ over V and pF times V, both in pC
+            return 1000 * (energy / vdd + load * vdd)
+    raise LibertyError(f"{source}: {cell} has no internal power from {pin} to {output}")
+
+
+def _delay(value):
+    return f"{round(value, 3):.3f}"
+
+
+def specify_lines(library, cell, source):
+    """One path delay for every arc of the cell, from its tables at SLEW and LOAD."""
+    groups = [group for group in library.named("cell") if group.arguments == [cell.name]]
+    if not groups:
+        raise LibertyError(f"{source}: no cell {cell.name}")
+    lines = []
+    for pin in groups[0].named("pin"):
+        output = pin.arguments[0] if pin.arguments else ""
+        for timing in pin.named("timing"):
+            related = timing.attributes.get("related_pin")
+            if related is None:
+                raise LibertyError(f"{source}: {cell.name}/{output}: a timing group has no related_pin")
+            tables = {table.kind: table for table in timing.groups}
+            rise = tables.get("cell_rise")
+            fall = tables.get("cell_fall")
+            if rise is None:
+                raise LibertyError(f"{source}: {cell.name} {related} to {output}: no cell_rise")
+            where = f"{source}: {cell.name} {related} to {output}"
+            rise_value = _delay(table_value(rise, SLEW, LOAD, where))
+            if fall is None:
+                lines.append(f"({related} => {output}) = {rise_value};")
+            else:
+                fall_value = _delay(table_value(fall, SLEW, LOAD, where))
+                lines.append(f"({related} => {output}) = ({rise_value}, {fall_value});")
+    if not lines:
+        raise LibertyError(f"{source}: cell {cell.name} has no timing")
+    return lines
+
+
+def write(cells, liberty, out, name):
+    liberty = Path(liberty)
+    try:
+        library = parse(liberty.read_text(), str(liberty))
+    except FileNotFoundError:
+        raise LibertyError(f"{liberty}: no such file; characterise the cells first") from None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell_name in cells:
+        cell = cell_definition.load(cell_name)
+        source = f"cells/{cell_name}.toml and {name}"
+        text = cell_definition.verilog(cell, source, specify_lines(library, cell, str(liberty)), GENERATOR)
+        (out / f"{cell_name}.v").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="*", default=["TEL_INV", "TEL_AND2"])
+    parser.add_argument("--lib", default="build/lib/tel_typ_1p20V_25C.lib")
+    parser.add_argument("--out", default="build/verilog")
+    args = parser.parse_args(argv)
+    try:
+        write(args.cells, args.lib, args.out, Path(args.lib).name)
+    except (LibertyError, cell_definition.DefinitionError) as error:
+        print(f"{GENERATOR}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
