@@ -124,8 +124,8 @@ def numbers(text, source):
         raise LibertyError(f"{source}: {text!r} holds something that is not a number") from None
 
 
-def table_value(table, slew, load, source):
-    """The table's entry at the index points nearest to slew and load."""
+def _grid(table, source):
+    """Slew index, load index and rows of a 2-D table, checked for shape."""
     try:
         slews = numbers(table.complex["index_1"][0], source)
         loads = numbers(table.complex["index_2"][0], source)
@@ -134,6 +134,12 @@ def table_value(table, slew, load, source):
         raise LibertyError(f"{source}: {table.kind} has no {error.args[0]}") from None
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise LibertyError(f"{source}: {table.kind} is not {len(slews)} by {len(loads)}")
+    return slews, loads, rows
+
+
+def table_value(table, slew, load, source):
+    """The table's entry at the index points nearest to slew and load."""
+    slews, loads, rows = _grid(table, source)
     row = min(range(len(slews)), key=lambda index: (abs(slews[index] - slew), index))
     column = min(range(len(loads)), key=lambda index: (abs(loads[index] - load), index))
     return rows[row][column]
@@ -141,14 +147,7 @@ def table_value(table, slew, load, source):
 
 def interpolate(table, slew, load, source):
     """Bilinear between the four table points around slew and load; outside the index is an error."""
-    try:
-        slews = numbers(table.complex["index_1"][0], source)
-        loads = numbers(table.complex["index_2"][0], source)
-        rows = [numbers(row, source) for row in table.complex["values"]]
-    except KeyError as error:
-        raise LibertyError(f"{source}: {table.kind} has no {error.args[0]}") from None
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise LibertyError(f"{source}: {table.kind} is not {len(slews)} by {len(loads)}")
+    slews, loads, rows = _grid(table, source)
     row = _bracket(slews, slew, "slew", source)
     column = _bracket(loads, load, "load", source)
     share_slew = (slew - slews[row]) / (slews[row + 1] - slews[row])
