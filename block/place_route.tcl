@@ -135,8 +135,8 @@ make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 stage place
 
 # placement
-# There is no Liberty for the TEL cells yet, so placement is not timing
-# driven and the clock is routed as an ordinary net, with no clock tree.
+# The script reads no Liberty, so placement is not timing driven, and the
+# clock is routed as an ordinary net with no clock tree.
 set_routing_layers -signal Metal2-Metal4
 global_placement -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 15 -min_distance 2

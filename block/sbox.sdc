@@ -1,2 +1,2 @@
-# The TEL cells have no Liberty yet, so nothing is timed against this clock.
+# The place-and-route script reads no Liberty, so nothing is timed against this clock yet.
 create_clock -name clk -period 4.0 [get_ports clk]

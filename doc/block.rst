@@ -187,10 +187,12 @@ Metal5 at a 0.42 um pitch and Metal2 and Metal4 at 0.48 um. The ORFS
 platform's track file has the two pitches the other way round, which would
 put the Metal2 tracks off the TEL pins.
 
-There is no Liberty for the TEL cells yet, so placement is not timing driven
-and clk is routed from its pin as an ordinary net, with no clock tree. Kit
-clock buffers in single rows come with the Liberty. The 4 ns clock in
-``block/sbox.sdc`` is a placeholder, and nothing is timed against it yet.
+The script reads no Liberty, so placement is not timing driven and clk is
+routed from its pin as an ordinary net, with no clock tree. The TEL cells
+have a Liberty now, but the script does not use it yet, and kit clock
+buffers in single rows are still to come. The 4 ns
+clock in ``block/sbox.sdc`` is a placeholder, and nothing is timed against
+it yet.
 The pins are placed on Metal2 at the top and bottom edges and on Metal3 at
 the sides. After global and detailed placement, kit fill (sg13g2_decap_8,
 decap_4, fill_2, fill_1) closes every gap in the rows, because the NWell of
