@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing and2-rails and2-keeper order-check characterise clean
+.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise clean
 
 all: gds block
 
@@ -27,13 +27,19 @@ test: build/.views
 signoff: build/.views build/.specify build/block/6_final.gds
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test sizing and2-rails and2-keeper signoff order-check
+check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check
 
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
 	@mkdir -p build
 	$(call TIMED,ngspice -b benches/tel_inv_sizing.sp > build/sizing.txt 2>&1 && ! grep -q '^Error' build/sizing.txt || { tail -40 build/sizing.txt; false; },sizing)
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/sizing.txt
+
+# delays, delta, charge, setup and hold of SR2TEL_X1 at schematic level
+sr2tel-sizing:
+	@mkdir -p build
+	$(call TIMED,ngspice -b benches/sr2tel_sizing.sp > build/sr2tel_sizing.txt 2>&1 && ! grep -q '^Error' build/sr2tel_sizing.txt || { tail -40 build/sr2tel_sizing.txt; false; },sr2tel-sizing)
+	@sed -n -E '/^(typ|slow|calibration)_/p' build/sr2tel_sizing.txt
 
 # the extracted cells, for the characteriser and the cells' own testbenches
 build/extracted/%.spice: build/.views cells/%.cdl
