@@ -46,7 +46,7 @@ build/extracted/%.spice: build/.views cells/%.cdl
 	$(call TIMED,$(SIGNOFF) extract signoff/tel.toml $*,extract)
 
 # Liberty at typ and slow from the extracted cells, then the Verilog delays from the typical one
-CHARACTERISED := TEL_INV TEL_AND2
+CHARACTERISED := TEL_INV TEL_AND2 SR2TEL_X1
 CHARACTERISE_SOURCES := $(wildcard tel/characterise/*.py) signoff/tel.limits.toml
 
 characterise: build/.lib
@@ -72,7 +72,7 @@ and2-keeper: build/extracted/TEL_AND2.spice
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/and2/keeper.txt
 
 # second simulation of one point of the order bench, against the values of the last signoff run
-order-check: build/extracted/TEL_AND2.spice
+order-check: build/extracted/TEL_AND2.spice build/extracted/SR2TEL_X1.spice
 	$(call TIMED,$(PYTHON) -m tel.order_check,order-check)
 
 # S-box block: yosys and the dual-rail mapper

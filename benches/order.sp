@@ -1,4 +1,4 @@
-* TEL order of TEL_INV and TEL_AND2 over every input vector, arrival order and skew
+* TEL order of TEL_INV, TEL_AND2 and SR2TEL_X1 over every input vector, arrival order and skew
 
 * The deck can tell the corner only by its supply, so 1.2 V takes the typical delta estimate
 * and anything lower the slow one. The post script holds the applied delta to the corner's.
@@ -41,6 +41,18 @@ xcell a a_n b b_n clk y y_n supply 0 TEL_AND2
 cy y 0 {load}
 cy_n y_n 0 {load}
 .ends and2_case
+
+* converter
+* D takes its value early in the low phase ahead of the measured cycle, so the data inverter
+* switches before the charge window opens.
+.param change = {second_clock - 0.75 * (period - high)}
+
+.subckt sr2tel_case clk supply params: d=1
+vd d 0 pwl(0 {(1 - d) * vdd} {change} {(1 - d) * vdd} {change + edge} {d * vdd})
+xcell d clk y y_n supply 0 SR2TEL_X1
+cy y 0 {load}
+cy_n y_n 0 {load}
+.ends sr2tel_case
 
 * calibration parts
 * Y and Y_N are RC stages fed by 1 ps steps, so each crosses half the supply RC ln 2 after its
@@ -88,6 +100,11 @@ vsupply_inv_0 supply_inv_0 0 {vdd}
 xinv_0 clk supply_inv_0 inv_case a=0
 vsupply_inv_1 supply_inv_1 0 {vdd}
 xinv_1 clk supply_inv_1 inv_case a=1
+
+vsupply_sr2tel_0 supply_sr2tel_0 0 {vdd}
+xsr2tel_0 clk supply_sr2tel_0 sr2tel_case d=0
+vsupply_sr2tel_1 supply_sr2tel_1 0 {vdd}
+xsr2tel_1 clk supply_sr2tel_1 sr2tel_case d=1
 
 vsupply_and2_00_aligned supply_and2_00_aligned 0 {vdd}
 xand2_00_aligned clk supply_and2_00_aligned and2_case a=0 b=0 at_a=0 at_b=0
@@ -138,6 +155,7 @@ set num_threads=1
 set separator = _
 set dot = .
 set quantity = supply
+set data = d
 
 tran 10p 5.6n
 
@@ -146,6 +164,7 @@ tran 10p 5.6n
 let vmid = vecmax(v(clk)) / 2
 meas tran clock_first when v(clk)=$&vmid rise=1
 meas tran clock_second when v(clk)=$&vmid rise=2
+meas tran clock_fall when v(clk)=$&vmid fall=1
 let start = clock_second - (clock_second - clock_first) / 4
 let stop = start + clock_second - clock_first
 
@@ -154,12 +173,18 @@ foreach case inv_0 inv_1
     meas tran $case$separator$rail when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_second
   end
 end
+foreach case sr2tel_0 sr2tel_1
+  foreach rail y y_n
+    meas tran $case$separator$rail when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_second
+  end
+  meas tran $case$separator$data when v(x$case$dot$data)=$&vmid cross=1
+end
 foreach case ideal and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
   foreach rail y y_n a a_n b b_n
     meas tran $case$separator$rail when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_second
   end
 end
-foreach case ideal inv_0 inv_1 and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
+foreach case ideal inv_0 inv_1 sr2tel_0 sr2tel_1 and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
   meas tran $case$separator$quantity integ i(vsupply_$case) from=$&start to=$&stop
 end
 

@@ -28,10 +28,10 @@ MN11 D_N D VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP7 D_N D VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 
 * delay stage, two long-channel inverters and two buffers
-MN12 DELAY1 CLK VSS VSS sg13_lv_nmos m=1 w=150.00n l=550.00n ng=1
-MP8 DELAY1 CLK VDD VDD sg13_lv_pmos m=1 w=150.00n l=550.00n ng=1
-MN13 DELAY2 DELAY1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=550.00n ng=1
-MP9 DELAY2 DELAY1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=550.00n ng=1
+MN12 DELAY1 CLK VSS VSS sg13_lv_nmos m=1 w=150.00n l=450.00n ng=1
+MP8 DELAY1 CLK VDD VDD sg13_lv_pmos m=1 w=150.00n l=450.00n ng=1
+MN13 DELAY2 DELAY1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=450.00n ng=1
+MP9 DELAY2 DELAY1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=450.00n ng=1
 MN14 DELAY3 DELAY2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP10 DELAY3 DELAY2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN15 CLKD DELAY3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

@@ -5,9 +5,10 @@ The block is the test case that the library is judged on in a real layout.
 It XORs six expanded bits E with six key bits K and passes the result
 through S-box 1 of the Data Encryption Standard, as in *Secure Triple Track
 Logic Robustness Against Differential Power and Electromagnetic Analyses*,
-section 4. Every gate is a TEL cell, every signal a TEL pair, and the block
-is placed and routed with OpenROAD in the double-height rows of the
-template.
+section 4. Every gate is a TEL cell and every signal inside the core a TEL
+pair. The single-rail inputs enter through kit latches and SR2TEL_X1
+converters, and the block is placed and routed with OpenROAD in the kit's
+rows and the double-height rows of the template.
 
 RTL
 ---
@@ -64,13 +65,46 @@ is 8, and the delta study will set the limit from the routed wire loads.
 
 The core (module ``sbox_tel_core``) holds every TEL_AND2 and TEL_INV, with
 the pairs ``e``/``e_n``, ``k``/``k_n`` and ``s``/``s_n`` and ``clk`` as
-ports. The block top ``sbox_tel`` wraps it. For now the top's pins are the
-core's pairs. SR2TEL_X1 on the inputs and TEL_DFFR on the outputs move into
-the top as they are drawn. The mapper stops with a message when the Yosys
-netlist holds a cell it does not know, a constant, an undriven net or a
-loop, when an input drives more than the fanout limit, when a cell's input
-pairs come from different levels, and when a row cell of the library has
-no instance in the block.
+ports. The block top ``sbox_tel`` takes single-rail ``e`` and ``k`` and
+turns each bit into a TEL pair before the core. Each bit passes through a
+kit latch that is transparent while clk is low and then through an
+SR2TEL_X1, whose true and false rails drive the core's pair of that bit.
+The latch holds through the evaluation, so D of every converter changes only
+while clk is low, whatever drives the block's pin. The latches' active-low
+reset is tied off through one sg13g2_tiehi. The output pairs leave the top
+as the core's pairs until TEL_DFFR is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Instance
+     - Cell
+     - Connections
+   * - latch_e_0 to latch_e_5, latch_k_0 to latch_k_5
+     - sg13g2_dllrq_1
+     - D on the input bit, GATE_N on clk, RESET_B on reset_off,
+       Q on ``e_held`` or ``k_held``
+   * - convert_e_0 to convert_e_5, convert_k_0 to convert_k_5
+     - SR2TEL_X1
+     - D on the latch's Q, CLK on clk, Y and Y_N on the core's pair
+       (``e_pair``/``e_pair_n``, ``k_pair``/``k_pair_n``)
+   * - tie_reset
+     - sg13g2_tiehi
+     - L_HI on reset_off
+   * - core
+     - sbox_tel_core
+     - the TEL core
+
+The mapper stops with a message when the Yosys netlist holds a cell it does
+not know, a constant, an undriven net or a loop, when an input drives more
+than the fanout limit, when a cell's input pairs come from different levels,
+when a port name clashes with a net of the core or the top, and when a row
+cell of the library has no instance in the block. Before it writes the top,
+it checks that every input bit feeds exactly one latch on clk and reset_off,
+that the latch feeds exactly one converter on clk, that the converter drives
+the true and false rail of that bit in that order, and that one
+sg13g2_tiehi drives reset_off.
 
 The figures below are from ``python3 -m tel.block`` (``make block``) on
 2026-12-20, written to ``build/block/mapping.txt``.
@@ -93,6 +127,8 @@ The figures below are from ``python3 -m tel.block`` (``make block``) on
      - 6 (6)
    * - largest fanout of an input pair
      - 2
+   * - SR2TEL_X1, sg13g2_dllrq_1, sg13g2_tiehi in the top
+     - 12, 12, 1
 
 The review of the plan found depth 11 and about 64 buffers for its own
 mapping. Every Yosys script that was tried here gave depth 12, and placing
@@ -102,12 +138,11 @@ buffers, one more.
 Function test
 -------------
 
-``tests/test_block.py`` compiles the mapped netlist in Icarus with the
-zero-delay models of the cells (``verilog/TEL_AND2.v``, ``verilog/TEL_INV.v``)
-and the testbench ``tests/cases/sbox_core_tb.v``. For each of the 4096
-(E, K) vectors the testbench steps through one TEL cycle and prints the
-output pairs at each step. The test compares them with S1 from the
-fixture.
+``tests/test_block.py`` compiles the core in Icarus with the zero-delay
+models of the cells (``verilog/TEL_AND2.v``, ``verilog/TEL_INV.v``) and the
+testbench ``tests/cases/sbox_core_tb.v``. For each of the 4096 (E, K)
+vectors the testbench steps through one TEL cycle and prints the output
+pairs at each step. The test compares them with S1 from the fixture.
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +159,60 @@ fixture.
    * - late input rails high
      - both rails high
 
-The test runs on the core and on the top. It stays on the core when
-SR2TEL_X1 and TEL_DFFR wrap it, because their settled outputs equal CLK
-and their rail order lives only in specify delays. The fault
+This test runs on the core alone. The settled outputs of SR2TEL_X1 equal
+CLK and its rail order lives only in specify delays, so without them the
+top would show both rails of every pair rising together. The fault
 ``mapper_or_rails`` maps every OR without its output swap, and the test
 must then fail.
+
+The top has a test of its own with delays. Icarus compiles it with
+``-gspecify`` and the testbench ``tests/cases/sbox_top_tb.v``, the TEL
+cells' models with their specify delays, the kit's ``sg13g2_stdcell.v`` and
+``sg13g2_udp.v`` read as libraries from the PDK, and ``verilog/SR2TEL_X1.v``,
+whose ``if (D)`` and ``if (!D)`` delays come from the typical Liberty.
+
+The clock has a period of 8 ns with a 4 ns high phase. Eight vectors are run,
+chosen so that every bit of e and k takes both values. Each vector is
+applied 50 ps after the preceding CLK rise, well inside the hold of the
+converters, and so reaches them only through the latches. During each
+evaluation the testbench samples every 1 ps and records when each rail of
+the core's input pairs (``dut.core.e``, ``dut.core.e_n``, ``dut.core.k``,
+``dut.core.k_n``) and of the output pairs rises. The test requires:
+
+* every rail low at the end of discharge,
+* D of every converter (``dut.convert_e_0.D`` and so on) equal to the
+  vector's bit at the CLK rise and unchanged while CLK is high,
+* for each core input pair, the rail that the bit selects rising before the
+  other,
+* for each output pair, the rail of S1 of the latched vector rising before
+  the other, and both rails risen before CLK falls.
+
+A second run of the same testbench on a top whose converter of e[3] takes
+its D straight from the pin must report D changing while CLK is high.
+Under the mapper fault this test fails too. In a run made before the
+converter had its Liberty, with a model that carried its schematic delays,
+11 output pairs of the eight vectors came out in the wrong order.
+
+The figures below are from the top's testbench on ``build/block/sbox_tel.v``
+on 2026-12-20, compiled as the test compiles it.
+Times are in ps after the CLK rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - asserted rail at a core input pair
+     - 119 to 121
+   * - late rail at a core input pair
+     - 424 to 426
+   * - asserted rail at an output pair
+     - 1517 to 1535
+   * - late rail less asserted rail at an output pair
+     - 263 to 293
+   * - changes of a converter's D while CLK is high
+     - 0
 
 Floorplan and routing
 ---------------------
@@ -177,6 +261,15 @@ The script takes its inputs from the environment.
      - 2, 1
      - threads, and the seed of the detailed router
 
+The row cells (TEL_AND2, TEL_INV, SR2TEL_X1) are double-height and are
+placed in TelSite rows. The kit latches and the tie cell are single-height
+and are placed in CoreSite rows among them. The script needs nothing
+particular for either, because the kit cells come from the kit's LEF and
+only the macros of LEF_DIR count as row cells. ``tests/test_block_layout.py``
+places, routes and merges a small top (``tests/cases/block_layout_latch.v``)
+with two latches and the tie cell beside TEL_INV cells, and requires every
+kit cell on a 3.78 um row and every TEL cell on a 7.56 um row pair.
+
 The core is square at the stated utilisation. Its width is rounded up to
 0.48 um and its height to a 7.56 um TelSite row pair. It starts at
 (13.44, 15.12) um, a multiple of 0.48 um across and of 3.78 um up, so every
@@ -190,9 +283,21 @@ put the Metal2 tracks off the TEL pins.
 The script reads no Liberty, so placement is not timing driven and clk is
 routed from its pin as an ordinary net, with no clock tree. The TEL cells
 have a Liberty now, but the script does not use it yet, and kit clock
-buffers in single rows are still to come. The 4 ns
-clock in ``block/sbox.sdc`` is a placeholder, and nothing is timed against
-it yet.
+buffers in single rows are still to come. The 4 ns clock in
+``block/sbox.sdc`` is a placeholder, and nothing is timed against it yet.
+
+The SDC states how the inputs are captured. Every bit of e and k is held by
+its latch while clk is high, so the input delays of e and k are given
+against the falling edge of clk, from 0 to 1.0 ns after it. D of every
+SR2TEL_X1 then changes only while clk is low, and never inside the
+converter's hold after the rise. OpenSTA refuses an input delay while no
+Liberty is read, so the SDC sets the input delays only once a Liberty has
+been read. A run of OpenSTA (``sta``) on 2026-12-20 that read the kit's
+sg13g2_stdcell_typ_1p20V_25C.lib and the library's typical Liberty took them
+as intended. The path from e[0] ends at latch_e_0, a negative
+level-sensitive latch, and borrows 1.0 ns of its transparent phase (1.92 ns
+at most), and its hold against the clk rise has 2.07 ns of slack.
+
 The pins are placed on Metal2 at the top and bottom edges and on Metal3 at
 the sides. After global and detailed placement, kit fill (sg13g2_decap_8,
 decap_4, fill_2, fill_1) closes every gap in the rows, because the NWell of
@@ -247,8 +352,8 @@ a placed cell has no GDS. Block pins are on datatype 2 and their labels on
 datatype 25, as in the kit's own cells.
 
 The figures below are from ``make block`` on 2026-12-20 with 2 threads, in
-``build/block/6_final.txt``, and from ``signoff run signoff/tel.toml`` on
-the same day for the routed check.
+``build/block/6_final.txt`` and the router's log, and from the routed check
+of ``signoff run signoff/tel.toml`` on the same day, on the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -257,29 +362,31 @@ the same day for the routed check.
    * - Figure
      - Value
    * - die
-     - 147.36 x 151.20 um
+     - 155.52 x 158.76 um
    * - core
-     - 120.48 x 120.96 um (14573 um2)
+     - 128.64 x 128.52 um (16533 um2)
    * - cell area without fill, utilisation
-     - 7207 um2, 0.495
-   * - TEL_AND2, TEL_INV
-     - 159, 102
+     - 8216 um2, 0.497
+   * - TEL_AND2, TEL_INV, SR2TEL_X1
+     - 159, 102, 12
+   * - sg13g2_dllrq_1, sg13g2_tiehi
+     - 12, 1
    * - sg13g2_decap_8, decap_4, fill_2, fill_1
-     - 450, 120, 138, 154
+     - 496, 143, 174, 192
    * - routed wire, per net with wire ends (router's total)
-     - 12873 um (12597 um)
+     - 13742 um (13444 um)
    * - vias
-     - 3175
+     - 3339
    * - router violations by iteration
-     - 124, 10, 16, 0
+     - 119, 13, 20, 0
    * - place and route, merge
-     - 88 to 104 s, under 1 s
+     - 79 s, under 1 s
    * - signoff routed check
-     - LVS 4749 devices match, no DRC violation
+     - every row cell used, LVS 5443 devices match, no DRC violation, 41 s
 
-The kit's DRC deck run on its own (``run_drc.py``) finds only the
-minimum-density rules (AFil.g, M1.j to M5.j, TM1.c and TM2.c), once each
-for the whole block, and the routed check does not judge density. The block
+The kit's DRC deck run on its own (``run_drc.py`` on 2026-12-20, on the
+layout made before SR2TEL_X1's delay stage was shortened) finds only the minimum-density rules (AFil.g, M1.j to M5.j,
+TM1.c and TM2.c), and the routed check does not judge density. The block
 carries no density fill yet. Fill on Metal5 and TopMetal1 would take the
 room of the filter cells, which are not drawn yet, so the fill is left open
 in the ``release1:block`` row of the pending list.

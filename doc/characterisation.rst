@@ -80,7 +80,8 @@ library states these thresholds and the driver.
 Method
 ------
 
-One deck is written for each cell, corner and arc. The deck instantiates the
+One deck is written for each cell, corner and arc, or for each group of arcs
+that share one simulation. The deck instantiates the
 extracted cell once, with an ideal supply, a PWL source on every input and a
 capacitor of the table's load on every output. Its control section holds
 one run a table point: it sets the sources and loads with ``alter``, runs
@@ -143,7 +144,99 @@ Verilog model with one path delay for every Liberty arc. The delay is the
 table entry at 0.05 ns and 0.005 pF, rounded to 1 ps. A CLK arc gives the
 rise and the fall delay, a data arc its rise delay alone. The rounding keeps
 the models identical between builds while the library figures move by a
-fraction of a picosecond.
+fraction of a picosecond. An arc with a ``when`` becomes a state-dependent
+path delay (``if (D) (CLK => Y) = ...``), and each setup and hold pair of a
+data input becomes a ``$setuphold`` against ``posedge CLK``, one for each edge
+of the input, taken at the constraint table point nearest 0.05 ns on both
+indexes.
+
+Single-rail to TEL converter
+----------------------------
+
+SR2TEL_X1 settles to Y = Y_N = CLK whatever D is, and D sets only which rail
+rises first. The characteriser holds a short list of such inputs
+(``CONDITIONS`` in ``tel/characterise/plan.py``, today D of SR2TEL_X1). The
+CLK arcs of a cell on that list are split by the value of the input, and each
+half carries it as ``when`` in its timing and internal power groups:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Arc
+     - when
+     - Rise delay
+   * - CLK to Y
+     - ``D``
+     - asserted rail
+   * - CLK to Y
+     - ``!D``
+     - late rail
+   * - CLK to Y_N
+     - ``D``
+     - late rail
+   * - CLK to Y_N
+     - ``!D``
+     - asserted rail
+
+Each arc has one side state, so no selection deck is run, and CLK to Y and
+CLK to Y_N for the same value of D share one deck, because they are one
+simulation. The fall of CLK (discharge) is timed in the same runs. Both
+rails rise on every CLK edge, so the internal energy of each arc is the
+energy of the whole cell over the window, less C V\ :sup:`2` for both loads.
+Signoff's arcs check compares each output's energy with the whole cell's in
+the same way. D has no combinational arc, because neither function names it.
+With ``precharge = "!CLK"`` the logic check runs the cell with D free and
+both outputs equal to CLK, and the liberty check asks for nothing more of D
+than its capacitance.
+
+The setup and hold of D are written under pin D as ``setup_rising`` and
+``hold_rising`` groups against CLK, with ``rise_constraint`` for D rising and
+``fall_constraint`` for D falling. Each table is 3 by 3, with the transition
+of D as index_1 and that of CLK as index_2, both at 0.02, 0.15 and 1.0 ns.
+Times are taken between the 50% crossings of D and CLK. Both outputs carry
+5 fF.
+
+A change of D passes when the right rail rises first and the late rail
+follows it by at least 80% of the cell's delta for that value, measured with
+D settled at the same CLK transition. The right rail is that of the new value
+for setup and that of the old value for hold. Setup is the least time from D
+to CLK that passes, and hold the least time from CLK to D that passes. Both
+can be negative.
+
+Each table point is found by bisection over a bracket whose ends are
+simulated first:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Search
+     - Failing end
+     - Passing end
+   * - setup
+     - D crosses after the later rail, plus half its ramp and 0.15 ns
+     - D settled 0.15 ns before the CLK ramp starts
+   * - hold
+     - D settled 0.15 ns before the CLK ramp starts
+     - D crosses after the later rail, plus half its ramp and 0.15 ns
+
+A failing end that passes, or a passing end that fails, stops the run with
+the point named. Nine halving steps follow, each a deck of one run for every
+search and point (36 runs), and the passing end of the last step is written.
+The step is the bracket width over 512, from 1.6 ps at the fastest
+transitions at typ to about 8 ps at 1.0 ns on both pins at slow. The search
+assumes one edge inside the bracket. A partly fired rail that creeps towards
+its threshold (see the sizing report of SR2TEL_X1) can make the margin
+non-monotonic near the setup of D falling, and the bisection then stops at
+one of the edges. With the 0.55 um delay stage, sweeps in 10 ps steps found
+a single edge at the points checked (setup of D falling at 0.02 ns on both pins, typ and slow, and hold
+of D rising at 1.0 ns on D and 0.02 ns on CLK, typ).
+
+The search decks run with ``reltol=1e-3``, a tenth of the accuracy of the
+delay tables, which moved the margins of one step by up to 2 ps and halved
+their time. The nominal delta that they are judged against comes from runs
+at the same accuracy.
 
 What is not characterised
 -------------------------
@@ -169,8 +262,13 @@ What is not characterised
      - not written, so a power estimate from the library misses the clock
        load of a cell whose inputs stay low (the charge bench measures whole
        cycles)
-   * - setup, hold and constraint tables
-     - no sequential cell is characterised yet
+   * - setup and hold in signoff
+     - signoff's arcs check does not simulate the setup and hold of
+       SR2TEL_X1's D (its note: no allowed input sequence shows them), so
+       they are left to the project's own setup and hold testbench of
+       SR2TEL_X1, at their Liberty values and 30% short of each
+   * - TEL_DFFR constraints
+     - not drawn yet (setup against the falling CLK edge)
    * - fast corner
      - not part of release 1
 
@@ -249,7 +347,64 @@ compared and wrote identical libraries. The last took 38.8 s
 of ngspice for TEL_INV and 88.6 s for TEL_AND2, both corners together, and
 69.4 s in all.
 
+SR2TEL_X1 at the same table point, from its extracted netlist with the
+0.45 um delay stage, is given below, read from the committed libraries
+(``lib/``), which ``python -m tel.characterise`` wrote on 2026-12-20. Delta
+is the late rail less the asserted one for the same value of D, and D = 1 is
+shown (D = 0 differs by under 1 ps). Setup and hold are read at 0.02 ns on D
+and on CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - SR2TEL_X1 (ps)
+     - typ
+     - slow
+   * - CLK to Y, rise, when D (asserted rail)
+     - 119.7
+     - 185.4
+   * - CLK to Y_N, rise, when D (late rail)
+     - 425.3
+     - 700.9
+   * - delta, D = 1
+     - 305.6
+     - 515.5
+   * - CLK to Y, fall, when D
+     - 100.0
+     - 149.4
+   * - setup, D rising / falling
+     - -41.4 / -39.9
+     - -67.1 / -69.1
+   * - hold, D rising / falling
+     - 257.1 / 230.1
+     - 431.5 / 388.8
+
+Hold is 0.84 of delta for D rising and 0.75 for D falling at both corners,
+close to the 0.8 of the pass criterion, because a change of D after the
+asserted rail has fired only fires the other rail early. Setup is negative at the fast
+transitions and turns positive for a 1 ns edge on D with the faster CLK
+edges. D loads its driver with 3.7 fF at typ and CLK with 8.6 fF. Delta on
+the extracted cell is 22% (typ) and 25% (slow) above the schematic figures
+of the sizing testbench at the same channel length (250 ps and 411 ps).
+The setup and hold bench (see Order bench) applies the setup and hold
+above, and a test holds its values to these libraries.
+
 Against these libraries the liberty, arcs and logic checks of signoff pass
 for both cells at both corners. The largest difference of an arcs item from
 signoff's own simulation of the slowest side state was 0.64%, on the fall
 transition of TEL_INV's CLK to Y at typ.
+
+With SR2TEL_X1 the library took 132 s to 140 s on two workers (four runs
+on 2026-12-20 with the 0.55 um stage, on a machine shared with other jobs),
+of which SR2TEL_X1 is
+160 s of ngspice for both corners: about 25 s for its delay tables and pins
+and 55 s for its constraint searches at each corner. Runs on the same netlist
+wrote identical libraries. In the full sign-off run (``signoff run
+signoff/tel.toml``, 2026-12-20) against the committed libraries, the
+liberty, arcs and logic checks pass for all three cells at both corners.
+Signoff re-simulated every arc of SR2TEL_X1 apart for its value of D, and
+its largest difference from the tables was 0.43%, on the rise transition of
+CLK to Y_N when D at slow. It does not simulate the setup and hold of D,
+and the liberty check passes with or without the ``$setuphold`` lines, which
+it checks against the tables when they are present.

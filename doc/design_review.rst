@@ -9,9 +9,10 @@ give the size of each problem and are not figures of the library.
 
 Every finding must be covered by a test or run. The routed S-box block on
 TEL_INV and TEL_AND2 now covers R3, and its mapper covers the balancing half
-of R1. The Liberty views of the two cells, with the order bench, cover R4
-and R9. The study, TEL_DFFR, the converters and the die are not built yet,
-so the other findings have no covering test yet. The
+of R1. The Liberty views of the cells, with the order bench, cover R4 and
+R9, and SR2TEL_X1 with its faults covers R11. The study, TEL_DFFR, the
+release 2 converters and the die are not built yet, so the other findings
+have no covering test yet. The
 table names the test or run for each one, and the pending row that stands
 for it until that test exists. The rows are under the ``review:`` entry of
 the sign-off pending list, which CI prints.
@@ -156,8 +157,12 @@ Findings
        from pass to fail.
      - The patch swaps the rails in both the CDL and the generator. A
        generator-only swap is a second, lesser entry that fails lvs.
-     - Faults check of signoff on the ``sr2tel_swapped_rails`` entry.
-     - ``review:R11``
+     - Covered by the faults check of signoff. ``sr2tel_swapped_rails``
+       swaps the rails in the CDL and the generator, passes lvs and is
+       caught by the order row ``order_wrong_sr2tel``.
+       ``sr2tel_swapped_rails_layout`` swaps them in the generator alone and
+       is caught by lvs.
+     - none
    * - R12. The converter ring oscillator can't measure converter delay
      - major (release 3)
      - SR2TEL settles to CLK whatever D is, and TEL2SR changes only after an
@@ -331,23 +336,32 @@ and Yosys probes. Five more cases came out of it.
        TEL_DFFR model.
      - The core half: ``test_core_computes_s1_in_tel_order`` on
        ``sbox_tel_core`` over all 4096 vectors, and the ``mapper_or_rails``
-       fault, which must fail it. The wrapper's test comes with TEL_DFFR.
+       fault, which must fail it. The top, with a latch and an SR2TEL_X1 on
+       each input, has ``test_top_converts_in_tel_order_and_computes_s1``,
+       compiled with ``-gspecify``. The test of the bit stored in each
+       TEL_DFFR comes with TEL_DFFR.
      - ``review:T1``
    * - T2. The lowered-spacing proof was not per cell
      - One fault entry for each drawn cell with ``fails = "drc:CELL"``, on a
        spacing that the cell uses at its minimum, and a pending row for each
        cell not drawn yet.
-     - The faults ``rule_spacing_tel_inv`` and ``rule_spacing_tel_and2``,
-       both on M1.b, which both cells use at its minimum. The rows
-       ``release1:fault:rule_spacing:*`` stand for the cells still to come.
+     - The faults ``rule_spacing_tel_inv``, ``rule_spacing_tel_and2`` and
+       ``rule_spacing_sr2tel_x1``, all on M1.b, which each of the cells uses
+       at its minimum. The rows ``release1:fault:rule_spacing:*`` stand for
+       the cells still to come.
      - none
    * - T3. SR2TEL's setup of D was unchecked and its hold bench expected the
        wrong failure
      - Setup and hold are benched at their Liberty values and 30% short of
        each, a row each, expecting a wrong order for the short setup and a
        short margin for the short hold.
-     - Not built yet. It comes with SR2TEL_X1.
-     - ``review:T3``
+     - The setup and hold bench of SR2TEL_X1 (``sr2tel_setup_hold``), with
+       a row for each case at both corners, at the Liberty's setup and hold.
+       Six of its eight rows pass. Two are listed misses: at the Liberty's
+       setup of D falling the margin is 79.8% of delta at typ against 80%,
+       and 30% short of that setup the order is kept with 75.7% of delta
+       instead of failing, as the plan's review expected only for D rising.
+     - ``tel:spec:sr2tel_setup_fall``, ``tel:spec:sr2tel_setup_fall_short``
    * - T4. The budgets did not close
      - About 2 minutes of characterisation for the two central cells,
        printed cell by cell, and budget lines that add up to 55 minutes with
@@ -360,5 +374,8 @@ and Yosys probes. Five more cases came out of it.
      - The patch swaps which output inverter drives each pin, in the device
        lines and the layout labels, and keeps every port list. A test
        asserts the patched CDL's port order.
-     - Not built yet. It comes with SR2TEL_X1.
-     - ``review:T5``
+     - Covered by ``tests/faults/sr2tel_swapped_rails.patch``, which keeps
+       every port list, by ``test_swapped_rails_patch_keeps_the_port_order``
+       in ``tests/test_sr2tel_x1.py``, and by the fault entry that the order
+       row catches.
+     - none

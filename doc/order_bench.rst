@@ -1,12 +1,13 @@
 Order bench
 ===========
 
-The order bench proves the time order of the TEL rails of TEL_INV and
-TEL_AND2. For every legal input vector it checks that the output rail that
-rises first is the one the cell's function selects, and it measures how far
-the late rail trails the asserted one. It also gives the loss of delta
-through each gate when both asserted inputs arrive together, and the charge
-that each cell draws from VDD in one cycle. signoff runs it as the
+The order bench proves the time order of the TEL rails of TEL_INV, TEL_AND2
+and SR2TEL_X1. For every legal input vector it checks that the output rail
+that rises first is the one the cell's function selects, and it measures how
+far the late rail trails the asserted one. It also gives the loss of delta
+through each gate when both asserted inputs arrive together, the delta and
+clock-to-rail delays of the converter, and the charge that each cell draws
+from VDD in one cycle. signoff runs it as the
 ``[[bench]]`` named ``order`` on the extracted netlists, at
 typ_1p20V_25C and slow_1p08V_125C, and 30 more times at the typical corner
 with mismatch.
@@ -42,6 +43,10 @@ high.
      - aligned; A first by 10% and 20% of delta; B first by 10% and 20% of
        delta
      - 20
+   * - SR2TEL_X1
+     - D = 0, 1
+     - single-rail D, see Converter
+     - 2
 
 A skewed pair keeps its own delta and is shifted as a whole, so both of its
 rails arrive later by the same time.
@@ -366,6 +371,289 @@ the deck with a 4 ns clock, run at 1 ps and at 10 ps, differed by at most
 of TEL_AND2. The present deck at 5 ps and at 10 ps differs by at most
 0.25 ps, 0.07 fC and 0.009 fC.
 
+Converter
+---------
+
+SR2TEL_X1 has a single-rail input, so its two cases differ only in the
+value of D. D comes from an ideal source and takes its value 1.125 ns
+before the measured CLK rise, early in the low phase, so that the data
+inverter switches before the charge window opens. It holds the other value
+in the first cycle. The rail that D selects (Y for 1, Y_N for 0) must rise
+first, and delta is the late rail's crossing less the asserted rail's. The
+clock-to-rail delays are taken from the 50% crossing of CLK. The post
+script stops the run if D does not change inside the low phase ahead of the
+measured cycle. The cases count in ``wrong_orders`` with those of the gates,
+so they are part of the 30-sample mismatch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Definition
+   * - ``wrong_orders_sr2tel``
+     - cases whose rail selected by D does not cross first
+   * - ``delta_sr2tel_D_ps``
+     - late less asserted rail for D = 0 and 1; ``_pct`` in percent of the
+       corner's delta estimate
+   * - ``delta_sr2tel_least_pct``, ``delta_sr2tel_greatest_pct``
+     - least and greatest of the two, in percent of the estimate
+   * - ``delay_sr2tel_D_asserted_ps``, ``delay_sr2tel_D_late_ps``
+     - CLK to the asserted and to the late rail
+   * - ``charge_sr2tel_D_fc``, ``charge_spread_sr2tel_fc``
+     - charge from VDD over one cycle, and the difference of the two
+
+Delta budget. The gate rows of this bench apply the plan's first estimate
+(300 ps at typ, 500 ps at slow) at their inputs, and the converter is where
+that delta is made. Its delta is therefore held to the estimate, in percent
+so that one limit serves both corners. The rows judge the extracted cell,
+whose delay stage is sized to the estimate (SR2TEL_X1, Delay stage). The
+schematic of the same stage, without the wiring, gives 248.1 to 250.3 ps and
+407.7 to 411.2 ps, 81.5% to 83.4% of the estimate (SR2TEL_X1, Figures).
+
+- Least delta, min 95%. A delta below the estimate shortens every margin
+  downstream, and the gate rows proved them only at the estimate. 5% is
+  left for the converter's own mismatch, which took the schematic's delta
+  of the 0.55 um stage down to 97.2% in the worst of 30 samples at typ.
+- Greatest delta, max 115%. The drawn delay stage adds the wiring of its
+  long-channel inverters, which drive only a few femtofarads, so delta can
+  only grow from the schematic's. One step of 0.05 um in their channel
+  length moves delta by about 10% (on the schematic at typ, 250.3 ps at
+  0.45 um, 306.4 ps at 0.55 um and 335 ps at 0.60 um), so a band of 20%
+  always contains one setting of the stage. A longer delta widens the
+  window in which the supply current depends on the data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 38 28
+
+   * - Row
+     - Figure
+     - Limit
+   * - order_wrong_sr2tel
+     - order.wrong_orders_sr2tel
+     - max 0
+   * - order_delta_sr2tel_least
+     - order.delta_sr2tel_least_pct
+     - min 95
+   * - order_delta_sr2tel_greatest
+     - order.delta_sr2tel_greatest_pct
+     - max 115
+
+Delta for each value, the four clock-to-rail delays and the charges are
+recorded by stretch rows for the datasheet. Delta for D = 1 is the point of
+the second simulation.
+
+A swap of the rails inside the cell (the output inverters of the two rails
+trade their output pins, and the port list stays as it is) makes both cases
+wrong, so order_wrong_sr2tel catches the sr2tel_swapped_rails fault. With
+the fault's patch (``tests/faults/sr2tel_swapped_rails.patch``, schematic and
+generator together) signoff's faults check found 2 wrong orders at each
+corner on the extracted cell, in the full sign-off run ``signoff run
+signoff/tel.toml`` (``make signoff``) on 2026-12-20. With the 0.55 um stage,
+a copy of the schematic with only the output inverters swapped gave 2 wrong
+orders and deltas of -299.0 and -296.7 ps at typ. The least-delta
+row fails too, but only order_wrong_sr2tel is named for the fault.
+
+The figures below come from the full sign-off run, ``signoff run
+signoff/tel.toml`` (``make signoff``) on 2026-12-20, on the netlists that
+signoff extracted from the current layouts, with the 0.45 um delay stage.
+The schematic figures of the same stage are those of the sizing testbench
+(SR2TEL_X1, Figures), whose clock and stimulus differ from this bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure, extracted
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - wrong orders
+     - 0
+     - 0
+   * - delta, D = 1 / D = 0 (ps)
+     - 307.3 / 306.9
+     - 516.6 / 516.6
+   * - least / greatest delta (% of the estimate)
+     - 102.3 / 102.4
+     - 103.3 / 103.3
+   * - CLK to asserted rail, D = 1 / D = 0 (ps)
+     - 111.4 / 109.9
+     - 176.2 / 173.2
+   * - CLK to late rail, D = 1 / D = 0 (ps)
+     - 418.7 / 416.8
+     - 692.8 / 689.8
+   * - charge per cycle, D = 1 / D = 0 (fC)
+     - 52.993 / 52.545
+     - 47.906 / 46.662
+   * - charge spread (fC)
+     - 0.448
+     - 1.244
+
+All three rows pass at both corners. With the 0.55 um stage the extracted
+cell gave a delta of 373 ps at typ and 627 ps at slow, 24% to 25% above the
+estimate, and missed order_delta_sr2tel_greatest. The stage was then set to
+0.45 um (SR2TEL_X1, Delay stage).
+
+Over the 30 mismatch samples at typ no case of the extracted cells had a
+wrong order.
+
+Setup and hold of D
+-------------------
+
+SR2TEL_X1 takes D at the CLK rise and needs it held until the late rail
+has fired. The bench ``sr2tel_setup_hold`` (deck
+``benches/sr2tel_setup_hold.sp``, post script ``python3 -m tel.order
+--bench setup_hold``) moves one change of D against the second CLK rise and
+reads the margin of the output pair, the late rail's 50% crossing less the
+asserted rail's. A setup is judged for the value that D changes to, and a
+hold for the value it changes from. The margin is given in percent of the
+cell's delta for that value, which two cases with D steady measure in the
+same run.
+
+A setup is the time by which the 50% crossing of D leads that of CLK, and a
+hold the time by which it trails, as in Liberty. The setups are negative, so
+D crosses after CLK in every case. 30% short of a setup or hold is the same
+time less 30% of its size, which moves D later for a setup and earlier for a
+hold. The bench applies the setup and hold of D from the Liberty
+(``lib/tel_typ_1p20V_25C.lib`` and ``lib/tel_slow_1p08V_125C.lib``, written
+by ``python -m tel.characterise`` on 2026-12-20), read at 0.02 ns on D and on
+CLK. The deck and the post script carry them by corner, and a test holds
+them to the Liberty. Before the Liberty gave them, the bench applied those
+of the schematic sizing testbench. The post script stops the run if D
+crosses more than 0.5 ps from the stated time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stated value (ps)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - setup, D rising
+     - -41.37
+     - -67.08
+   * - setup, D falling
+     - -39.87
+     - -69.12
+   * - hold, D falling after a 1
+     - 230.13
+     - 388.75
+   * - hold, D rising after a 0
+     - 257.09
+     - 431.51
+
+Clock, edges and load are those of the order bench. The time step is
+bounded at 2 ps, because a rail left partly discharged near a setup edge
+moves with the step. With the 0.55 um stage, the margins at typ at 2 ps and
+at 0.5 ps agreed within 0.5 ps, and at slow D falling 30% short of its setup
+gave -5.9, -1.8 and -1.7 ps at 5, 1 and 0.5 ps.
+
+At the stated setup and hold, the order must be right and the margin at
+least 80% of delta, the share that defines the setup and hold in the sizing
+testbench. 30% short of a setup, the order must be wrong or the rails must
+fire together, which is taken as closer than 10% of delta. 30% short of a
+hold the margin must fall below 80%. A rail that has fired is not recharged
+while CLK is high, so a late change of D only fires the other rail early and
+cannot reverse the order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - Row
+     - Figure
+     - Limit
+   * - sr2tel_setup_rise
+     - sr2tel_setup_hold.setup_rise_margin_pct
+     - min 80
+   * - sr2tel_setup_fall
+     - sr2tel_setup_hold.setup_fall_margin_pct
+     - min 80
+   * - sr2tel_hold_fall
+     - sr2tel_setup_hold.hold_fall_margin_pct
+     - min 80
+   * - sr2tel_hold_rise
+     - sr2tel_setup_hold.hold_rise_margin_pct
+     - min 80
+   * - sr2tel_setup_rise_short
+     - sr2tel_setup_hold.setup_rise_short_kept
+     - max 0
+   * - sr2tel_setup_fall_short
+     - sr2tel_setup_hold.setup_fall_short_kept
+     - max 0
+   * - sr2tel_hold_fall_short
+     - sr2tel_setup_hold.hold_fall_short_kept
+     - max 0
+   * - sr2tel_hold_rise_short
+     - sr2tel_setup_hold.hold_rise_short_kept
+     - max 0
+
+A ``_kept`` figure is 1 where the case still keeps the order (for a setup)
+or the margin (for a hold) that it must lose, and 0 otherwise.
+
+The figures below come from the full sign-off run named under Converter.
+The rows give the margin in percent of delta, and the ``_kept`` rows only
+whether the case kept its order or margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Margin (% of delta), extracted
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - at the setup, D rising
+     - 82.5
+     - 80.5
+   * - 30% short of it
+     - order lost
+     - order lost
+   * - at the setup, D falling
+     - 79.8, missed
+     - 80.1
+   * - 30% short of it
+     - 75.7, order kept, missed
+     - 75.6, order kept, missed
+   * - at the hold, D falling
+     - 80.8
+     - 80.65
+   * - 30% short of it
+     - below 80
+     - below 80
+   * - at the hold, D rising
+     - 80.8
+     - 80.7
+   * - 30% short of it
+     - below 80
+     - below 80
+
+On the extracted cell two rows miss. Both stay as they are and are listed
+as misses in ``signoff/pending``.
+
+- The setup of D falling at typ. At the Liberty's setup the margin is 79.8%
+  of delta against a minimum of 80%, and 80.1% at slow. The Liberty's setup
+  is taken at 0.02 ns on D and on CLK, while the bench drives 50 ps edges.
+- D falling 30% short of its setup keeps the order with 75.7% of delta at typ
+  and 75.6% at slow, as the sizing testbench found on the schematic (about
+  0.75 delta). A late fall of D leaves the true rail partly discharged, and
+  the CLKD branch completes it, so the order survives with a shorter margin.
+
+The holds and the setup of D rising pass at the Liberty's values. With the
+0.55 um stage the bench applied the schematic's setup and hold, and the
+holds missed on the extracted cell, whose delta was longer than the
+schematic's. On the schematic of that stage, D rising at its stated setup
+kept only 70% to 74% of delta in this bench, which measures the second
+cycle, after an evaluation of the old value, while the sizing testbench
+found that setup in a single evaluation from the operating point. A copy of
+the deck with the first CLK pulse removed gave 81.6% at typ for the same
+case, so the setup of D rising depends on the cycle before.
+
+The stated values sit at the 80% edge by construction, so the rows at the
+setup and hold pass by little where they pass. With the 0.55 um stage, near a
+setup edge the margin moved by about 20 ps for every picosecond of D, so a
+setup stated without a guard band is as likely to miss as to pass.
+
 Second simulation
 -----------------
 
@@ -406,6 +694,35 @@ and a factor of 2 in either figure is 50% or 100% away, so both fall far
 outside 2%. The tests of the comparison hold it at just inside and just
 past 2% in both directions, and at a swapped rail and a factor of 2.
 
+The same command checks delta of SR2TEL_X1 at typ with D = 1 against the
+row order_delta_sr2tel_1, within the same 2%. Its deck ties D to VDD,
+drives CLK from the same pulse source and reads delta in the third cycle
+with one trigger-to-target measurement from Y to Y_N, so swapped rails read
+as a negative delta. The netlist is ``build/extracted/SR2TEL_X1.spice``
+(``--converter-netlist``). The figures below come from ``python3 -m
+tel.order_check --values`` on 2026-12-20, given the values table of the full
+sign-off run named under Converter. Before the cell was drawn, the same
+check on its schematic with the 0.55 um stage (turned into a netlist with X
+devices) against a schematic run of the bench gave 306.19 ps against
+306.79 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - typ_1p20V_25C, D = 1, extracted
+     - order bench
+     - second simulation
+     - difference
+   * - delta (ps)
+     - 307.34
+     - 306.90
+     - 0.14%
+
+A test runs this deck on the schematic and on a copy whose output inverters
+trade pins, and expects about 250 ps and about -250 ps, the schematic's
+delta of the 0.45 um stage.
+
 Run time
 --------
 
@@ -413,3 +730,10 @@ On 2 workers the spec check took 174 s for both corners and the 30 samples,
 including signoff's extraction of both cells. One run of the deck takes
 about 10 s. The second simulation takes about 4 s, the post script well
 under 1 s.
+
+With SR2TEL_X1 and the setup and hold bench added, the spec check took
+181 s on 2 workers for both corners and the 30 samples, including the
+extraction of the three cells. ``signoff sim`` of the order bench alone took
+65 s at typ and 53 s at slow, each with its 30 mismatch samples. The setup
+and hold deck takes about 15 s a corner, and the converter's second
+simulation about 4 s.

@@ -10,6 +10,10 @@ from pathlib import Path
 FANOUT = 6
 CLOCK = "clk"
 GATES = ("$_AND_", "$_OR_", "$_NOT_", "$_BUF_")
+LATCH = "sg13g2_dllrq_1"
+CONVERTER = "SR2TEL_X1"
+TIE_HIGH = "sg13g2_tiehi"
+RESET_NET = "reset_off"
 
 SYNTHESIS = """read_verilog {rtl}
 synth -flatten -top {top}
@@ -70,6 +74,15 @@ class Instance:
 
 
 @dataclass
+class Wrapper:
+    """A cell of the block's top with its pins by name."""
+
+    cell: str
+    name: str
+    pins: dict
+
+
+@dataclass
 class Core:
     name: str
     top: str
@@ -78,9 +91,14 @@ class Core:
     outputs: list
     depth: int
     fanout: int
+    wrappers: list = field(default_factory=list)
 
     def count(self, cell):
-        return sum(1 for instance in self.instances if instance.cell == cell)
+        return sum(1 for instance in self.instances + self.wrappers if instance.cell == cell)
+
+    def input_bits(self):
+        return [(port, bit) for port, (direction, width) in self.ports.items() if direction == "input"
+                for bit in range(width)]
 
     def loads(self):
         """Cell input pairs and output ports on each driver, keyed by input bit or instance name."""
@@ -216,9 +234,12 @@ def logic_of(module, top, where):
 def dualrail(logic, fanout=FANOUT):
     if fanout < 1:
         raise MappingError(f"fanout limit {fanout} must be at least 1")
-    clashes = sorted(({CLOCK} | {f"{port}_n" for port in logic.ports}) & set(logic.ports))
+    taken = {CLOCK, RESET_NET}
+    for port in logic.ports:
+        taken |= {f"{port}_n", f"{port}_held", f"{port}_pair", f"{port}_pair_n"}
+    clashes = sorted(taken & set(logic.ports))
     if clashes:
-        raise MappingError(f"ports {clashes} clash with the clock or a false rail of the core")
+        raise MappingError(f"ports {clashes} clash with the clock, a false rail of the core or a net of the top")
     depth = max(logic.levels[literal.node] for _, literal in logic.outputs)
     if depth == 0:
         raise MappingError(f"module {logic.name} has no gate between its inputs and outputs")
@@ -294,6 +315,66 @@ def check_levels(core):
             raise MappingError(f"{name} takes input pairs from levels {levels}, not all from level {sink.level - 1}")
 
 
+# block top
+
+def held(port, bit):
+    return f"{port}_held[{bit}]"
+
+
+def rails(port, bit):
+    return f"{port}_pair[{bit}]", f"{port}_pair_n[{bit}]"
+
+
+def wrap(core):
+    """Latch and converter for every single-rail input bit, and the tie cell of the latches' reset."""
+    core.wrappers = [Wrapper(TIE_HIGH, "tie_reset", {"L_HI": RESET_NET})]
+    for port, bit in core.input_bits():
+        true, false = rails(port, bit)
+        core.wrappers.append(Wrapper(LATCH, f"latch_{port}_{bit}", {
+            "D": f"{port}[{bit}]", "GATE_N": CLOCK, "RESET_B": RESET_NET, "Q": held(port, bit)}))
+        core.wrappers.append(Wrapper(CONVERTER, f"convert_{port}_{bit}", {
+            "D": held(port, bit), "CLK": CLOCK, "Y": true, "Y_N": false}))
+    check_top(core)
+    return core
+
+
+def check_top(core):
+    """Refuses a top where an input bit does not pass through exactly one latch and one converter."""
+    cells = {LATCH, CONVERTER, TIE_HIGH}
+    for wrapper in core.wrappers:
+        if wrapper.cell not in cells:
+            raise MappingError(f"top cell {wrapper.name} is {wrapper.cell}, none of {', '.join(sorted(cells))}")
+    ties = [wrapper for wrapper in core.wrappers if wrapper.cell == TIE_HIGH]
+    if [wrapper.pins for wrapper in ties] != [{"L_HI": RESET_NET}]:
+        raise MappingError(f"{RESET_NET} must be driven by exactly one {TIE_HIGH}, found {len(ties)}")
+
+    bits = core.input_bits()
+    for port, bit in bits:
+        name = f"input {port}[{bit}]"
+        latches = [wrapper for wrapper in core.wrappers
+                   if wrapper.cell == LATCH and wrapper.pins.get("D") == f"{port}[{bit}]"]
+        if len(latches) != 1:
+            raise MappingError(f"{name} feeds {len(latches)} latches, not exactly one")
+        latch = latches[0]
+        if latch.pins.get("GATE_N") != CLOCK or latch.pins.get("RESET_B") != RESET_NET:
+            raise MappingError(f"latch {latch.name} must have GATE_N on {CLOCK} and RESET_B on {RESET_NET}")
+        converters = [wrapper for wrapper in core.wrappers
+                      if wrapper.cell == CONVERTER and wrapper.pins.get("D") == latch.pins.get("Q")]
+        if len(converters) != 1:
+            raise MappingError(f"{name} reaches {len(converters)} converters through {latch.name}, not exactly one")
+        converter = converters[0]
+        if converter.pins.get("CLK") != CLOCK:
+            raise MappingError(f"converter {converter.name} must have CLK on {CLOCK}")
+        if (converter.pins.get("Y"), converter.pins.get("Y_N")) != rails(port, bit):
+            raise MappingError(f"converter {converter.name} drives {converter.pins.get('Y')} and "
+                               f"{converter.pins.get('Y_N')}, not the core's pair {' and '.join(rails(port, bit))}")
+
+    for cell in (LATCH, CONVERTER):
+        count = sum(1 for wrapper in core.wrappers if wrapper.cell == cell)
+        if count != len(bits):
+            raise MappingError(f"the top holds {count} {cell} for {len(bits)} input bits")
+
+
 # netlist
 
 def pair(tap):
@@ -323,6 +404,7 @@ def _name_nets(core):
 
 
 def verilog(core, source):
+    check_top(core)
     _name_nets(core)
     ports = [CLOCK]
     declarations = [f"  input {CLOCK};"]
@@ -346,17 +428,39 @@ def verilog(core, source):
         lines.append(f"  {instance.cell} {instance.name} ({', '.join(pins)});")
     lines += ["endmodule", ""]
 
-    lines.append(f"module {core.top} ({', '.join(ports)});")
-    lines += declarations
-    lines.append("")
-    lines.append(f"  {core.name} core ({', '.join(f'.{name}({name})' for name in ports)});")
-    lines.append("endmodule")
+    lines += top_verilog(core)
     return "\n".join(lines) + "\n"
+
+
+def top_verilog(core):
+    ports = [CLOCK]
+    declarations = [f"  input {CLOCK};"]
+    wires = []
+    connections = [f".{CLOCK}({CLOCK})"]
+    for port, (direction, width) in core.ports.items():
+        if direction == "input":
+            ports.append(port)
+            declarations.append(f"  input [{width - 1}:0] {port};")
+            wires.append(f"  wire [{width - 1}:0] {port}_held, {port}_pair, {port}_pair_n;")
+            connections += [f".{port}({port}_pair)", f".{port}_n({port}_pair_n)"]
+        else:
+            for name in (port, f"{port}_n"):
+                ports.append(name)
+                declarations.append(f"  output [{width - 1}:0] {name};")
+                connections.append(f".{name}({name})")
+
+    lines = [f"module {core.top} ({', '.join(ports)});"] + declarations + [""] + wires
+    lines += [f"  wire {RESET_NET};", ""]
+    for wrapper in core.wrappers:
+        pins = ", ".join(f".{pin}({net})" for pin, net in wrapper.pins.items())
+        lines.append(f"  {wrapper.cell} {wrapper.name} ({pins});")
+    lines += ["", f"  {core.name} core ({', '.join(connections)});", "endmodule"]
+    return lines
 
 
 def missing_cells(core, library):
     """Row cells of the library with no instance in the block."""
-    used = {instance.cell for instance in core.instances}
+    used = {instance.cell for instance in core.instances + core.wrappers}
     return sorted(set(library) - used)
 
 
@@ -368,6 +472,9 @@ def summary(core):
         "fanout_limit": core.fanout,
         "TEL_AND2": core.count("TEL_AND2"),
         "TEL_INV": core.count("TEL_INV"),
+        CONVERTER: core.count(CONVERTER),
+        LATCH: core.count(LATCH),
+        TIE_HIGH: core.count(TIE_HIGH),
         "largest_fanout": max(count for key, count in loads.items() if not isinstance(key, tuple)),
         "largest_input_fanout": max(inputs) if inputs else 0,
         "levels": {instance.name: instance.level for instance in core.instances},
@@ -379,6 +486,9 @@ def report(figures, source):
         f"mapping of {source} by python -m tel.block",
         f"TEL_AND2        {figures['TEL_AND2']}",
         f"TEL_INV         {figures['TEL_INV']}",
+        f"{CONVERTER:<16}{figures[CONVERTER]}",
+        f"{LATCH:<16}{figures[LATCH]}",
+        f"{TIE_HIGH:<16}{figures[TIE_HIGH]}",
         f"depth           {figures['depth']}",
         f"largest fanout  {figures['largest_fanout']} (limit {figures['fanout_limit']})",
         f"input fanout    {figures['largest_input_fanout']}",
@@ -400,7 +510,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         netlist = synthesize(args.rtl, args.top, out / f"{args.top}.json", out / "synth.log")
-        core = dualrail(read_netlist(netlist, args.top), args.fanout)
+        core = wrap(dualrail(read_netlist(netlist, args.top), args.fanout))
     except MappingError as error:
         print(f"tel.block: {error}", file=sys.stderr)
         return 1
@@ -410,7 +520,8 @@ def main(argv=None):
     (out / f"{core.top}.json").write_text(json.dumps(figures, indent=1) + "\n")
     (out / "mapping.txt").write_text(report(figures, args.rtl))
     print(f"{target}: {figures['TEL_AND2']} TEL_AND2, {figures['TEL_INV']} TEL_INV, depth {figures['depth']}, "
-          f"largest fanout {figures['largest_fanout']} (limit {figures['fanout_limit']})")
+          f"largest fanout {figures['largest_fanout']} (limit {figures['fanout_limit']}); "
+          f"{figures[CONVERTER]} {CONVERTER}, {figures[LATCH]} {LATCH}, {figures[TIE_HIGH]} {TIE_HIGH} in the top")
 
     missing = missing_cells(core, CELLS)
     if missing:

@@ -11,12 +11,27 @@ from tel import definition
 DELTA = {"typ_1p20V_25C": 300e-12, "slow_1p08V_125C": 500e-12}
 SKEW_FRACTION = 0.2
 SKEWS = {"aligned": 0.0, "half": SKEW_FRACTION / 2, "full": SKEW_FRACTION}
-PREFIX = {"TEL_INV": "inv", "TEL_AND2": "and2"}
+PREFIX = {"TEL_INV": "inv", "TEL_AND2": "and2", "SR2TEL_X1": "sr2tel"}
+# converters with a single-rail D, and the rail that each value of D selects
+CONVERTERS = {"SR2TEL_X1": {1: "Y", 0: "Y_N"}}
 RAILS = ("Y", "Y_N")
 CALIBRATION = "ideal"
 CALIBRATION_TOLERANCE = 0.02
 # the applied input delta and skew come from ideal sources and must match to this
 TIMING_TOLERANCE = 0.5e-12
+
+# Setup and hold of D on SR2TEL_X1, in seconds, as the deck applies them: the Liberty's at
+# 0.02 ns on D and CLK, held to the committed Liberty by a test
+STATED = {
+    "typ_1p20V_25C": {"setup_rise": -41.37e-12, "setup_fall": -39.87e-12, "hold_fall": 230.13e-12, "hold_rise": 257.09e-12},
+    "slow_1p08V_125C": {"setup_rise": -67.08e-12, "setup_fall": -69.12e-12, "hold_fall": 388.75e-12, "hold_rise": 431.51e-12},
+}
+# D before and after its change, and which of the two the margin is judged for
+CHANGES = {"setup_rise": (0, 1, 1), "setup_fall": (1, 0, 0), "hold_fall": (1, 0, 1), "hold_rise": (0, 1, 0)}
+SHORT_FRACTION = 0.3
+MARGIN_SHARE = 0.8
+# rails closer than this count as firing together
+TOGETHER_SHARE = 0.1
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
@@ -57,6 +72,9 @@ def cases(cells=PREFIX):
     found = []
     for cell in cells:
         prefix = PREFIX[cell]
+        if cell in CONVERTERS:
+            found += [Case(f"{prefix}_{bit}", cell, (("D", bit),), None, "aligned") for bit in (0, 1)]
+            continue
         pairs = pairs_of(cell)
         for number in range(2 ** len(pairs)):
             bits = [(number >> (len(pairs) - 1 - index)) & 1 for index in range(len(pairs))]
@@ -74,6 +92,8 @@ def cases(cells=PREFIX):
 
 def asserted_rail(cell, values):
     """The output rail that the function raises while only the asserted input rails are high."""
+    if cell in CONVERTERS:
+        return CONVERTERS[cell][dict(values)["D"]]
     levels = {"CLK": True}
     for pair, bit in values:
         levels[pair] = bool(bit)
@@ -114,8 +134,38 @@ def measure(measures, case, quantity):
     return value
 
 
+def clock(measures, name):
+    if name not in measures:
+        raise OrderError(f"no {name.replace('_', ' ')} measured; the run is void")
+    if isinstance(measures[name], str):
+        raise OrderError(measures[name])
+    return measures[name]
+
+
+def converter_figures(measures, case):
+    """Margin, wrong order and clock-to-rail delays of a converter case."""
+    asserted = asserted_rail(case.cell, case.values)
+    late = "Y_N" if asserted == "Y" else "Y"
+    rise = clock(measures, "clock_second")
+    fall = clock(measures, "clock_fall")
+    change = measure(measures, case.name, "d")
+    if not fall < change < rise:
+        raise OrderError(f"case {case.name}: D changes at {change * 1e9:.3f} ns, outside the low phase ahead of the measured cycle")
+    asserted_time = measure(measures, case.name, asserted.lower())
+    late_time = measure(measures, case.name, late.lower())
+    return {
+        "margin": late_time - asserted_time,
+        "wrong": late_time <= asserted_time,
+        "charge": -measure(measures, case.name, "supply"),
+        "asserted": asserted_time - rise,
+        "late": late_time - rise,
+    }
+
+
 def case_figures(measures, case, delta):
     """Margin, wrong order, input delta and spread of one case, in seconds and coulombs."""
+    if case.cell in CONVERTERS:
+        return converter_figures(measures, case)
     asserted = asserted_rail(case.cell, case.values)
     late = "Y_N" if asserted == "Y" else "Y"
     margin = measure(measures, case.name, late.lower()) - measure(measures, case.name, asserted.lower())
@@ -189,6 +239,27 @@ def calibrate(measures, delta):
     return figures
 
 
+def converter_printed(printed, prefix, own, delta):
+    """Adds the converter's figures to printed and returns its count of wrong orders."""
+    wrong = sum(1 for _, result in own if result["wrong"])
+    printed[f"wrong_orders_{prefix}"] = wrong
+    deltas = []
+    charges = []
+    for case, result in own:
+        bit = case.values[0][1]
+        printed[f"delta_{prefix}_{bit}_ps"] = result["margin"] * 1e12
+        printed[f"delta_{prefix}_{bit}_pct"] = 100 * result["margin"] / delta
+        printed[f"delay_{prefix}_{bit}_asserted_ps"] = result["asserted"] * 1e12
+        printed[f"delay_{prefix}_{bit}_late_ps"] = result["late"] * 1e12
+        printed[f"charge_{prefix}_{bit}_fc"] = result["charge"] * 1e15
+        deltas.append((case.name, result["margin"]))
+        charges.append((case.name, result["charge"]))
+    printed[f"delta_{prefix}_least_pct"] = 100 * least(deltas)[1] / delta
+    printed[f"delta_{prefix}_greatest_pct"] = 100 * greatest(deltas)[1] / delta
+    printed[f"charge_spread_{prefix}_fc"] = (greatest(charges)[1] - least(charges)[1]) * 1e15
+    return wrong
+
+
 def figures(measures, delta):
     calibrate(measures, delta)
     results = [(case, case_figures(measures, case, delta)) for case in cases()]
@@ -197,6 +268,9 @@ def figures(measures, delta):
     total = 0
     for cell, prefix in PREFIX.items():
         own = [(case, result) for case, result in results if case.cell == cell]
+        if cell in CONVERTERS:
+            total += converter_printed(printed, prefix, own, delta)
+            continue
         aligned = [(case, result) for case, result in own if case.leader is None]
         wrong = sum(1 for _, result in own if result["wrong"])
         total += wrong
@@ -221,30 +295,82 @@ def figures(measures, delta):
     return printed, worst
 
 
+def applied_offset(constraint, value, short):
+    """D crossing less CLK crossing for a stated setup or hold, or 30% short of it."""
+    if short:
+        value -= SHORT_FRACTION * abs(value)
+    return -value if constraint.startswith("setup") else value
+
+
+def setup_hold_figures(measures, stated):
+    """Margins of SR2TEL_X1 at the stated setup and hold of D and 30% short of each."""
+    rise = clock(measures, "clock_second")
+    deltas = {}
+    for bit in (0, 1):
+        asserted = CONVERTERS["SR2TEL_X1"][bit]
+        late = "Y_N" if asserted == "Y" else "Y"
+        deltas[bit] = measure(measures, f"steady_{bit}", late.lower()) - measure(measures, f"steady_{bit}", asserted.lower())
+        if deltas[bit] <= 0:
+            raise OrderError(f"with D steady at {bit} the rails cross in the wrong order; no margin can be judged against it")
+
+    printed = {"delta_1_ps": deltas[1] * 1e12, "delta_0_ps": deltas[0] * 1e12}
+    for constraint, (_, _, judged) in CHANGES.items():
+        if constraint not in stated:
+            raise OrderError(f"no stated {constraint.replace('_', ' ')} of D")
+        for short in (False, True):
+            case = f"{constraint}_short" if short else constraint
+            expected = applied_offset(constraint, stated[constraint], short)
+            offset = measure(measures, case, "d") - rise
+            if abs(offset - expected) > TIMING_TOLERANCE:
+                raise OrderError(
+                    f"case {case}: D crosses {offset * 1e12:.1f} ps after CLK, not the stated {expected * 1e12:.1f} ps"
+                )
+            asserted = CONVERTERS["SR2TEL_X1"][judged]
+            late = "Y_N" if asserted == "Y" else "Y"
+            margin = measure(measures, case, late.lower()) - measure(measures, case, asserted.lower())
+            share = margin / deltas[judged]
+            printed[f"{case}_offset_ps"] = offset * 1e12
+            printed[f"{case}_margin_ps"] = margin * 1e12
+            printed[f"{case}_margin_pct"] = 100 * share
+            if short:
+                # short of a setup must break the order, short of a hold must cut the margin
+                bound = TOGETHER_SHARE if constraint.startswith("setup") else MARGIN_SHARE
+                printed[f"{case}_kept"] = int(share >= bound)
+    return printed
+
+
+def log_text(log):
+    if log is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise OrderError("no log: give --log or run under signoff")
+        log = Path(folder) / "run.log"
+    try:
+        return Path(log).read_text()
+    except OSError as error:
+        raise OrderError(f"cannot read {log}: {error.strerror}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the order bench from its ngspice log")
     parser.add_argument("--log", help="ngspice log; default: run.log in $SIGNOFF_DIR")
     parser.add_argument("--corner", help="corner name; default: $SIGNOFF_CORNER")
+    parser.add_argument("--bench", choices=("order", "setup_hold"), default="order")
     arguments = parser.parse_args(argv)
+    worst = {}
     try:
         corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise OrderError("no corner: give --corner or run under signoff")
         if corner not in DELTA:
             raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(DELTA)}")
-        log = arguments.log
-        if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise OrderError("no log: give --log or run under signoff")
-            log = Path(folder) / "run.log"
-        try:
-            text = Path(log).read_text()
-        except OSError as error:
-            raise OrderError(f"cannot read {log}: {error.strerror}") from None
-        printed, worst = figures(read_measures(text), DELTA[corner])
+        measures = read_measures(log_text(arguments.log))
+        if arguments.bench == "setup_hold":
+            printed = setup_hold_figures(measures, STATED[corner])
+        else:
+            printed, worst = figures(measures, DELTA[corner])
     except (OrderError, definition.DefinitionError) as error:
-        print(f"order: {error}", file=sys.stderr)
+        print(f"{arguments.bench.replace('_', ' ')}: {error}", file=sys.stderr)
         return 1
     for cell, (margin_case, shrink_case) in worst.items():
         print(f"{cell}: least margin in {margin_case}, greatest shrink in {shrink_case}")

@@ -13,6 +13,9 @@ TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([
 SLEW = 0.05
 LOAD = 0.005
 
+# setup and hold of a data input against the rising clock
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold"}
+
 
 class LibertyError(Exception):
     pass
@@ -210,16 +213,24 @@ def kit_cycle_charge(library, cell, pin, output, vdd, slew=SLEW, load=LOAD, sour
     raise LibertyError(f"{source}: {cell} has no internal power from {pin} to {output}")
 
 
+def _condition(when, where):
+    """A Liberty when of pins, ! and & as a Verilog condition."""
+    if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*(&!?[A-Za-z_][A-Za-z0-9_]*)*", when.replace(" ", "")):
+        raise LibertyError(f"{where}: when {when!r} is not a product of pins")
+    return " && ".join(when.replace(" ", "").split("&"))
+
+
 def _delay(value):
     return f"{round(value, 3):.3f}"
 
 
 def specify_lines(library, cell, source):
-    """One path delay for every arc of the cell, from its tables at SLEW and LOAD."""
+    """One path delay for every arc of the cell, from its tables at SLEW and LOAD, and one
+    $setuphold for every edge of a constrained input, at SLEW on both of its indexes."""
     groups = [group for group in library.named("cell") if group.arguments == [cell.name]]
     if not groups:
         raise LibertyError(f"{source}: no cell {cell.name}")
-    lines = []
+    lines, checks = [], {}
     for pin in groups[0].named("pin"):
         output = pin.arguments[0] if pin.arguments else ""
         for timing in pin.named("timing"):
@@ -227,17 +238,37 @@ def specify_lines(library, cell, source):
             if related is None:
                 raise LibertyError(f"{source}: {cell.name}/{output}: a timing group has no related_pin")
             tables = {table.kind: table for table in timing.groups}
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind in CHECKS:
+                where = f"{source}: {cell.name} {kind} of {output} against {related}"
+                for edge in ("rise", "fall"):
+                    if f"{edge}_constraint" not in tables:
+                        raise LibertyError(f"{where}: no {edge}_constraint")
+                    value = table_value(tables[f"{edge}_constraint"], SLEW, SLEW, where)
+                    checks.setdefault((related, output, edge), {})[CHECKS[kind]] = value
+                continue
+            if kind != "combinational":
+                raise LibertyError(f"{source}: {cell.name} {related} to {output}: timing_type {kind} is not read")
             rise = tables.get("cell_rise")
             fall = tables.get("cell_fall")
             if rise is None:
                 raise LibertyError(f"{source}: {cell.name} {related} to {output}: no cell_rise")
             where = f"{source}: {cell.name} {related} to {output}"
+            condition = timing.attributes.get("when")
+            prefix = f"if ({_condition(condition, where)}) " if condition else ""
             rise_value = _delay(table_value(rise, SLEW, LOAD, where))
             if fall is None:
-                lines.append(f"({related} => {output}) = {rise_value};")
+                lines.append(f"{prefix}({related} => {output}) = {rise_value};")
             else:
                 fall_value = _delay(table_value(fall, SLEW, LOAD, where))
-                lines.append(f"({related} => {output}) = ({rise_value}, {fall_value});")
+                lines.append(f"{prefix}({related} => {output}) = ({rise_value}, {fall_value});")
+    for (related, data, edge), values in checks.items():
+        missing = sorted(set(CHECKS.values()) - set(values))
+        if missing:
+            raise LibertyError(f"{source}: {cell.name} {data} against {related}: no {' or '.join(missing)} table")
+        data_edge = "posedge" if edge == "rise" else "negedge"
+        lines.append(f"$setuphold(posedge {related}, {data_edge} {data}, "
+                     f"{_delay(values['setup'])}, {_delay(values['hold'])});")
     if not lines:
         raise LibertyError(f"{source}: cell {cell.name} has no timing")
     return lines
@@ -260,7 +291,7 @@ def write(cells, liberty, out, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("cells", nargs="*", default=["TEL_INV", "TEL_AND2"])
+    parser.add_argument("cells", nargs="*", default=["TEL_INV", "TEL_AND2", "SR2TEL_X1"])
     parser.add_argument("--lib", default="build/lib/tel_typ_1p20V_25C.lib")
     parser.add_argument("--out", default="build/verilog")
     args = parser.parse_args(argv)

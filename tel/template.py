@@ -67,6 +67,8 @@ def _tap_strip(canvas, x0, x1, y0, y1, gaps):
     pitch = template["site_width"]
     offset = template["tap.contact_offset"]
     for low, high in pieces:
+        if high <= low + 1e-9:
+            continue
         if high - low < rules["Act.a"] - 1e-9:
             raise ValueError(f"{canvas.name}: tap piece from {low:.3f} to {high:.3f} is narrower than Act.a")
         canvas.rect("Activ", low, y0, high, y1)

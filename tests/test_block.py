@@ -1,5 +1,6 @@
 import itertools
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -12,6 +13,7 @@ from tel.block import MappingError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests/cases/sbox_core_tb.v"
+TOP_BENCH = ROOT / "tests/cases/sbox_top_tb.v"
 TABLE = ROOT / "tests/fixtures/des_s1.txt"
 
 
@@ -78,8 +80,12 @@ def window(text, values):
     return rails
 
 
+def written(core):
+    return block.verilog(block.wrap(core), "case")
+
+
 def check_function(core, function, names=("a", "b", "c")):
-    text = block.verilog(core, "case")
+    text = written(core)
     for values in itertools.product([False, True], repeat=len(names)):
         rails = window(text, dict(zip(names, values)))
         expected = function(*values)
@@ -91,7 +97,7 @@ def check_function(core, function, names=("a", "b", "c")):
 def test_or_maps_to_and_on_swapped_rails():
     core = block.dualrail(logic([("$_OR_", 2, 3, 100)]))
     assert [instance.cell for instance in core.instances] == ["TEL_AND2"]
-    text = block.verilog(core, "case")
+    text = written(core)
     assert ".A(a_n[0]), .A_N(a[0]), .B(b_n[0]), .B_N(b[0])" in text
     assert ".Y(y_n[0]), .Y_N(y[0])" in text
     check_function(core, lambda a, b, c: a or b)
@@ -160,7 +166,7 @@ def test_input_fanout_past_the_limit_fails():
 def test_outputs_of_one_node_get_drivers_of_their_own():
     core = block.dualrail(logic([("$_AND_", 2, 3, 100), ("$_NOT_", 100, 101)], outputs=("y", "z")))
     assert core.count("TEL_AND2") == 2
-    text = block.verilog(core, "case")
+    text = written(core)
     assert ".Y(y[0]), .Y_N(y_n[0])" in text
     assert ".Y(z_n[0]), .Y_N(z[0])" in text
 
@@ -172,7 +178,7 @@ def test_output_behind_buffers_reads_them_crossed(deep_first):
         deep, shallow = ("$_AND_", 10, 4, 101), ("$_NOT_", 2, 100)
     core = block.dualrail(logic([("$_AND_", 2, 3, 10), deep, shallow], outputs=("y", "z")))
     assert core.depth == 2
-    text = block.verilog(core, "case")
+    text = written(core)
     late = "z" if deep_first else "y"
     for values in itertools.product([False, True], repeat=3):
         rails = window(text, dict(zip("abc", values)))
@@ -240,13 +246,125 @@ def test_row_cell_without_instance_is_named():
     assert block.missing_cells(core, ["TEL_AND2", "TEL_INV"]) == ["TEL_INV"]
 
 
+def test_converters_of_the_top_count_as_row_cells():
+    core = block.dualrail(logic([("$_AND_", 2, 3, 100)]))
+    assert block.missing_cells(core, ["TEL_AND2", "SR2TEL_X1"]) == ["SR2TEL_X1"]
+    assert block.missing_cells(block.wrap(core), ["TEL_AND2", "SR2TEL_X1"]) == []
+
+
+# the top's latches and converters
+
+def wrapped():
+    return block.wrap(block.dualrail(logic([("$_AND_", 2, 3, 10), ("$_OR_", 10, 4, 100)])))
+
+
+def wrapper(core, name):
+    return next(item for item in core.wrappers if item.name == name)
+
+
+def test_every_input_bit_has_one_latch_and_one_converter():
+    core = wrapped()
+    assert [core.count(cell) for cell in ("sg13g2_dllrq_1", "SR2TEL_X1", "sg13g2_tiehi")] == [3, 3, 1]
+    latch, converter = wrapper(core, "latch_b_0"), wrapper(core, "convert_b_0")
+    assert latch.pins == {"D": "b[0]", "GATE_N": "clk", "RESET_B": "reset_off", "Q": "b_held[0]"}
+    assert converter.pins == {"D": "b_held[0]", "CLK": "clk", "Y": "b_pair[0]", "Y_N": "b_pair_n[0]"}
+    text = written(core)
+    assert "sg13g2_tiehi tie_reset (.L_HI(reset_off));" in text
+    assert "t_tel_core core (.clk(clk), .a(a_pair), .a_n(a_pair_n), .b(b_pair)" in text
+    assert "  input [0:0] a;" in text.split("module t_tel (")[1]
+
+
+def drop(core, name):
+    core.wrappers = [item for item in core.wrappers if item.name != name]
+
+
+def test_top_without_a_latch_fails():
+    core = wrapped()
+    drop(core, "latch_c_0")
+    with pytest.raises(MappingError, match=r"input c\[0\] feeds 0 latches"):
+        block.check_top(core)
+
+
+def test_top_with_a_second_converter_fails():
+    core = wrapped()
+    core.wrappers.append(block.Wrapper("SR2TEL_X1", "convert_extra", dict(wrapper(core, "convert_a_0").pins)))
+    with pytest.raises(MappingError, match=r"input a\[0\] reaches 2 converters"):
+        block.check_top(core)
+
+
+def test_converter_fed_past_its_latch_fails():
+    core = wrapped()
+    wrapper(core, "convert_a_0").pins["D"] = "a[0]"
+    with pytest.raises(MappingError, match=r"input a\[0\] reaches 0 converters through latch_a_0"):
+        block.check_top(core)
+
+
+@pytest.mark.parametrize("pin, net, message", [
+    ("GATE_N", "clk_n", "must have GATE_N on clk"),
+    ("RESET_B", "b[0]", "RESET_B on reset_off"),
+])
+def test_latch_on_the_wrong_net_fails(pin, net, message):
+    core = wrapped()
+    wrapper(core, "latch_b_0").pins[pin] = net
+    with pytest.raises(MappingError, match=message):
+        block.check_top(core)
+
+
+def test_converter_on_another_clock_fails():
+    core = wrapped()
+    wrapper(core, "convert_a_0").pins["CLK"] = "b[0]"
+    with pytest.raises(MappingError, match="convert_a_0 must have CLK on clk"):
+        block.check_top(core)
+
+
+def test_spare_latch_fails():
+    core = wrapped()
+    core.wrappers.append(block.Wrapper("sg13g2_dllrq_1", "latch_spare", {
+        "D": "clk", "GATE_N": "clk", "RESET_B": "reset_off", "Q": "spare"}))
+    with pytest.raises(MappingError, match="the top holds 4 sg13g2_dllrq_1 for 3 input bits"):
+        block.check_top(core)
+
+
+def test_converter_with_crossed_rails_fails():
+    core = wrapped()
+    pins = wrapper(core, "convert_c_0").pins
+    pins["Y"], pins["Y_N"] = pins["Y_N"], pins["Y"]
+    with pytest.raises(MappingError, match=r"drives c_pair_n\[0\] and c_pair\[0\], not the core's pair"):
+        block.check_top(core)
+
+
+def test_top_without_its_tie_cell_fails():
+    core = wrapped()
+    drop(core, "tie_reset")
+    with pytest.raises(MappingError, match="reset_off must be driven by exactly one sg13g2_tiehi, found 0"):
+        block.check_top(core)
+
+
+def test_top_with_another_kit_cell_fails():
+    core = wrapped()
+    core.wrappers.append(block.Wrapper("sg13g2_dfrbp_1", "flop", {}))
+    with pytest.raises(MappingError, match="flop is sg13g2_dfrbp_1"):
+        block.check_top(core)
+
+
+def test_unwrapped_core_is_not_written():
+    core = block.dualrail(logic([("$_AND_", 2, 3, 100)]))
+    with pytest.raises(MappingError, match="found 0"):
+        block.verilog(core, "case")
+
+
+def test_port_named_like_a_net_of_the_top_fails():
+    with pytest.raises(MappingError, match="net of the top"):
+        block.dualrail(logic([("$_AND_", 2, 3, 100)], inputs=("a", "a_held", "c")))
+
+
 # the S-box
 
 @pytest.fixture(scope="module")
 def sbox(tmp_path_factory):
     folder = tmp_path_factory.mktemp("block")
     netlist_path = block.synthesize(ROOT / "block/sbox.v", "sbox", folder / "sbox.json", folder / "synth.log")
-    core = block.dualrail(block.read_netlist(netlist_path, "sbox"))
+    core = block.wrap(block.dualrail(block.read_netlist(netlist_path, "sbox")))
     verilog = folder / "sbox_tel.v"
     verilog.write_text(block.verilog(core, "block/sbox.v"))
     return core, verilog
@@ -272,6 +390,15 @@ def test_every_cell_input_comes_from_the_level_below(sbox):
         for driver, _ in sink.inputs:
             assert (0 if isinstance(driver, tuple) else driver.level) == sink.level - 1, sink.name
     assert core.count("TEL_INV") > 0
+
+
+def test_sbox_top_latches_and_converts_every_input_bit(sbox):
+    core, verilog = sbox
+    block.check_top(core)
+    assert [core.count(cell) for cell in ("sg13g2_dllrq_1", "SR2TEL_X1", "sg13g2_tiehi")] == [12, 12, 1]
+    top = verilog.read_text().split("module sbox_tel (")[1]
+    assert top.split(")")[0] == "clk, e, k, s, s_n"
+    assert "  input [5:0] e;" in top and "  input [5:0] k;" in top
 
 
 def test_fanout_stays_within_the_limit_and_rails_load_alike(sbox):
@@ -327,10 +454,9 @@ def tel_order_errors(output):
     return errors
 
 
-@pytest.mark.parametrize("top", ["sbox_tel_core", "sbox_tel"])
-def test_core_computes_s1_in_tel_order(sbox, top):
+def test_core_computes_s1_in_tel_order(sbox):
     _, verilog = sbox
-    errors = tel_order_errors(simulate(verilog, top))
+    errors = tel_order_errors(simulate(verilog, "sbox_tel_core"))
     assert not errors, f"{len(errors)} of 4096 vectors break S1 or TEL order, first {errors[0]}"
 
 
@@ -343,6 +469,127 @@ def test_reader_of_the_testbench_output():
         tel_order_errors(good.replace("vector 0 0 00 00 e1 ff", ""))
     with pytest.raises(AssertionError, match="cannot read"):
         tel_order_errors(good.replace("vector 0 0 00 00 e1 ff", "vector 0 0 00 00 e1"))
+
+
+# the top, with cell delays
+
+TOP_VECTORS = [(0, 0), (63, 63), (42, 21), (21, 42), (27, 0), (63, 0), (0, 63), (51, 12)]
+TOP_LINES = {
+    "discharge": re.compile(r"discharge ([0-9a-fxz]{3}) ([0-9a-fxz]{3}) ([0-9a-fxz]) ([0-9a-fxz])$"),
+    "vector": re.compile(r"vector (\d+) (\d+) held ([0-9a-fxz]{3}) changes (\d+)$"),
+    "pair": re.compile(r"pair (\d+) (-?\d+) (-?\d+)$"),
+    "output": re.compile(r"output (\d+) (-?\d+) (-?\d+)$"),
+}
+
+
+def kit_verilog():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "libs.ref").is_dir():
+        root = root / "ihp-sg13g2"
+    return root / "libs.ref/sg13g2_stdcell/verilog"
+
+
+
+
+def simulate_top(verilog):
+    models = [ROOT / "verilog/TEL_AND2.v", ROOT / "verilog/TEL_INV.v", ROOT / "verilog/SR2TEL_X1.v"]
+    kit = [kit_verilog() / "sg13g2_stdcell.v", kit_verilog() / "sg13g2_udp.v"]
+    missing = [str(path) for path in models + kit if not path.is_file()]
+    assert not missing, f"no model {', '.join(missing)}"
+    program = verilog.with_suffix(".top.vvp")
+    # the kit file is read as a library, so only the cells in use are elaborated
+    command = ["iverilog", "-g2012", "-gspecify", "-s", "sbox_top_tb", "-o", str(program), str(TOP_BENCH),
+               str(verilog)] + [str(model) for model in models]
+    for path in kit:
+        command += ["-l", str(path)]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def rail_order(name, value, true, false):
+    asserted, late = (true, false) if value else (false, true)
+    if asserted < 0 or late < 0:
+        return f"{name}: a rail never rose (Y {true} ps, Y_N {false} ps)"
+    if asserted >= late:
+        return f"{name} = {value}: asserted rail at {asserted} ps, late rail at {late} ps"
+    return None
+
+
+def top_errors(output, vectors=TOP_VECTORS):
+    lines = [line for line in output.splitlines() if line.split(" ", 1)[0] in TOP_LINES]
+    cycle = ["discharge", "vector"] + ["pair"] * 12 + ["output"] * 4
+    assert len(lines) == len(cycle) * len(vectors), \
+        f"the testbench printed {len(lines)} lines, expected {len(cycle) * len(vectors)}"
+    errors = []
+    for index, (e, k) in enumerate(vectors):
+        fields = []
+        for kind, line in zip(cycle, lines[index * len(cycle):(index + 1) * len(cycle)]):
+            match = TOP_LINES[kind].match(line)
+            assert match, f"cannot read testbench line {line!r} as {kind}"
+            fields.append(match.groups())
+        if fields[0] != ("000", "000", "0", "0"):
+            errors.append(f"e={e} k={k}: rails at the end of discharge {' '.join(fields[0])}")
+        shown_e, shown_k, held, changes = fields[1]
+        assert (int(shown_e), int(shown_k)) == (e, k), f"cycle {index} shows e={shown_e} k={shown_k}"
+        if held != f"{k << 6 | e:03x}":
+            errors.append(f"e={e} k={k}: converters hold {held}")
+        if changes != "0":
+            errors.append(f"e={e} k={k}: converter D changed in {changes} steps while clk was high")
+        bits = k << 6 | e
+        for position, true, false in fields[2:14]:
+            name = f"e={e} k={k}: core input pair {int(position)}"
+            errors.append(rail_order(name, bits >> int(position) & 1, int(true), int(false)))
+        value = s1(e ^ k)
+        for position, true, false in fields[14:]:
+            name = f"e={e} k={k}: s[{position}]"
+            errors.append(rail_order(name, value >> int(position) & 1, int(true), int(false)))
+    return [error for error in errors if error]
+
+
+def test_top_converts_in_tel_order_and_computes_s1(sbox):
+    _, verilog = sbox
+    errors = top_errors(simulate_top(verilog))
+    assert not errors, f"{len(errors)} misses, first {errors[0]}"
+
+
+def test_top_testbench_sees_a_converter_fed_past_its_latch(sbox, tmp_path):
+    _, verilog = sbox
+    bypassed = tmp_path / "sbox_tel.v"
+    bypassed.write_text(verilog.read_text().replace(".D(e_held[3])", ".D(e[3])"))
+    errors = top_errors(simulate_top(bypassed))
+    assert any("converter D changed" in error for error in errors), errors
+
+
+def good_top_output():
+    lines = []
+    for e, k in TOP_VECTORS:
+        lines += ["discharge 000 000 0 0", f"vector {e} {k} held {k << 6 | e:03x} changes 0"]
+        bits = k << 6 | e
+        lines += [f"pair {position} " + ("103 409" if bits >> position & 1 else "409 105")
+                  for position in range(12)]
+        lines += [f"output {position} " + ("1500 1790" if s1(e ^ k) >> position & 1 else "1790 1500")
+                  for position in range(4)]
+    return "\n".join(lines) + "\n"
+
+
+def test_reader_of_the_top_testbench():
+    good = good_top_output()
+    assert top_errors(good) == []
+    # pair 0 of e = k = 0 with its rails in the wrong order, and an output rail that never rose
+    assert len(top_errors(good.replace("pair 0 409 105", "pair 0 105 409", 1))) == 1
+    assert "never rose" in top_errors(good.replace("output 0 1790 1500", "output 0 1790 -1", 1))[0]
+    assert "changed in 3 steps" in top_errors(good.replace("changes 0", "changes 3", 1))[0]
+    assert "hold 001" in top_errors(good.replace("held 000", "held 001", 1))[0]
+    assert "end of discharge" in top_errors(good.replace("discharge 000 000 0 0", "discharge 001 000 0 0", 1))[0]
+    with pytest.raises(AssertionError, match="printed 143 lines, expected 144"):
+        top_errors(good.replace("output 3 1790 1500\n", "", 1))
+    with pytest.raises(AssertionError, match="cannot read"):
+        top_errors(good.replace("pair 1 409 105", "pair 1 409", 1))
+    with pytest.raises(AssertionError, match="cycle 1 shows e=62"):
+        top_errors(good.replace("vector 63 63", "vector 62 63", 1))
 
 
 def test_build_fails_when_a_row_cell_has_no_instance(tmp_path, monkeypatch, capsys):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -211,3 +212,32 @@ def test_place_route_refuses_a_missing_netlist(tmp_path):
     result = place_route(tmp_path, ROOT / "lef", tmp_path / "missing.v")
     assert result.returncode == 1
     assert "place_route: missing" in result.stdout
+
+
+def test_place_route_puts_kit_latches_in_single_rows(tmp_path, gds_dir):
+    # two TEL_INV stand in for the converters, so the case needs only the committed TEL_INV view
+    lef_dir = tmp_path / "lef"
+    lef_dir.mkdir()
+    shutil.copy(ROOT / "lef/TEL_INV.lef", lef_dir)
+    result = place_route(tmp_path, lef_dir, CASES / "block_layout_latch.v")
+    assert result.returncode == 0, result.stdout[-2000:]
+
+    summary = (tmp_path / "out/6_final.txt").read_text()
+    for cell, count in (("TEL_INV", 4), ("sg13g2_dllrq_1", 2), ("sg13g2_tiehi", 1)):
+        assert re.search(rf"^{cell} +{count}$", summary, re.M), cell
+
+    # rows start at 15.12 um; CoreSite rows are 3.78 um apart and TelSite rows 7.56 um
+    placed = re.findall(r"- (\S+) (\S+) \+ PLACED \( (\d+) (\d+) \)", (tmp_path / "out/6_final.def").read_text())
+    logic = [(name, cell, int(y)) for name, cell, _, y in placed if "fill" not in cell and "decap" not in cell]
+    assert len(logic) == 7
+    for name, cell, y in logic:
+        pitch = 7560 if cell == "TEL_INV" else 3780
+        assert (y - 15120) % pitch == 0, (name, y)
+
+    output = tmp_path / "block.gds"
+    merged = merge(tmp_path / "out/6_final.def", output, gds_dir)
+    assert merged.returncode == 0, merged.stderr
+    (top,) = gdstk.read_gds(str(output)).top_level()
+    children = {cell.name: cell for cell in top.dependencies(False)}
+    for name in ("TEL_INV", "sg13g2_dllrq_1", "sg13g2_tiehi"):
+        assert children[name].polygons, name

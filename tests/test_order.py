@@ -12,6 +12,8 @@ DECK = ROOT / "benches" / "order.sp"
 CASES = Path(__file__).resolve().parent / "cases"
 DELTA = 300e-12
 CLOCK = 3.325e-9
+CLOCK_FALL = 1.825e-9
+CHANGE = 2.2e-9
 
 
 def arrivals(case, delta=DELTA):
@@ -29,12 +31,12 @@ def synthetic(margins=None, charges=None, delta=DELTA, drop=(), replace=()):
     """A log as ngspice prints it, with every case at a margin of delta unless given."""
     margins = margins or {}
     charges = charges or {}
-    lines = []
     ideal = order.Case(order.CALIBRATION, "TEL_AND2", (("A", 1), ("B", 1)), "A", "full")
+    lines = [f"clock_second = {CLOCK:.6e}", f"clock_fall = {CLOCK_FALL:.6e}"]
     for case in [ideal] + order.cases():
         asserted = order.asserted_rail(case.cell, case.values)
         late = "Y_N" if asserted == "Y" else "Y"
-        times = arrivals(case, delta)
+        times = {"D": CHANGE} if case.cell in order.CONVERTERS else arrivals(case, delta)
         times[asserted] = CLOCK + 400e-12
         times[late] = times[asserted] + margins.get(case.name, delta)
         for rail, time in times.items():
@@ -60,8 +62,8 @@ def run_figures(text, delta=DELTA):
 
 def test_cases_cover_every_vector_order_and_skew():
     names = [case.name for case in order.cases()]
-    assert len(names) == len(set(names)) == 2 + 4 * 5
-    assert {"inv_0", "inv_1", "and2_11_aligned", "and2_01_a_early_full", "and2_10_b_early_half"} <= set(names)
+    assert len(names) == len(set(names)) == 2 + 4 * 5 + 2
+    assert {"inv_0", "inv_1", "sr2tel_0", "sr2tel_1", "and2_11_aligned", "and2_01_a_early_full", "and2_10_b_early_half"} <= set(names)
 
 
 @pytest.mark.parametrize(
@@ -73,6 +75,8 @@ def test_cases_cover_every_vector_order_and_skew():
         ("TEL_AND2", (("A", 1), ("B", 0)), "Y_N"),
         ("TEL_AND2", (("A", 0), ("B", 1)), "Y_N"),
         ("TEL_AND2", (("A", 0), ("B", 0)), "Y_N"),
+        ("SR2TEL_X1", (("D", 1),), "Y"),
+        ("SR2TEL_X1", (("D", 0),), "Y_N"),
     ],
 )
 def test_asserted_rail_follows_the_cell_function(cell, values, rail):
@@ -125,6 +129,50 @@ def test_charges_and_their_spread():
     assert printed["charge_and2_01_fc"] == pytest.approx(40.4)
     assert printed["charge_spread_and2_fc"] == pytest.approx(0.5)
     assert printed["charge_spread_inv_fc"] == pytest.approx(0)
+
+
+# converter
+
+@pytest.mark.parametrize("first, second", [("sr2tel_0", "sr2tel_1"), ("sr2tel_1", "sr2tel_0")])
+def test_converter_delta_least_and_greatest_in_either_order(first, second):
+    printed, _ = run_figures(synthetic({first: 306e-12, second: 282e-12}))
+    assert printed["delta_sr2tel_least_pct"] == pytest.approx(94)
+    assert printed["delta_sr2tel_greatest_pct"] == pytest.approx(102)
+    assert printed[f"delta_{second}_ps"] == pytest.approx(282)
+    assert printed["wrong_orders_sr2tel"] == 0
+
+
+def test_converter_delays_from_the_clock():
+    printed, _ = run_figures(synthetic({"sr2tel_1": 306e-12}))
+    assert printed["delay_sr2tel_1_asserted_ps"] == pytest.approx(400)
+    assert printed["delay_sr2tel_1_late_ps"] == pytest.approx(706)
+    assert printed["delay_sr2tel_0_late_ps"] == pytest.approx(700)
+
+
+def test_converter_charge_spread():
+    printed, _ = run_figures(synthetic(charges={"sr2tel_0": 47.5e-15, "sr2tel_1": 47.2e-15}))
+    assert printed["charge_sr2tel_1_fc"] == pytest.approx(47.2)
+    assert printed["charge_spread_sr2tel_fc"] == pytest.approx(0.3)
+
+
+def test_converter_wrong_order_joins_the_total():
+    printed, _ = run_figures(synthetic({"sr2tel_0": -306e-12, "and2_01_aligned": -1e-12}))
+    assert printed["wrong_orders_sr2tel"] == 1
+    assert printed["wrong_orders"] == 2
+    assert printed["delta_sr2tel_least_pct"] == pytest.approx(-102)
+
+
+@pytest.mark.parametrize("change", [CLOCK_FALL - 1e-12, CLOCK + 1e-12])
+def test_converter_input_outside_the_low_phase_fails(change):
+    text = synthetic(replace=[("sr2tel_1_d", f"sr2tel_1_d = {change:.6e}")])
+    with pytest.raises(order.OrderError, match="case sr2tel_1: D changes at .* outside the low phase"):
+        run_figures(text)
+
+
+@pytest.mark.parametrize("drop, message", [("sr2tel_0_y", "no crossing of Y measured in case sr2tel_0"), ("sr2tel_1_d", "no crossing of D measured in case sr2tel_1"), ("clock_second", "no clock second measured")])
+def test_converter_missing_crossing_voids_the_run(drop, message):
+    with pytest.raises(order.OrderError, match=message):
+        run_figures(synthetic(drop=[drop]))
 
 
 # wrong orders
@@ -284,6 +332,24 @@ def test_deck_on_behavioural_cells(tmp_path):
     assert printed["margin_inv_ps"] == pytest.approx(300, abs=1)
     assert printed["margin_and2_ps"] == pytest.approx(240, abs=1)
     assert printed["shrink_and2_ps"] == pytest.approx(0, abs=1)
+    assert printed["delta_sr2tel_least_pct"] == pytest.approx(100, abs=0.3)
+    assert printed["delta_sr2tel_greatest_pct"] == pytest.approx(100, abs=0.3)
+    assert printed["delay_sr2tel_0_asserted_ps"] == pytest.approx(printed["delay_sr2tel_1_asserted_ps"], abs=0.5)
+    assert printed["delay_sr2tel_1_late_ps"] == pytest.approx(printed["delay_sr2tel_1_asserted_ps"] + 300, abs=1)
+    assert 0 < printed["delay_sr2tel_1_asserted_ps"] < 150
+
+
+def test_deck_catches_converter_rails_swapped_inside_the_cell(tmp_path):
+    # the output stages trade pins and the port list stays as it is, as in the fault patch
+    cells = (CASES / "order_behavioural_cells.sp").read_text()
+    part = cells[cells.index(".subckt SR2TEL_X1"):]
+    swapped = cells.replace(part, part.replace("ry step_y Y 10k\nry_n step_y_n Y_N 10k", "ry step_y Y_N 10k\nry_n step_y_n Y 10k").replace("cy Y VSS 10f\ncy_n Y_N VSS 10f", "cy Y_N VSS 10f\ncy_n Y VSS 10f"))
+    assert swapped != cells
+    assert ".subckt SR2TEL_X1 D CLK Y Y_N VDD VSS" in swapped
+    printed, _ = _deck_run(tmp_path, swapped)
+    assert printed["wrong_orders_sr2tel"] == 2
+    assert printed["wrong_orders_inv"] == printed["wrong_orders_and2"] == 0
+    assert printed["delta_sr2tel_least_pct"] == pytest.approx(-100, abs=0.3)
 
 
 def test_deck_catches_swapped_rails(tmp_path):

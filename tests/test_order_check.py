@@ -1,6 +1,11 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from tel import order_check
+
+REPO = Path(__file__).resolve().parent.parent
 
 SECOND = {"margin": 265.4, "charge": 40.13}
 
@@ -117,3 +122,57 @@ def test_kit_of_another_name_is_refused(tmp_path, monkeypatch):
 def test_main_fails_without_the_bench_values(tmp_path, capsys):
     assert order_check.main(["--values", str(tmp_path / "values.csv"), "--work", str(tmp_path / "work")]) == 1
     assert "run signoff run signoff/tel.toml first" in capsys.readouterr().err
+
+
+# converter point
+
+CONVERTER_SECOND = {"delta": 306.2}
+
+
+def test_converter_bench_value_at_the_typical_corner(tmp_path):
+    rows = both() + [("order_delta_sr2tel_1", "slow_1p08V_125C", "506.6", "ps"), ("order_delta_sr2tel_1", "typ_1p20V_25C", "306.786", "ps")]
+    assert order_check.read_bench(values_csv(tmp_path, rows), rows=order_check.CONVERTER_ROWS) == {"delta": 306.786}
+
+
+def test_converter_row_missing_fails(tmp_path):
+    with pytest.raises(order_check.CheckError, match="no value of order_delta_sr2tel_1 at typ_1p20V_25C"):
+        order_check.read_bench(values_csv(tmp_path, both()), rows=order_check.CONVERTER_ROWS)
+
+
+@pytest.mark.parametrize(
+    "delta, agree",
+    [(306.2 * 1.019, True), (306.2 * 0.981, True), (306.2 * 1.021, False), (306.2 * 0.979, False), (-306.2, False), (2 * 306.2, False), (306.2 / 2, False)],
+)
+def test_converter_delta_at_two_percent(delta, agree):
+    lines, result = order_check.compare(CONVERTER_SECOND, {"delta": delta})
+    assert result is agree
+    assert len(lines) == 1 and lines[0].startswith("delta: ")
+
+
+def test_converter_log_without_delta_fails():
+    with pytest.raises(order_check.CheckError, match="printed no delta"):
+        order_check.read_second("second_margin = 265.363\n", order_check.CONVERTER_ROWS)
+
+
+def test_converter_missing_netlist_names_the_cell(tmp_path):
+    with pytest.raises(order_check.CheckError, match="signoff extract signoff/tel.toml SR2TEL_X1 first"):
+        order_check.simulate(tmp_path / "SR2TEL_X1.spice", tmp_path / "work", tmp_path, "SR2TEL_X1")
+
+
+def _converter_view(tmp_path, swap):
+    # the kit's models need X instances, as in the sizing testbench
+    text = (REPO / "cells" / "SR2TEL_X1.cdl").read_text()
+    if swap:
+        text = text.replace("MN5 Y DYN", "MN5 Y_N DYN").replace("MP3 Y DYN", "MP3 Y_N DYN").replace("MP2 DYN Y VDD", "MP2 DYN Y_N VDD")
+        text = text.replace("MN10 Y_N DYN_N", "MN10 Y DYN_N").replace("MP6 Y_N DYN_N", "MP6 Y DYN_N").replace("MP5 DYN_N Y_N VDD", "MP5 DYN_N Y VDD")
+    view = tmp_path / "SR2TEL_X1.spice"
+    view.write_text("\n".join("X" + line if line.startswith("M") else line for line in text.splitlines()) + "\n")
+    return view
+
+
+@pytest.mark.parametrize("swap, sign", [(False, 1), (True, -1)])
+def test_converter_deck_on_the_schematic(tmp_path, kit, swap, sign):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    second = order_check.simulate(_converter_view(tmp_path, swap), tmp_path / "work", kit, "SR2TEL_X1")
+    assert sign * second["delta"] == pytest.approx(250, abs=5)

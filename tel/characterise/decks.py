@@ -55,6 +55,7 @@ class Deck:
     runs: list
     folder: Path = None
     seconds: float = 0.0
+    options: str = OPTIONS
 
     # largest time step (s) and time after the last window
     step = 50e-12
@@ -90,7 +91,7 @@ class Deck:
         for pin in cell.inputs:
             vectors += [f"v({node(pin)})", f"i(v{node(pin)})"]
         vectors += [f"v({node(output)})" for output in cell.outputs]
-        lines += ["", OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
+        lines += ["", self.options, ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
         for run in self.runs:
             lines.append(f"* {run.label()}")
             for pin in cell.inputs:
@@ -169,7 +170,10 @@ def evaluate(deck, thresholds):
         for window in run.windows:
             where = f"{deck.cell.name} {deck.name} {run.label()}, {window.kind} {window.pin} {window.direction}"
             try:
-                results[window.key] = _figure(window, run, waves, time, supply, vdd, thresholds, where)
+                if window.kind == "rails":
+                    results[window.key] = _rails(window, deck.cell, waves, vdd, thresholds, where)
+                else:
+                    results[window.key] = _figure(window, run, waves, time, supply, vdd, thresholds, where)
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{where}: {error}; deck {deck.folder / 'deck.sp'}") from None
     return results
@@ -201,3 +205,19 @@ def _figure(window, run, waves, time, supply, vdd, thresholds, where):
     drawn = -measure.integral(time, supply, window.start, window.stop) * vdd
     energy = drawn - leakage_current * vdd * (window.stop - window.start) - len(window.rising) * run.load * vdd * vdd
     return {"delay": delay, "slew": slew, "energy": energy}
+
+
+def _rails(window, cell, waves, vdd, thresholds, where):
+    """Crossings of the clock, the changing input and every output, each its first after the window opens."""
+    time = waves.time
+    level = thresholds["delay"] * vdd
+    clock = cell.clock
+    found = {"clock": measure.crossing(time, waves[f"v({node(clock)})"], level, "rise", window.start, window.stop,
+                                       f"{where} {clock}")}
+    if window.pin != clock:
+        found["data"] = measure.crossing(time, waves[f"v({node(window.pin)})"], level, window.direction,
+                                         window.start, window.stop, f"{where} {window.pin}")
+    for output in cell.outputs:
+        found[output] = measure.crossing(time, waves[f"v({node(output)})"], level, "rise", window.start,
+                                         window.stop, f"{where} {output}")
+    return found

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import definition
-from . import decks, measure
+from . import constraints, decks, measure
 from .decks import Run, Deck, Edge, Window
 from .plan import CharacteriseError, state_text
 
@@ -36,6 +36,8 @@ class Result:
     tables: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    constraints: dict = field(default_factory=dict)
+    constraint_slews: tuple = ()
     seconds: float = 0.0
 
 
@@ -96,6 +98,30 @@ def table_deck(cell, corner, arc, states, slews, loads):
     return Deck(cell, corner, f"table_{arc.name}", runs)
 
 
+def shared_deck(cell, corner, arcs, slews, loads):
+    """One table deck for arcs from one pin in one side state, whose runs are the same simulation."""
+    states = {tuple(sorted(state.items())) for arc in arcs for state in arc.states}
+    if len(states) != 1 or len({arc.pin for arc in arcs}) != 1:
+        raise CharacteriseError(f"{cell.name}: arcs {', '.join(arc.name for arc in arcs)} do not share one run")
+    state = dict(arcs[0].states[0])
+    deck = table_deck(cell, corner, arcs[0], [state], slews, loads)
+    for arc in arcs[1:]:
+        for run, (slew, load) in zip(deck.runs, itertools.product(slews, loads)):
+            run.windows += arc_run(cell, arc, state, slew, load, run.number).windows
+    deck.name = "table_" + "_".join(arc.name for arc in arcs)
+    return deck
+
+
+def shared_groups(arcs):
+    """Arcs of one side state each, grouped by pin and state, in their first order."""
+    groups = {}
+    for arc in arcs:
+        if len(arc.states) != 1:
+            raise CharacteriseError(f"arc {arc.name} has {len(arc.states)} side states, so no run of its own")
+        groups.setdefault((arc.pin, tuple(sorted(arc.states[0].items()))), []).append(arc)
+    return list(groups.values())
+
+
 def pins_deck(cell, corner, slews, loads):
     """Leakage in every input state, and the charge that each input takes on its edges."""
     runs = []
@@ -142,15 +168,26 @@ def characterise(cells, corners, kit, work, workers=2, slews=SLEWS, loads=LOADS,
         decks.simulate_deck(deck, kit, folder(deck))
         return deck, decks.evaluate(deck, THRESHOLDS)
 
+    def constrain(cell, corner):
+        folder = work / cell.name / corner.name
+        return cell, corner, constraints.search(cell, corner, kit, folder, slews, ramp, THRESHOLDS)
+
     started = clock.monotonic()
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        first = []
+        # the searches go first, as each is a chain of decks that must run in turn
+        searches = [pool.submit(constrain, cell, corner) for cell in cells if cell.conditions for corner in corners]
+        first, second = [], []
         for cell in cells:
             for corner in corners:
-                first.append(pool.submit(execute, selection_deck(cell, corner, slews, loads)))
+                if all(len(arc.states) == 1 for arc in cell.arcs):
+                    for group in shared_groups(cell.arcs):
+                        for arc in group:
+                            results[(cell.name, corner.name)].states[arc.name] = list(arc.states)
+                        second.append(pool.submit(execute, shared_deck(cell, corner, group, slews, loads)))
+                else:
+                    first.append(pool.submit(execute, selection_deck(cell, corner, slews, loads)))
                 first.append(pool.submit(execute, pins_deck(cell, corner, slews, loads)))
-        second = []
         for future in first:
             deck, figures = future.result()
             result = results[(deck.cell.name, deck.corner.name)]
@@ -162,12 +199,18 @@ def characterise(cells, corners, kit, work, workers=2, slews=SLEWS, loads=LOADS,
                 result.states[arc.name] = choose_states(arc, figures)
                 table = table_deck(deck.cell, deck.corner, arc, result.states[arc.name], slews, loads)
                 second.append(pool.submit(execute, table))
+        for future in searches:
+            cell, corner, (tables_found, constraint_slews, seconds) = future.result()
+            result = results[(cell.name, corner.name)]
+            result.constraints, result.constraint_slews = tables_found, constraint_slews
+            result.seconds += seconds
         for future in second:
             deck, figures = future.result()
             result = results[(deck.cell.name, deck.corner.name)]
             result.seconds += deck.seconds
-            arc = next(arc for arc in deck.cell.arcs if f"table_{arc.name}" == deck.name)
-            result.tables[arc.name] = tables(arc, result.states[arc.name], figures, slews, loads)
+            timed = {window.key[0] for run in deck.runs for window in run.windows}
+            for arc in (arc for arc in deck.cell.arcs if arc.name in timed):
+                result.tables[arc.name] = tables(arc, result.states[arc.name], figures, slews, loads)
     finally:
         # a failed deck ends the run, so the decks still queued are dropped
         pool.shutdown(wait=True, cancel_futures=True)

@@ -1,6 +1,8 @@
-from .plan import when_expression
+from .plan import CharacteriseError, when_expression
 
 ROW_HEIGHT = 7.56
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 
 
 def _number(value):
@@ -24,7 +26,7 @@ def _table(kind, template, slews, loads, rows, scale, indent):
     return lines
 
 
-def header(corner, slews, loads, thresholds, generator, driver):
+def header(corner, slews, loads, thresholds, generator, driver, constraint_slews=()):
     name = f"tel_{corner.name}"
     delay = round(100 * thresholds["delay"])
     lower = round(100 * thresholds["slew_lower"])
@@ -80,6 +82,15 @@ def header(corner, slews, loads, thresholds, generator, driver):
         f"    index_2 ({_index(loads)});",
         "  }",
     ]
+    if constraint_slews:
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f"    index_1 ({_index(constraint_slews)});",
+            f"    index_2 ({_index(constraint_slews)});",
+            "  }",
+        ]
     return lines
 
 
@@ -101,8 +112,10 @@ def cell_group(result):
                   f"      max_capacitance : {_number(max(loads))};"]
         for arc in (arc for arc in cell.arcs if arc.output == output):
             tables = result.tables[arc.name]
-            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                      "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";']
+            if arc.when:
+                lines.append(f'        when : "{arc.condition}";')
+            lines += ["        timing_sense : positive_unate;", "        timing_type : combinational;"]
             for edge in arc.edges:
                 lines += _table(f"cell_{edge}", "delay_5x5", slews, loads, tables[edge]["delay"], 1e9, 8)
                 lines += _table(f"{edge}_transition", "delay_5x5", slews, loads, tables[edge]["slew"], 1e9, 8)
@@ -110,6 +123,8 @@ def cell_group(result):
         for arc in (arc for arc in cell.arcs if arc.output == output):
             tables = result.tables[arc.name]
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if arc.when:
+                lines.append(f'        when : "{arc.condition}";')
             for edge in arc.edges:
                 lines += _table(f"{edge}_power", "energy_5x5", slews, loads, tables[edge]["energy"], 1e12, 8)
             lines.append("      }")
@@ -122,14 +137,36 @@ def cell_group(result):
                   f"      max_transition : {_number(max(slews))};",
                   f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};",
-                  f"      fall_capacitance : {_number(fall)};", "    }"]
+                  f"      fall_capacitance : {_number(fall)};"]
+        if pin in cell.conditions:
+            lines += _constraints(result, pin)
+        lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def _constraints(result, pin):
+    lines = []
+    slews = result.constraint_slews
+    for kind, timing_type in TIMING_TYPES.items():
+        lines += ["      timing () {", f'        related_pin : "{result.cell.clock}";',
+                  f"        timing_type : {timing_type};"]
+        for direction in ("rise", "fall"):
+            if (kind, direction) not in result.constraints:
+                raise CharacteriseError(f"{result.cell.name}: no {kind} table of {pin} {direction}")
+            lines += _table(f"{direction}_constraint", CONSTRAINT_TEMPLATE, slews, slews,
+                            result.constraints[(kind, direction)], 1e9, 8)
+        lines.append("      }")
     return lines
 
 
 def library(results, corner, thresholds, generator, driver):
     first = results[0]
-    lines = header(corner, first.slews, first.loads, thresholds, generator, driver)
+    constrained = [result for result in results if result.cell.conditions]
+    constraint_slews = constrained[0].constraint_slews if constrained else ()
+    if any(result.constraint_slews != constraint_slews for result in constrained):
+        raise CharacteriseError("cells with constraint tables of different indexes")
+    lines = header(corner, first.slews, first.loads, thresholds, generator, driver, constraint_slews)
     for result in results:
         lines += cell_group(result)
     lines.append("}")

@@ -9,6 +9,10 @@ from .. import definition as cell_definition
 MODEL_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib")
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
+# Inputs that select which rail of a cell rises first while its settled outputs equal CLK. Their
+# value splits the CLK arcs by when, and they are held against the CLK rise by a setup and hold.
+CONDITIONS = {"SR2TEL_X1": ("D",)}
+
 
 class CharacteriseError(Exception):
     pass
@@ -40,10 +44,16 @@ class Arc:
     output: str
     edges: tuple
     states: tuple = field(compare=False)
+    when: tuple = ()
 
     @property
     def name(self):
-        return f"{self.pin}_{self.output}"
+        suffix = "".join(f"_{name}{value}" for name, value in self.when)
+        return f"{self.pin}_{self.output}{suffix}"
+
+    @property
+    def condition(self):
+        return when_expression(dict(self.when)) if self.when else ""
 
 
 @dataclass
@@ -57,6 +67,7 @@ class Cell:
     width: float
     clock: str
     arcs: list = field(default_factory=list)
+    conditions: tuple = ()
 
 
 def kit_root():
@@ -146,7 +157,7 @@ def lef_width(lef, name):
     raise CharacteriseError(f"{lef}: no SIZE for MACRO {name}")
 
 
-def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS):
+def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS, conditions=None):
     try:
         definition = cell_definition.load(name, cells)
     except cell_definition.DefinitionError as error:
@@ -158,8 +169,14 @@ def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS):
     if clock not in definition.inputs:
         raise CharacteriseError(f"{name}: no precharge input {clock}")
     functions = {output: definition.pin(output).function for output in definition.outputs}
+    conditions = CONDITIONS if conditions is None else conditions
     cell = Cell(name, ports, definition.inputs, definition.outputs, functions, netlist,
-                lef_width(Path(lefs) / f"{name}.lef", name), clock)
+                lef_width(Path(lefs) / f"{name}.lef", name), clock, conditions=tuple(conditions.get(name, ())))
+    for pin in cell.conditions:
+        if pin not in cell.inputs or pin == clock:
+            raise CharacteriseError(f"{name}: condition {pin} is not a data input")
+        if any(pin in cell_definition.names(function) for function in functions.values()):
+            raise CharacteriseError(f"{name}: condition {pin} appears in a function, so it is no side condition")
     cell.arcs = plan_arcs(cell)
     return cell
 
@@ -169,6 +186,8 @@ def plan_arcs(cell):
 
     The precharge input times both edges. A data input is timed rising only,
     with the clock high, because it may not fall while the clock is high.
+    A cell with conditions gets one arc for each value of them, with that
+    value as its when.
     """
     arcs = []
     for output in cell.outputs:
@@ -187,7 +206,14 @@ def plan_arcs(cell):
             if not states:
                 continue
             edges = ("rise", "fall") if pin == cell.clock else ("rise",)
-            arcs.append(Arc(pin, output, edges, tuple(states)))
+            if not cell.conditions:
+                arcs.append(Arc(pin, output, edges, tuple(states)))
+                continue
+            for values in itertools.product((1, 0), repeat=len(cell.conditions)):
+                when = tuple(zip(cell.conditions, values))
+                chosen = tuple(state for state in states if all(state[name] == value for name, value in when))
+                if chosen:
+                    arcs.append(Arc(pin, output, edges, chosen, when))
     return arcs
 
 

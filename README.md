@@ -51,11 +51,13 @@ is not signed off yet.
 |---|---|---|---|---|
 | TEL_INV | Y = CLK & A_N, Y_N = CLK & A | 7 sites, 3.36 by 7.56 um | 25.40 um2 | 4.67 times sg13g2_inv_1 (5.44 um2), budget 6 times |
 | TEL_AND2 | Y = CLK & A & B, Y_N = CLK & (A_N \| B_N) | 8 sites, 3.84 by 7.56 um | 29.03 um2 | 1.60 times sg13g2_and2_1 plus sg13g2_or2_1 (18.14 um2), budget 2.5 times |
+| SR2TEL_X1 | Y = Y_N = CLK; the rail that D selects rises first, the other after the cell's delay stage | 15 sites, 7.20 by 7.56 um | 54.43 um2 | no kit counterpart |
 
-The areas are the figures TEL_INV.area_um2 and TEL_AND2.area_um2 of
-`signoff run signoff/tel.toml` on 2026-12-20 (build/signoff/tel/report.json).
-The circuits, sizes and layouts are in `doc/tel_inv.rst` and
-`doc/tel_and2.rst`, the double-height template in `doc/cell_template.rst`.
+The areas are the figures TEL_INV.area_um2, TEL_AND2.area_um2 and
+SR2TEL_X1.area_um2 of `signoff run signoff/tel.toml` on 2026-12-20
+(build/signoff/tel/report.json). The circuits, sizes and layouts are in
+`doc/tel_inv.rst`, `doc/tel_and2.rst` and `doc/sr2tel_x1.rst`, the
+double-height template in `doc/cell_template.rst`.
 
 The rail delays of the extracted TEL_AND2 at the slow corner
 (slow_1p08V_125C, 50 ps input edges, 5 fF a rail) come from `make
@@ -104,6 +106,15 @@ of the output (`tel.specify.kit_cycle_charge`).
 | TEL_AND2 | CLK to Y, rise / fall | 126.3 / 99.5 | 195.6 / 148.2 | |
 | sg13g2_and2_1 | A to X, B to X, rise | 91.6, 95.7 | | 16.07 (A), 17.39 (B) |
 | sg13g2_and2_1 | A to X, B to X, fall | 80.0, 86.1 | | |
+| SR2TEL_X1 | CLK to asserted rail (Y when D, Y_N when !D), rise | 119.7, 118.3 | 185.4, 182.8 | 53.0 (D = 1), 52.5 (D = 0) |
+| SR2TEL_X1 | CLK to late rail (Y_N when D, Y when !D), rise | 425.3, 423.5 | 700.9, 697.9 | |
+
+SR2TEL_X1's delta, the late rail less the asserted one, is 307.3 ps at typ
+and 516.6 ps at slow for D = 1 in the order bench (306.9 and 516.6 ps for
+D = 0), within 95 to 115% of the first estimate of 300 and 500 ps. Its
+Liberty gives D a setup of -41.4 ps (rising) and -39.9 ps (falling) and a
+hold of 257.1 and 230.1 ps at typ, at 0.02 ns on D and CLK, so D may change
+just after the CLK rise and must then stay for most of delta.
 
 The rails testbench of TEL_AND2 above drives 50 ps full-swing edges, which
 are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
@@ -112,19 +123,21 @@ are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
 ## Block
 
 The S-box block (the key XOR and S-box 1 of DES, six bits E and six key
-bits K) is mapped onto TEL_AND2 and TEL_INV by `python -m tel.block`, placed
+bits K) is mapped onto TEL_AND2 and TEL_INV by `python -m tel.block`, which
+also puts a kit latch (open while CLK is low) and an SR2TEL_X1 on each
+single-rail input in the block's top. The block is placed
 and routed by OpenROAD and judged by the routed check of `signoff`. Its
 design is in `doc/block.rst`. The figures come from `make block` on
 2026-12-20 (build/block/mapping.txt and build/block/6_final.txt).
 
 | figure | value |
 |---|---|
-| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers) |
+| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers), 12 SR2TEL_X1, 12 sg13g2_dllrq_1, 1 sg13g2_tiehi |
 | depth | 12 levels of TEL_AND2 |
 | largest fanout | 6, the mapper's limit |
-| core | 120.48 by 120.96 um, 14573 um2 |
-| utilisation | 0.495 (7207 um2 of cells, fill aside) |
-| routed wire | 12873 um on Metal2 to Metal4 |
+| core | 128.64 by 128.52 um, 16533 um2 |
+| utilisation | 0.497 (8216 um2 of cells, fill aside) |
+| routed wire | 13742 um on Metal2 to Metal4 |
 
 ## Repository
 
