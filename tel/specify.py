@@ -171,12 +171,16 @@ def _bracket(index, value, what, source):
     return len(index) - 2
 
 
+def _cell(library, name, source):
+    for group in library.named("cell"):
+        if group.arguments == [name]:
+            return group
+    raise LibertyError(f"{source}: no cell {name}")
+
+
 def kit_delays(library, cell, pin, output, slew=SLEW, load=LOAD, source="liberty"):
     """Rise and fall delay of one arc of a cell, interpolated at slew and load."""
-    groups = [group for group in library.named("cell") if group.arguments == [cell]]
-    if not groups:
-        raise LibertyError(f"{source}: no cell {cell}")
-    for group in groups[0].named("pin"):
+    for group in _cell(library, cell, source).named("pin"):
         if group.arguments != [output]:
             continue
         for timing in group.named("timing"):
@@ -193,10 +197,7 @@ def kit_cycle_charge(library, cell, pin, output, vdd, slew=SLEW, load=LOAD, sour
 
     The internal energy is taken as the supply energy less the C V^2 that charges the load, so one
     cycle draws (E_rise + E_fall) / V + C V."""
-    groups = [group for group in library.named("cell") if group.arguments == [cell]]
-    if not groups:
-        raise LibertyError(f"{source}: no cell {cell}")
-    for group in groups[0].named("pin"):
+    for group in _cell(library, cell, source).named("pin"):
         if group.arguments != [output]:
             continue
         for power in group.named("internal_power"):
@@ -227,11 +228,8 @@ def _delay(value):
 def specify_lines(library, cell, source):
     """One path delay for every arc of the cell, from its tables at SLEW and LOAD, and one
     $setuphold for every edge of a constrained input, at SLEW on both of its indexes."""
-    groups = [group for group in library.named("cell") if group.arguments == [cell.name]]
-    if not groups:
-        raise LibertyError(f"{source}: no cell {cell.name}")
     lines, checks = [], {}
-    for pin in groups[0].named("pin"):
+    for pin in _cell(library, cell.name, source).named("pin"):
         output = pin.arguments[0] if pin.arguments else ""
         for timing in pin.named("timing"):
             related = timing.attributes.get("related_pin")
