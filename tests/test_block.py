@@ -218,6 +218,26 @@ def test_netlists_the_mapper_refuses(cells, message):
         logic(cells)
 
 
+@pytest.mark.parametrize("pin, bits, message", [
+    ("A", [2, 3], "no single A net"),
+    ("B", [3, 4], "no single B net"),
+    ("Y", [100, 101], "no single output net"),
+])
+def test_cell_pin_of_several_bits_fails(pin, bits, message):
+    data = netlist([("$_AND_", 2, 3, 100)])
+    data["modules"]["t"]["cells"]["c0"]["connections"][pin] = bits
+    with pytest.raises(MappingError, match=message):
+        block.logic_of(data["modules"]["t"], "t", "case")
+
+
+@pytest.mark.parametrize("key", ["offset", "upto"])
+def test_port_not_numbered_from_bit_0_upward_fails(key):
+    data = netlist([("$_AND_", 2, 3, 100)])
+    data["modules"]["t"]["ports"]["b"][key] = 1
+    with pytest.raises(MappingError, match="port b is not numbered from bit 0 upward"):
+        block.logic_of(data["modules"]["t"], "t", "case")
+
+
 def test_output_straight_from_an_input_fails():
     with pytest.raises(MappingError, match="no gate between"):
         block.dualrail(logic([("$_NOT_", 2, 100)]))
@@ -272,6 +292,16 @@ def test_every_input_bit_has_one_latch_and_one_converter():
     assert "sg13g2_tiehi tie_reset (.L_HI(reset_off));" in text
     assert "t_tel_core core (.clk(clk), .a(a_pair), .a_n(a_pair_n), .b(b_pair)" in text
     assert "  input [0:0] a;" in text.split("module t_tel (")[1]
+
+
+def test_top_declares_outputs_as_wide_as_the_core():
+    data = netlist([("$_AND_", 2, 3, 100), ("$_OR_", 3, 4, 101)])
+    data["modules"]["t"]["ports"]["y"]["bits"] = [100, 101]
+    text = written(block.dualrail(block.logic_of(data["modules"]["t"], "t", "case")))
+    core, top = text.split("module t_tel (")
+    for name in ("y", "y_n"):
+        assert f"  output [1:0] {name};" in core
+        assert f"  output [1:0] {name};" in top
 
 
 def drop(core, name):

@@ -97,6 +97,11 @@ def test_slew_thresholds_out_of_order_are_refused():
         slew(TIME, [0.0, 0.3, 0.6, 0.9, 1.2], 1.2, "rise", 0.0, lower=0.8, upper=0.2)
 
 
+def test_an_integral_between_samples_interpolates_on_the_slope():
+    # the trace is 1 V at 0.5 s and 2 V at 2.5 s, so 0.75 + 1.5 + 0.75
+    assert integral(TIME, [0.0, 2.0, 1.0, 3.0, 3.0], 0.5, 2.5) == pytest.approx(3.0, abs=1e-12)
+
+
 def test_an_integral_beyond_the_run_is_an_error():
     with pytest.raises(MeasureError, match="leaves the run"):
         integral(TIME, [1.0] * 5, 0.0, 4.01)
