@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import gdstk
 
@@ -177,3 +178,52 @@ def covering_track(canvas, x, limit_low, limit_high):
         if low >= limit_low - 1e-9 and high <= limit_high + 1e-9:
             return round(low, 4), round(high, 4)
     raise ValueError(f"{canvas.name}: no Metal2 track within reach of the strip at x = {x:.3f}")
+
+
+def output_inverter(canvas, supply, gate_x, drain, length, n_low, w_n, p_low, w_p, output, limit,
+                    dynamic=None, dynamic_level=None, keeper=None, keeper_level=None):
+    """Output inverter of a rail, its supply column left of its drain column.
+
+    The output pin strip sits on a covering Metal2 track no further right than limit. With dynamic,
+    a pad at dynamic_level feeds the gate; with keeper, the keeper gate at x = keeper gets a pad on
+    the output at keeper_level. Returns the strip's x range and the Metal1 of both pads."""
+    rules, template = canvas.rules, canvas.template
+    row = template["row_height"]
+    rail = template["rail.half_width"]
+    half = rules["Cnt.a"] / 2
+    space = rules["M1.b"]
+    pad = half + rules["Cnt.d"]
+    edge = rules["Cnt.c"] + half
+    n_high, p_high = n_low + w_n, p_low + w_p
+    if not supply < gate_x < drain:
+        raise ValueError(f"{canvas.name}: output inverter columns must run supply, gate, drain")
+
+    # devices
+    active(canvas, supply - edge, drain + edge, n_low, n_high)
+    active(canvas, supply - edge, drain + edge, p_low, p_high)
+    gate(canvas, gate_x, length, n_low - rules["Gat.c"], p_high + rules["Gat.c"])
+
+    # supplies
+    metal = diffusion_contacts(canvas, supply, n_low, n_high, "VSS")
+    wire(canvas, "VSS", supply - half, -rail, supply + half, metal[3])
+    metal = diffusion_contacts(canvas, supply, p_low, p_high, "VDD")
+    wire(canvas, "VDD", supply - half, metal[1], supply + half, row)
+
+    # drains and the output pin
+    n_metal = diffusion_contacts(canvas, drain, n_low, n_high, output)
+    p_metal = diffusion_contacts(canvas, drain, p_low, p_high, output)
+    left, right = covering_track(canvas, drain, supply + half + space, limit)
+    pin(canvas, output, left, n_metal[1], right, p_metal[3])
+    drawn = SimpleNamespace(strip=(left, right), pad=None, keeper=None)
+
+    # dynamic net onto the gate, its pad clear of the pin strip
+    if dynamic is not None:
+        pad_x = left - space - half - rules["M1.c1"]
+        _, drawn.pad = poly_contact(canvas, pad_x, dynamic_level, dynamic)
+        canvas.rect("GatPoly", pad_x, dynamic_level - pad, gate_x, dynamic_level + pad)
+
+    # keeper gate onto the output
+    if keeper is not None:
+        _, drawn.keeper = poly_contact(canvas, keeper, keeper_level, output)
+        wire(canvas, output, drawn.keeper[0], drawn.keeper[1], right, drawn.keeper[3])
+    return drawn

@@ -276,8 +276,6 @@ def _draw_rail(canvas, at, nets):
     row = canvas.template["row_height"]
     rail = canvas.template["rail.half_width"]
     half = rules["Cnt.a"] / 2
-    cap = rules["M1.c1"]
-    space = rules["M1.b"]
     pad = half + rules["Cnt.d"]
     edge = at.edge_to_contact
     endcap = rules["Gat.c"]
@@ -298,32 +296,20 @@ def _draw_rail(canvas, at, nets):
     draw.active(canvas, at.keeper - notch, at.keeper + notch, at.p_low, at.p_low + W_KEEPER)
     draw.active(canvas, at.keeper + notch, at.p_inner + edge, at.p_low, at.p_high)
     draw.gate(canvas, at.keeper, L_KEEPER, at.level_output - pad, at.p_low + W_KEEPER + endcap)
-    for column in (at.p_source, at.p_inner, at.outer):
+    for column in (at.p_source, at.p_inner):
         metal = draw.diffusion_contacts(canvas, column, at.p_low, at.p_high, "VDD")
         draw.wire(canvas, "VDD", column - half, metal[1], column + half, row)
     p_dynamic = draw.diffusion_contacts(canvas, at.p_dynamic, at.p_low, at.p_high, dynamic)
 
-    # output inverter and its pin
-    draw.active(canvas, at.outer - edge, at.out + edge, at.n_low, at.n_low + W_OUT_N)
-    draw.active(canvas, at.outer - edge, at.out + edge, at.p_low, at.p_high)
-    draw.gate(canvas, at.output, L, at.n_low - endcap, at.p_high + endcap)
-    metal = draw.diffusion_contacts(canvas, at.outer, at.n_low, at.n_low + W_OUT_N, "VSS")
-    draw.wire(canvas, "VSS", at.outer - half, -rail, at.outer + half, metal[3])
-    n_metal = draw.diffusion_contacts(canvas, at.out, at.n_low, at.n_low + W_OUT_N, output)
-    p_metal = draw.diffusion_contacts(canvas, at.out, at.p_low, at.p_high, output)
-    out_left, out_right = draw.covering_track(canvas, at.out, at.outer + half + space, at.width)
-    draw.pin(canvas, output, out_left, n_metal[1], out_right, p_metal[3])
+    # output inverter, the DYN pad on its gate and the keeper gate on its output
+    inverter = draw.output_inverter(canvas, at.outer, at.output, at.out, L, at.n_low, W_OUT_N, at.p_low, W_P,
+                                    output, at.width, dynamic=dynamic, dynamic_level=at.level_dynamic,
+                                    keeper=at.keeper, keeper_level=at.level_output)
 
-    # dynamic node: both branch drains, precharge drain and the output gate
-    pad_x = out_left - space - half - cap
-    _, pad_metal = draw.poly_contact(canvas, pad_x, at.level_dynamic, dynamic)
-    canvas.rect("GatPoly", pad_x, at.level_dynamic - pad, at.output, at.level_dynamic + pad)
+    # dynamic node: both branch drains and the precharge drain up to the pad
+    pad_metal = inverter.pad
     for column in (at.dynamic_left, at.dynamic_right):
         n_dynamic = draw.diffusion_contacts(canvas, column, at.n_low, at.n_high, dynamic)
         draw.wire(canvas, dynamic, column - half, n_dynamic[3], column + half, pad_metal[3])
     draw.wire(canvas, dynamic, at.p_dynamic - half, pad_metal[1], at.p_dynamic + half, p_dynamic[1])
     draw.wire(canvas, dynamic, at.dynamic_left - half, pad_metal[1], pad_metal[2], pad_metal[3])
-
-    # keeper gate on the output
-    _, keeper = draw.poly_contact(canvas, at.keeper, at.level_output, output)
-    draw.wire(canvas, output, keeper[0], keeper[1], out_right, keeper[3])

@@ -136,11 +136,11 @@ def _draw_p_row(canvas, at, half_cell, dynamic):
     # pMOS strip narrowed under the keeper
     draw.active(canvas, at.p_source - edge, at.keeper - notch, at.p_low, at.p_high)
     draw.active(canvas, at.keeper - notch, at.keeper + notch, at.p_low, at.p_low + W_KEEPER)
-    draw.active(canvas, at.keeper + notch, half_cell.out + edge, at.p_low, at.p_high)
+    draw.active(canvas, at.keeper + notch, half_cell.outer - edge, at.p_low, at.p_high)
     draw.gate(canvas, at.keeper, L_KEEPER, at.level_output - half - rules["Cnt.d"],
               at.p_low + W_KEEPER + rules["Gat.c"])
 
-    for column in (at.p_source, at.p_inner, half_cell.outer):
+    for column in (at.p_source, at.p_inner):
         metal = draw.diffusion_contacts(canvas, column, at.p_low, at.p_high, "VDD")
         draw.wire(canvas, "VDD", column - half, metal[1], column + half, row)
     return draw.diffusion_contacts(canvas, at.p_dynamic, at.p_low, at.p_high, dynamic)
@@ -148,30 +148,11 @@ def _draw_p_row(canvas, at, half_cell, dynamic):
 
 def _draw_output(canvas, at, half_cell, dynamic, output):
     """Output inverter, its pin, the DYN pad on its gate and the keeper's pad on the output."""
-    rules = canvas.rules
-    rail = canvas.template["rail.half_width"]
-    half = rules["Cnt.a"] / 2
-    cap = rules["M1.c1"]
-    space = rules["M1.b"]
-    pad = half + rules["Cnt.d"]
-    edge = at.edge_to_contact
-
-    draw.active(canvas, half_cell.outer - edge, half_cell.out + edge, at.n_low, at.n_low + W_OUT_N)
-    draw.gate(canvas, half_cell.output, L, at.n_low - rules["Gat.c"], at.p_high + rules["Gat.c"])
-    metal = draw.diffusion_contacts(canvas, half_cell.outer, at.n_low, at.n_low + W_OUT_N, "VSS")
-    draw.wire(canvas, "VSS", half_cell.outer - half, -rail, half_cell.outer + half, metal[3])
-
-    n_metal = draw.diffusion_contacts(canvas, half_cell.out, at.n_low, at.n_low + W_OUT_N, output)
-    p_metal = draw.diffusion_contacts(canvas, half_cell.out, at.p_low, at.p_high, output)
-    out_left, out_right = draw.covering_track(canvas, half_cell.out, half_cell.outer + half + space, at.width)
-    draw.pin(canvas, output, out_left, n_metal[1], out_right, p_metal[3])
-
-    pad_x = out_left - space - half - cap
-    _, metal = draw.poly_contact(canvas, pad_x, at.level_dynamic, dynamic)
-    canvas.rect("GatPoly", pad_x, at.level_dynamic - pad, half_cell.output, at.level_dynamic + pad)
-    _, keeper = draw.poly_contact(canvas, at.keeper, at.level_output, output)
-    draw.wire(canvas, output, keeper[0], keeper[1], out_right, keeper[3])
-    return metal
+    inverter = draw.output_inverter(canvas, half_cell.outer, half_cell.output, half_cell.out, L,
+                                    at.n_low, W_OUT_N, at.p_low, W_P, output, at.width,
+                                    dynamic=dynamic, dynamic_level=at.level_dynamic,
+                                    keeper=at.keeper, keeper_level=at.level_output)
+    return inverter.pad
 
 
 def _input(canvas, at, net, x, strip):

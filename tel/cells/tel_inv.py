@@ -72,24 +72,21 @@ def _draw_rail(canvas, at):
     pad = half + rules["Cnt.d"]
     edge = at.edge_to_contact
 
-    # diffusion, with the pMOS strip narrowed under the keeper
+    # diffusion, with the pMOS strip narrowed under the keeper and running on into the inverter
     draw.active(canvas, at.source - edge, at.inner + edge, at.n_low, at.n_high)
-    draw.active(canvas, at.outer - edge, at.out + edge, at.n_low, at.n_high)
     notch = L_KEEPER / 2 + rules["Gat.d"]
     draw.active(canvas, at.source - edge, at.evaluate - notch, at.p_low, at.p_high)
     draw.active(canvas, at.evaluate - notch, at.evaluate + notch, at.p_low, at.p_low + W_KEEPER)
-    draw.active(canvas, at.evaluate + notch, at.out + edge, at.p_low, at.p_high)
+    draw.active(canvas, at.evaluate + notch, at.outer - edge, at.p_low, at.p_high)
 
     # gates
     draw.gate(canvas, at.evaluate, L, at.n_low - endcap, at.level_input + pad)
     draw.gate(canvas, at.evaluate, L_KEEPER, at.level_output - pad, at.p_low + W_KEEPER + endcap)
-    draw.gate(canvas, at.output, L, at.n_low - endcap, at.p_high + endcap)
 
     # supply contacts
-    for column in (at.source, at.outer):
-        metal = draw.diffusion_contacts(canvas, column, at.n_low, at.n_high, "VSS")
-        draw.wire(canvas, "VSS", column - half, -rail, column + half, metal[3])
-    for column in (at.source, at.inner, at.outer):
+    metal = draw.diffusion_contacts(canvas, at.source, at.n_low, at.n_high, "VSS")
+    draw.wire(canvas, "VSS", at.source - half, -rail, at.source + half, metal[3])
+    for column in (at.source, at.inner):
         metal = draw.diffusion_contacts(canvas, column, at.p_low, at.p_high, "VDD")
         draw.wire(canvas, "VDD", column - half, metal[1], column + half, row)
 
@@ -108,22 +105,15 @@ def _draw_rail(canvas, at):
     draw.wire(canvas, "A_N", left, metal[1], metal[2], metal[3])
     draw.pin(canvas, "A_N", left, bottom, right, metal[3])
 
-    # output strip, placed first because the DYN pad keeps its distance from it
-    n_metal = draw.diffusion_contacts(canvas, at.out, at.n_low, at.n_high, "Y")
-    p_metal = draw.diffusion_contacts(canvas, at.out, at.p_low, at.p_high, "Y")
-    out_left, out_right = draw.covering_track(canvas, at.out, at.outer + half + space, at.width)
+    # output inverter, the DYN pad on its gate and the keeper gate on its output
+    inverter = draw.output_inverter(canvas, at.outer, at.output, at.out, L, at.n_low, W_N, at.p_low, W_P,
+                                    "Y", at.width, dynamic="DYN", dynamic_level=at.level_dynamic,
+                                    keeper=at.evaluate, keeper_level=at.level_output)
 
-    # dynamic node: evaluation drain, precharge drain and the output gate
+    # dynamic node: evaluation drain and precharge drain up to the pad
     n_dynamic = draw.diffusion_contacts(canvas, at.inner, at.n_low, at.n_high, "DYN")
     p_dynamic = draw.diffusion_contacts(canvas, at.dynamic, at.p_low, at.p_high, "DYN")
-    pad_x = out_left - space - half - cap
-    _, metal = draw.poly_contact(canvas, pad_x, at.level_dynamic, "DYN")
-    canvas.rect("GatPoly", pad_x, at.level_dynamic - pad, at.output, at.level_dynamic + pad)
-    draw.wire(canvas, "DYN", at.inner - half, n_dynamic[3], at.inner + half, metal[3])
-    draw.wire(canvas, "DYN", at.dynamic - half, metal[1], at.dynamic + half, p_dynamic[1])
-    draw.wire(canvas, "DYN", at.dynamic - half, metal[1], metal[2], metal[3])
-
-    # output: inverter drains and the keeper gate
-    _, metal = draw.poly_contact(canvas, at.evaluate, at.level_output, "Y")
-    draw.wire(canvas, "Y", metal[0], metal[1], out_right, metal[3])
-    draw.pin(canvas, "Y", out_left, n_metal[1], out_right, p_metal[3])
+    pad_metal = inverter.pad
+    draw.wire(canvas, "DYN", at.inner - half, n_dynamic[3], at.inner + half, pad_metal[3])
+    draw.wire(canvas, "DYN", at.dynamic - half, pad_metal[1], at.dynamic + half, p_dynamic[1])
+    draw.wire(canvas, "DYN", at.dynamic - half, pad_metal[1], pad_metal[2], pad_metal[3])
