@@ -1,15 +1,16 @@
 * SR2TEL_X1 setup and hold of D, at the stated values and 30% short of each
 
 * The deck can tell the corner only by its supply, so 1.2 V takes the typical values and anything
-* lower the slow ones. The stated values are the Liberty's setup and hold of D at its fastest
-* transitions (0.02 ns on D and CLK), held to the committed Liberty by a test. As in Liberty, a setup is the time by which the 50%
-* crossing of D leads that of CLK and a hold the time by which it trails, so the negative setups
+* lower the slow ones. The stated values are the Liberty's setup and hold of D interpolated at the
+* transition of the edges below (30 ps from 20% to 80% on D and CLK), held to the committed Liberty
+* by a test, so a change of edge needs new values. As in Liberty, a setup is the time by which the
+* 50% crossing of D leads that of CLK and a hold the time by which it trails, so the negative setups
 * put D after CLK. Short is the same time less 30% of its size.
 .param typical = {vdd > 1.14 ? 1 : 0}
-.param setup_rise = {typical ? -41.37p : -67.08p}
-.param setup_fall = {typical ? -39.87p : -69.12p}
-.param hold_fall = {typical ? 230.13p : 388.75p}
-.param hold_rise = {typical ? 257.09p : 431.51p}
+.param setup_rise = {typical ? -42.38p : -68.90p}
+.param setup_fall = {typical ? -39.97p : -68.91p}
+.param hold_fall = {typical ? 230.07p : 388.39p}
+.param hold_rise = {typical ? 256.27p : 430.85p}
 .param short = 0.3
 
 .param edge = 50p

@@ -517,11 +517,17 @@ D crosses after CLK in every case. 30% short of a setup or hold is the same
 time less 30% of its size, which moves D later for a setup and earlier for a
 hold. The bench applies the setup and hold of D from the Liberty
 (``lib/tel_typ_1p20V_25C.lib`` and ``lib/tel_slow_1p08V_125C.lib``, written
-by ``python -m tel.characterise`` on 2026-12-20), read at 0.02 ns on D and on
-CLK. The deck and the post script carry them by corner, and a test holds
-them to the Liberty. Before the Liberty gave them, the bench applied those
-of the schematic sizing testbench. The post script stops the run if D
-crosses more than 0.5 ps from the stated time.
+by ``python -m tel.characterise`` on 2026-12-20), interpolated in the 3 by 3
+constraint tables at the bench's own transitions. D and CLK are straight
+ramps from rail to rail in 50 ps, and the libraries take transition from
+20% to 80% of the swing with no derating, so both pins are read at 0.03 ns.
+The interpolation is bilinear, as in ``python -m tel.specify``, and a
+transition outside the table's index stops it. The deck and the post script
+carry the values by corner, and a test computes them again from the
+committed libraries and the deck's edge (``tel.order.liberty_setup_hold``)
+and fails on a difference of more than 0.005 ps, the rounding of the deck.
+A new edge or a new library therefore needs new stated values. The post
+script stops the run if D crosses more than 0.5 ps from the stated time.
 
 .. list-table::
    :header-rows: 1
@@ -531,17 +537,22 @@ crosses more than 0.5 ps from the stated time.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - setup, D rising
-     - -41.37
-     - -67.08
+     - -42.38
+     - -68.90
    * - setup, D falling
-     - -39.87
-     - -69.12
+     - -39.97
+     - -68.91
    * - hold, D falling after a 1
-     - 230.13
-     - 388.75
+     - 230.07
+     - 388.39
    * - hold, D rising after a 0
-     - 257.09
-     - 431.51
+     - 256.27
+     - 430.85
+
+Until the values were interpolated, the bench applied the table entries at
+0.02 ns on D and CLK (-41.37, -39.87, 230.13 and 257.09 ps at typ, -67.08,
+-69.12, 388.75 and 431.51 ps at slow), and before the Liberty gave them,
+those of the schematic sizing testbench.
 
 Clock, edges and load are those of the order bench. The time step is
 bounded at 2 ps, because a rail left partly discharged near a setup edge
@@ -592,67 +603,156 @@ cannot reverse the order.
 A ``_kept`` figure is 1 where the case still keeps the order (for a setup)
 or the margin (for a hold) that it must lose, and 0 otherwise.
 
-The figures below come from the full sign-off run named under Converter.
+The figures below come from ``signoff sim signoff/tel.toml
+sr2tel_setup_hold`` with ``--corner typ_1p20V_25C`` and ``--corner
+slow_1p08V_125C`` on 2026-12-20, on the netlist of ``make
+build/extracted/SR2TEL_X1.spice``. The first column of each corner is the
+run at the 0.02 ns table entries, the second at the interpolated values.
 The rows give the margin in percent of delta, and the ``_kept`` rows only
 whether the case kept its order or margin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 32 17 17 17 17
 
    * - Margin (% of delta), extracted
-     - typ_1p20V_25C
-     - slow_1p08V_125C
+     - typ, 0.02 ns
+     - typ, 0.03 ns
+     - slow, 0.02 ns
+     - slow, 0.03 ns
    * - at the setup, D rising
-     - 82.5
-     - 80.5
+     - 82.47
+     - 79.22, missed
+     - 80.47
+     - 74.87, missed
    * - 30% short of it
+     - order lost
+     - order lost
      - order lost
      - order lost
    * - at the setup, D falling
-     - 79.8, missed
-     - 80.1
+     - 79.82, missed
+     - 79.78, missed
+     - 80.05
+     - 80.09
    * - 30% short of it
-     - 75.7, order kept, missed
-     - 75.6, order kept, missed
+     - 75.69, order kept, missed
+     - 75.64, order kept, missed
+     - 75.61, order kept, missed
+     - 75.67, order kept, missed
    * - at the hold, D falling
-     - 80.8
+     - 80.80
+     - 80.79
      - 80.65
+     - 80.60
    * - 30% short of it
-     - below 80
-     - below 80
+     - 59.17
+     - 59.16
+     - 58.58
+     - 58.53
    * - at the hold, D rising
-     - 80.8
-     - 80.7
+     - 80.79
+     - 80.60
+     - 80.70
+     - 80.61
    * - 30% short of it
-     - below 80
-     - below 80
+     - 57.07
+     - 56.89
+     - 56.82
+     - 56.73
 
-On the extracted cell two rows miss. Both stay as they are and are listed
-as misses in ``signoff/pending``.
+At the interpolated values three rows miss on the extracted cell. They
+stay as they are and are listed as misses in ``signoff/pending``.
 
-- The setup of D falling at typ. At the Liberty's setup the margin is 79.8%
-  of delta against a minimum of 80%, and 80.1% at slow. The Liberty's setup
-  is taken at 0.02 ns on D and on CLK, while the bench drives 50 ps edges.
-- D falling 30% short of its setup keeps the order with 75.7% of delta at typ
-  and 75.6% at slow, as the sizing testbench found on the schematic (about
-  0.75 delta). A late fall of D leaves the true rail partly discharged, and
-  the CLKD branch completes it, so the order survives with a shorter margin.
+- The setup of D rising, at both corners (79.22% at typ and 74.87% at
+  slow). It passed at the 0.02 ns entries only because with the bench's
+  50 ps edges D may change about 1 ps later than with 0.02 ns edges.
+- The setup of D falling at typ (79.78%, and 80.09% at slow). The miss does
+  not come from the transition, because the margin moved by only 0.04% of
+  delta when the values were interpolated.
+- D falling 30% short of its setup keeps the order with 75.64% of delta at
+  typ and 75.67% at slow, as the sizing testbench found on the schematic
+  (about 0.75 delta). A late fall of D leaves the true rail partly
+  discharged, and the CLKD branch completes it, so the order survives with a
+  shorter margin.
 
-The holds and the setup of D rising pass at the Liberty's values. With the
+To find where the misses come from, copies of the deck (not committed) swept
+the change of D in 1 ps steps on the same extracted netlist, with 50 ps and
+with 33.33 ps edges (0.03 and 0.02 ns), once as in the bench and once with
+the first CLK pulse removed, so that the measured evaluation starts from the
+settled state as in the characteriser. The sweeps keep the bench's
+tolerances and 2 ps step, not the characteriser's ``reltol=1e-3``, and at
+the same time of D their margins differ from the bench's by up to 0.4% of
+delta. The setup at 80% of delta below is interpolated linearly between the
+two steps around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Setup at 80% of delta (ps)
+     - typ, 0.02 ns
+     - typ, 0.03 ns
+     - slow, 0.02 ns
+     - slow, 0.03 ns
+   * - D rising, second cycle (bench)
+     - -41.2
+     - -42.2
+     - -66.9
+     - -67.2
+   * - D rising, first evaluation
+     - -42.0
+     - -43.1
+     - -68.1
+     - -68.5
+   * - D rising, Liberty
+     - -41.37
+     - -42.38
+     - -67.08
+     - -68.90
+   * - D falling, second cycle (bench)
+     - -39.7
+     - -39.3
+     - -69.1
+     - -69.4
+   * - D falling, first evaluation
+     - -40.4
+     - -40.0
+     - -70.1
+     - -70.5
+   * - D falling, Liberty
+     - -39.87
+     - -39.97
+     - -69.12
+     - -68.91
+
+Every Liberty value lies on the passing side of the first evaluation, which
+is what the characteriser simulates, except the interpolated setup of D
+rising at slow. The bench measures the second cycle, after an evaluation of
+the old value, and there the setup of D rising is about 1 ps later and the
+margin of D falling about 0.2% of delta lower. That shift alone explains the
+misses at typ. At slow the setup of D rising moves by 0.3 ps (bench) or
+0.4 ps (first evaluation) from 0.02 to 0.03 ns, while the bilinear
+interpolation between the 0.02 and 0.15 ns entries moves it by 1.8 ps,
+because the table is far from linear over that span. Near the setup of D
+rising the margin falls by 3% to 5% of delta per picosecond, so both
+effects are large enough to decide the row. The margin of D falling falls by
+only 0.34% (typ) and 0.21% (slow) of delta per picosecond, so 30% short of
+its setup (12 ps at typ, 21 ps at slow) leaves about 75%, far from a wrong
+order.
+
+The holds pass at the Liberty's values at both transitions. With the
 0.55 um stage the bench applied the schematic's setup and hold, and the
 holds missed on the extracted cell, whose delta was longer than the
 schematic's. On the schematic of that stage, D rising at its stated setup
-kept only 70% to 74% of delta in this bench, which measures the second
-cycle, after an evaluation of the old value, while the sizing testbench
+kept only 70% to 74% of delta in this bench, while the sizing testbench
 found that setup in a single evaluation from the operating point. A copy of
 the deck with the first CLK pulse removed gave 81.6% at typ for the same
-case, so the setup of D rising depends on the cycle before.
+case.
 
 The stated values sit at the 80% edge by construction, so the rows at the
-setup and hold pass by little where they pass. With the 0.55 um stage, near a
-setup edge the margin moved by about 20 ps for every picosecond of D, so a
-setup stated without a guard band is as likely to miss as to pass.
+setup and hold pass by little where they pass, and a setup stated without a
+guard band is as likely to miss as to pass.
 
 Second simulation
 -----------------

@@ -283,7 +283,7 @@ At the setup and hold, and 30% short of each, the margins are:
 
 Late D rising gives the wrong order at 30% short of its setup. Late D falling
 keeps the order with about 0.75 delta at both corners, as it does on the
-extracted cell (75.7% at typ and 75.6% at slow in the setup and hold bench),
+extracted cell (75.6% at typ and 75.7% at slow in the setup and hold bench),
 and can leave the late rail partly risen before its crossing (see Setup and
 hold of D). Both hold cases keep the order and shorten the margin, as
 expected of a domino rail that is not recharged.
@@ -445,7 +445,8 @@ Done:
   delays in the Verilog (see Characterisation).
 - The order bench on the extracted cell, with rows for the order, delta,
   the clock-to-rail delays and the charge, and the setup and hold bench at
-  the Liberty's setup and hold and 30% short of each (see Order bench).
+  the Liberty's setup and hold, interpolated at the bench's own transitions,
+  and 30% short of each (see Order bench).
 - The sign-off entries of the swapped-rails faults:
   ``sr2tel_swapped_rails``, caught by the row order_wrong_sr2tel, and
   ``sr2tel_swapped_rails_layout``, caught by lvs.
@@ -454,11 +455,19 @@ Done:
 
 Remaining:
 
-- The setup of D falling. At the Liberty's setup the setup and hold bench
-  keeps 79.8% of delta at typ against a minimum of 80% (80.1% at slow). The
-  row is a listed miss (``tel:spec:sr2tel_setup_fall``).
-- D falling 30% short of its setup keeps the order with 75.7% of delta at typ
-  and 75.6% at slow, where the row asks for a wrong order or both rails
+- The setup of D rising. At the Liberty's setup, interpolated at the
+  bench's 0.03 ns transitions, the setup and hold bench keeps 79.2% of
+  delta at typ and 74.9% at slow against a minimum of 80%. The bench
+  measures the second cycle, in which D rising must arrive about 1 ps
+  earlier than after a settled state. At slow, the bilinear reading of the
+  0.02, 0.15 and 1.0 ns index also lets D change 1.8 ps later at 0.03 ns
+  than at 0.02 ns, where the cell itself allows about 0.4 ps more (see
+  Order bench). The row is a listed miss (``tel:spec:sr2tel_setup_rise``).
+- The setup of D falling at typ. The bench keeps 79.8% of delta (80.1% at
+  slow), for the same second-cycle reason. The row is a listed miss
+  (``tel:spec:sr2tel_setup_fall``).
+- D falling 30% short of its setup keeps the order with 75.6% of delta at typ
+  and 75.7% at slow, where the row asks for a wrong order or both rails
   together. The row is a listed miss (``tel:spec:sr2tel_setup_fall_short``).
 - The creeping late rail seen at schematic level when D falls just past its
   setup (see Setup and hold of D), which no row measures yet.

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tel import definition
+from tel import definition, specify
 
 # first delta estimates, by corner
 DELTA = {"typ_1p20V_25C": 300e-12, "slow_1p08V_125C": 500e-12}
@@ -20,11 +20,12 @@ CALIBRATION_TOLERANCE = 0.02
 # the applied input delta and skew come from ideal sources and must match to this
 TIMING_TOLERANCE = 0.5e-12
 
-# Setup and hold of D on SR2TEL_X1, in seconds, as the deck applies them: the Liberty's at
-# 0.02 ns on D and CLK, held to the committed Liberty by a test
+# Setup and hold of D on SR2TEL_X1, in seconds, as the deck applies them. They are the Liberty's
+# interpolated at the transition of the deck's 50 ps edges (30 ps from 20% to 80%) on D and CLK,
+# and a test holds them to the committed Liberty.
 STATED = {
-    "typ_1p20V_25C": {"setup_rise": -41.37e-12, "setup_fall": -39.87e-12, "hold_fall": 230.13e-12, "hold_rise": 257.09e-12},
-    "slow_1p08V_125C": {"setup_rise": -67.08e-12, "setup_fall": -69.12e-12, "hold_fall": 388.75e-12, "hold_rise": 431.51e-12},
+    "typ_1p20V_25C": {"setup_rise": -42.38e-12, "setup_fall": -39.97e-12, "hold_fall": 230.07e-12, "hold_rise": 256.27e-12},
+    "slow_1p08V_125C": {"setup_rise": -68.90e-12, "setup_fall": -68.91e-12, "hold_fall": 388.39e-12, "hold_rise": 430.85e-12},
 }
 # D before and after its change, and which of the two the margin is judged for
 CHANGES = {"setup_rise": (0, 1, 1), "setup_fall": (1, 0, 0), "hold_fall": (1, 0, 1), "hold_rise": (0, 1, 0)}
@@ -300,6 +301,66 @@ def applied_offset(constraint, value, short):
     if short:
         value -= SHORT_FRACTION * abs(value)
     return -value if constraint.startswith("setup") else value
+
+
+def ramp_transition(library, ramp, direction, source):
+    """Transition in ns that the library gives a straight ramp from rail to rail lasting ramp seconds."""
+    names = ("time_unit", f"slew_lower_threshold_pct_{direction}", f"slew_upper_threshold_pct_{direction}",
+             "slew_derate_from_library")
+    missing = [name for name in names if name not in library.attributes]
+    if missing:
+        raise OrderError(f"{source}: no {', '.join(missing)}")
+    if library.attributes["time_unit"] != "1ns":
+        raise OrderError(f"{source}: time_unit {library.attributes['time_unit']}, not 1ns")
+    try:
+        lower, upper, derate = (float(library.attributes[name]) for name in names[1:])
+    except ValueError:
+        raise OrderError(f"{source}: a slew threshold or derate is not a number") from None
+    if not 0 <= lower < upper <= 100 or derate <= 0:
+        raise OrderError(f"{source}: slew thresholds {lower}% to {upper}% with derate {derate}")
+    return ramp * 1e9 * (upper - lower) / 100 / derate
+
+
+def _constraint_axes(library, table, where):
+    """Fails unless the table's template puts D's transition on index_1 and CLK's on index_2."""
+    templates = [group for group in library.named("lu_table_template") if group.arguments == table.arguments]
+    if len(templates) != 1:
+        raise OrderError(f"{where}: {len(templates)} templates named {table.arguments}")
+    axes = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
+    if axes != ("constrained_pin_transition", "related_pin_transition"):
+        raise OrderError(f"{where}: template {table.arguments[0]} indexes {axes}")
+
+
+def liberty_setup_hold(library, data_ramp, clock_ramp, source):
+    """Setup and hold of D on SR2TEL_X1 against the CLK rise, in seconds, interpolated in the
+    constraint tables at the transitions of straight ramps lasting data_ramp and clock_ramp."""
+    clock = ramp_transition(library, clock_ramp, "rise", source)
+    found = {}
+    try:
+        for pin in specify._cell(library, "SR2TEL_X1", source).named("pin"):
+            if pin.arguments != ["D"]:
+                continue
+            for timing in pin.named("timing"):
+                kind = timing.attributes.get("timing_type")
+                if kind not in specify.CHECKS or timing.attributes.get("related_pin") != "CLK":
+                    continue
+                for table in timing.groups:
+                    edge = table.kind.removesuffix("_constraint")
+                    if edge not in ("rise", "fall"):
+                        continue
+                    where = f"{source}: SR2TEL_X1 {kind} of D, {table.kind}"
+                    name = f"{specify.CHECKS[kind]}_{edge}"
+                    if name in found:
+                        raise OrderError(f"{where}: given twice")
+                    _constraint_axes(library, table, where)
+                    data = ramp_transition(library, data_ramp, edge, source)
+                    found[name] = specify.interpolate(table, data, clock, where) * 1e-9
+    except specify.LibertyError as error:
+        raise OrderError(str(error)) from None
+    missing = sorted(set(CHANGES) - set(found))
+    if missing:
+        raise OrderError(f"{source}: SR2TEL_X1 has no {', '.join(name.replace('_', ' ') for name in missing)} of D")
+    return found
 
 
 def setup_hold_figures(measures, stated):

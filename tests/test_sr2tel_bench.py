@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tel import order
+from tel import order, specify
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "sr2tel_setup_hold.sp"
@@ -201,23 +201,120 @@ def test_deck_on_a_behavioural_cell(tmp_path):
     assert printed["hold_fall_short_kept"] == printed["hold_rise_short_kept"] == 0
 
 
+# the stated values against the Liberty
+
+EDGE = re.compile(r"^\.param edge = (\S+)p$", re.M)
+SETUP_RISE = ("0.010, 0.030, 0.100", "0.050, 0.020, 0.300", "0.200, 0.400, 0.900")
+OTHER = ("0.001, 0.002, 0.003", "0.004, 0.005, 0.006", "0.007, 0.008, 0.009")
+
+
+def constraint_table(edge, rows):
+    body = ", \\\n".join(f'"{row}"' for row in rows)
+    return (f'        {edge}_constraint (constraint_3x3) {{\n          index_1 ("0.02, 0.15, 1");\n'
+            f'          index_2 ("0.02, 0.15, 1");\n          values ( \\\n{body} \\\n          );\n        }}\n')
+
+
+def case_library(attributes=None, axes=("constrained_pin_transition", "related_pin_transition"),
+                 setup_rise=SETUP_RISE, hold_fall=True, setup_groups=1):
+    """A library with SR2TEL_X1's setup and hold of D alone, every table but setup_rise filled with OTHER."""
+    values = {"time_unit": '"1ns"', "slew_derate_from_library": "1",
+              "slew_lower_threshold_pct_rise": "20", "slew_upper_threshold_pct_rise": "80",
+              "slew_lower_threshold_pct_fall": "20", "slew_upper_threshold_pct_fall": "80"}
+    values.update(attributes or {})
+    header = "".join(f"  {name} : {value};\n" for name, value in values.items() if value is not None)
+    setup = constraint_table("rise", setup_rise) + constraint_table("fall", OTHER)
+    hold = constraint_table("rise", OTHER) + (constraint_table("fall", OTHER) if hold_fall else "")
+    timings = "".join(f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {kind};\n{tables}      }}\n'
+                      for kind, tables in [("setup_rising", setup)] * setup_groups + [("hold_rising", hold)])
+    text = (f"library (case) {{\n{header}"
+            f"  lu_table_template (constraint_3x3) {{\n    variable_1 : {axes[0]};\n    variable_2 : {axes[1]};\n"
+            f'    index_1 ("0.02, 0.15, 1");\n    index_2 ("0.02, 0.15, 1");\n  }}\n'
+            f'  cell (SR2TEL_X1) {{\n    pin (D) {{\n      direction : "input";\n{timings}    }}\n  }}\n}}\n')
+    return specify.parse(text, "case")
+
+
+@pytest.mark.parametrize(
+    "attributes, ramp, expected",
+    [
+        ({}, 50e-12, 0.03),
+        ({"slew_lower_threshold_pct_fall": "10", "slew_upper_threshold_pct_fall": "90"}, 50e-12, 0.04),
+        ({"slew_derate_from_library": "0.6"}, 50e-12, 0.05),
+    ],
+)
+def test_ramp_transition(attributes, ramp, expected):
+    assert order.ramp_transition(case_library(attributes), ramp, "fall", "case") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize(
+    "attributes, message",
+    [
+        ({"slew_upper_threshold_pct_rise": None}, "no slew_upper_threshold_pct_rise"),
+        ({"slew_lower_threshold_pct_rise": "2O"}, "not a number"),
+        ({"slew_lower_threshold_pct_rise": "80", "slew_upper_threshold_pct_rise": "20"}, "80.0% to 20.0%"),
+        ({"time_unit": '"1ps"'}, "time_unit 1ps, not 1ns"),
+    ],
+)
+def test_ramp_transition_from_a_wrong_header_fails(attributes, message):
+    with pytest.raises(order.OrderError, match=message):
+        order.ramp_transition(case_library(attributes), 50e-12, "rise", "case")
+
+
+def test_setup_between_table_points():
+    # 0.06 ns on D and 0.3 ns on CLK: 4/13 of the way from 0.02 to 0.15 and 3/17 from 0.15 to 1
+    found = order.liberty_setup_hold(case_library(), 100e-12, 500e-12, "case")
+    low = 0.030 + 3 / 17 * (0.100 - 0.030)
+    high = 0.020 + 3 / 17 * (0.300 - 0.020)
+    assert found["setup_rise"] == pytest.approx((low + 4 / 13 * (high - low)) * 1e-9)
+    assert found["setup_rise"] == pytest.approx(50.6787e-12, abs=0.0001e-12)
+
+
+def test_setup_on_a_table_point():
+    found = order.liberty_setup_hold(case_library(), 250e-12, 250e-12, "case")
+    assert found["setup_rise"] == pytest.approx(0.020e-9)
+    assert set(found) == set(order.CHANGES)
+
+
+@pytest.mark.parametrize(
+    "data_ramp, clock_ramp, fails",
+    [(33.4e-12, 50e-12, False), (33.3e-12, 50e-12, True), (50e-12, 1666e-12, False), (50e-12, 1667e-12, True)],
+)
+def test_transition_off_the_table_fails(data_ramp, clock_ramp, fails):
+    if fails:
+        with pytest.raises(order.OrderError, match="outside 0.02 to 1.0"):
+            order.liberty_setup_hold(case_library(), data_ramp, clock_ramp, "case")
+    else:
+        order.liberty_setup_hold(case_library(), data_ramp, clock_ramp, "case")
+
+
+@pytest.mark.parametrize(
+    "axes", [("related_pin_transition", "constrained_pin_transition"), ("constrained_pin_transition", "nothing")]
+)
+def test_table_on_other_axes_fails(axes):
+    with pytest.raises(order.OrderError, match="indexes"):
+        order.liberty_setup_hold(case_library(axes=axes), 50e-12, 50e-12, "case")
+
+
+def test_setup_given_twice_fails():
+    with pytest.raises(order.OrderError, match="setup_rising of D, rise_constraint: given twice"):
+        order.liberty_setup_hold(case_library(setup_groups=2), 50e-12, 50e-12, "case")
+
+
+def test_missing_hold_table_fails():
+    with pytest.raises(order.OrderError, match="SR2TEL_X1 has no hold fall of D"):
+        order.liberty_setup_hold(case_library(hold_fall=False), 50e-12, 50e-12, "case")
+
+
+def test_garbled_table_fails():
+    rows = (SETUP_RISE[0], "0.050, 0.0x20, 0.300", SETUP_RISE[2])
+    with pytest.raises(order.OrderError, match="not a number"):
+        order.liberty_setup_hold(case_library(setup_rise=rows), 50e-12, 50e-12, "case")
+
+
 @pytest.mark.parametrize("corner", sorted(order.STATED))
-def test_stated_setup_and_hold_are_the_liberty_s(corner):
-    from pathlib import Path
-
-    from tel import specify
-
-    root = Path(__file__).resolve().parent.parent
-    library = specify.parse((root / "lib" / f"tel_{corner}.lib").read_text(), corner)
-    cell = next(group for group in library.named("cell") if group.arguments == ["SR2TEL_X1"])
-    tables = {}
-    for pin in cell.named("pin"):
-        for timing in pin.named("timing"):
-            kind = timing.attributes.get("timing_type")
-            if pin.arguments == ["D"] and kind in ("setup_rising", "hold_rising"):
-                for table in timing.groups:
-                    edge = "rise" if table.kind == "rise_constraint" else "fall"
-                    tables[f"{kind.split('_')[0]}_{edge}"] = specify.table_value(table, 0.02, 0.02, corner)
-    assert set(tables) == set(order.STATED[corner])
+def test_stated_setup_and_hold_are_the_liberty_s_at_the_deck_s_edges(corner):
+    edge = EDGE.search(DECK.read_text())
+    assert edge, "the deck gives no edge"
+    library = specify.parse((ROOT / "lib" / f"tel_{corner}.lib").read_text(), corner)
+    found = order.liberty_setup_hold(library, float(edge.group(1)) * 1e-12, float(edge.group(1)) * 1e-12, corner)
     for constraint, value in order.STATED[corner].items():
-        assert value == pytest.approx(tables[constraint] * 1e-9, abs=0.01e-12), constraint
+        assert value == pytest.approx(found[constraint], abs=0.005e-12), constraint
