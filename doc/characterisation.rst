@@ -387,8 +387,9 @@ transitions and turns positive for a 1 ns edge on D with the faster CLK
 edges. D loads its driver with 3.7 fF at typ and CLK with 8.6 fF. Delta on
 the extracted cell is 22% (typ) and 25% (slow) above the schematic figures
 of the sizing testbench at the same channel length (250 ps and 411 ps).
-The setup and hold bench (see Order bench) applies the setup and hold
-above, and a test holds its values to these libraries.
+The setup and hold bench (see Order bench) applies these tables interpolated
+at its own 0.03 ns transitions on D and CLK, and a test holds its values to
+these libraries.
 
 Against these libraries the liberty, arcs and logic checks of signoff pass
 for both cells at both corners. The largest difference of an arcs item from

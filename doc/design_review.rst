@@ -356,12 +356,15 @@ and Yosys probes. Five more cases came out of it.
        each, a row each, expecting a wrong order for the short setup and a
        short margin for the short hold.
      - The setup and hold bench of SR2TEL_X1 (``sr2tel_setup_hold``), with
-       a row for each case at both corners, at the Liberty's setup and hold.
-       Six of its eight rows pass. Two are listed misses: at the Liberty's
-       setup of D falling the margin is 79.8% of delta at typ against 80%,
-       and 30% short of that setup the order is kept with 75.7% of delta
-       instead of failing, as the plan's review expected only for D rising.
-     - ``tel:spec:sr2tel_setup_fall``, ``tel:spec:sr2tel_setup_fall_short``
+       a row for each case at both corners, at the Liberty's setup and hold
+       interpolated at the bench's own transitions. Five of its eight rows
+       pass. Three are listed misses: at the setup of D rising the margin is
+       79.2% of delta at typ and 74.9% at slow against 80%, at the setup of
+       D falling 79.8% at typ, and 30% short of that setup the order is kept
+       with 75.6% of delta instead of failing, as the plan's review expected
+       only for D rising.
+     - ``tel:spec:sr2tel_setup_rise``, ``tel:spec:sr2tel_setup_fall``,
+       ``tel:spec:sr2tel_setup_fall_short``
    * - T4. The budgets did not close
      - About 2 minutes of characterisation for the two central cells,
        printed cell by cell, and budget lines that add up to 55 minutes with
