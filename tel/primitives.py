@@ -227,3 +227,34 @@ def output_inverter(canvas, supply, gate_x, drain, length, n_low, w_n, p_low, w_
         _, drawn.keeper = poly_contact(canvas, keeper, keeper_level, output)
         wire(canvas, output, drawn.keeper[0], drawn.keeper[1], right, drawn.keeper[3])
     return drawn
+
+
+def via1(canvas, x, y, net):
+    """A Via1 with its Metal1 landing and Metal2 pad, endcaps above and below; returns both boxes."""
+    rules = canvas.rules
+    half = rules["V1.a"] / 2
+    across, along = via1_landing(rules)
+    canvas.rect("Via1", x - half, y - half, x + half, y + half)
+    lower = canvas.rect("Metal1", x - across, y - along, x + across, y + along, net)
+    side = via1_pad(rules)
+    upper = canvas.rect("Metal2", x - side, y - side, x + side, y + side, net)
+    return lower, upper
+
+
+def via1_landing(rules):
+    """Half width and half height of a Via1's Metal1 landing; it alone meets the least Metal1 area."""
+    across = rules["V1.a"] / 2 + rules["V1.c"]
+    along = max(rules["V1.a"] / 2 + rules["V1.c1"], rules.snap_up(rules["M1.d"] / (2 * across)) / 2)
+    return across, along
+
+
+def via1_pad(rules):
+    """Half side of a Via1's square Metal2 pad, which alone meets the least Metal2 area."""
+    return max(rules["V1.a"] / 2 + rules["Mn.c"], rules.snap_up(math.sqrt(rules["Mn.d"])) / 2)
+
+
+def wire2(canvas, net, x0, y0, x1, y1):
+    width = canvas.rules["Mn.a"]
+    if abs(x1 - x0) < width - 1e-9 or abs(y1 - y0) < width - 1e-9:
+        raise ValueError(f"{canvas.name}: {net} Metal2 wire narrower than M2.a")
+    return canvas.rect("Metal2", x0, y0, x1, y1, net)

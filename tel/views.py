@@ -103,9 +103,14 @@ def macro_lef(cell, canvas, width, template):
         lines += [f"        {_rect(box)}" for box in boxes]
         lines += ["    END", f"  END {pin.name}"]
     hidden = sorted({box for layer, box, net in canvas.shapes if layer == "Metal1" and net not in cell.pin_names})
-    if hidden:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      {_rect(box)}" for box in hidden]
+    # internal Metal2 and its vias are obstructions whatever their net, so the router keeps off them
+    above = {layer: sorted({box for name, box, _ in canvas.shapes if name == layer}) for layer in ("Via1", "Metal2")}
+    if hidden or any(above.values()):
+        lines.append("  OBS")
+        for layer, boxes in (("Metal1", hidden), ("Via1", above["Via1"]), ("Metal2", above["Metal2"])):
+            if boxes:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      {_rect(box)}" for box in boxes]
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
