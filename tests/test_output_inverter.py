@@ -7,19 +7,19 @@ from pathlib import Path
 import pytest
 
 from tel import primitives, rules
-from tel.cells import sr2tel_x1, tel_and2, tel_inv
+from tel.cells import sr2tel_x1, tel_and2, tel_dffr, tel_inv
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-MODULES = {"TEL_INV": tel_inv, "TEL_AND2": tel_and2, "SR2TEL_X1": sr2tel_x1}
+MODULES = {"TEL_INV": tel_inv, "TEL_AND2": tel_and2, "SR2TEL_X1": sr2tel_x1, "TEL_DFFR": tel_dffr}
 
 CONTACTS = """
 import json
 from tel import rules
-from tel.cells import sr2tel_x1, tel_and2, tel_inv
+from tel.cells import sr2tel_x1, tel_and2, tel_dffr, tel_inv
 table = rules.load(), rules.template()
 print(json.dumps({module.NAME: module.draw_cell(*table)[0].boxes("Cont")
-                  for module in (tel_inv, tel_and2, sr2tel_x1)}))
+                  for module in (tel_inv, tel_and2, sr2tel_x1, tel_dffr)}))
 """
 
 
