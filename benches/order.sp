@@ -1,4 +1,4 @@
-* TEL order of TEL_INV, TEL_AND2 and SR2TEL_X1 over every input vector, arrival order and skew
+* TEL order of TEL_INV, TEL_AND2, SR2TEL_X1 and TEL_DFFR over every input vector, arrival order and skew
 
 * The deck can tell the corner only by its supply, so 1.2 V takes the typical delta estimate
 * and anything lower the slow one. The post script holds the applied delta to the corner's.
@@ -54,6 +54,20 @@ cy y 0 {load}
 cy_n y_n 0 {load}
 .ends sr2tel_case
 
+* flip-flop
+* RESET_B holds the cell at 0 until shortly before the first CLK rise, so the power-up state
+* never decides a case. The pair stores its value in the first high phase and again in the
+* second, so the measured cycle launches it and the charge window sees a steady state.
+.param reset_release = {first_clock - 150p}
+
+.subckt dffr_case clk supply params: d=1
+xd d d_n pair value={d} at=0
+vreset_b reset_b 0 pwl(0 0 {reset_release} 0 {reset_release + edge} {vdd})
+xcell d d_n clk reset_b q q_n supply 0 TEL_DFFR
+cq q 0 {load}
+cq_n q_n 0 {load}
+.ends dffr_case
+
 * calibration parts
 * Y and Y_N are RC stages fed by 1 ps steps, so each crosses half the supply RC ln 2 after its
 * step, plus half a picosecond. The sink draws a known charge from the supply in each cycle.
@@ -105,6 +119,11 @@ vsupply_sr2tel_0 supply_sr2tel_0 0 {vdd}
 xsr2tel_0 clk supply_sr2tel_0 sr2tel_case d=0
 vsupply_sr2tel_1 supply_sr2tel_1 0 {vdd}
 xsr2tel_1 clk supply_sr2tel_1 sr2tel_case d=1
+
+vsupply_dffr_0 supply_dffr_0 0 {vdd}
+xdffr_0 clk supply_dffr_0 dffr_case d=0
+vsupply_dffr_1 supply_dffr_1 0 {vdd}
+xdffr_1 clk supply_dffr_1 dffr_case d=1
 
 vsupply_and2_00_aligned supply_and2_00_aligned 0 {vdd}
 xand2_00_aligned clk supply_and2_00_aligned and2_case a=0 b=0 at_a=0 at_b=0
@@ -179,12 +198,17 @@ foreach case sr2tel_0 sr2tel_1
   end
   meas tran $case$separator$data when v(x$case$dot$data)=$&vmid cross=1
 end
+foreach case dffr_0 dffr_1
+  foreach rail q q_n d d_n
+    meas tran $case$separator$rail when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_second
+  end
+end
 foreach case ideal and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
   foreach rail y y_n a a_n b b_n
     meas tran $case$separator$rail when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_second
   end
 end
-foreach case ideal inv_0 inv_1 sr2tel_0 sr2tel_1 and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
+foreach case ideal inv_0 inv_1 sr2tel_0 sr2tel_1 dffr_0 dffr_1 and2_00_aligned and2_00_a_early_half and2_00_a_early_full and2_00_b_early_half and2_00_b_early_full and2_01_aligned and2_01_a_early_half and2_01_a_early_full and2_01_b_early_half and2_01_b_early_full and2_10_aligned and2_10_a_early_half and2_10_a_early_full and2_10_b_early_half and2_10_b_early_full and2_11_aligned and2_11_a_early_half and2_11_a_early_full and2_11_b_early_half and2_11_b_early_full
   meas tran $case$separator$quantity integ i(vsupply_$case) from=$&start to=$&stop
 end
 

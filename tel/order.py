@@ -11,9 +11,13 @@ from tel import definition, specify
 DELTA = {"typ_1p20V_25C": 300e-12, "slow_1p08V_125C": 500e-12}
 SKEW_FRACTION = 0.2
 SKEWS = {"aligned": 0.0, "half": SKEW_FRACTION / 2, "full": SKEW_FRACTION}
-PREFIX = {"TEL_INV": "inv", "TEL_AND2": "and2", "SR2TEL_X1": "sr2tel"}
+PREFIX = {"TEL_INV": "inv", "TEL_AND2": "and2", "SR2TEL_X1": "sr2tel", "TEL_DFFR": "dffr"}
 # converters with a single-rail D, and the rail that each value of D selects
 CONVERTERS = {"SR2TEL_X1": {1: "Y", 0: "Y_N"}}
+# flip-flops, and the rail that each stored bit launches first
+FLIP_FLOPS = {"TEL_DFFR": {1: "Q", 0: "Q_N"}}
+# cells whose order is set by one bit, and which therefore have a delta of their own
+LAUNCHERS = {**CONVERTERS, **FLIP_FLOPS}
 RAILS = ("Y", "Y_N")
 CALIBRATION = "ideal"
 CALIBRATION_TOLERANCE = 0.02
@@ -73,7 +77,7 @@ def cases(cells=PREFIX):
     found = []
     for cell in cells:
         prefix = PREFIX[cell]
-        if cell in CONVERTERS:
+        if cell in LAUNCHERS:
             found += [Case(f"{prefix}_{bit}", cell, (("D", bit),), None, "aligned") for bit in (0, 1)]
             continue
         pairs = pairs_of(cell)
@@ -93,8 +97,8 @@ def cases(cells=PREFIX):
 
 def asserted_rail(cell, values):
     """The output rail that the function raises while only the asserted input rails are high."""
-    if cell in CONVERTERS:
-        return CONVERTERS[cell][dict(values)["D"]]
+    if cell in LAUNCHERS:
+        return LAUNCHERS[cell][dict(values)["D"]]
     levels = {"CLK": True}
     for pair, bit in values:
         levels[pair] = bool(bit)
@@ -143,15 +147,16 @@ def clock(measures, name):
     return measures[name]
 
 
-def converter_figures(measures, case):
-    """Margin, wrong order and clock-to-rail delays of a converter case."""
+def late_rail(cell, asserted):
+    true_rail, false_rail = (LAUNCHERS[cell][1], LAUNCHERS[cell][0]) if cell in LAUNCHERS else RAILS
+    return false_rail if asserted == true_rail else true_rail
+
+
+def launch_figures(measures, case):
+    """Margin, wrong order and clock-to-rail delays of a case whose order one bit sets."""
     asserted = asserted_rail(case.cell, case.values)
-    late = "Y_N" if asserted == "Y" else "Y"
+    late = late_rail(case.cell, asserted)
     rise = clock(measures, "clock_second")
-    fall = clock(measures, "clock_fall")
-    change = measure(measures, case.name, "d")
-    if not fall < change < rise:
-        raise OrderError(f"case {case.name}: D changes at {change * 1e9:.3f} ns, outside the low phase ahead of the measured cycle")
     asserted_time = measure(measures, case.name, asserted.lower())
     late_time = measure(measures, case.name, late.lower())
     return {
@@ -163,14 +168,17 @@ def converter_figures(measures, case):
     }
 
 
-def case_figures(measures, case, delta):
-    """Margin, wrong order, input delta and spread of one case, in seconds and coulombs."""
-    if case.cell in CONVERTERS:
-        return converter_figures(measures, case)
-    asserted = asserted_rail(case.cell, case.values)
-    late = "Y_N" if asserted == "Y" else "Y"
-    margin = measure(measures, case.name, late.lower()) - measure(measures, case.name, asserted.lower())
+def converter_figures(measures, case):
+    rise = clock(measures, "clock_second")
+    fall = clock(measures, "clock_fall")
+    change = measure(measures, case.name, "d")
+    if not fall < change < rise:
+        raise OrderError(f"case {case.name}: D changes at {change * 1e9:.3f} ns, outside the low phase ahead of the measured cycle")
+    return launch_figures(measures, case)
 
+
+def pair_arrivals(measures, case, delta):
+    """Crossing of each pair's asserted rail, once its applied delta and skew are held to the case's."""
     arrivals = {}
     for pair, bit in case.values:
         true_rail = measure(measures, case.name, pair.lower())
@@ -190,12 +198,24 @@ def case_figures(measures, case, delta):
                 f"case {case.name}: pair {pair} arrives {(arrivals[pair] - earliest) * 1e12:.1f} ps after the first, "
                 f"not {expected * 1e12:.1f} ps"
             )
+    return arrivals
 
+
+def case_figures(measures, case, delta):
+    """Margin, wrong order, input delta and spread of one case, in seconds and coulombs."""
+    if case.cell in CONVERTERS:
+        return converter_figures(measures, case)
+    arrivals = pair_arrivals(measures, case, delta)
+    if case.cell in FLIP_FLOPS:
+        return launch_figures(measures, case)
+    asserted = asserted_rail(case.cell, case.values)
+    late = late_rail(case.cell, asserted)
+    margin = measure(measures, case.name, late.lower()) - measure(measures, case.name, asserted.lower())
     return {
         "margin": margin,
         "wrong": margin <= 0,
         "charge": -measure(measures, case.name, "supply"),
-        "spread": max(arrivals.values()) - earliest,
+        "spread": max(arrivals.values()) - min(arrivals.values()),
     }
 
 
@@ -241,7 +261,7 @@ def calibrate(measures, delta):
 
 
 def converter_printed(printed, prefix, own, delta):
-    """Adds the converter's figures to printed and returns its count of wrong orders."""
+    """Adds the figures of a converter or flip-flop to printed and returns its count of wrong orders."""
     wrong = sum(1 for _, result in own if result["wrong"])
     printed[f"wrong_orders_{prefix}"] = wrong
     deltas = []
@@ -269,7 +289,7 @@ def figures(measures, delta):
     total = 0
     for cell, prefix in PREFIX.items():
         own = [(case, result) for case, result in results if case.cell == cell]
-        if cell in CONVERTERS:
+        if cell in LAUNCHERS:
             total += converter_printed(printed, prefix, own, delta)
             continue
         aligned = [(case, result) for case, result in own if case.leader is None]
