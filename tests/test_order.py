@@ -35,7 +35,7 @@ def synthetic(margins=None, charges=None, delta=DELTA, drop=(), replace=()):
     lines = [f"clock_second = {CLOCK:.6e}", f"clock_fall = {CLOCK_FALL:.6e}"]
     for case in [ideal] + order.cases():
         asserted = order.asserted_rail(case.cell, case.values)
-        late = "Y_N" if asserted == "Y" else "Y"
+        late = order.late_rail(case.cell, asserted)
         times = {"D": CHANGE} if case.cell in order.CONVERTERS else arrivals(case, delta)
         times[asserted] = CLOCK + 400e-12
         times[late] = times[asserted] + margins.get(case.name, delta)
@@ -62,7 +62,7 @@ def run_figures(text, delta=DELTA):
 
 def test_cases_cover_every_vector_order_and_skew():
     names = [case.name for case in order.cases()]
-    assert len(names) == len(set(names)) == 2 + 4 * 5 + 2
+    assert len(names) == len(set(names)) == 2 + 4 * 5 + 2 + 2
     assert {"inv_0", "inv_1", "sr2tel_0", "sr2tel_1", "and2_11_aligned", "and2_01_a_early_full", "and2_10_b_early_half"} <= set(names)
 
 
@@ -77,6 +77,8 @@ def test_cases_cover_every_vector_order_and_skew():
         ("TEL_AND2", (("A", 0), ("B", 0)), "Y_N"),
         ("SR2TEL_X1", (("D", 1),), "Y"),
         ("SR2TEL_X1", (("D", 0),), "Y_N"),
+        ("TEL_DFFR", (("D", 1),), "Q"),
+        ("TEL_DFFR", (("D", 0),), "Q_N"),
     ],
 )
 def test_asserted_rail_follows_the_cell_function(cell, values, rail):
@@ -360,3 +362,86 @@ def test_deck_catches_swapped_rails(tmp_path):
     assert printed["wrong_orders_inv"] == 0
     assert printed["wrong_orders_and2"] == 20
     assert printed["wrong_orders"] == 20
+
+
+# flip-flop
+
+@pytest.mark.parametrize("first, second", [("dffr_0", "dffr_1"), ("dffr_1", "dffr_0")])
+def test_flip_flop_delta_least_and_greatest_in_either_order(first, second):
+    printed, _ = run_figures(synthetic({first: 340e-12, second: 284e-12}))
+    assert printed["delta_dffr_least_pct"] == pytest.approx(284 / 3)
+    assert printed["delta_dffr_greatest_pct"] == pytest.approx(340 / 3)
+    assert printed[f"delta_{second}_ps"] == pytest.approx(284)
+    assert printed["wrong_orders_dffr"] == 0
+
+
+@pytest.mark.parametrize("margin, least_passes, greatest_passes", [(284.9e-12, False, True), (285.1e-12, True, True), (344.9e-12, True, True), (345.1e-12, True, False)])
+def test_flip_flop_delta_just_past_each_bound(margin, least_passes, greatest_passes):
+    printed, _ = run_figures(synthetic({"dffr_1": margin}))
+    assert (printed["delta_dffr_least_pct"] >= 95) is least_passes
+    assert (printed["delta_dffr_greatest_pct"] <= 115) is greatest_passes
+
+
+def test_flip_flop_rails_are_q_and_q_n():
+    printed, _ = run_figures(synthetic({"dffr_1": 306e-12}))
+    assert printed["delay_dffr_1_asserted_ps"] == pytest.approx(400)
+    assert printed["delay_dffr_1_late_ps"] == pytest.approx(706)
+    assert printed["delay_dffr_0_late_ps"] == pytest.approx(700)
+
+
+def test_flip_flop_charge_spread():
+    printed, _ = run_figures(synthetic(charges={"dffr_0": 55.1e-15, "dffr_1": 55.4e-15}))
+    assert printed["charge_dffr_1_fc"] == pytest.approx(55.4)
+    assert printed["charge_spread_dffr_fc"] == pytest.approx(0.3)
+
+
+def test_flip_flop_wrong_order_joins_the_total():
+    printed, _ = run_figures(synthetic({"dffr_1": -300e-12, "dffr_0": 0.0, "inv_0": -1e-12}))
+    assert printed["wrong_orders_dffr"] == 2
+    assert printed["wrong_orders"] == 3
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True)])
+def test_flip_flop_input_delta_off_the_corner_estimate(shift, fails):
+    case = next(case for case in order.cases() if case.name == "dffr_1")
+    late = arrivals(case)["D_N"] + shift
+    text = synthetic(replace=[("dffr_1_d_n", f"dffr_1_d_n = {late:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match="case dffr_1: pair D arrives with 300.6 ps of delta"):
+            run_figures(text)
+    else:
+        run_figures(text)
+
+
+@pytest.mark.parametrize("drop, message", [("dffr_0_q_n", "no crossing of Q_N measured in case dffr_0"), ("dffr_1_d", "no crossing of D measured in case dffr_1"), ("dffr_1_supply", "no charge measured in case dffr_1")])
+def test_flip_flop_missing_measure_voids_the_run(drop, message):
+    with pytest.raises(order.OrderError, match=message):
+        run_figures(synthetic(drop=[drop]))
+
+
+def _arbiter_swapped(cells):
+    # D drives the arbiter side of D_N and D_N that of D, and the port list stays as it is
+    part = cells[cells.index(".subckt TEL_DFFR"):]
+    swapped = part.replace("2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n)", "2 * v(D_SWAP) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n)")
+    swapped = swapped.replace("2 * v(D_N) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb)", "2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb)")
+    swapped = swapped.replace("v(D_SWAP)", "v(D_N)")
+    assert swapped != part
+    return cells.replace(part, swapped)
+
+
+def test_deck_on_behavioural_flip_flop(tmp_path):
+    printed, _ = _deck_run(tmp_path, (CASES / "order_behavioural_cells.sp").read_text())
+    assert printed["wrong_orders_dffr"] == 0
+    assert printed["delta_dffr_least_pct"] == pytest.approx(100, abs=0.3)
+    assert printed["delta_dffr_greatest_pct"] == pytest.approx(100, abs=0.3)
+    assert printed["delay_dffr_0_asserted_ps"] == pytest.approx(printed["delay_dffr_1_asserted_ps"], abs=0.5)
+    assert 0 < printed["delay_dffr_1_asserted_ps"] < 150
+
+
+def test_deck_catches_the_arbiter_swapped(tmp_path):
+    swapped = _arbiter_swapped((CASES / "order_behavioural_cells.sp").read_text())
+    assert ".subckt TEL_DFFR D D_N CLK RESET_B Q Q_N VDD VSS" in swapped
+    printed, _ = _deck_run(tmp_path, swapped)
+    assert printed["wrong_orders_dffr"] == 2
+    assert printed["wrong_orders"] == 2
+    assert printed["delta_dffr_least_pct"] == pytest.approx(-100, abs=0.3)

@@ -1,4 +1,4 @@
-* behavioural TEL_INV, TEL_AND2 and SR2TEL_X1 for the order bench tests
+* behavioural TEL_INV, TEL_AND2, SR2TEL_X1 and TEL_DFFR for the order and TEL_DFFR bench tests
 * Each input is read through a linear ramp from 25% to 75% of VDD, AND is the least and OR the
 * greatest of the ramps, and each rail drives an RC stage. A hard step would move with the time
 * step of the deck, while these rails cross exactly when their deciding input crosses half VDD.
@@ -32,3 +32,32 @@ ry_n step_y_n Y_N 10k
 cy Y VSS 10f
 cy_n Y_N VSS 10f
 .ends SR2TEL_X1
+
+* TEL_DFFR with its arbiter, master and reset as smooth gates behind 1 ps RC stages, a slave that
+* follows the master while CLK is low, and its delay stage as a 300 ps line, so delta is exactly
+* 300 ps and the arbiter resolves a separation of a few picoseconds.
+.subckt TEL_DFFR D D_N CLK RESET_B Q Q_N VDD VSS
+barb arb_drive VSS v = v(VDD) * (1 - min(max(2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1))
+barb_n arb_n_drive VSS v = v(VDD) * (1 - min(max(2 * v(D_N) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1))
+rarb arb_drive arb 1k
+rarb_n arb_n_drive arb_n 1k
+carb arb VSS 1f
+carb_n arb_n VSS 1f
+bmaster master_drive VSS v = v(VDD) * (1 - min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(master_b) / v(VDD) - 0.5, 0), 1))
+bmaster_b master_b_drive VSS v = v(VDD) * (1 - min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(RESET_B) / v(VDD) - 0.5, 0), 1))
+rmaster master_drive master 1k
+rmaster_b master_b_drive master_b 1k
+cmaster master VSS 1f
+cmaster_b master_b VSS 1f
+bslave slave_drive VSS v = min(max(2 * v(RESET_B) / v(VDD) - 0.5, 0), 1) * ((1 - min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1)) * v(master) + min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1) * v(slave))
+rslave slave_drive slave 1k
+cslave slave VSS 10f
+tdelay CLK VSS clkd VSS z0=50 td=300p
+rdelay clkd VSS 50
+bstep_q step_q VSS v = v(VDD) * min(min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1), max(min(max(2 * v(slave) / v(VDD) - 0.5, 0), 1), min(max(2 * v(clkd) / v(VDD) - 0.5, 0), 1)))
+bstep_q_n step_q_n VSS v = v(VDD) * min(min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1), max(1 - min(max(2 * v(slave) / v(VDD) - 0.5, 0), 1), min(max(2 * v(clkd) / v(VDD) - 0.5, 0), 1)))
+rq step_q Q 10k
+rq_n step_q_n Q_N 10k
+cq Q VSS 10f
+cq_n Q_N VSS 10f
+.ends TEL_DFFR

@@ -1,0 +1,216 @@
+import argparse
+import os
+import sys
+
+from tel import order, specify
+from tel.order import OrderError, clock, measure
+
+CELL = "TEL_DFFR"
+# the rail that each stored bit launches first, and the input rail that stores it
+RAILS = order.FLIP_FLOPS[CELL]
+INPUTS = {1: "D", 0: "D_N"}
+
+# Least high phase of CLK and setup of the asserted rail against the CLK fall, in seconds, as the
+# capture deck applies them. They are provisional until TEL_DFFR's Liberty is committed, and a test
+# then holds them to the Liberty's at the deck's 30 ps transitions.
+STATED = {
+    "typ_1p20V_25C": {"high": 600e-12, "setup_1": 100e-12, "setup_0": 100e-12},
+    "slow_1p08V_125C": {"high": 900e-12, "setup_1": 150e-12, "setup_0": 150e-12},
+}
+SHORT_FRACTION = order.SHORT_FRACTION
+MARGIN_SHARE = order.MARGIN_SHARE
+TOGETHER_SHARE = order.TOGETHER_SHARE
+# reset cases, and the launches after RESET_B falls that must be 0
+RESET_CASES = {"reset_low": (2,), "reset_high": (3,), "reset_held": (2, 3)}
+RESET_CONTROL = "reset_none"
+# a separation try stores the right bit when its launch keeps this share of the delta estimate
+STORED_SHARE = 0.5
+SEPARATION_CASES = {"d_first": 1, "d_n_first": 0}
+
+
+def launch_margin(measures, case, bit, launch):
+    """Late less asserted rail at a launch, for the rails that bit sets; negative when the other bit was launched."""
+    asserted = RAILS[bit].lower()
+    late = RAILS[1 - bit].lower()
+    return measure(measures, case, f"{late}_launch_{launch}") - measure(measures, case, f"{asserted}_launch_{launch}")
+
+
+def capture_figures(measures, stated):
+    """Margins at the stated setup and 30% short of it, at the stated high phase."""
+    rise = clock(measures, "clock_rise_2")
+    fall = clock(measures, "clock_fall_2")
+    if abs(fall - rise - stated["high"]) > order.TIMING_TOLERANCE:
+        raise OrderError(f"CLK is high for {(fall - rise) * 1e12:.1f} ps, not the stated {stated['high'] * 1e12:.1f} ps")
+    deltas = {}
+    for bit in (1, 0):
+        deltas[bit] = launch_margin(measures, f"steady_{bit}", bit, 3)
+        if deltas[bit] <= 0:
+            raise OrderError(f"with {bit} stored in every cycle the rails cross in the wrong order; no capture can be judged against it")
+
+    printed = {"high_ps": (fall - rise) * 1e12, "delta_1_ps": deltas[1] * 1e12, "delta_0_ps": deltas[0] * 1e12}
+    for bit in (1, 0):
+        setup = stated[f"setup_{bit}"]
+        for short in (False, True):
+            case = f"setup_{bit}_short" if short else f"setup_{bit}"
+            expected = setup - SHORT_FRACTION * abs(setup) if short else setup
+            applied = fall - measure(measures, case, INPUTS[bit].lower())
+            if abs(applied - expected) > order.TIMING_TOLERANCE:
+                raise OrderError(
+                    f"case {case}: {INPUTS[bit]} crosses {applied * 1e12:.1f} ps before the CLK fall, not the stated {expected * 1e12:.1f} ps"
+                )
+            share = launch_margin(measures, case, bit, 3) / deltas[bit]
+            printed[f"{case}_applied_ps"] = applied * 1e12
+            printed[f"{case}_margin_pct"] = 100 * share
+            if short:
+                # short of the setup must store the other bit or leave the rails together
+                printed[f"{case}_kept"] = int(share >= TOGETHER_SHARE)
+    return printed
+
+
+def reset_figures(measures):
+    """Count of reset cases with a launch other than 0, after a control case that keeps its 1."""
+    for launch in (2, 3):
+        if launch_margin(measures, RESET_CONTROL, 1, launch) <= 0:
+            raise OrderError(f"case {RESET_CONTROL}: without reset launch {launch} is not 1, so no reset case can be judged")
+    printed = {}
+    wrong = 0
+    for case, launches in RESET_CASES.items():
+        margins = [launch_margin(measures, case, 0, launch) for launch in launches]
+        printed[f"{case}_margin_ps"] = order.least((launch, margin) for launch, margin in zip(launches, margins))[1] * 1e12
+        wrong += any(margin <= 0 for margin in margins)
+    printed["reset_wrong"] = wrong
+    return printed
+
+
+def tries(measures):
+    """Every try of the search, by number, in order."""
+    found = []
+    number = 0
+    while f"clock_third_try_{number}" in measures:
+        found.append(number)
+        number += 1
+    if not found:
+        raise OrderError("no try of the separation search was printed; the run is void")
+    return found
+
+
+def separation_figures(measures, delta):
+    """Least separation that stores the right bit in each direction, and the worse of the two."""
+    applied = clock(measures, "expected_delta")
+    if abs(applied - delta) > order.TIMING_TOLERANCE:
+        raise OrderError(f"the deck applied {applied * 1e12:.0f} ps of delta, the corner's estimate is {delta * 1e12:.0f} ps")
+    top = clock(measures, "expected_top")
+    printed = {"top_ps": top * 1e12}
+    least = []
+    for case, bit in SEPARATION_CASES.items():
+        right = []
+        wrong = []
+        for number in tries(measures):
+            crossing = {name: clock(measures, f"{case}_{name}_try_{number}") for name in ("d", "d_n", "q", "q_n")}
+            launch = clock(measures, f"clock_third_try_{number}")
+            if min(crossing["q"], crossing["q_n"]) <= launch:
+                raise OrderError(f"{case}, try {number}: a launch crossing lies before the CLK rise")
+            asserted, late = INPUTS[bit].lower(), INPUTS[1 - bit].lower()
+            separation = crossing[late] - crossing[asserted]
+            if number == 0 and abs(separation - top) > order.TIMING_TOLERANCE:
+                raise OrderError(f"{case}: the first try applies {separation * 1e12:.2f} ps, not the top of {top * 1e12:.2f} ps")
+            margin = crossing[RAILS[1 - bit].lower()] - crossing[RAILS[bit].lower()]
+            (right if margin >= STORED_SHARE * delta else wrong).append(separation)
+        above = [value for value in right if all(value > other for other in wrong)]
+        if not above:
+            # not even the top stores the bit, so the figure is only a lower bound
+            figure = top
+            printed[f"separation_{case}_beyond_top"] = 1
+        else:
+            figure = order.least((value, value) for value in above)[1]
+            printed[f"separation_{case}_beyond_top"] = 0
+        printed[f"separation_{case}_ps"] = figure * 1e12
+        printed[f"separation_{case}_pct"] = 100 * figure / delta
+        least.append((case, figure))
+    case, worst = order.greatest(least)
+    printed["separation_ps"] = worst * 1e12
+    printed["separation_pct"] = 100 * worst / delta
+    return printed, case
+
+
+def _pin_timings(library, pin, source):
+    for group in specify._cell(library, CELL, source).named("pin"):
+        if group.arguments == [pin]:
+            return group.named("timing")
+    raise OrderError(f"{source}: {CELL} has no pin {pin}")
+
+
+def _one_table(timings, kind, table_kind, where):
+    tables = [table for timing in timings if timing.attributes.get("timing_type") == kind
+              and timing.attributes.get("related_pin") == "CLK" for table in timing.groups if table.kind == table_kind]
+    if len(tables) != 1:
+        raise OrderError(f"{where}: {len(tables)} {kind} {table_kind} tables against CLK")
+    return tables[0]
+
+
+def interpolate_line(table, transition, where):
+    """Linear between the two points of a one-dimensional table around transition."""
+    try:
+        points = specify.numbers(table.complex["index_1"][0], where)
+        rows = [specify.numbers(row, where) for row in table.complex["values"]]
+    except KeyError as error:
+        raise OrderError(f"{where}: no {error.args[0]}") from None
+    values = [value for row in rows for value in row]
+    if len(values) != len(points):
+        raise OrderError(f"{where}: {len(values)} values for {len(points)} index points")
+    position = specify._bracket(points, transition, "transition", where)
+    share = (transition - points[position]) / (points[position + 1] - points[position])
+    return values[position] + share * (values[position + 1] - values[position])
+
+
+def liberty_capture(library, data_ramp, clock_ramp, source):
+    """Least high phase of CLK and setup of D and D_N rising against the CLK fall, in seconds,
+    at the transitions of straight ramps lasting data_ramp and clock_ramp."""
+    try:
+        where = f"{source}: {CELL} min_pulse_width of CLK"
+        table = _one_table(_pin_timings(library, "CLK", source), "min_pulse_width", "rise_constraint", where)
+        templates = [group for group in library.named("lu_table_template") if group.arguments == table.arguments]
+        if len(templates) != 1 or templates[0].attributes.get("variable_1") not in ("constrained_pin_transition", "related_pin_transition"):
+            raise OrderError(f"{where}: template {table.arguments} is not indexed by the transition of CLK")
+        found = {"high": interpolate_line(table, order.ramp_transition(library, clock_ramp, "rise", source), where) * 1e-9}
+        clock_fall = order.ramp_transition(library, clock_ramp, "fall", source)
+        data = order.ramp_transition(library, data_ramp, "rise", source)
+        for bit, pin in INPUTS.items():
+            where = f"{source}: {CELL} setup_falling of {pin}, rise_constraint"
+            table = _one_table(_pin_timings(library, pin, source), "setup_falling", "rise_constraint", where)
+            order._constraint_axes(library, table, where)
+            found[f"setup_{bit}"] = specify.interpolate(table, data, clock_fall, where) * 1e-9
+    except specify.LibertyError as error:
+        raise OrderError(str(error)) from None
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of TEL_DFFR's capture, reset and separation benches from the ngspice log")
+    parser.add_argument("--log", help="ngspice log; default: run.log in $SIGNOFF_DIR")
+    parser.add_argument("--corner", help="corner name; default: $SIGNOFF_CORNER")
+    parser.add_argument("--bench", choices=("capture", "separation"), default="capture")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise OrderError("no corner: give --corner or run under signoff")
+        if corner not in order.DELTA:
+            raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(order.DELTA)}")
+        measures = order.read_measures(order.log_text(arguments.log))
+        if arguments.bench == "separation":
+            printed, case = separation_figures(measures, order.DELTA[corner])
+            print(f"{CELL}: worse separation with {case.replace('_', ' ')}")
+        else:
+            printed = capture_figures(measures, STATED[corner])
+            printed.update(reset_figures(measures))
+    except OrderError as error:
+        print(f"dffr {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
