@@ -1,0 +1,418 @@
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tel import dffr, order, specify
+
+ROOT = Path(__file__).resolve().parent.parent
+CAPTURE_DECK = ROOT / "benches" / "dffr.sp"
+SEPARATION_DECK = ROOT / "benches" / "dffr_separation.sp"
+CELLS = Path(__file__).resolve().parent / "cases" / "order_behavioural_cells.sp"
+CORNER = "typ_1p20V_25C"
+STATED = dffr.STATED[CORNER]
+DELTA = 300e-12
+RISE = 2.325e-9
+LAUNCH = {2: RISE, 3: RISE + 2e-9}
+ASSERTED = 105e-12
+STEADY = {1: 306e-12, 0: 304e-12}
+
+
+def capture_log(margins=None, drop=(), replace=(), high=None):
+    """A capture and reset log, each launch at its bit's steady delta unless given by (case, launch).
+
+    A given margin is that of the launch's own bit, the one its case judges, so a negative one
+    launches the other bit."""
+    margins = margins or {}
+    bits = {"steady_1": (1, 1), "steady_0": (0, 0), "setup_1": (1, 1), "setup_0": (0, 0),
+            "setup_1_short": (0, 1), "setup_0_short": (1, 0), "reset_none": (1, 1),
+            "reset_low": (0, 0), "reset_high": (1, 0), "reset_held": (0, 0)}
+    fall = RISE + (STATED["high"] if high is None else high)
+    lines = [f"clock_rise_2 = {RISE:.6e}", f"clock_fall_2 = {fall:.6e}", f"clock_rise_3 = {LAUNCH[3]:.6e}"]
+    for case, launched in bits.items():
+        for launch, bit in zip((2, 3), launched):
+            asserted, late = dffr.RAILS[bit].lower(), dffr.RAILS[1 - bit].lower()
+            margin = margins.get((case, launch), STEADY[bit])
+            lines.append(f"{case}_{asserted}_launch_{launch} = {LAUNCH[launch] + ASSERTED:.6e}")
+            lines.append(f"{case}_{late}_launch_{launch} = {LAUNCH[launch] + ASSERTED + margin:.6e}")
+    for bit in (1, 0):
+        setup = STATED[f"setup_{bit}"]
+        rail = dffr.INPUTS[bit].lower()
+        lines.append(f"setup_{bit}_{rail} = {fall - setup:.6e}")
+        lines.append(f"setup_{bit}_short_{rail} = {fall - setup * (1 - dffr.SHORT_FRACTION):.6e}")
+    lines = [line for line in lines if line.split()[0] not in drop]
+    for name, text in replace:
+        lines = [text if line.split()[0] == name else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+def capture(text):
+    return dffr.capture_figures(order.read_measures(text), STATED)
+
+
+def reset(text):
+    return dffr.reset_figures(order.read_measures(text))
+
+
+# capture
+
+def test_margins_in_percent_of_the_steady_delta():
+    printed = capture(capture_log({("setup_1", 3): 244.8e-12, ("setup_0", 3): 245e-12}))
+    assert printed["setup_1_margin_pct"] == pytest.approx(80)
+    assert printed["setup_0_margin_pct"] == pytest.approx(100 * 245 / 304)
+    assert printed["setup_1_applied_ps"] == pytest.approx(STATED["setup_1"] * 1e12)
+
+
+def test_old_bit_launched_at_the_setup_gives_a_negative_margin():
+    printed = capture(capture_log({("setup_1", 3): -306e-12}))
+    assert printed["setup_1_margin_pct"] == pytest.approx(-100)
+
+
+@pytest.mark.parametrize("share, kept", [(0.101, 1), (0.099, 0), (0.0, 0), (-1.0, 0), (0.9, 1)])
+def test_short_setup_kept_from_a_tenth_of_delta(share, kept):
+    printed = capture(capture_log({("setup_1_short", 3): share * STEADY[1], ("setup_0_short", 3): share * STEADY[0]}))
+    assert printed["setup_1_short_kept"] == kept
+    assert printed["setup_0_short_kept"] == kept
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
+def test_high_phase_off_the_stated_one(shift, fails):
+    text = capture_log(high=STATED["high"] + shift)
+    if fails:
+        with pytest.raises(order.OrderError, match="CLK is high for .* not the stated 600.0 ps"):
+            capture(text)
+    else:
+        capture(text)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
+def test_asserted_rail_off_the_stated_setup(shift, fails):
+    fall = RISE + STATED["high"]
+    text = capture_log(replace=[("setup_0_d_n", f"setup_0_d_n = {fall - STATED['setup_0'] + shift:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match="case setup_0: D_N crosses .* before the CLK fall, not the stated 100.0 ps"):
+            capture(text)
+    else:
+        capture(text)
+
+
+def test_steady_case_in_the_wrong_order_fails():
+    with pytest.raises(order.OrderError, match="with 0 stored in every cycle the rails cross in the wrong order"):
+        capture(capture_log({("steady_0", 3): -304e-12}))
+
+
+@pytest.mark.parametrize(
+    "drop, message",
+    [("setup_1_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case setup_1"), ("setup_1_short_d", "no crossing of D measured"), ("clock_fall_2", "no clock fall 2 measured")],
+)
+def test_missing_capture_measure_voids_the_run(drop, message):
+    with pytest.raises(order.OrderError, match=message):
+        capture(capture_log(drop=[drop]))
+
+
+def test_garbled_capture_value_fails():
+    with pytest.raises(order.OrderError, match="cannot read a number"):
+        capture(capture_log(replace=[("steady_1_q_launch_3", "steady_1_q_launch_3 = 4.4x-09")]))
+
+
+# reset
+
+def test_reset_cases_launch_zero():
+    printed = reset(capture_log())
+    assert printed["reset_wrong"] == 0
+    assert printed["reset_held_margin_ps"] == pytest.approx(304)
+
+
+@pytest.mark.parametrize("case, launch", [("reset_low", 2), ("reset_high", 3), ("reset_held", 2), ("reset_held", 3)])
+def test_reset_case_launching_one_is_counted(case, launch):
+    printed = reset(capture_log({(case, launch): -1e-12}))
+    assert printed["reset_wrong"] == 1
+    assert printed[f"{case}_margin_ps"] == pytest.approx(-1)
+
+
+def test_reset_launch_before_the_reset_is_not_judged():
+    # reset_high falls while CLK is high after launch 2, which still carries the stored 1
+    assert reset(capture_log({("reset_high", 2): -306e-12}))["reset_wrong"] == 0
+
+
+def test_reset_rails_together_count_as_wrong():
+    assert reset(capture_log({("reset_low", 2): 0.0}))["reset_wrong"] == 1
+
+
+def test_every_reset_case_wrong():
+    margins = {("reset_low", 2): -1e-12, ("reset_high", 3): -2e-12, ("reset_held", 3): -3e-12}
+    assert reset(capture_log(margins))["reset_wrong"] == 3
+
+
+def test_control_that_loses_its_one_voids_the_run():
+    with pytest.raises(order.OrderError, match="case reset_none: without reset launch 3 is not 1"):
+        reset(capture_log({("reset_none", 3): -306e-12}))
+
+
+def test_missing_reset_measure_voids_the_run():
+    with pytest.raises(order.OrderError, match="no crossing of Q_N_LAUNCH_2 measured in case reset_held"):
+        reset(capture_log(drop=["reset_held_q_n_launch_2"]))
+
+
+# separation
+
+def separation_log(boundaries, delta=DELTA, top=None, count=7, drop=(), replace=()):
+    """A bisection log in which each direction stores the right bit from its boundary up."""
+    top = 0.1 * delta if top is None else top
+    launch = 3.525e-9
+    lines = [f"expected_delta = {delta:.6e}", f"expected_top = {top:.6e}"]
+    low = {case: 0.0 for case in dffr.SEPARATION_CASES}
+    high = {case: top for case in dffr.SEPARATION_CASES}
+    for number in range(count):
+        lines.append(f"clock_third_try_{number} = {launch:.6e}")
+        for case, bit in dffr.SEPARATION_CASES.items():
+            separation = top if number == 0 else (low[case] + high[case]) / 2
+            right = separation >= boundaries[case]
+            if number:
+                if right:
+                    high[case] = separation
+                else:
+                    low[case] = separation
+            asserted, late = dffr.INPUTS[bit].lower(), dffr.INPUTS[1 - bit].lower()
+            lines.append(f"{case}_{asserted}_try_{number} = {2.025e-9:.6e}")
+            lines.append(f"{case}_{late}_try_{number} = {2.025e-9 + separation:.8e}")
+            first, second = (dffr.RAILS[bit], dffr.RAILS[1 - bit]) if right else (dffr.RAILS[1 - bit], dffr.RAILS[bit])
+            lines.append(f"{case}_{first.lower()}_try_{number} = {launch + 105e-12:.6e}")
+            lines.append(f"{case}_{second.lower()}_try_{number} = {launch + 105e-12 + 250e-12:.6e}")
+    lines = [line for line in lines if line.split()[0] not in drop]
+    for name, text in replace:
+        lines = [text if line.split()[0] == name else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+def separate(text, delta=DELTA):
+    return dffr.separation_figures(order.read_measures(text), delta)
+
+
+def bisected(boundary, top=30e-12, count=7):
+    """The least right separation that the bisection reaches for a boundary."""
+    low, high = 0.0, top
+    for _ in range(count - 1):
+        middle = (low + high) / 2
+        low, high = (low, middle) if middle >= boundary else (middle, high)
+    return high
+
+
+@pytest.mark.parametrize("d_first, d_n_first", [(2e-12, 7e-12), (7e-12, 2e-12)])
+def test_separation_is_the_worse_direction_in_either_order(d_first, d_n_first):
+    printed, case = separate(separation_log({"d_first": d_first, "d_n_first": d_n_first}))
+    worse = max(bisected(d_first), bisected(d_n_first))
+    assert printed["separation_ps"] == pytest.approx(worse * 1e12)
+    assert printed["separation_pct"] == pytest.approx(100 * worse / DELTA)
+    assert case == ("d_n_first" if d_n_first > d_first else "d_first")
+
+
+def test_figure_of_each_direction_is_its_least_right_try():
+    printed, _ = separate(separation_log({"d_first": 1.5e-12, "d_n_first": 1.2e-12}))
+    assert printed["separation_d_first_ps"] == pytest.approx(bisected(1.5e-12) * 1e12)
+    assert printed["separation_d_n_first_ps"] == pytest.approx(bisected(1.2e-12) * 1e12)
+
+
+def _row_bound(name):
+    rows = tomllib.loads((ROOT / "signoff" / "tel.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+@pytest.mark.parametrize("percent, passes", [(5.01, False), (4.99, True)])
+def test_separation_just_past_the_row_bound(percent, passes):
+    # with a top at the figure itself and every try right, the figure is the top
+    top = percent / 100 * DELTA
+    printed, _ = separate(separation_log({"d_first": 0.0, "d_n_first": top}, top=top, count=1))
+    assert printed["separation_pct"] == pytest.approx(percent)
+    for row in ("dffr_separation", "dffr_separation_mismatch"):
+        assert (printed["separation_pct"] <= _row_bound(row)) is passes
+
+
+def test_wrong_try_above_a_right_one_moves_the_figure_up():
+    # a try that stored the wrong bit above one that stored the right one: the figure lies above both
+    text = separation_log({"d_first": 2e-12, "d_n_first": 2e-12})
+    measures = order.read_measures(text)
+    tried = sorted((measures[f"d_first_d_n_try_{n}"] - measures[f"d_first_d_try_{n}"], n) for n in range(7))
+    right = [(value, n) for value, n in tried if value >= 2e-12]
+    lowest_value, lowest = right[0]
+    flipped = text.replace(f"d_first_q_try_{lowest} = ", "d_first_q_try_x = ").replace(f"d_first_q_n_try_{lowest} = ", f"d_first_q_try_{lowest} = ").replace("d_first_q_try_x = ", f"d_first_q_n_try_{lowest} = ")
+    printed, _ = separate(flipped)
+    assert printed["separation_d_first_ps"] == pytest.approx(right[1][0] * 1e12)
+
+
+def test_nothing_right_gives_the_top_as_a_lower_bound():
+    printed, _ = separate(separation_log({"d_first": 1.0, "d_n_first": 1e-12}))
+    assert printed["separation_d_first_beyond_top"] == 1
+    assert printed["separation_pct"] == pytest.approx(10)
+
+
+def test_slow_corner_delta_on_a_typical_run_fails():
+    with pytest.raises(order.OrderError, match="applied 300 ps of delta, the corner's estimate is 500 ps"):
+        separate(separation_log({"d_first": 1e-12, "d_n_first": 1e-12}), delta=500e-12)
+
+
+def test_first_try_off_the_top_fails():
+    text = separation_log({"d_first": 1e-12, "d_n_first": 1e-12}, replace=[("d_first_d_n_try_0", f"d_first_d_n_try_0 = {2.025e-9 + 29e-12:.6e}")])
+    with pytest.raises(order.OrderError, match="d_first: the first try applies 29.00 ps, not the top of 30.00 ps"):
+        separate(text)
+
+
+@pytest.mark.parametrize(
+    "drop, message",
+    [("d_n_first_q_try_3", "no d n first q try 3 measured"), ("expected_top", "no expected top measured"), ("clock_third_try_0", "no try of the separation search")],
+)
+def test_missing_separation_measure_voids_the_run(drop, message):
+    with pytest.raises(order.OrderError, match=message):
+        separate(separation_log({"d_first": 1e-12, "d_n_first": 1e-12}, drop=[drop]))
+
+
+def test_garbled_separation_value_fails():
+    text = separation_log({"d_first": 1e-12, "d_n_first": 1e-12}, replace=[("d_first_q_try_2", "d_first_q_try_2 = 3.6O9e-09")])
+    with pytest.raises(order.OrderError, match="cannot read a number"):
+        separate(text)
+
+
+def test_launch_before_the_clock_fails():
+    text = separation_log({"d_first": 1e-12, "d_n_first": 1e-12}, replace=[("d_first_q_try_1", "d_first_q_try_1 = 3.5e-09")])
+    with pytest.raises(order.OrderError, match="d_first, try 1: a launch crossing lies before the CLK rise"):
+        separate(text)
+
+
+# command line
+
+def test_main_prints_both_benches(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(capture_log())
+    assert dffr.main(["--log", str(log), "--corner", CORNER]) == 0
+    assert "reset_wrong = 0" in capsys.readouterr().out
+    log.write_text(separation_log({"d_first": 1e-12, "d_n_first": 3e-12}))
+    assert dffr.main(["--bench", "separation", "--log", str(log), "--corner", CORNER]) == 0
+    out = capsys.readouterr().out
+    assert "worse separation with d n first" in out
+    assert "separation_pct = " in out
+
+
+def test_main_with_an_unknown_corner_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(capture_log())
+    assert dffr.main(["--log", str(log), "--corner", "nokit_corner"]) == 1
+    assert "no delta estimate for corner nokit_corner" in capsys.readouterr().err
+
+
+# the decks on the behavioural cell
+
+def _run(tmp_path, deck, cells):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    text = deck.read_text()
+    run = "* TEL_DFFR bench on a behavioural cell\n.param vdd=1.2\n" + text.split("\n", 1)[1].replace("\n.end\n", "\n" + cells + "\n.end\n")
+    (tmp_path / "run.sp").write_text(run)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Error" not in result.stdout
+    return order.read_measures(result.stdout)
+
+
+def test_capture_deck_on_a_behavioural_cell(tmp_path):
+    measures = _run(tmp_path, CAPTURE_DECK, CELLS.read_text())
+    printed = dffr.capture_figures(measures, STATED)
+    printed.update(dffr.reset_figures(measures))
+    assert printed["delta_1_ps"] == pytest.approx(300, abs=0.5)
+    assert printed["setup_1_margin_pct"] == pytest.approx(100, abs=0.5)
+    assert printed["setup_0_margin_pct"] == pytest.approx(100, abs=0.5)
+    # the behavioural arbiter and master settle within picoseconds, so 30% short still stores
+    assert printed["setup_1_short_kept"] == printed["setup_0_short_kept"] == 1
+    assert printed["reset_wrong"] == 0
+
+
+def test_capture_deck_catches_a_reset_that_spares_the_master(tmp_path):
+    cells = CELLS.read_text()
+    spared = cells.replace("min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(RESET_B) / v(VDD) - 0.5, 0), 1))", "min(max(2 * v(master) / v(VDD) - 0.5, 0), 1))")
+    assert spared != cells
+    printed = dffr.reset_figures(_run(tmp_path, CAPTURE_DECK, spared))
+    # the slave is cleared, but it takes the master's 1 again at its next transfer in every case
+    assert printed["reset_wrong"] == 3
+
+
+def test_separation_deck_on_a_behavioural_cell(tmp_path):
+    printed, _ = dffr.separation_figures(_run(tmp_path, SEPARATION_DECK, CELLS.read_text()), DELTA)
+    assert printed["top_ps"] == pytest.approx(30)
+    assert printed["separation_d_first_beyond_top"] == printed["separation_d_n_first_beyond_top"] == 0
+    assert 0 < printed["separation_ps"] < 3
+
+
+# the stated values against the Liberty
+
+EDGE = re.compile(r"^\.param edge = (\S+)p$", re.M)
+
+
+def test_deck_applies_the_stated_values():
+    text = CAPTURE_DECK.read_text()
+    for corner, typical in (("typ_1p20V_25C", 1), ("slow_1p08V_125C", 0)):
+        for name, value in dffr.STATED[corner].items():
+            found = re.search(rf"^\.param {name} = \{{typical \? (\S+)p : (\S+)p\}}", text, re.M)
+            assert found, name
+            assert float(found.group(2 - typical)) * 1e-12 == pytest.approx(value)
+
+
+def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transition", "related_pin_transition"), setup_d_n=True):
+    header = ('  time_unit : "1ns";\n  slew_derate_from_library : 1;\n'
+              + "".join(f"  slew_{end}_threshold_pct_{edge} : {value};\n" for edge in ("rise", "fall") for end, value in (("lower", 20), ("upper", 80))))
+    table = ('rise_constraint (constraint_3x3) {\n index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n'
+             ' values ("0.08, 0.09, 0.1", "0.1, 0.11, 0.12", "0.2, 0.21, 0.22");\n}\n')
+    setup = lambda pin: f'pin ({pin}) {{\n timing () {{\n related_pin : "CLK";\n timing_type : setup_falling;\n{table} }}\n}}\n'
+    text = (f"library (case) {{\n{header}"
+            f"  lu_table_template (constraint_3x3) {{\n variable_1 : {setup_axes[0]};\n variable_2 : {setup_axes[1]};\n"
+            f'    index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n }}\n'
+            '  lu_table_template (mpw_3) {\n variable_1 : constrained_pin_transition;\n index_1 ("0.02, 0.15, 1");\n }\n'
+            f'  cell (TEL_DFFR) {{\n pin (CLK) {{\n timing () {{\n related_pin : "CLK";\n timing_type : min_pulse_width;\n'
+            f'    rise_constraint (mpw_3) {{\n index_1 ("0.02, 0.15, 1");\n values ("{mpw}");\n }}\n }}\n }}\n'
+            f'{setup("D")}{setup("D_N") if setup_d_n else ""}  }}\n}}\n')
+    return specify.parse(text, "case")
+
+
+def test_liberty_capture_between_table_points():
+    found = dffr.liberty_capture(dffr_library(), 50e-12, 50e-12, "case")
+    assert found["high"] == pytest.approx((0.5 + 0.02 / 13) * 1e-9)
+    # 0.03 ns on D and on the CLK fall, 1/13 of the way from 0.02 to 0.15 on each axis
+    assert found["setup_1"] == pytest.approx((0.08 + 0.03 / 13) * 1e-9)
+    assert found["setup_0"] == pytest.approx(found["setup_1"])
+
+
+def test_liberty_capture_on_a_table_point():
+    found = dffr.liberty_capture(dffr_library(), 250e-12, 250e-12, "case")
+    assert found["high"] == pytest.approx(0.52e-9)
+    assert found["setup_0"] == pytest.approx(0.11e-9)
+
+
+@pytest.mark.parametrize(
+    "library, message",
+    [
+        (dict(mpw="0.5, 0.52"), "2 values for 3 index points"),
+        (dict(mpw="0.5, 0.5x2, 0.6"), "not a number"),
+        (dict(setup_d_n=False), "TEL_DFFR has no pin D_N"),
+        (dict(setup_axes=("related_pin_transition", "constrained_pin_transition")), "indexes"),
+    ],
+)
+def test_liberty_capture_from_a_wrong_library_fails(library, message):
+    with pytest.raises(order.OrderError, match=message):
+        dffr.liberty_capture(dffr_library(**library), 50e-12, 50e-12, "case")
+
+
+def test_liberty_capture_off_the_table_fails():
+    with pytest.raises(order.OrderError, match="outside 0.02 to 1.0"):
+        dffr.liberty_capture(dffr_library(), 50e-12, 1667e-12, "case")
+
+
+@pytest.mark.parametrize("corner", sorted(dffr.STATED))
+def test_stated_capture_values_are_the_liberty_s_at_the_deck_s_edges(corner):
+    edge = EDGE.search(CAPTURE_DECK.read_text())
+    assert edge, "the deck gives no edge"
+    library = specify.parse((ROOT / "lib" / f"tel_{corner}.lib").read_text(), corner)
+    ramp = float(edge.group(1)) * 1e-12
+    found = dffr.liberty_capture(library, ramp, ramp, corner)
+    for name, value in dffr.STATED[corner].items():
+        assert value == pytest.approx(found[name], abs=0.005e-12), name
