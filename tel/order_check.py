@@ -11,7 +11,7 @@ CORNER = "typ_1p20V_25C"
 TOLERANCE = 0.02
 ROWS = {"margin": "order_margin_tel_and2_11_aligned", "charge": "order_charge_tel_and2_11"}
 CONVERTER_ROWS = {"delta": "order_delta_sr2tel_1"}
-UNITS = {"margin": "ps", "charge": "fC", "delta": "ps"}
+UNITS = {"margin": "ps", "charge": "fC", "delta": "ps", "separation": "ps"}
 FIGURE = re.compile(r"^second_(margin|charge|delta)\s*=\s*(\S+)\s*$")
 
 # TEL_AND2 at (A, B) = (1, 1), both pairs together, 300 ps delta, 5 fF a rail, 50 ps edges.
@@ -64,7 +64,61 @@ echo second_delta = $&delta_ps
 .end
 """
 
-POINTS = {"TEL_AND2": (DECK, ROWS), "SR2TEL_X1": (CONVERTER_DECK, CONVERTER_ROWS)}
+# TEL_DFFR with 1 stored in every cycle, same clock and load as above, and beside it a grid of
+# cells that store 0 in the first cycle and take D first by 0.25 ps steps in the second. Each cell
+# of the grid has its own sources, and the third CLK rise launches what it stored. Delta and the
+# launch of each grid cell are read from Q to Q_N, so a swapped edge reads negative.
+FLIP_FLOP_ROWS = {"delta": "order_delta_tel_dffr_1", "charge": "order_charge_tel_dffr_1", "separation": "dffr_separation_d_first_ps"}
+GRID_STEP = 0.25
+GRID_POINTS = 21
+FLIP_FLOP_DECK = """* second opinion on TEL_DFFR's benches at the typical corner
+.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+vdd vdd 0 1.2
+vgrid grid_vdd 0 1.2
+vhigh high 0 1.2
+vclk clk 0 pulse(0 1.2 1n 50p 50p 2.45n 5n)
+vd d 0 pulse(0 1.2 1.1n 50p 50p 2.45n 5n)
+vd_n d_n 0 pulse(0 1.2 1.4n 50p 50p 2.15n 5n)
+xcell d d_n clk high q q_n vdd 0 TEL_DFFR
+cq q 0 5f
+cq_n q_n 0 5f
+{grid}
+.control
+tran 2p 11.6n 0 10p
+meas tran late_less_asserted trig v(q) val=0.6 rise=3 targ v(q_n) val=0.6 rise=3
+meas tran supply_mean avg i(vdd) from=5.5n to=10.5n
+let delta_ps = late_less_asserted * 1e12
+let charge_fc = -supply_mean * 5n * 1e15
+echo second_delta = $&delta_ps
+echo second_charge = $&charge_fc
+{measures}
+.endc
+.end
+"""
+
+
+def grid_lines():
+    """Sources, cells and measures of the separation grid."""
+    lines = []
+    measures = []
+    for point in range(GRID_POINTS):
+        late = 6.1 + point * GRID_STEP * 1e-3
+        lines.append(f"vd_{point} d_{point} 0 pwl(0 0 1.4n 0 1.45n 1.2 3.6n 1.2 3.65n 0 6.1n 0 6.15n 1.2 8.6n 1.2 8.65n 0)")
+        lines.append(f"vd_n_{point} d_n_{point} 0 pwl(0 0 1.1n 0 1.15n 1.2 3.6n 1.2 3.65n 0 {late:.7f}n 0 {late + 0.05:.7f}n 1.2 8.6n 1.2 8.65n 0)")
+        lines.append(f"xgrid_{point} d_{point} d_n_{point} clk high q_{point} q_n_{point} grid_vdd 0 TEL_DFFR")
+        lines.append(f"cq_{point} q_{point} 0 5f")
+        lines.append(f"cq_n_{point} q_n_{point} 0 5f")
+        measures.append(f"meas tran grid_{point} trig v(q_{point}) val=0.6 rise=3 targ v(q_n_{point}) val=0.6 rise=3")
+        measures.append(f"echo grid_{point} = $&grid_{point}")
+    return "\n".join(lines), "\n".join(measures)
+
+
+POINTS = {"TEL_AND2": (DECK, ROWS), "SR2TEL_X1": (CONVERTER_DECK, CONVERTER_ROWS), "TEL_DFFR": (FLIP_FLOP_DECK, FLIP_FLOP_ROWS)}
+# the separation search of the bench halves a tenth of the 300 ps estimate six times
+BENCH_RESOLUTION = 0.1 * 300 / 2 ** 6
+GRID = re.compile(r"^grid_(\d+)\s*=\s*(\S+)\s*$")
 
 
 class CheckError(Exception):
@@ -92,13 +146,38 @@ def simulate(netlist, work, kit, cell="TEL_AND2"):
     osdi = kit / "libs.tech/ngspice/osdi/psp103.osdi"
     (work / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     name = f"order_check_{cell.lower()}"
-    (work / f"{name}.sp").write_text(deck.format(kit=kit, netlist=netlist.resolve()))
+    grid, measures = grid_lines()
+    (work / f"{name}.sp").write_text(deck.format(kit=kit, netlist=netlist.resolve(), grid=grid, measures=measures))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise CheckError(f"ngspice exited with {result.returncode}; see {work / f'{name}.log'}")
-    return read_second(log, rows)
+    figures = read_second(log, {name: row for name, row in rows.items() if name != "separation"})
+    if "separation" in rows:
+        figures["separation"] = grid_separation(log)
+    return figures
+
+
+def grid_separation(log):
+    """Least separation of the grid from which every point up stores the 1, in ps."""
+    launches = {}
+    for line in log.splitlines():
+        match = GRID.match(line)
+        if match:
+            try:
+                launches[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise CheckError(f"cannot read a number in {line.strip()!r}") from None
+    missing = sorted(set(range(GRID_POINTS)) - set(launches))
+    if missing:
+        raise CheckError(f"the second simulation printed no launch for grid points {missing}")
+    if launches[GRID_POINTS - 1] <= 0:
+        raise CheckError(f"the grid's widest separation, {(GRID_POINTS - 1) * GRID_STEP} ps, stores no 1")
+    point = GRID_POINTS - 1
+    while point > 0 and launches[point - 1] > 0:
+        point -= 1
+    return point * GRID_STEP
 
 
 def read_second(log, rows=ROWS):
@@ -150,9 +229,17 @@ def compare(second, bench, tolerance=TOLERANCE):
     agree = True
     for name in second:
         difference = second[name] - bench[name]
-        within = abs(difference) <= tolerance * abs(second[name])
+        if name == "separation":
+            # each search brackets the least separation from above, the bench to its resolution
+            # and the grid to its step, so the two brackets must overlap
+            within = -GRID_STEP < difference < BENCH_RESOLUTION
+        else:
+            within = abs(difference) <= tolerance * abs(second[name])
         agree = agree and within
-        verdict = "agrees" if within else f"differs by more than {tolerance:.0%}"
+        if name == "separation":
+            verdict = "agrees" if within else "lies outside the two searches' steps"
+        else:
+            verdict = "agrees" if within else f"differs by more than {tolerance:.0%}"
         lines.append(
             f"{name}: bench {bench[name]:.3f} {UNITS[name]}, second simulation {second[name]:.3f} {UNITS[name]}, {verdict}"
         )
@@ -163,10 +250,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="second simulation of one point of the order bench")
     parser.add_argument("--netlist", default="build/extracted/TEL_AND2.spice")
     parser.add_argument("--converter-netlist", default="build/extracted/SR2TEL_X1.spice")
+    parser.add_argument("--flip-flop-netlist", default="build/extracted/TEL_DFFR.spice")
     parser.add_argument("--values", default="build/signoff/tel/spec/values.csv")
     parser.add_argument("--work", default="build/order/check")
     arguments = parser.parse_args(argv)
-    netlists = {"TEL_AND2": arguments.netlist, "SR2TEL_X1": arguments.converter_netlist}
+    netlists = {"TEL_AND2": arguments.netlist, "SR2TEL_X1": arguments.converter_netlist, "TEL_DFFR": arguments.flip_flop_netlist}
     agree = True
     try:
         kit = None

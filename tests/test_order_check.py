@@ -176,3 +176,104 @@ def test_converter_deck_on_the_schematic(tmp_path, kit, swap, sign):
         pytest.fail("ngspice is not installed")
     second = order_check.simulate(_converter_view(tmp_path, swap), tmp_path / "work", kit, "SR2TEL_X1")
     assert sign * second["delta"] == pytest.approx(250, abs=5)
+
+
+# flip-flop points
+
+FLIP_FLOP_SECOND = {"delta": 306.0, "charge": 56.5, "separation": 1.75}
+
+
+def grid_log(boundary_point, garble=None, drop=None):
+    lines = []
+    for point in range(order_check.GRID_POINTS):
+        if point == drop:
+            continue
+        value = "2.45e-10" if point >= boundary_point else "-2.45e-10"
+        lines.append(f"grid_{point} = {garble if point == 3 and garble else value}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("boundary, expected", [(7, 1.75), (0, 0.0), (20, 5.0)])
+def test_grid_separation_is_the_least_point_from_which_every_one_stores(boundary, expected):
+    assert order_check.grid_separation(grid_log(boundary)) == pytest.approx(expected)
+
+
+def test_grid_point_that_stores_below_a_wrong_one_does_not_count():
+    log = grid_log(7).replace("grid_4 = -2.45e-10", "grid_4 = 2.45e-10")
+    assert order_check.grid_separation(log) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        (grid_log(21), "stores no 1"),
+        (grid_log(7, drop=12), r"no launch for grid points \[12\]"),
+        (grid_log(2, garble="2.4x5e-10"), "cannot read a number"),
+    ],
+)
+def test_grid_faults(log, message):
+    with pytest.raises(order_check.CheckError, match=message):
+        order_check.grid_separation(log)
+
+
+@pytest.mark.parametrize(
+    "bench, agree",
+    [
+        (1.75 + 0.24, True),
+        (1.75 + 0.26, False),
+        (1.75 - order_check.BENCH_RESOLUTION + 0.01, True),
+        (1.75 - order_check.BENCH_RESOLUTION - 0.01, False),
+        (2 * 1.75, False),
+        (1.75 / 2, False),
+    ],
+)
+def test_separation_brackets_must_overlap(bench, agree):
+    lines, result = order_check.compare({"separation": 1.75}, {"separation": bench})
+    assert result is agree
+    assert lines[0].startswith("separation: ")
+
+
+@pytest.mark.parametrize("name, value", [("delta", -306.0), ("delta", 612.0), ("charge", 56.5 / 2), ("charge", 56.5 * 1.021)])
+def test_flip_flop_delta_and_charge_at_two_percent(name, value):
+    bench = dict(FLIP_FLOP_SECOND, **{name: value})
+    _, result = order_check.compare(FLIP_FLOP_SECOND, bench)
+    assert result is False
+
+
+def test_flip_flop_rows_are_read(tmp_path):
+    rows = both() + [("order_delta_tel_dffr_1", "typ_1p20V_25C", "306.1", "ps"), ("order_charge_tel_dffr_1", "typ_1p20V_25C", "56.3", "fC"),
+                     ("dffr_separation_d_first_ps", "typ_1p20V_25C", "1.87", "ps"), ("dffr_separation_d_first_ps", "slow_1p08V_125C", "2.34", "ps")]
+    assert order_check.read_bench(values_csv(tmp_path, rows), rows=order_check.FLIP_FLOP_ROWS) == {"delta": 306.1, "charge": 56.3, "separation": 1.87}
+
+
+def test_flip_flop_missing_netlist_names_the_cell(tmp_path):
+    with pytest.raises(order_check.CheckError, match="signoff extract signoff/tel.toml TEL_DFFR first"):
+        order_check.simulate(tmp_path / "TEL_DFFR.spice", tmp_path / "work", tmp_path, "TEL_DFFR")
+
+
+def _flip_flop_view(tmp_path, swap):
+    # the kit's models need X instances; the swap crosses the arbiter's inputs as the fault does
+    text = (REPO / "cells" / "TEL_DFFR.cdl").read_text()
+    if swap:
+        for device, old, new in (("MN1 ARB", " D ", " D_N "), ("MP1 ARB", " D ", " D_N "), ("MN3 ARB_N", " D_N ", " D "), ("MP4 ARB_N", " D_N ", " D ")):
+            line = next(line for line in text.splitlines() if line.startswith(device))
+            text = text.replace(line, line.replace(old, new, 1))
+    view = tmp_path / "TEL_DFFR.spice"
+    view.write_text("\n".join("X" + line if line.startswith("M") else line for line in text.splitlines()) + "\n")
+    return view
+
+
+def test_flip_flop_deck_on_the_schematic(tmp_path, kit):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    second = order_check.simulate(_flip_flop_view(tmp_path, False), tmp_path / "work", kit, "TEL_DFFR")
+    assert second["delta"] == pytest.approx(247, abs=5)
+    assert 0 < second["separation"] < 3
+
+
+def test_flip_flop_deck_on_the_arbiter_swapped(tmp_path, kit):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    # the cell with 1 stored launches 0 first, and no point of the grid stores a 1
+    with pytest.raises(order_check.CheckError, match="stores no 1"):
+        order_check.simulate(_flip_flop_view(tmp_path, True), tmp_path / "work", kit, "TEL_DFFR")
