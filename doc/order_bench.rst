@@ -1,8 +1,8 @@
 Order bench
 ===========
 
-The order bench proves the time order of the TEL rails of TEL_INV, TEL_AND2
-and SR2TEL_X1. For every legal input vector it checks that the output rail
+The order bench proves the time order of the TEL rails of TEL_INV, TEL_AND2,
+SR2TEL_X1 and TEL_DFFR. For every legal input vector it checks that the output rail
 that rises first is the one the cell's function selects, and it measures how
 far the late rail trails the asserted one. It also gives the loss of delta
 through each gate when both asserted inputs arrive together, the delta and
@@ -754,6 +754,218 @@ The stated values sit at the 80% edge by construction, so the rows at the
 setup and hold pass by little where they pass, and a setup stated without a
 guard band is as likely to miss as to pass.
 
+Flip-flop
+---------
+
+TEL_DFFR's order at a CLK rise is set by the bit it stored in the previous
+high phase, so its two cases in the order bench differ only in that bit. The
+pair (D, D_N) comes from the same sources as the gates' pairs, with the
+asserted rail 100 ps after CLK starts to rise and the late rail delta later,
+and it carries the same value in both cycles. The first high phase stores
+it, the second CLK rise launches it, and the second high phase stores it
+again, so the charge window sees a steady state. RESET_B is low until 150 ps
+before the first CLK rise, so no case starts from the power-up state. The
+stored bit's rail (Q for 1, Q_N for 0) must rise first. Delta, the
+clock-to-rail delays and the charge are taken as for the converter, and the
+post script holds the applied delta of the pair to the corner's estimate as
+for the gates. The two cases count in ``wrong_orders``, so they are part of
+the 30-sample mismatch row.
+
+Because the reset stores 0 before the first cycle, the case that stores 0
+does not show a capture that never happens. The capture bench below stores
+the other value first in every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 14 28
+
+   * - Row
+     - Figure
+     - Limit
+     - Kind
+   * - order_wrong_tel_dffr
+     - order.wrong_orders_dffr
+     - max 0
+     - count
+   * - order_delta_tel_dffr_least
+     - order.delta_dffr_least_pct
+     - min 95
+     - % of the estimate
+   * - order_delta_tel_dffr_greatest
+     - order.delta_dffr_greatest_pct
+     - max 115
+     - % of the estimate
+
+The deltas, the clock-to-rail delays for both stored values and the charge
+per cycle for both and their difference are recorded rows.
+
+A copy of the schematic whose arbiter inputs are crossed (D on MN1 and MP1
+replaced by D_N, and D_N on MN3 and MP4 by D, as the ``dffr_arbiter_swapped``
+fault does) gave 2 wrong orders and deltas of -245.3 and -247.2 ps at typ
+with ``signoff sim`` on the schematic. The tests run the deck on a
+behavioural flip-flop and on one with its arbiter inputs crossed.
+
+Capture and reset
+-----------------
+
+The bench ``dffr`` (deck ``benches/dffr.sp``, post script ``python3 -m
+tel.dffr --bench capture``) runs every case with CLK high for the stated
+least high phase and a 2 ns period, over three cycles. The first high phase
+stores the value opposite to the one under test, the second applies the
+test, and the third CLK rise launches the result. A setup is the time by
+which the 50% crossing of the asserted rail leads the 50% crossing of the
+CLK fall. 30% short of it is the same time less 30%, so the rail arrives
+later. A late rail that would start after the pair's own discharge (100 ps
+after CLK starts to fall) stays low, as the rail of a driver whose CLK has
+fallen. The margin at the launch is taken in percent of the delta of a case
+that stores the same value in every cycle.
+
+At the setup the margin must be at least 80%, the share that defines the
+setup in the characteriser. 30% short, the old value must be launched or
+the rails must cross within 10% of delta of each other. The post script
+stops the run if CLK is high for more than 0.5 ps off the stated time, or if
+the asserted rail crosses more than 0.5 ps off its stated setup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 42 24
+
+   * - Row
+     - Figure
+     - Limit
+   * - dffr_setup_1
+     - dffr.setup_1_margin_pct
+     - min 80
+   * - dffr_setup_0
+     - dffr.setup_0_margin_pct
+     - min 80
+   * - dffr_setup_1_short
+     - dffr.setup_1_short_kept
+     - max 0
+   * - dffr_setup_0_short
+     - dffr.setup_0_short_kept
+     - max 0
+   * - dffr_reset_wrong
+     - dffr.reset_wrong
+     - max 0
+
+The stated high phase and setups are provisional until TEL_DFFR's Liberty
+is committed: 600 ps and 100 ps at typ, 900 ps and 150 ps at slow. They will
+be the Liberty's min pulse width of CLK and its setup_falling of D and D_N
+(rise constraint), interpolated at the deck's 0.03 ns transitions, and a
+test (``tel.dffr.liberty_capture``) holds the deck's values to the committed
+libraries. That test fails until the Liberty holds TEL_DFFR.
+
+Reset is judged in three cases, each after a stored 1, with RESET_B low for
+200 ps in the middle of the low phase, for 200 ps in the middle of the next
+high phase while the pair stays low, and from the middle of one low phase to
+the middle of the next while D rises first in the high phase between. A case
+counts as wrong if any launch after RESET_B falls is not 0: the next launch
+for a pulse in the low phase, the launch after the high phase for a pulse
+in it, and both for the held reset. A control case without reset must
+launch its 1 at both rises, or the run is void.
+
+Separation
+----------
+
+The bench ``dffr_separation`` (deck ``benches/dffr_separation.sp``, post
+script ``python3 -m tel.dffr --bench separation``) searches the least
+separation between D and D_N that stores the right bit, once with D first
+and once with D_N first, with a 1.6 ns clock high for 0.8 ns. As in the
+capture bench, the first high phase stores the other bit and the third CLK
+rise launches the result. The first try applies a tenth of the corner's
+delta estimate (30 ps typ, 50 ps slow), and six halvings of the interval
+below it follow, each a new transient run of both directions. A try stores
+the right bit when its launch leads with the stored bit's rail by at least
+half the estimate, because a settled bit launches with its full delta. The
+post script judges every try again from its printed crossings and takes,
+for each direction, the least separation that stored the right bit above
+every one that did not. The figure is the worse direction in percent of the
+estimate, so a smaller figure is a better arbiter. If not even the first try
+stores the bit, the figure is the first try's separation, which exceeds the
+bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 16 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+   * - dffr_separation
+     - dffr_separation.separation_pct
+     - max 5
+     -
+   * - dffr_separation_mismatch
+     - dffr_separation.separation_pct
+     - max 5
+     - 30
+
+The resolution is the top over 64 (0.47 ps typ, 0.78 ps slow), and the
+figure errs on the high side by at most that. The time step is bounded at
+10 ps. At typ the nine tries of an earlier form of the search (a fifth of
+delta and eight halvings) stored the same bit at every try with steps of
+2 ps and 10 ps, and the crossings differed by at most 0.32 ps.
+
+Schematic figures
+-----------------
+
+The figures below come from ``signoff sim dev.toml dffr dffr_separation
+order --schematic --corner typ_1p20V_25C,slow_1p08V_125C --samples 0 -j 2``,
+with a copy of the sign-off configuration that adds TEL_DFFR to the
+library's cells, on the schematic of the CDL with the provisional capture
+values. The extracted cell is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure, schematic
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - wrong orders
+     - 0
+     - 0
+   * - delta, stored 1 / 0 (ps)
+     - 247.2 / 245.3
+     - 405.9 / 402.6
+   * - least / greatest delta (% of the estimate)
+     - 81.8 / 82.4
+     - 80.5 / 81.2
+   * - CLK to asserted rail, stored 1 / 0 (ps)
+     - 104.8 / 106.8
+     - 163.2 / 166.4
+   * - CLK to late rail, stored 1 / 0 (ps)
+     - 352.1 / 352.1
+     - 569.0 / 569.1
+   * - charge per cycle, stored 1 / 0 (fC)
+     - 56.280 / 56.024
+     - 49.624 / 49.394
+   * - charge spread (fC)
+     - 0.256
+     - 0.230
+   * - margin at the setup, 1 / 0 (% of delta)
+     - 100.1 / 99.9
+     - 100.1 / -100.7, missed
+   * - 30% short of the setup, 1 / 0
+     - old value launched
+     - old value launched
+   * - reset cases launching other than 0
+     - 0
+     - 0
+   * - separation, D first / D_N first (ps)
+     - 1.87 / 1.41
+     - 2.34 / 2.34
+   * - separation, worse (% of the estimate)
+     - 0.62
+     - 0.47
+
+The schematic delta is about 82% of the estimate, so the least-delta row
+misses on the schematic, as SR2TEL_X1's did before extraction. At slow
+D_N 150 ps ahead of the CLK fall stores nothing, so the provisional setup of
+D_N is too short there, while D at 150 ps stores its 1.
+
 Second simulation
 -----------------
 
@@ -823,6 +1035,29 @@ A test runs this deck on the schematic and on a copy whose output inverters
 trade pins, and expects about 250 ps and about -250 ps, the schematic's
 delta of the 0.45 um stage.
 
+For TEL_DFFR the same command writes its own deck for the netlist
+``build/extracted/TEL_DFFR.spice`` (``--flip-flop-netlist``) and checks
+three rows at typ. The cell stores 1 in every cycle of a 5 ns clock with the
+pair's timing of the TEL_AND2 deck, and delta (Q to Q_N in the third cycle)
+and the charge per period are compared with order_delta_tel_dffr_1 and
+order_charge_tel_dffr_1 within 2%. Beside it, 21 cells in the same run
+store 0 in the first cycle and take D first by 0 to 5 ps in 0.25 ps steps
+in the second, and the least separation from which every point launches a 1
+at the third CLK rise is compared with dffr_separation_d_first_ps. Both
+searches bracket the true separation from above, the bench to within its
+resolution (0.47 ps at typ) and the grid to within its step, so the grid's
+figure must lie less than 0.25 ps above and less than 0.47 ps below the
+bench's. A factor of 2 on the schematic's 1.87 ps, or a swapped edge, falls
+outside. A cell with its arbiter inputs crossed stores no 1 at any point of
+the grid, which stops the check.
+
+On the schematic of the CDL (X devices), the deck gave a delta of
+247.01 ps, a charge of 56.548 fC and a separation of 1.75 ps, against
+247.25 ps, 56.280 fC and 1.87 ps from the order and separation benches in
+the schematic run above. With the inputs falling together with CLK instead
+of 100 ps after it, the charge read 54.840 fC, 2.6% lower, so the input
+release is part of the definition of the charge.
+
 Run time
 --------
 
@@ -837,3 +1072,12 @@ extraction of the three cells. ``signoff sim`` of the order bench alone took
 65 s at typ and 53 s at slow, each with its 30 mismatch samples. The setup
 and hold deck takes about 15 s a corner, and the converter's second
 simulation about 4 s.
+
+With TEL_DFFR added, ``signoff sim`` of the order, dffr and
+dffr_separation benches at both corners on the schematic, without samples,
+took 55 s on 2 workers. Run alone with one thread, the order deck takes
+about 7 s a corner (15 s for both corners on 2 workers), the capture deck
+17 s and the separation deck 15 s a corner (seven transient runs of two
+cells). The separation deck also runs in each of the 30 mismatch samples,
+about 450 thread-seconds. The second simulation of TEL_DFFR takes about
+60 s.
