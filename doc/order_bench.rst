@@ -1075,9 +1075,8 @@ simulation about 4 s.
 
 With TEL_DFFR added, ``signoff sim`` of the order, dffr and
 dffr_separation benches at both corners on the schematic, without samples,
-took 55 s on 2 workers. Run alone with one thread, the order deck takes
-about 7 s a corner (15 s for both corners on 2 workers), the capture deck
-17 s and the separation deck 15 s a corner (seven transient runs of two
-cells). The separation deck also runs in each of the 30 mismatch samples,
-about 450 thread-seconds. The second simulation of TEL_DFFR takes about
-60 s.
+took 55 s on 2 workers, and the order bench alone at both corners 15 s.
+Run alone in ngspice with one thread, the capture deck took 17 s a corner
+and the separation deck 15 s at typ (seven transient runs of two cells).
+The separation deck also runs in each of the 30 mismatch samples, about
+450 thread-seconds. The second simulation of TEL_DFFR took 63 s.
