@@ -966,6 +966,11 @@ misses on the schematic, as SR2TEL_X1's did before extraction. At slow
 D_N 150 ps ahead of the CLK fall stores nothing, so the provisional setup of
 D_N is too short there, while D at 150 ps stores its 1.
 
+Over 30 mismatch samples at typ on the schematic (``signoff sim dev.toml
+dffr_separation --schematic --corner typ_1p20V_25C --samples 30 -j 2``,
+4 min 3 s on 2 workers), the worse separation ranged from 0.31% to 2.19% of
+the estimate (0.94 to 6.56 ps), the greatest in sample 28.
+
 Second simulation
 -----------------
 
