@@ -6,6 +6,9 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 DIRECTIONS = {"input", "output", "power", "ground"}
+
+# pins that the model of each kind of storage reads
+STORAGE = {"flip-flop": ("D", "D_N", "CLK", "RESET_B")}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|()]))")
 
 
@@ -27,6 +30,7 @@ class Definition:
     summary: str
     pins: tuple
     path: Path
+    storage: str | None = None
 
     @property
     def pin_names(self):
@@ -122,7 +126,7 @@ def load(name, folder=CELLS):
     except tomllib.TOMLDecodeError as error:
         raise DefinitionError(f"{path}: {error}") from None
 
-    unknown = set(table) - {"name", "summary", "pin"}
+    unknown = set(table) - {"name", "summary", "storage", "pin"}
     if unknown:
         raise DefinitionError(f"{path}: unknown keys {sorted(unknown)}")
     if table.get("name") != name:
@@ -170,7 +174,52 @@ def load(name, folder=CELLS):
         strangers = set(used) - inputs
         if strangers:
             raise DefinitionError(f"{path}: pin {pin.name}: function uses {sorted(strangers)}, which are not inputs")
-    return Definition(name, summary.strip(), tuple(pins), path)
+
+    storage = table.get("storage")
+    if storage is not None:
+        if not isinstance(storage, str) or storage not in STORAGE:
+            raise DefinitionError(f"{path}: storage {storage!r} is none of {sorted(STORAGE)}")
+        missing = [pin for pin in STORAGE[storage] if pin not in inputs]
+        if missing:
+            raise DefinitionError(f"{path}: a {storage} needs the inputs {missing}")
+    return Definition(name, summary.strip(), tuple(pins), path, storage)
+
+
+def defined(folder=CELLS):
+    """Names of the cells that have a definition."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))
+
+
+# the outputs settle to CLK whatever is stored, so the bit is kept in regs that a testbench reads by name
+FLIP_FLOP = """\
+  // arbiter, x when both rails rise at once
+  reg decided = 1'b0;
+  reg decision;
+  always @(D or D_N or CLK)
+    if (!CLK)
+      decided = 1'b0;
+    else if (CLK && !decided && (D || D_N)) begin
+      decided = 1'b1;
+      decision = D && D_N ? 1'bx : D;
+    end
+
+  // master
+  reg master;
+  always @(decided or decision or RESET_B)
+    if (!RESET_B)
+      master = 1'b0;
+    else if (decided)
+      master = decision;
+
+  // stored bit, taken while CLK is low
+  reg stored;
+  always @(master or CLK or RESET_B)
+    if (!RESET_B)
+      stored = 1'b0;
+    else if (!CLK)
+      stored = master;"""
+
+MODELS = {"flip-flop": FLIP_FLOP.splitlines()}
 
 
 def verilog(definition, source, specify=None, generator="python -m tel.views"):
@@ -184,6 +233,8 @@ def verilog(definition, source, specify=None, generator="python -m tel.views"):
     lines += [f"  output {name};" for name in definition.outputs]
     lines.append("")
     lines += [f"  assign {pin.name} = {pin.function};" for pin in definition.pins if pin.function]
+    if definition.storage:
+        lines += [""] + MODELS[definition.storage]
     if specify:
         lines += ["", "  specify"] + [f"    {line}" for line in specify] + ["  endspecify"]
     lines.append("endmodule")

@@ -118,13 +118,21 @@ def write(cells, gds_out, lef_out, verilog_out=None, pins_out=None):
     lef_out.mkdir(parents=True, exist_ok=True)
     (lef_out / "tel_site.lef").write_text(site_lef(template))
     for name in cells:
+        source = f"cells/{name}.toml"
+
+        # a cell that is not drawn yet gets its model alone
+        if name not in CELLS:
+            if verilog_out is not None:
+                Path(verilog_out).mkdir(parents=True, exist_ok=True)
+                (Path(verilog_out) / f"{name}.v").write_text(definition.verilog(definition.load(name), source))
+            continue
+
         cell = CELLS[name].CELL
         canvas, width = builder.build(name, gds_out, rules, template)
         problems = pin_access(canvas, cell.signals, template, rules)
         if problems:
             raise SystemExit(f"{name}: " + "; ".join(problems))
         (lef_out / f"{name}.lef").write_text(macro_lef(cell, canvas, width, template))
-        source = f"cells/{name}.toml"
         for folder, text, suffix in ((verilog_out, definition.verilog, ".v"), (pins_out, definition.pin_table, ".rst")):
             if folder is not None:
                 Path(folder).mkdir(parents=True, exist_ok=True)
@@ -135,15 +143,16 @@ def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="python -m tel.views")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    known = definition.defined()
+    parser.add_argument("cells", nargs="*", default=known)
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--verilog", default="build/verilog")
     parser.add_argument("--pins", default="build/doc/pins")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
+    unknown = [name for name in args.cells if name not in known]
     if unknown:
-        parser.error(f"unknown cells {unknown}; cells are {', '.join(sorted(CELLS))}")
+        parser.error(f"unknown cells {unknown}; cells are {', '.join(known)}")
     write(args.cells, args.gds, args.lef, args.verilog, args.pins)
     return 0
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tel import build, primitives, rules, specify, views
+from tel import build, definition, primitives, rules, specify, views
 from tel.cells import CELLS, tel_inv
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,12 +34,30 @@ def test_committed_views_equal_a_fresh_build(tmp_path, built, committed, pattern
         assert filecmp.cmp(path, ROOT / committed / path.name, shallow=False), path.name
 
 
-def test_committed_verilog_is_the_specify_build(tmp_path):
-    specify.write(sorted(CELLS), ROOT / "lib/tel_typ_1p20V_25C.lib", tmp_path, "tel_typ_1p20V_25C.lib")
+def test_committed_verilog_is_the_last_build(tmp_path):
+    # cells in the typical Liberty carry its delays, the others are the definition's model alone
+    liberty = ROOT / "lib/tel_typ_1p20V_25C.lib"
+    characterised = [group.arguments[0] for group in specify.parse(liberty.read_text()).named("cell")]
+    others = [name for name in definition.defined() if name not in characterised]
+    specify.write(characterised, liberty, tmp_path, liberty.name)
+    views.write(others, tmp_path / "gds", tmp_path / "lef", tmp_path)
     files = sorted(tmp_path.glob("*.v"))
-    assert len(files) == len(CELLS)
+    assert sorted(path.name for path in files) == sorted(path.name for path in (ROOT / "verilog").glob("*.v"))
     for path in files:
         assert filecmp.cmp(path, ROOT / "verilog" / path.name, shallow=False), path.name
+
+
+def test_model_of_an_undrawn_cell_is_written_alone(tmp_path, monkeypatch):
+    monkeypatch.delitem(views.CELLS, "TEL_DFFR", raising=False)
+    views.write(["TEL_DFFR"], tmp_path / "gds", tmp_path / "lef", tmp_path / "verilog", tmp_path / "pins")
+    assert [path.name for path in (tmp_path / "verilog").iterdir()] == ["TEL_DFFR.v"]
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "pins").exists()
+    assert "reg stored;" in (tmp_path / "verilog/TEL_DFFR.v").read_text()
+
+
+def test_views_refuse_a_cell_with_no_definition():
+    with pytest.raises(SystemExit):
+        views.main(["NO_SUCH_CELL", "--verilog", "/nonexistent"])
 
 
 def test_every_signal_pin_reaches_a_track(table):
