@@ -7,8 +7,9 @@ through S-box 1 of the Data Encryption Standard, as in *Secure Triple Track
 Logic Robustness Against Differential Power and Electromagnetic Analyses*,
 section 4. Every gate is a TEL cell and every signal inside the core a TEL
 pair. The single-rail inputs enter through kit latches and SR2TEL_X1
-converters, and the block is placed and routed with OpenROAD in the kit's
-rows and the double-height rows of the template.
+converters, the results are held in TEL_DFFR, and the block is placed and
+routed with OpenROAD in the kit's rows and the double-height rows of the
+template.
 
 RTL
 ---
@@ -30,9 +31,10 @@ the table of S1 in *Data Encryption Standard (DES)*, FIPS PUB 46-3.
    * - e, k
      - 6
      - expanded data bits and key bits
-   * - s
+   * - s, s_n
      - 4
-     - S1 of e ^ k
+     - S1 of e ^ k as TEL pairs, stored at the clk fall and launched at the
+       next clk rise
 
 Mapping
 -------
@@ -71,8 +73,13 @@ kit latch that is transparent while clk is low and then through an
 SR2TEL_X1, whose true and false rails drive the core's pair of that bit.
 The latch holds through the evaluation, so D of every converter changes only
 while clk is low, whatever drives the block's pin. The latches' active-low
-reset is tied off through one sg13g2_tiehi. The output pairs leave the top
-as the core's pairs until TEL_DFFR is drawn.
+reset is tied off through one sg13g2_tiehi. Each output pair of the core
+(``s_pair``/``s_pair_n``) drives D and D_N of a TEL_DFFR, which takes the
+rail that rises first while clk is high and stores it when clk falls. Q and
+Q_N of the flops are the top's output pairs ``s`` and ``s_n``, so the
+result of one evaluation leaves the block in TEL order after the next clk
+rise. The flops' RESET_B is tied off by the same sg13g2_tiehi as the
+latches'.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +96,11 @@ as the core's pairs until TEL_DFFR is drawn.
      - SR2TEL_X1
      - D on the latch's Q, CLK on clk, Y and Y_N on the core's pair
        (``e_pair``/``e_pair_n``, ``k_pair``/``k_pair_n``)
+   * - flop_s_0 to flop_s_3
+     - TEL_DFFR
+     - D and D_N on the core's output pair (``s_pair``/``s_pair_n``), CLK on
+       clk, RESET_B on reset_off, Q and Q_N on the output pair
+       (``s``/``s_n``)
    * - tie_reset
      - sg13g2_tiehi
      - L_HI on reset_off
@@ -103,8 +115,10 @@ when a port name clashes with a net of the core or the top, and when a row
 cell of the library has no instance in the block. Before it writes the top,
 it checks that every input bit feeds exactly one latch on clk and reset_off,
 that the latch feeds exactly one converter on clk, that the converter drives
-the true and false rail of that bit in that order, and that one
-sg13g2_tiehi drives reset_off.
+the true and false rail of that bit in that order, that every output pair
+of the core feeds exactly one TEL_DFFR, on D and D_N in that order, with CLK
+on clk and RESET_B on reset_off, whose Q and Q_N are that bit of the output
+pair, and that one sg13g2_tiehi drives reset_off.
 
 The figures below are from ``python3 -m tel.block`` (``make block``) on
 2026-12-20, written to ``build/block/mapping.txt``.
@@ -127,8 +141,8 @@ The figures below are from ``python3 -m tel.block`` (``make block``) on
      - 6 (6)
    * - largest fanout of an input pair
      - 2
-   * - SR2TEL_X1, sg13g2_dllrq_1, sg13g2_tiehi in the top
-     - 12, 12, 1
+   * - SR2TEL_X1, TEL_DFFR, sg13g2_dllrq_1, sg13g2_tiehi in the top
+     - 12, 4, 12, 1
 
 The review of the plan found depth 11 and about 64 buffers for its own
 mapping. Every Yosys script that was tried here gave depth 12, and placing
@@ -159,9 +173,10 @@ pairs at each step. The test compares them with S1 from the fixture.
    * - late input rails high
      - both rails high
 
-This test runs on the core alone. The settled outputs of SR2TEL_X1 equal
-CLK and its rail order lives only in specify delays, so without them the
-top would show both rails of every pair rising together. The fault
+This test runs on the core alone. The settled outputs of SR2TEL_X1 and
+TEL_DFFR equal CLK and the rail order of SR2TEL_X1 lives only in specify
+delays, so without them the top would show both rails of every pair rising
+together. The fault
 ``mapper_or_rails`` maps every OR without its output swap, and the test
 must then fail.
 
@@ -184,8 +199,9 @@ the core's input pairs (``dut.core.e``, ``dut.core.e_n``, ``dut.core.k``,
   vector's bit at the CLK rise and unchanged while CLK is high,
 * for each core input pair, the rail that the bit selects rising before the
   other,
-* for each output pair, the rail of S1 of the latched vector rising before
-  the other, and both rails risen before CLK falls.
+* for each output pair of the core (``dut.core.s``, ``dut.core.s_n``), the
+  rail of S1 of the latched vector rising before the other, and both rails
+  risen before CLK falls.
 
 A second run of the same testbench on a top whose converter of e[3] takes
 its D straight from the pin must report D changing while CLK is high.
@@ -213,6 +229,29 @@ Times are in ps after the CLK rise.
      - 263 to 293
    * - changes of a converter's D while CLK is high
      - 0
+
+The flops get a third test, over all 4096 vectors, from the testbench
+``tests/cases/sbox_store_tb.v`` compiled as the top's test is, with
+``verilog/TEL_DFFR.v`` added. The model of TEL_DFFR keeps its state in
+named regs: an arbiter that the first of D and D_N to rise sets while CLK
+is high (x if both rise at once) and that CLK low clears, a master that a
+decision sets, and ``stored``, which takes the master while CLK is low.
+RESET_B low clears the master and ``stored`` at once. Each vector is applied
+while clk is low, clk is then high for 4 ns and low for 5 ns, and 1 ns after
+each fall the testbench prints ``dut.flop_s_0.stored`` to
+``dut.flop_s_3.stored``. The test requires S1 of the vector in the four
+stored bits. The order at the flops comes only from the cells' specify
+delays. Compiled without ``-gspecify`` (a run on 2026-12-20), every stored
+bit of the 4096 vectors was x, because both rails of every pair rose in the
+same time step. A second run with D and D_N of flop_s_2 crossed must miss on
+every vector, and under the fault ``mapper_or_rails`` the test fails too
+(3872 of 4096 vectors on 2026-12-20).
+
+The model itself is tested with ``tests/cases/dffr_model_tb.v``, which
+steps one TEL_DFFR through D first, D_N first, a lone rail, no rail, both
+rails at once, and RESET_B low in either phase of clk, and reads ``stored``,
+Q and Q_N after each step. It runs on the model generated from the
+definition and, with ``-gspecify``, on ``verilog/TEL_DFFR.v``.
 
 Floorplan and routing
 ---------------------
@@ -261,7 +300,7 @@ The script takes its inputs from the environment.
      - 2, 1
      - threads, and the seed of the detailed router
 
-The row cells (TEL_AND2, TEL_INV, SR2TEL_X1) are double-height and are
+The row cells (TEL_AND2, TEL_INV, SR2TEL_X1, TEL_DFFR) are double-height and are
 placed in TelSite rows. The kit latches and the tie cell are single-height
 and are placed in CoreSite rows among them. The script needs nothing
 particular for either, because the kit cells come from the kit's LEF and

@@ -12,6 +12,7 @@ CLOCK = "clk"
 GATES = ("$_AND_", "$_OR_", "$_NOT_", "$_BUF_")
 LATCH = "sg13g2_dllrq_1"
 CONVERTER = "SR2TEL_X1"
+FLOP = "TEL_DFFR"
 TIE_HIGH = "sg13g2_tiehi"
 RESET_NET = "reset_off"
 
@@ -97,7 +98,13 @@ class Core:
         return sum(1 for instance in self.instances + self.wrappers if instance.cell == cell)
 
     def input_bits(self):
-        return [(port, bit) for port, (direction, width) in self.ports.items() if direction == "input"
+        return self.bits("input")
+
+    def output_bits(self):
+        return self.bits("output")
+
+    def bits(self, kind):
+        return [(port, bit) for port, (direction, width) in self.ports.items() if direction == kind
                 for bit in range(width)]
 
     def loads(self):
@@ -326,7 +333,8 @@ def rails(port, bit):
 
 
 def wrap(core):
-    """Latch and converter for every single-rail input bit, and the tie cell of the latches' reset."""
+    """Latch and converter for every single-rail input bit, a TEL_DFFR on every output pair, and
+    the tie cell of their resets."""
     core.wrappers = [Wrapper(TIE_HIGH, "tie_reset", {"L_HI": RESET_NET})]
     for port, bit in core.input_bits():
         true, false = rails(port, bit)
@@ -334,13 +342,19 @@ def wrap(core):
             "D": f"{port}[{bit}]", "GATE_N": CLOCK, "RESET_B": RESET_NET, "Q": held(port, bit)}))
         core.wrappers.append(Wrapper(CONVERTER, f"convert_{port}_{bit}", {
             "D": held(port, bit), "CLK": CLOCK, "Y": true, "Y_N": false}))
+    for port, bit in core.output_bits():
+        true, false = rails(port, bit)
+        core.wrappers.append(Wrapper(FLOP, f"flop_{port}_{bit}", {
+            "D": true, "D_N": false, "CLK": CLOCK, "RESET_B": RESET_NET,
+            "Q": f"{port}[{bit}]", "Q_N": f"{port}_n[{bit}]"}))
     check_top(core)
     return core
 
 
 def check_top(core):
-    """Refuses a top where an input bit does not pass through exactly one latch and one converter."""
-    cells = {LATCH, CONVERTER, TIE_HIGH}
+    """Refuses a top where an input bit does not pass through exactly one latch and one converter,
+    or an output pair through exactly one TEL_DFFR."""
+    cells = {LATCH, CONVERTER, FLOP, TIE_HIGH}
     for wrapper in core.wrappers:
         if wrapper.cell not in cells:
             raise MappingError(f"top cell {wrapper.name} is {wrapper.cell}, none of {', '.join(sorted(cells))}")
@@ -373,6 +387,27 @@ def check_top(core):
         count = sum(1 for wrapper in core.wrappers if wrapper.cell == cell)
         if count != len(bits):
             raise MappingError(f"the top holds {count} {cell} for {len(bits)} input bits")
+
+    outputs = core.output_bits()
+    for port, bit in outputs:
+        name = f"output {port}[{bit}]"
+        true, false = rails(port, bit)
+        flops = [wrapper for wrapper in core.wrappers
+                 if wrapper.cell == FLOP and {wrapper.pins.get("D"), wrapper.pins.get("D_N")} & {true, false}]
+        if len(flops) != 1:
+            raise MappingError(f"the core's pair of {name} feeds {len(flops)} {FLOP}, not exactly one")
+        flop = flops[0]
+        if (flop.pins.get("D"), flop.pins.get("D_N")) != (true, false):
+            raise MappingError(f"{FLOP} {flop.name} takes {flop.pins.get('D')} and {flop.pins.get('D_N')}, "
+                               f"not the core's pair {true} and {false}")
+        if flop.pins.get("CLK") != CLOCK or flop.pins.get("RESET_B") != RESET_NET:
+            raise MappingError(f"{FLOP} {flop.name} must have CLK on {CLOCK} and RESET_B on {RESET_NET}")
+        if (flop.pins.get("Q"), flop.pins.get("Q_N")) != (f"{port}[{bit}]", f"{port}_n[{bit}]"):
+            raise MappingError(f"{FLOP} {flop.name} drives {flop.pins.get('Q')} and {flop.pins.get('Q_N')}, "
+                               f"not the pair of {name}")
+    count = core.count(FLOP)
+    if count != len(outputs):
+        raise MappingError(f"the top holds {count} {FLOP} for {len(outputs)} output bits")
 
 
 # netlist
@@ -447,7 +482,8 @@ def top_verilog(core):
             for name in (port, f"{port}_n"):
                 ports.append(name)
                 declarations.append(f"  output [{width - 1}:0] {name};")
-                connections.append(f".{name}({name})")
+            wires.append(f"  wire [{width - 1}:0] {port}_pair, {port}_pair_n;")
+            connections += [f".{port}({port}_pair)", f".{port}_n({port}_pair_n)"]
 
     lines = [f"module {core.top} ({', '.join(ports)});"] + declarations + [""] + wires
     lines += [f"  wire {RESET_NET};", ""]
@@ -473,6 +509,7 @@ def summary(core):
         "TEL_AND2": core.count("TEL_AND2"),
         "TEL_INV": core.count("TEL_INV"),
         CONVERTER: core.count(CONVERTER),
+        FLOP: core.count(FLOP),
         LATCH: core.count(LATCH),
         TIE_HIGH: core.count(TIE_HIGH),
         "largest_fanout": max(count for key, count in loads.items() if not isinstance(key, tuple)),
@@ -487,6 +524,7 @@ def report(figures, source):
         f"TEL_AND2        {figures['TEL_AND2']}",
         f"TEL_INV         {figures['TEL_INV']}",
         f"{CONVERTER:<16}{figures[CONVERTER]}",
+        f"{FLOP:<16}{figures[FLOP]}",
         f"{LATCH:<16}{figures[LATCH]}",
         f"{TIE_HIGH:<16}{figures[TIE_HIGH]}",
         f"depth           {figures['depth']}",
@@ -521,7 +559,8 @@ def main(argv=None):
     (out / "mapping.txt").write_text(report(figures, args.rtl))
     print(f"{target}: {figures['TEL_AND2']} TEL_AND2, {figures['TEL_INV']} TEL_INV, depth {figures['depth']}, "
           f"largest fanout {figures['largest_fanout']} (limit {figures['fanout_limit']}); "
-          f"{figures[CONVERTER]} {CONVERTER}, {figures[LATCH]} {LATCH}, {figures[TIE_HIGH]} {TIE_HIGH} in the top")
+          f"{figures[CONVERTER]} {CONVERTER}, {figures[LATCH]} {LATCH}, {figures[FLOP]} {FLOP}, "
+          f"{figures[TIE_HIGH]} {TIE_HIGH} in the top")
 
     missing = missing_cells(core, CELLS)
     if missing:

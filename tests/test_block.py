@@ -14,6 +14,7 @@ from tel.block import MappingError
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests/cases/sbox_core_tb.v"
 TOP_BENCH = ROOT / "tests/cases/sbox_top_tb.v"
+STORE_BENCH = ROOT / "tests/cases/sbox_store_tb.v"
 TABLE = ROOT / "tests/fixtures/des_s1.txt"
 
 
@@ -72,7 +73,8 @@ def window(text, values):
     for port, value in values.items():
         rails[f"{port}[0]"] = value
         rails[f"{port}_n[0]"] = not value
-    for cell, pins in re.findall(r"^  (TEL_\w+) \w+ \((.*)\);$", text, re.M):
+    core = text.split("endmodule")[0]
+    for cell, pins in re.findall(r"^  (TEL_\w+) \w+ \((.*)\);$", core, re.M):
         connections = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
         levels = {pin: rails[net] for pin, net in connections.items() if pin not in ("Y", "Y_N", "CLK")}
         for pin, function in FUNCTIONS[cell].items():
@@ -266,10 +268,10 @@ def test_row_cell_without_instance_is_named():
     assert block.missing_cells(core, ["TEL_AND2", "TEL_INV"]) == ["TEL_INV"]
 
 
-def test_converters_of_the_top_count_as_row_cells():
+def test_cells_of_the_top_count_as_row_cells():
     core = block.dualrail(logic([("$_AND_", 2, 3, 100)]))
-    assert block.missing_cells(core, ["TEL_AND2", "SR2TEL_X1"]) == ["SR2TEL_X1"]
-    assert block.missing_cells(block.wrap(core), ["TEL_AND2", "SR2TEL_X1"]) == []
+    assert block.missing_cells(core, ["TEL_AND2", "SR2TEL_X1", "TEL_DFFR"]) == ["SR2TEL_X1", "TEL_DFFR"]
+    assert block.missing_cells(block.wrap(core), ["TEL_AND2", "SR2TEL_X1", "TEL_DFFR"]) == []
 
 
 # the top's latches and converters
@@ -292,6 +294,17 @@ def test_every_input_bit_has_one_latch_and_one_converter():
     assert "sg13g2_tiehi tie_reset (.L_HI(reset_off));" in text
     assert "t_tel_core core (.clk(clk), .a(a_pair), .a_n(a_pair_n), .b(b_pair)" in text
     assert "  input [0:0] a;" in text.split("module t_tel (")[1]
+
+
+def test_every_output_pair_has_one_flop():
+    core = wrapped()
+    assert core.count("TEL_DFFR") == 1
+    assert wrapper(core, "flop_y_0").pins == {
+        "D": "y_pair[0]", "D_N": "y_pair_n[0]", "CLK": "clk", "RESET_B": "reset_off", "Q": "y[0]", "Q_N": "y_n[0]"}
+    top = written(core).split("module t_tel (")[1]
+    assert "  wire [0:0] y_pair, y_pair_n;" in top
+    assert ".y(y_pair), .y_n(y_pair_n));" in top
+    assert "  output [0:0] y;" in top and "  output [0:0] y_n;" in top
 
 
 def test_top_declares_outputs_as_wide_as_the_core():
@@ -363,6 +376,43 @@ def test_converter_with_crossed_rails_fails():
         block.check_top(core)
 
 
+def test_top_without_a_flop_fails():
+    core = wrapped()
+    drop(core, "flop_y_0")
+    with pytest.raises(MappingError, match=r"the core's pair of output y\[0\] feeds 0 TEL_DFFR"):
+        block.check_top(core)
+
+
+def test_top_with_a_second_flop_on_a_pair_fails():
+    core = wrapped()
+    pins = dict(wrapper(core, "flop_y_0").pins, Q="spare", Q_N="spare_n")
+    core.wrappers.append(block.Wrapper("TEL_DFFR", "flop_extra", pins))
+    with pytest.raises(MappingError, match=r"output y\[0\] feeds 2 TEL_DFFR"):
+        block.check_top(core)
+
+
+def test_spare_flop_fails():
+    core = wrapped()
+    core.wrappers.append(block.Wrapper("TEL_DFFR", "flop_spare", {
+        "D": "a_pair[0]", "D_N": "a_pair_n[0]", "CLK": "clk", "RESET_B": "reset_off", "Q": "q", "Q_N": "q_n"}))
+    with pytest.raises(MappingError, match="the top holds 2 TEL_DFFR for 1 output bits"):
+        block.check_top(core)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"D": "y_pair_n[0]", "D_N": "y_pair[0]"}, r"takes y_pair_n\[0\] and y_pair\[0\], not the core's pair"),
+    ({"D_N": "a_pair_n[0]"}, r"takes y_pair\[0\] and a_pair_n\[0\]"),
+    ({"Q": "y_n[0]", "Q_N": "y[0]"}, r"drives y_n\[0\] and y\[0\], not the pair of output y\[0\]"),
+    ({"CLK": "a[0]"}, "must have CLK on clk and RESET_B on reset_off"),
+    ({"RESET_B": "clk"}, "must have CLK on clk and RESET_B on reset_off"),
+])
+def test_flop_on_the_wrong_net_fails(changes, message):
+    core = wrapped()
+    wrapper(core, "flop_y_0").pins.update(changes)
+    with pytest.raises(MappingError, match=message):
+        block.check_top(core)
+
+
 def test_top_without_its_tie_cell_fails():
     core = wrapped()
     drop(core, "tie_reset")
@@ -425,7 +475,7 @@ def test_every_cell_input_comes_from_the_level_below(sbox):
 def test_sbox_top_latches_and_converts_every_input_bit(sbox):
     core, verilog = sbox
     block.check_top(core)
-    assert [core.count(cell) for cell in ("sg13g2_dllrq_1", "SR2TEL_X1", "sg13g2_tiehi")] == [12, 12, 1]
+    assert [core.count(cell) for cell in ("sg13g2_dllrq_1", "SR2TEL_X1", "TEL_DFFR", "sg13g2_tiehi")] == [12, 12, 4, 1]
     top = verilog.read_text().split("module sbox_tel (")[1]
     assert top.split(")")[0] == "clk, e, k, s, s_n"
     assert "  input [5:0] e;" in top and "  input [5:0] k;" in top
@@ -521,14 +571,14 @@ def kit_verilog():
 
 
 
-def simulate_top(verilog):
-    models = [ROOT / "verilog/TEL_AND2.v", ROOT / "verilog/TEL_INV.v", ROOT / "verilog/SR2TEL_X1.v"]
+def simulate_top(verilog, bench=TOP_BENCH, top="sbox_top_tb"):
+    models = [ROOT / "verilog" / f"{cell}.v" for cell in ("TEL_AND2", "TEL_INV", "SR2TEL_X1", "TEL_DFFR")]
     kit = [kit_verilog() / "sg13g2_stdcell.v", kit_verilog() / "sg13g2_udp.v"]
     missing = [str(path) for path in models + kit if not path.is_file()]
     assert not missing, f"no model {', '.join(missing)}"
-    program = verilog.with_suffix(".top.vvp")
+    program = verilog.with_suffix(f".{top}.vvp")
     # the kit file is read as a library, so only the cells in use are elaborated
-    command = ["iverilog", "-g2012", "-gspecify", "-s", "sbox_top_tb", "-o", str(program), str(TOP_BENCH),
+    command = ["iverilog", "-g2012", "-gspecify", "-s", top, "-o", str(program), str(bench),
                str(verilog)] + [str(model) for model in models]
     for path in kit:
         command += ["-l", str(path)]
@@ -622,12 +672,66 @@ def test_reader_of_the_top_testbench():
         top_errors(good.replace("vector 63 63", "vector 62 63", 1))
 
 
+# the bit stored in each TEL_DFFR of the top
+
+STORE_LINE = re.compile(r"stored (\d+) (\d+) ([01xz]{4})$")
+
+
+def store_errors(output):
+    seen = set()
+    errors = []
+    for line in output.splitlines():
+        if not line.startswith("stored"):
+            continue
+        match = STORE_LINE.match(line)
+        assert match, f"cannot read testbench line {line!r}"
+        e, k = int(match[1]), int(match[2])
+        assert (e, k) not in seen, f"e={e} k={k} printed twice"
+        seen.add((e, k))
+        expected = f"{s1(e ^ k):04b}"
+        if match[3] != expected:
+            errors.append(f"e={e} k={k}: flops of s[3:0] store {match[3]}, expected {expected}")
+    assert len(seen) == 4096, f"the testbench printed {len(seen)} of 4096 vectors"
+    return errors
+
+
+def test_top_flops_store_s1(sbox):
+    _, verilog = sbox
+    errors = store_errors(simulate_top(verilog, STORE_BENCH, "sbox_store_tb"))
+    assert not errors, f"{len(errors)} of 4096 vectors stored wrong, first {errors[0]}"
+
+
+def test_store_testbench_sees_a_flop_on_crossed_rails(sbox, tmp_path):
+    _, verilog = sbox
+    crossed = tmp_path / "sbox_tel.v"
+    text = verilog.read_text()
+    old = ".D(s_pair[2]), .D_N(s_pair_n[2])"
+    assert old in text
+    crossed.write_text(text.replace(old, ".D(s_pair_n[2]), .D_N(s_pair[2])"))
+    errors = store_errors(simulate_top(crossed, STORE_BENCH, "sbox_store_tb"))
+    assert len(errors) == 4096, errors[:3]
+
+
+def test_reader_of_the_store_testbench():
+    good = "\n".join(f"stored {e} {k} {s1(e ^ k):04b}" for e in range(64) for k in range(64))
+    assert store_errors(good) == []
+    assert store_errors(good.replace("stored 0 0 1110", "stored 0 0 1111")) == [
+        "e=0 k=0: flops of s[3:0] store 1111, expected 1110"]
+    assert len(store_errors(good.replace("stored 0 0 1110", "stored 0 0 111x"))) == 1
+    with pytest.raises(AssertionError, match="4095 of 4096"):
+        store_errors(good.replace("stored 0 0 1110", ""))
+    with pytest.raises(AssertionError, match="cannot read"):
+        store_errors(good.replace("stored 0 0 1110", "stored 0 0 111"))
+    with pytest.raises(AssertionError, match="printed twice"):
+        store_errors(good + "\nstored 0 0 1110")
+
+
 def test_build_fails_when_a_row_cell_has_no_instance(tmp_path, monkeypatch, capsys):
     from tel import cells
 
-    monkeypatch.setattr(cells, "CELLS", {**cells.CELLS, "TEL_AND2": None, "TEL_DFFR": None})
+    monkeypatch.setattr(cells, "CELLS", {**cells.CELLS, "TEL_AND2": None, "TEL_DECAP_MIM": None})
     assert block.main(["--rtl", str(ROOT / "block/sbox.v"), "--out", str(tmp_path)]) == 1
-    assert "row cells with no instance in sbox_tel: TEL_DFFR" in capsys.readouterr().err
+    assert "row cells with no instance in sbox_tel: TEL_DECAP_MIM" in capsys.readouterr().err
 
 
 def test_netlist_is_identical_on_a_second_run(sbox, tmp_path):

@@ -20,6 +20,8 @@ module sbox_top_tb;
   // core input pairs and converter inputs, bits 0 to 5 from e, 6 to 11 from k
   wire [11:0] core_true = {dut.core.k, dut.core.e};
   wire [11:0] core_false = {dut.core.k_n, dut.core.e_n};
+  wire [3:0] result = dut.core.s;
+  wire [3:0] result_n = dut.core.s_n;
   wire [11:0] converter_d = {dut.convert_k_5.D, dut.convert_k_4.D, dut.convert_k_3.D, dut.convert_k_2.D,
                              dut.convert_k_1.D, dut.convert_k_0.D, dut.convert_e_5.D, dut.convert_e_4.D,
                              dut.convert_e_3.D, dut.convert_e_2.D, dut.convert_e_1.D, dut.convert_e_0.D};
@@ -38,7 +40,7 @@ module sbox_top_tb;
     clk = 1'b0;
     {k, e} = vectors[0];
     for (index = 0; index < VECTORS; index = index + 1) begin
-      #4 $display("discharge %h %h %h %h", core_true, core_false, s, s_n);
+      #4 $display("discharge %h %h %h %h", core_true, core_false, result, result_n);
       clk = 1'b1;
       held_at_rise = converter_d;
       held_changes = 0;
@@ -62,8 +64,8 @@ module sbox_top_tb;
           if (core_false[position] === 1'b1 && pair_false[position] < 0) pair_false[position] = step;
         end
         for (position = 0; position < 4; position = position + 1) begin
-          if (s[position] === 1'b1 && output_true[position] < 0) output_true[position] = step;
-          if (s_n[position] === 1'b1 && output_false[position] < 0) output_false[position] = step;
+          if (result[position] === 1'b1 && output_true[position] < 0) output_true[position] = step;
+          if (result_n[position] === 1'b1 && output_false[position] < 0) output_false[position] = step;
         end
         #0.001;
       end
