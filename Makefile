@@ -46,7 +46,7 @@ build/extracted/%.spice: build/.views cells/%.cdl
 	$(call TIMED,$(SIGNOFF) extract signoff/tel.toml $*,extract)
 
 # Liberty at typ and slow from the extracted cells, then the Verilog delays from the typical one
-CHARACTERISED := TEL_INV TEL_AND2 SR2TEL_X1
+CHARACTERISED := TEL_INV TEL_AND2 SR2TEL_X1 TEL_DFFR
 CHARACTERISE_SOURCES := $(wildcard tel/characterise/*.py) signoff/tel.limits.toml
 
 characterise: build/.lib

@@ -148,7 +148,13 @@ fraction of a picosecond. An arc with a ``when`` becomes a state-dependent
 path delay (``if (D) (CLK => Y) = ...``), and each setup and hold pair of a
 data input becomes a ``$setuphold`` against ``posedge CLK``, one for each edge
 of the input, taken at the constraint table point nearest 0.05 ns on both
-indexes.
+indexes. The checks
+of TEL_DFFR against the CLK fall are written on the edge that each table
+constrains: ``$setup(posedge D, negedge CLK, ...)``,
+``$hold(negedge CLK, negedge D, ...)`` and the same for D_N,
+``$recrem(posedge RESET_B, negedge CLK, ...)`` and
+``$width(posedge CLK, ...)``. A ``$setuphold`` on ``posedge D`` would check
+a rise of D after the CLK fall, which does not disturb the cell.
 
 Single-rail to TEL converter
 ----------------------------
@@ -238,6 +244,106 @@ delay tables, which moved the margins of one step by up to 2 ps and halved
 their time. The nominal delta that they are judged against comes from runs
 at the same accuracy.
 
+Flip-flop
+---------
+
+TEL_DFFR takes the rail of (D, D_N) that rises first while CLK is high,
+stores it at the CLK fall and launches it at the next CLK rise. Its settled
+outputs equal CLK whatever it stores, and the order at a CLK rise is set by
+the bit stored in the cycle before, which no ``when`` can name. Each rail is
+therefore timed in the state that makes it late: CLK to Q with 0 stored and
+CLK to Q_N with 1 stored, with no ``when``. The characteriser holds the
+cell's pins in a short list (``REGISTERS`` in
+``tel/characterise/plan.py``). Every run of a delay table starts with
+RESET_B low, releases it and stores the bit by a settled capture (CLK high
+for 1 ns with 50 ps edges, the bit's rail rising 0.15 ns after CLK), so
+the timed edges follow 0.25 ns after that cycle with D, D_N low and RESET_B
+high. RESET_B has no arc, because no settled output depends on it.
+
+The checks are written against the CLK fall, which is the capture edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 22 36
+
+   * - Pin
+     - Timing type
+     - Table
+     - Figure
+   * - D, D_N
+     - ``setup_falling``
+     - ``rise_constraint``
+     - latest rise of the pin before the CLK fall that still stores its bit
+   * - D, D_N
+     - ``hold_falling``
+     - ``fall_constraint``
+     - earliest fall of the pin after the CLK fall that still stores its bit
+   * - RESET_B
+     - ``recovery_falling``
+     - ``rise_constraint``
+     - latest release before the CLK fall at which 1 from D is stored
+   * - RESET_B
+     - ``removal_falling``
+     - ``rise_constraint``
+     - earliest release after the CLK fall at which the reset still stores 0
+   * - CLK
+     - ``min_pulse_width``
+     - ``rise_constraint``
+     - shortest high phase, between the 50% crossings, that captures and
+       completes
+
+The constraint tables are 3 by 3 on the same index as SR2TEL_X1's, and the
+pulse width is a single row over the CLK transition.
+
+Every search run stores the other bit first (0 by RESET_B, 1 by a settled
+capture) so that a failed capture shows. In the capture the rail under test
+rises at its offset and the other rail follows it by the cell's own nominal
+delta. Both rails fall before a readout edge of 0.05 ns on CLK, which
+launches the stored bit. A capture passes when the launch raises the rail of
+the expected bit first and the other one at least 80% of the cell's delta
+later, as for SR2TEL_X1. Delta is taken from settled captures read out by
+the same edge. The readout follows the capture fall by at least 0.9 ns, so a
+capture that leaves the master undecided for longer than that fails. The
+expected bit is that of the rising rail, except for removal, where it is 0.
+In the hold runs the other rail is already high when the pin under test
+falls, which is the case that can turn the arbiter. In the reset runs D
+rises as early as in the hold runs and RESET_B is low from the start of the
+run until its release.
+
+The pulse width run starts from 0 stored. D rises after the CLK rise by
+the cell's own asserted-rail delay at 0.05 ns (its earliest arrival from a
+like cell) with a 0.05 ns edge. The pulse passes when 1 is stored and both
+Q and Q_N have reached 90% of VDD before the 50% crossing of the CLK fall.
+A pulse cannot be shorter than its own two edges, so a pulse whose edges
+meet (with 1 ps at VDD) and that passes is written at that length, which is
+what the kit's libraries give for their slow clock edges.
+
+The searches are bisections as for SR2TEL_X1, over these brackets (d and c
+are the full ramps of the pin and of CLK, and G is 0.15 ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Search
+     - Failing end
+     - Passing end
+   * - setup
+     - pin rises d/2 + c/2 + G after the CLK fall
+     - pin rises d/2 + c/2 + G + 0.4 ns before it
+   * - hold
+     - pin falls d/2 + c/2 + G + 0.4 ns before the CLK fall
+     - pin falls d/2 + c/2 + G after it
+   * - recovery
+     - release d/2 + c/2 + G + 0.4 ns after the CLK fall
+     - release as far before it
+   * - removal
+     - release d/2 + c/2 + G + 0.4 ns before the CLK fall
+     - release as far after it
+   * - pulse width
+     - c + 1 ps
+     - c + late-rail delay + 0.4 ns
+
 What is not characterised
 -------------------------
 
@@ -267,8 +373,9 @@ What is not characterised
        SR2TEL_X1's D (its note: no allowed input sequence shows them), so
        they are left to the project's own setup and hold testbench of
        SR2TEL_X1, at their Liberty values and 30% short of each
-   * - TEL_DFFR constraints
-     - not drawn yet (setup against the falling CLK edge)
+   * - asserted-rail delay of TEL_DFFR
+     - both rails carry the late-rail delay, and the asserted rail is the
+       order bench's and the datasheet's
    * - fast corner
      - not part of release 1
 

@@ -16,6 +16,11 @@ LOAD = 0.005
 # setup and hold of a data input against the rising clock
 CHECKS = {"setup_rising": "setup", "hold_rising": "hold"}
 
+# a register's checks against the falling clock, each on its own edge of the constrained pin
+FALLING_CHECKS = {"setup_falling": "setup", "hold_falling": "hold", "recovery_falling": "recovery",
+                  "removal_falling": "removal"}
+EDGES = {"rise": "posedge", "fall": "negedge"}
+
 
 class LibertyError(Exception):
     pass
@@ -228,7 +233,7 @@ def _delay(value):
 def specify_lines(library, cell, source):
     """One path delay for every arc of the cell, from its tables at SLEW and LOAD, and one
     $setuphold for every edge of a constrained input, at SLEW on both of its indexes."""
-    lines, checks = [], {}
+    lines, checks, falling, widths = [], {}, {}, []
     for pin in _cell(library, cell.name, source).named("pin"):
         output = pin.arguments[0] if pin.arguments else ""
         for timing in pin.named("timing"):
@@ -244,6 +249,23 @@ def specify_lines(library, cell, source):
                         raise LibertyError(f"{where}: no {edge}_constraint")
                     value = table_value(tables[f"{edge}_constraint"], SLEW, SLEW, where)
                     checks.setdefault((related, output, edge), {})[CHECKS[kind]] = value
+                continue
+            if kind in FALLING_CHECKS:
+                where = f"{source}: {cell.name} {kind} of {output} against {related}"
+                found = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in tables]
+                if not found:
+                    raise LibertyError(f"{where}: no rise_constraint or fall_constraint")
+                for edge in found:
+                    value = table_value(tables[f"{edge}_constraint"], SLEW, SLEW, where)
+                    falling.setdefault((related, output, edge), {})[FALLING_CHECKS[kind]] = value
+                continue
+            if kind == "min_pulse_width":
+                where = f"{source}: {cell.name} pulse width of {output}"
+                found = [edge for edge in ("rise", "fall") if f"{edge}_constraint" in tables]
+                if not found or related != output:
+                    raise LibertyError(f"{where}: needs a rise_constraint or fall_constraint related to the pin itself")
+                for edge in found:
+                    widths.append(f"$width({EDGES[edge]} {output}, {_delay(row_value(tables[f'{edge}_constraint'], SLEW, where))});")
                 continue
             if kind != "combinational":
                 raise LibertyError(f"{source}: {cell.name} {related} to {output}: timing_type {kind} is not read")
@@ -267,9 +289,40 @@ def specify_lines(library, cell, source):
         data_edge = "posedge" if edge == "rise" else "negedge"
         lines.append(f"$setuphold(posedge {related}, {data_edge} {data}, "
                      f"{_delay(values['setup'])}, {_delay(values['hold'])});")
+    lines += _falling_lines(falling, cell, source) + widths
     if not lines:
         raise LibertyError(f"{source}: cell {cell.name} has no timing")
     return lines
+
+
+def _falling_lines(falling, cell, source):
+    """$setup, $hold and $recrem against the falling clock; recovery and removal go in pairs."""
+    lines = []
+    for (related, data, edge), values in falling.items():
+        event = f"{EDGES[edge]} {data}"
+        if "setup" in values:
+            lines.append(f"$setup({event}, negedge {related}, {_delay(values['setup'])});")
+        if "hold" in values:
+            lines.append(f"$hold(negedge {related}, {event}, {_delay(values['hold'])});")
+        if ("recovery" in values) != ("removal" in values):
+            missing = "removal" if "recovery" in values else "recovery"
+            raise LibertyError(f"{source}: {cell.name} {data} against {related}: no {missing} table")
+        if "recovery" in values:
+            lines.append(f"$recrem({event}, negedge {related}, {_delay(values['recovery'])}, "
+                         f"{_delay(values['removal'])});")
+    return lines
+
+
+def row_value(table, slew, source):
+    """The entry of a one-index table at the point nearest to slew."""
+    try:
+        slews = numbers(table.complex["index_1"][0], source)
+        rows = [numbers(row, source) for row in table.complex["values"]]
+    except KeyError as error:
+        raise LibertyError(f"{source}: {table.kind} has no {error.args[0]}") from None
+    if "index_2" in table.complex or len(rows) != 1 or len(rows[0]) != len(slews):
+        raise LibertyError(f"{source}: {table.kind} is not one row of {len(slews)}")
+    return rows[0][min(range(len(slews)), key=lambda index: (abs(slews[index] - slew), index))]
 
 
 def write(cells, liberty, out, name):
@@ -289,7 +342,7 @@ def write(cells, liberty, out, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("cells", nargs="*", default=["TEL_INV", "TEL_AND2", "SR2TEL_X1"])
+    parser.add_argument("cells", nargs="*", default=["TEL_INV", "TEL_AND2", "SR2TEL_X1", "TEL_DFFR"])
     parser.add_argument("--lib", default="build/lib/tel_typ_1p20V_25C.lib")
     parser.add_argument("--out", default="build/verilog")
     args = parser.parse_args(argv)

@@ -8,7 +8,7 @@ from .plan import CharacteriseError, kit_root, load_cell, load_corners
 
 GENERATOR = "python -m tel.characterise"
 DRIVER = "a straight ramp from 0 to VDD whose 20 to 80% time is the input transition (the whole ramp takes the transition over 0.6)"
-CELLS = ["TEL_INV", "TEL_AND2", "SR2TEL_X1"]
+CELLS = ["TEL_INV", "TEL_AND2", "SR2TEL_X1", "TEL_DFFR"]
 
 
 def main(argv=None):

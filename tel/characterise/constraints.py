@@ -51,6 +51,12 @@ class Search:
             raise CharacteriseError(f"{where}: fails at {self.high * 1e12:.1f} ps, the passing end of its bracket")
         self.margin = high_margin
 
+    def floor(self, high_passes, high_margin, where):
+        """Ends a search whose failing end passes, where nothing shorter can be run."""
+        if not high_passes:
+            raise CharacteriseError(f"{where}: fails at {self.high * 1e12:.1f} ps, the passing end of its bracket")
+        self.high, self.margin, self.done = self.low, high_margin, self.steps
+
     def record(self, offset, passed, margin):
         if self.finished:
             raise CharacteriseError(f"search step {self.done + 1} of {self.steps}")

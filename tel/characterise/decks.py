@@ -9,6 +9,9 @@ from .plan import CharacteriseError, model_header, node, spiceinit, state_text
 GENERATOR = "python -m tel.characterise"
 OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 
+# a rail has completed when it reaches this share of VDD
+COMPLETE = 0.9
+
 
 @dataclass
 class Edge:
@@ -30,6 +33,7 @@ class Window:
     output_direction: str = ""
     rising: tuple = ()
     key: tuple = ()
+    launch: float = 0.0
 
 
 @dataclass
@@ -57,7 +61,8 @@ class Deck:
     seconds: float = 0.0
     options: str = OPTIONS
 
-    # largest time step (s) and time after the last window
+    # print step and largest time step (s), and time after the last window
+    tstep = 5e-12
     step = 50e-12
     margin = 0.1e-9
 
@@ -98,7 +103,7 @@ class Deck:
                 lines.append(f"alter @v{node(pin)}[pwl] = [ {_points(pin, run, vdd)} ]")
             for output in cell.outputs:
                 lines.append(f"alter cload_{node(output)} = {run.load:.6g}")
-            lines.append(f"tran 5p {run.stop + self.margin:.6g} 0 {self.step:.4g}")
+            lines.append(f"tran {self.tstep:.4g} {run.stop + self.margin:.6g} 0 {self.step:.4g}")
             lines.append(f"wrdata run_{run.number:04d}.txt {' '.join(vectors)}")
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end"]
@@ -172,6 +177,8 @@ def evaluate(deck, thresholds):
             try:
                 if window.kind == "rails":
                     results[window.key] = _rails(window, deck.cell, waves, vdd, thresholds, where)
+                elif window.kind == "launch":
+                    results[window.key] = _launch(window, deck.cell, waves, vdd, thresholds, where)
                 else:
                     results[window.key] = _figure(window, run, waves, time, supply, vdd, thresholds, where)
             except measure.MeasureError as error:
@@ -220,4 +227,22 @@ def _rails(window, cell, waves, vdd, thresholds, where):
     for output in cell.outputs:
         found[output] = measure.crossing(time, waves[f"v({node(output)})"], level, "rise", window.start,
                                          window.stop, f"{where} {output}")
+    return found
+
+
+def _launch(window, cell, waves, vdd, thresholds, where):
+    """Crossings of the launch after a capture, and where each output completed inside the capture pulse."""
+    time = waves.time
+    level = thresholds["delay"] * vdd
+    clock = waves[f"v({node(cell.clock)})"]
+    fall = measure.crossing(time, clock, level, "fall", window.start, window.launch, f"{where} {cell.clock}")
+    found = {"clock": measure.crossing(time, clock, level, "rise", window.launch, window.stop, f"{where} {cell.clock}"),
+             "fall": fall, "complete": {}}
+    for output in cell.outputs:
+        values = waves[f"v({node(output)})"]
+        found[output] = measure.crossing(time, values, level, "rise", window.launch, window.stop, f"{where} {output}")
+        try:
+            found["complete"][output] = measure.crossing(time, values, COMPLETE * vdd, "rise", window.start, fall)
+        except measure.MeasureError:
+            found["complete"][output] = None
     return found

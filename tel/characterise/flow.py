@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import definition
-from . import constraints, decks, measure
+from . import constraints, decks, measure, register
 from .decks import Run, Deck, Edge, Window
 from .plan import CharacteriseError, state_text
 
@@ -61,9 +61,12 @@ def arc_run(cell, arc, state, slew, load, number):
     length = period(slew)
     key_state = tuple(sorted(state.items()))
     base = {name: value for name, value in state.items() if name != cell.clock}
-    edges, windows = [], []
+    edges, windows, origin = [], [], START
+    if arc.stored is not None:
+        edges, origin = register.store_edges(cell, arc.stored, START)
+        origin += register.SETTLE
     if arc.pin == cell.clock:
-        first, second = START, START + length
+        first, second = origin, origin + length
         edges += [Edge(cell.clock, "rise", first, edge_ramp), Edge(cell.clock, "fall", second, edge_ramp)]
         low = {**base, cell.clock: 0}
         high = {**base, cell.clock: 1}
@@ -101,7 +104,7 @@ def table_deck(cell, corner, arc, states, slews, loads):
 def shared_deck(cell, corner, arcs, slews, loads):
     """One table deck for arcs from one pin in one side state, whose runs are the same simulation."""
     states = {tuple(sorted(state.items())) for arc in arcs for state in arc.states}
-    if len(states) != 1 or len({arc.pin for arc in arcs}) != 1:
+    if len(states) != 1 or len({arc.pin for arc in arcs}) != 1 or len({arc.stored for arc in arcs}) != 1:
         raise CharacteriseError(f"{cell.name}: arcs {', '.join(arc.name for arc in arcs)} do not share one run")
     state = dict(arcs[0].states[0])
     deck = table_deck(cell, corner, arcs[0], [state], slews, loads)
@@ -118,7 +121,7 @@ def shared_groups(arcs):
     for arc in arcs:
         if len(arc.states) != 1:
             raise CharacteriseError(f"arc {arc.name} has {len(arc.states)} side states, so no run of its own")
-        groups.setdefault((arc.pin, tuple(sorted(arc.states[0].items()))), []).append(arc)
+        groups.setdefault((arc.pin, tuple(sorted(arc.states[0].items())), arc.stored), []).append(arc)
     return list(groups.values())
 
 
@@ -170,13 +173,15 @@ def characterise(cells, corners, kit, work, workers=2, slews=SLEWS, loads=LOADS,
 
     def constrain(cell, corner):
         folder = work / cell.name / corner.name
-        return cell, corner, constraints.search(cell, corner, kit, folder, slews, ramp, THRESHOLDS)
+        searcher = register.search if cell.register else constraints.search
+        return cell, corner, searcher(cell, corner, kit, folder, slews, ramp, THRESHOLDS)
 
     started = clock.monotonic()
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
         # the searches go first, as each is a chain of decks that must run in turn
-        searches = [pool.submit(constrain, cell, corner) for cell in cells if cell.conditions for corner in corners]
+        searches = [pool.submit(constrain, cell, corner) for cell in cells if cell.conditions or cell.register
+                    for corner in corners]
         first, second = [], []
         for cell in cells:
             for corner in corners:

@@ -2,7 +2,12 @@ from .plan import CharacteriseError, when_expression
 
 ROW_HEIGHT = 7.56
 CONSTRAINT_TEMPLATE = "constraint_3x3"
+WIDTH_TEMPLATE = "width_3"
 TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
+
+# a register's checks against the CLK fall: the timing type and the edge of the constrained pin
+REGISTER_CHECKS = (("setup", "setup_falling", "rise"), ("hold", "hold_falling", "fall"),
+                   ("recovery", "recovery_falling", "rise"), ("removal", "removal_falling", "rise"))
 
 
 def _number(value):
@@ -26,7 +31,7 @@ def _table(kind, template, slews, loads, rows, scale, indent):
     return lines
 
 
-def header(corner, slews, loads, thresholds, generator, driver, constraint_slews=()):
+def header(corner, slews, loads, thresholds, generator, driver, constraint_slews=(), widths=False):
     name = f"tel_{corner.name}"
     delay = round(100 * thresholds["delay"])
     lower = round(100 * thresholds["slew_lower"])
@@ -91,6 +96,13 @@ def header(corner, slews, loads, thresholds, generator, driver, constraint_slews
             f"    index_2 ({_index(constraint_slews)});",
             "  }",
         ]
+    if widths:
+        lines += [
+            f"  lu_table_template ({WIDTH_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f"    index_1 ({_index(constraint_slews)});",
+            "  }",
+        ]
     return lines
 
 
@@ -140,6 +152,8 @@ def cell_group(result):
                   f"      fall_capacitance : {_number(fall)};"]
         if pin in cell.conditions:
             lines += _constraints(result, pin)
+        if cell.register:
+            lines += _register_checks(result, pin)
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -160,13 +174,41 @@ def _constraints(result, pin):
     return lines
 
 
+def _register_checks(result, pin):
+    lines = []
+    cell = result.cell
+    slews = result.constraint_slews
+    for kind, timing_type, edge in REGISTER_CHECKS:
+        if kind in ("setup", "hold") and pin not in (cell.register.true_rail, cell.register.false_rail):
+            continue
+        if kind in ("recovery", "removal") and pin != cell.register.reset:
+            continue
+        if (kind, pin) not in result.constraints:
+            raise CharacteriseError(f"{cell.name}: no {kind} table of {pin}")
+        lines += ["      timing () {", f'        related_pin : "{cell.clock}";', f"        timing_type : {timing_type};"]
+        lines += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews, slews, result.constraints[(kind, pin)], 1e9, 8)
+        lines.append("      }")
+    if pin == cell.clock:
+        if ("pulse", pin) not in result.constraints:
+            raise CharacteriseError(f"{cell.name}: no pulse width table of {pin}")
+        widths = result.constraints[("pulse", pin)]
+        if len(widths) != 1 or len(widths[0]) != len(slews):
+            raise CharacteriseError(f"{cell.name}: the pulse width table of {pin} is not one row of {len(slews)}")
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
+                  f"        rise_constraint ({WIDTH_TEMPLATE}) {{", f"          index_1 ({_index(slews)});",
+                  f'          values ("' + ", ".join(_number(value * 1e9) for value in widths[0]) + '");',
+                  "        }", "      }"]
+    return lines
+
+
 def library(results, corner, thresholds, generator, driver):
     first = results[0]
-    constrained = [result for result in results if result.cell.conditions]
+    constrained = [result for result in results if result.cell.conditions or result.cell.register]
     constraint_slews = constrained[0].constraint_slews if constrained else ()
     if any(result.constraint_slews != constraint_slews for result in constrained):
         raise CharacteriseError("cells with constraint tables of different indexes")
-    lines = header(corner, first.slews, first.loads, thresholds, generator, driver, constraint_slews)
+    widths = any(result.cell.register for result in results)
+    lines = header(corner, first.slews, first.loads, thresholds, generator, driver, constraint_slews, widths)
     for result in results:
         lines += cell_group(result)
     lines.append("}")

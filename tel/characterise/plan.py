@@ -14,6 +14,17 @@ OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 CONDITIONS = {"SR2TEL_X1": ("D",)}
 
 
+@dataclass(frozen=True)
+class Register:
+    """A cell that takes the first of a rail pair while the clock is high and launches it at the next rise."""
+    true_rail: str
+    false_rail: str
+    reset: str
+
+
+REGISTERS = {"TEL_DFFR": Register("D", "D_N", "RESET_B")}
+
+
 class CharacteriseError(Exception):
     pass
 
@@ -45,6 +56,7 @@ class Arc:
     edges: tuple
     states: tuple = field(compare=False)
     when: tuple = ()
+    stored: int = None
 
     @property
     def name(self):
@@ -68,6 +80,7 @@ class Cell:
     clock: str
     arcs: list = field(default_factory=list)
     conditions: tuple = ()
+    register: Register = None
 
 
 def kit_root():
@@ -157,7 +170,7 @@ def lef_width(lef, name):
     raise CharacteriseError(f"{lef}: no SIZE for MACRO {name}")
 
 
-def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS, conditions=None):
+def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS, conditions=None, registers=None):
     try:
         definition = cell_definition.load(name, cells)
     except cell_definition.DefinitionError as error:
@@ -177,8 +190,42 @@ def load_cell(name, netlists, lefs, clock="CLK", cells=cell_definition.CELLS, co
             raise CharacteriseError(f"{name}: condition {pin} is not a data input")
         if any(pin in cell_definition.names(function) for function in functions.values()):
             raise CharacteriseError(f"{name}: condition {pin} appears in a function, so it is no side condition")
-    cell.arcs = plan_arcs(cell)
+    registers = REGISTERS if registers is None else registers
+    if name in registers:
+        cell.register = registers[name]
+        _check_register(cell)
+        cell.arcs = register_arcs(cell)
+    else:
+        cell.arcs = plan_arcs(cell)
     return cell
+
+
+def _check_register(cell):
+    register = cell.register
+    if cell.conditions:
+        raise CharacteriseError(f"{cell.name}: a register takes no conditions")
+    if any(function != cell.clock for function in cell.functions.values()):
+        raise CharacteriseError(f"{cell.name}: the outputs of a register settle to {cell.clock}")
+    pins = (register.true_rail, register.false_rail, register.reset)
+    missing = [pin for pin in pins if pin not in cell.inputs or pin == cell.clock]
+    if missing or len(set(pins)) != 3:
+        raise CharacteriseError(f"{cell.name}: register pins {' '.join(pins)} are not three data inputs")
+    if len(cell.outputs) != 2:
+        raise CharacteriseError(f"{cell.name}: a register needs a single output pair")
+
+
+def register_arcs(cell):
+    """CLK to each output with the bit stored that makes it the late rail.
+
+    The order at a CLK rise is set by the bit stored in the previous cycle, which no when can
+    name, so each rail is timed in the state that makes it late: the true rail with 0 stored,
+    the false rail with 1. The data rails are low and the reset is off during the timed edges.
+    """
+    register = cell.register
+    state = {register.true_rail: 0, register.false_rail: 0, register.reset: 1}
+    true_output, false_output = cell.outputs
+    return [Arc(cell.clock, true_output, ("rise", "fall"), (dict(state),), stored=0),
+            Arc(cell.clock, false_output, ("rise", "fall"), (dict(state),), stored=1)]
 
 
 def plan_arcs(cell):

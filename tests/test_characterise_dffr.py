@@ -1,0 +1,380 @@
+import pytest
+
+from tel import definition, specify
+from tel.characterise import constraints, decks, flow, liberty, plan, register
+from tel.characterise.measure import Waves
+from tel.characterise.plan import CharacteriseError
+
+CORNER = plan.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+DELTAS = {1: 300e-12, 0: 250e-12}
+
+
+@pytest.fixture
+def dffr(tmp_path):
+    (tmp_path / "TEL_DFFR.spice").write_text(".subckt TEL_DFFR D D_N CLK RESET_B Q Q_N VDD VSS\n.ends\n")
+    (tmp_path / "TEL_DFFR.lef").write_text("MACRO TEL_DFFR\n  SIZE 14.4 BY 7.56 ;\nEND TEL_DFFR\n")
+    return plan.load_cell("TEL_DFFR", tmp_path, tmp_path)
+
+
+# arcs
+
+def test_each_rail_is_timed_with_the_bit_that_makes_it_late(dffr):
+    arcs = {arc.name: arc for arc in dffr.arcs}
+    assert sorted(arcs) == ["CLK_Q", "CLK_Q_N"]
+    assert arcs["CLK_Q"].stored == 0 and arcs["CLK_Q_N"].stored == 1
+    assert all(arc.when == () and arc.edges == ("rise", "fall") for arc in dffr.arcs)
+    assert arcs["CLK_Q"].states == ({"D": 0, "D_N": 0, "RESET_B": 1},)
+
+
+def test_the_two_stored_bits_never_share_a_deck(dffr):
+    groups = flow.shared_groups(dffr.arcs)
+    assert [[arc.name for arc in group] for group in groups] == [["CLK_Q"], ["CLK_Q_N"]]
+    with pytest.raises(CharacteriseError, match="do not share one run"):
+        flow.shared_deck(dffr, CORNER, dffr.arcs, (0.05,), (0.005,))
+
+
+@pytest.mark.parametrize("stored, rail", [(0, "D_N"), (1, "D")])
+def test_a_timed_edge_follows_the_capture_that_stores_its_bit(dffr, stored, rail):
+    arc = next(arc for arc in dffr.arcs if arc.stored == stored)
+    run = flow.arc_run(dffr, arc, arc.states[0], 0.05, 0.005, 0)
+    stores = [edge for edge in run.edges if edge.pin == rail]
+    assert [edge.direction for edge in stores] == ["rise", "fall"]
+    assert not any(edge.pin == ("D" if rail == "D_N" else "D_N") for edge in run.edges)
+    timed = run.windows[0].start
+    assert all(edge.start + edge.ramp < timed for edge in run.edges if edge.pin != "CLK")
+    reset = next(edge for edge in run.edges if edge.pin == "RESET_B")
+    assert reset.direction == "rise" and reset.start < stores[0].start
+
+
+def test_a_register_whose_outputs_carry_data_is_refused(tmp_path):
+    (tmp_path / "TEL_INV.spice").write_text(".subckt TEL_INV A A_N CLK Y Y_N VDD VSS\n.ends\n")
+    (tmp_path / "TEL_INV.lef").write_text("MACRO TEL_INV\n  SIZE 3.36 BY 7.56 ;\nEND TEL_INV\n")
+    with pytest.raises(CharacteriseError, match="settle to CLK"):
+        plan.load_cell("TEL_INV", tmp_path, tmp_path, registers={"TEL_INV": plan.Register("A", "A_N", "A")})
+
+
+def test_register_pins_that_are_not_three_data_inputs_are_refused(dffr, tmp_path):
+    with pytest.raises(CharacteriseError, match="not three data inputs"):
+        plan.load_cell("TEL_DFFR", tmp_path, tmp_path, registers={"TEL_DFFR": plan.Register("D", "D_N", "CLK")})
+
+
+# values, brackets and runs
+
+def test_the_data_and_judged_values_of_each_kind():
+    table = {(kind, role): (register.data_value(kind, role), register.judged_value(kind, role))
+             for kind, role in register.KINDS}
+    assert table == {("setup", "true"): (1, 1), ("setup", "false"): (0, 0), ("hold", "true"): (1, 1),
+                     ("hold", "false"): (0, 0), ("recovery", "reset"): (1, 1), ("removal", "reset"): (1, 0),
+                     ("pulse", "clock"): (1, 1)}
+    with pytest.raises(CharacteriseError):
+        register.judged_value("width", "clock")
+    with pytest.raises(CharacteriseError):
+        register.data_value("setup", "reset")
+
+
+def test_the_brackets_of_each_kind():
+    data_ramp, clock_ramp, late = 100e-12, 50e-12, 400e-12
+    after = 75e-12 + register.GUARD
+    assert register.bracket("setup", data_ramp, clock_ramp, late) == (pytest.approx(-after),
+                                                                        pytest.approx(after + register.REACH))
+    assert register.bracket("hold", data_ramp, clock_ramp, late) == (pytest.approx(-after - register.REACH),
+                                                                       pytest.approx(after))
+    for kind in ("recovery", "removal"):
+        low, high = register.bracket(kind, data_ramp, clock_ramp, late)
+        assert (low, high) == (pytest.approx(-after - register.REACH), pytest.approx(after + register.REACH))
+    assert register.bracket("pulse", data_ramp, clock_ramp, late) == (
+        pytest.approx(clock_ramp + register.FLOOR), pytest.approx(clock_ramp + late + register.REACH))
+    with pytest.raises(CharacteriseError):
+        register.bracket("width", data_ramp, clock_ramp, late)
+
+
+def _middle(run, pin, direction, which=-1):
+    edges = [edge for edge in run.edges if edge.pin == pin and edge.direction == direction]
+    edge = edges[which]
+    return edge.start + edge.ramp / 2
+
+
+def _capture_fall(run):
+    return _middle(run, "CLK", "fall")
+
+
+TIMING = register.Timing(300e-12, 100e-12, 400e-12)
+
+
+@pytest.mark.parametrize("kind, role, pin, direction, sign", [
+    ("setup", "true", "D", "rise", -1), ("setup", "false", "D_N", "rise", -1),
+    ("hold", "true", "D", "fall", 1), ("hold", "false", "D_N", "fall", 1),
+    ("recovery", "reset", "RESET_B", "rise", -1), ("removal", "reset", "RESET_B", "rise", 1)])
+def test_a_capture_run_puts_its_edge_at_the_offset_from_the_clock_fall(dffr, kind, role, pin, direction, sign):
+    point = (kind, role, 0.15, 0.02)
+    run = register.capture_run(dffr, point, 120e-12, TIMING, flow.ramp, 0, ("step", *point))
+    which = 0 if kind in ("setup", "hold") else -1
+    assert _middle(run, pin, direction, which) - _capture_fall(run) == pytest.approx(sign * 120e-12)
+    launch = run.windows[0].launch
+    assert all(edge.start + edge.ramp <= launch for edge in run.edges if edge.pin != "CLK")
+    clock = [edge for edge in run.edges if edge.pin == "CLK"]
+    assert [edge.direction for edge in clock][-1] == "rise" and clock[-1].start == launch
+
+
+def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
+    point = ("setup", "true", 0.15, 0.02)
+    run = register.capture_run(dffr, point, 50e-12, TIMING, flow.ramp, 0, ("step", *point))
+    assert _middle(run, "D_N", "rise") - _middle(run, "D", "rise") == pytest.approx(TIMING.delta)
+
+
+@pytest.mark.parametrize("kind, role, stores_one", [("setup", "false", True), ("hold", "false", True),
+                                                     ("setup", "true", False), ("recovery", "reset", False),
+                                                     ("removal", "reset", False), ("pulse", "clock", False)])
+def test_the_bit_before_the_capture_is_the_other_one(dffr, kind, role, stores_one):
+    point = (kind, role, 0.15, 0.02)
+    offset = 300e-12 if kind == "pulse" else 0.0
+    run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
+    clock_rises = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "rise"]
+    assert len(clock_rises) == (3 if stores_one else 2)
+    resets = [edge for edge in run.edges if edge.pin == "RESET_B"]
+    if kind in ("recovery", "removal"):
+        assert [edge.direction for edge in resets] == ["rise"]
+    else:
+        assert resets[0].start == register.START
+
+
+def test_a_pulse_run_has_its_width_between_the_clock_crossings(dffr):
+    point = ("pulse", "clock", None, 0.15)
+    run = register.capture_run(dffr, point, 400e-12, TIMING, flow.ramp, 0, ("step", *point))
+    assert _capture_fall(run) - _middle(run, "CLK", "rise", -2) == pytest.approx(400e-12)
+    assert _middle(run, "D", "rise") - _middle(run, "CLK", "rise", -2) == pytest.approx(TIMING.asserted)
+
+
+def test_a_pulse_no_longer_than_its_edges_is_an_error(dffr):
+    point = ("pulse", "clock", None, 0.15)
+    with pytest.raises(CharacteriseError, match="no longer than"):
+        register.capture_run(dffr, point, flow.ramp(0.15), TIMING, flow.ramp, 0, ("step", *point))
+
+
+# judging
+
+def _plan(dffr, deltas=DELTAS, steps=3):
+    search_plan = register.Plan(dffr, CORNER, flow.SLEWS, flow.ramp, steps)
+    figures = {}
+    for value in (1, 0):
+        asserted, late = ("Q", "Q_N") if value else ("Q_N", "Q")
+        figures[("nominal", value)] = {"clock": 0.0, asserted: 1e-10, late: 1e-10 + deltas[value]}
+    search_plan.take_nominal(figures)
+    return search_plan
+
+
+def _found(asserted, late, gap, complete=(1e-9, 1e-9)):
+    return {"clock": 0.0, asserted: 1e-10, late: 1e-10 + gap, "fall": 2e-9,
+            "complete": dict(zip(("Q", "Q_N"), complete))}
+
+
+@pytest.mark.parametrize("deltas", [{1: 300e-12, 0: 250e-12}, {1: 250e-12, 0: 300e-12}])
+def test_each_capture_is_judged_against_the_delta_of_its_stored_bit(dffr, deltas):
+    search_plan = _plan(dffr, deltas)
+    for point, asserted, late, value in [(("setup", "true", 0.02, 0.02), "Q", "Q_N", 1),
+                                         (("hold", "false", 0.02, 0.02), "Q_N", "Q", 0),
+                                         (("removal", "reset", 0.02, 0.02), "Q_N", "Q", 0),
+                                         (("recovery", "reset", 0.02, 0.02), "Q", "Q_N", 1)]:
+        needed = constraints.MARGIN_SHARE * deltas[value]
+        assert search_plan.judge(point, _found(asserted, late, needed))[0]
+        assert not search_plan.judge(point, _found(asserted, late, needed - 0.1e-12))[0]
+
+
+def test_a_capture_of_the_wrong_bit_fails(dffr):
+    search_plan = _plan(dffr)
+    assert not search_plan.judge(("removal", "reset", 0.02, 0.02), _found("Q", "Q_N", 300e-12))[0]
+
+
+@pytest.mark.parametrize("complete", [(None, 1e-9), (1e-9, None)])
+def test_a_pulse_fails_while_either_rail_has_not_completed(dffr, complete):
+    search_plan = _plan(dffr)
+    point = ("pulse", "clock", None, 0.02)
+    assert search_plan.judge(point, _found("Q", "Q_N", 300e-12))[0]
+    assert not search_plan.judge(point, _found("Q", "Q_N", 300e-12, complete))[0]
+
+
+def test_a_nominal_capture_in_the_wrong_order_is_an_error(dffr):
+    with pytest.raises(CharacteriseError, match="Q rises before Q_N"):
+        _plan(dffr, {1: 300e-12, 0: -1e-12})
+
+
+def test_a_missing_nominal_run_is_an_error(dffr):
+    search_plan = register.Plan(dffr, CORNER, flow.SLEWS, flow.ramp)
+    with pytest.raises(CharacteriseError, match="no nominal run"):
+        search_plan.take_nominal({})
+
+
+def test_a_pulse_that_passes_at_its_own_edges_is_that_long(dffr):
+    search = constraints.Search(51e-12, 900e-12, 5)
+    search.floor(True, 1.0, "case")
+    assert search.finished and search.result("case") == 51e-12
+
+
+def test_a_floored_pulse_that_fails_when_long_is_an_error(dffr):
+    search = constraints.Search(51e-12, 900e-12, 5)
+    with pytest.raises(CharacteriseError, match="passing end"):
+        search.floor(False, None, "case")
+
+
+# a behavioural stand-in: the bisection of every point against known edges
+
+SETUP, HOLD, RECOVERY, REMOVAL, WIDTH = 85e-12, -12e-12, 40e-12, 30e-12, 380e-12
+
+
+def _stand_in(run):
+    """Stored bit of an ideal register with the edges above, read from the run's own inputs."""
+    kind = run.windows[0].key[1]
+    role = run.windows[0].key[2]
+    fall = _capture_fall(run)
+    value = register.data_value(kind, role)
+    stored = 1 - value
+    if kind == "setup":
+        rail = "D" if value else "D_N"
+        stored = value if fall - _middle(run, rail, "rise") >= SETUP else stored
+    elif kind == "hold":
+        rail = "D" if value else "D_N"
+        stored = value if _middle(run, rail, "fall", 0) - fall >= HOLD else stored
+    elif kind in ("recovery", "removal"):
+        release = _middle(run, "RESET_B", "rise") - fall
+        stored = 1 if release <= -RECOVERY else 0 if release >= REMOVAL else None
+    elif kind == "pulse":
+        stored = 1 if fall - _middle(run, "CLK", "rise", -2) >= WIDTH else None
+    gap = {1: 300e-12, 0: -300e-12, None: 0.0}[stored]
+    return {"clock": 0.0, "Q": 1e-10, "Q_N": 1e-10 + gap, "fall": fall, "complete": {"Q": 1e-9, "Q_N": 1e-9}}
+
+
+def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr):
+    search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
+    deck = search_plan.ends()
+    search_plan.take_ends({run.windows[0].key: _stand_in(run) for run in deck.runs})
+    for number in range(10):
+        deck = search_plan.step(number)
+        search_plan.take_step({run.windows[0].key: _stand_in(run) for run in deck.runs})
+    tables = search_plan.tables()
+    for (kind, pin), edge in [(("setup", "D"), SETUP), (("setup", "D_N"), SETUP), (("hold", "D"), HOLD),
+                              (("hold", "D_N"), HOLD), (("recovery", "RESET_B"), RECOVERY),
+                              (("removal", "RESET_B"), REMOVAL)]:
+        for row, data_slew in enumerate(search_plan.slews):
+            for column, clock_slew in enumerate(search_plan.slews):
+                low, high = next(register.bracket(kind, flow.ramp(data_slew), flow.ramp(clock_slew),
+                                                  search_plan.late(clock_slew)) for _ in (0,))
+                found = tables[(kind, pin)][row][column]
+                assert edge <= found <= edge + abs(high - low) / 2 ** 10 + 1e-18, (kind, pin, data_slew, clock_slew)
+    widths = tables[("pulse", "CLK")][0]
+    assert widths[-1] == pytest.approx(flow.ramp(1.0) + register.FLOOR)
+    for column, clock_slew in enumerate(search_plan.slews[:2]):
+        low, high = register.bracket("pulse", 0, flow.ramp(clock_slew), search_plan.late(clock_slew))
+        assert WIDTH <= widths[column] <= WIDTH + (high - low) / 2 ** 10
+
+
+# measuring the launch
+
+def _launch_waves(q_top=1.2):
+    time = [0.0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10, 7e-10, 8e-10]
+    columns = {"time": time,
+               "v(clk)": [0, 1.2, 1.2, 1.2, 0, 0, 1.2, 1.2, 1.2],
+               "v(q)": [0, 0, 0.6, q_top, 0, 0, 0, 1.2, 1.2],
+               "v(q_n)": [0, 1.2, 1.2, 1.2, 0, 0, 0, 0, 1.2]}
+    return Waves(list(columns), columns)
+
+
+def test_the_launch_takes_both_rails_after_the_readout_edge(dffr):
+    window = decks.Window("launch", "CLK", "rise", 0.0, 8e-10, launch=5e-10)
+    found = decks._launch(window, dffr, _launch_waves(), 1.2, flow.THRESHOLDS, "case")
+    assert found["clock"] == pytest.approx(5.5e-10)
+    assert found["fall"] == pytest.approx(3.5e-10)
+    assert found["Q"] == pytest.approx(6.5e-10) and found["Q_N"] == pytest.approx(7.5e-10)
+    assert found["complete"]["Q"] == pytest.approx(2.0e-10 + 0.48 / 0.6 * 1e-10)
+
+
+def test_a_rail_just_short_of_90_percent_has_not_completed(dffr):
+    window = decks.Window("launch", "CLK", "rise", 0.0, 8e-10, launch=5e-10)
+    short = decks._launch(window, dffr, _launch_waves(q_top=1.079), 1.2, flow.THRESHOLDS, "case")
+    just = decks._launch(window, dffr, _launch_waves(q_top=1.081), 1.2, flow.THRESHOLDS, "case")
+    assert short["complete"]["Q"] is None
+    assert just["complete"]["Q"] is not None
+
+
+def test_a_launch_with_no_clock_fall_is_an_error(dffr):
+    waves = _launch_waves()
+    waves.columns["v(clk)"] = [0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    window = decks.Window("launch", "CLK", "rise", 0.0, 8e-10, launch=5e-10)
+    with pytest.raises(Exception, match="CLK never crosses"):
+        decks._launch(window, dffr, waves, 1.2, flow.THRESHOLDS, "case")
+
+
+# Liberty and specify
+
+def _result(dffr):
+    slews, loads = (0.02, 0.05), (0.001, 0.005)
+    result = flow.Result(dffr, CORNER, slews, loads)
+    for arc in dffr.arcs:
+        result.tables[arc.name] = {
+            edge: {"delay": [[3.4e-10 if edge == "rise" else 0.9e-10] * 2 for _ in slews],
+                   "slew": [[5e-11, 6e-11] for _ in slews],
+                   "energy": [[1e-15, 2e-15] for _ in slews]}
+            for edge in arc.edges}
+    result.capacitance = {pin: {"rise": 1e-15, "fall": 1.2e-15} for pin in dffr.inputs}
+    result.leakage = [({"D": 0, "D_N": 0, "CLK": 0, "RESET_B": 1}, 1.5e-10)]
+    result.constraint_slews = (0.02, 0.15, 1.0)
+    values = {("setup", "D"): 0.085e-9, ("setup", "D_N"): 0.081e-9, ("hold", "D"): -0.012e-9,
+              ("hold", "D_N"): -0.010e-9, ("recovery", "RESET_B"): 0.04e-9, ("removal", "RESET_B"): 0.03e-9}
+    result.constraints = {key: [[value + 1e-12 * (row + column) for column in range(3)] for row in range(3)]
+                          for key, value in values.items()}
+    result.constraints[("pulse", "CLK")] = [[0.38e-9, 0.42e-9, 1.67e-9]]
+    return result
+
+
+def test_the_liberty_carries_the_checks_against_the_clock_fall(dffr):
+    library = specify.parse(liberty.library([_result(dffr)], CORNER, flow.THRESHOLDS, "test", "ramp"), "case")
+    assert [group.arguments[0] for group in library.named("lu_table_template")][-2:] == ["constraint_3x3", "width_3"]
+    cell = library.named("cell")[0]
+    pins = {pin.arguments[0]: pin for pin in cell.named("pin")}
+    assert all("when" not in timing.attributes for timing in pins["Q"].named("timing"))
+    for pin in ("D", "D_N"):
+        timings = pins[pin].named("timing")
+        assert [timing.attributes["timing_type"] for timing in timings] == ["setup_falling", "hold_falling"]
+        assert [[table.kind for table in timing.groups] for timing in timings] == [["rise_constraint"],
+                                                                                  ["fall_constraint"]]
+    timings = pins["RESET_B"].named("timing")
+    assert [timing.attributes["timing_type"] for timing in timings] == ["recovery_falling", "removal_falling"]
+    width = pins["CLK"].named("timing")[0]
+    assert width.attributes == {"related_pin": "CLK", "timing_type": "min_pulse_width"}
+    assert width.groups[0].complex["values"] == ["0.38, 0.42, 1.67"]
+
+
+@pytest.mark.parametrize("missing", [("hold", "D_N"), ("removal", "RESET_B"), ("pulse", "CLK")])
+def test_a_register_without_one_of_its_tables_is_an_error(dffr, missing):
+    result = _result(dffr)
+    del result.constraints[missing]
+    with pytest.raises(CharacteriseError, match=f"no .* {missing[1]}"):
+        liberty.library([result], CORNER, flow.THRESHOLDS, "test", "ramp")
+
+
+def test_specify_gives_the_late_delays_and_the_checks_against_the_clock_fall(dffr):
+    library = specify.parse(liberty.library([_result(dffr)], CORNER, flow.THRESHOLDS, "test", "ramp"), "case")
+    lines = specify.specify_lines(library, definition.load("TEL_DFFR"), "case")
+    assert lines == [
+        "(CLK => Q) = (0.340, 0.090);",
+        "(CLK => Q_N) = (0.340, 0.090);",
+        "$setup(posedge D, negedge CLK, 0.085);",
+        "$hold(negedge CLK, negedge D, -0.012);",
+        "$setup(posedge D_N, negedge CLK, 0.081);",
+        "$hold(negedge CLK, negedge D_N, -0.010);",
+        "$recrem(posedge RESET_B, negedge CLK, 0.040, 0.030);",
+        "$width(posedge CLK, 0.380);",
+    ]
+
+
+def test_specify_refuses_a_recovery_without_its_removal(dffr):
+    text = liberty.library([_result(dffr)], CORNER, flow.THRESHOLDS, "test", "ramp")
+    text = text.replace("removal_falling", "recovery_falling")
+    with pytest.raises(specify.LibertyError, match="no removal table"):
+        specify.specify_lines(specify.parse(text, "case"), definition.load("TEL_DFFR"), "case")
+
+
+def test_specify_refuses_a_pulse_width_of_two_rows(dffr):
+    text = liberty.library([_result(dffr)], CORNER, flow.THRESHOLDS, "test", "ramp")
+    text = text.replace('values ("0.38, 0.42, 1.67");', 'values ("0.38, 0.42, 1.67", "0.38, 0.42, 1.67");')
+    with pytest.raises(specify.LibertyError, match="not one row of 3"):
+        specify.specify_lines(specify.parse(text, "case"), definition.load("TEL_DFFR"), "case")
