@@ -64,7 +64,7 @@ def arc_run(cell, arc, state, slew, load, number):
     edges, windows, origin = [], [], START
     if arc.stored is not None:
         edges, origin = register.store_edges(cell, arc.stored, START)
-        origin += register.SETTLE
+        origin += SETTLE
     if arc.pin == cell.clock:
         first, second = origin, origin + length
         edges += [Edge(cell.clock, "rise", first, edge_ramp), Edge(cell.clock, "fall", second, edge_ramp)]
