@@ -61,8 +61,7 @@ class Deck:
     seconds: float = 0.0
     options: str = OPTIONS
 
-    # print step and largest time step (s), and time after the last window
-    tstep = 5e-12
+    # largest time step (s) and time after the last window
     step = 50e-12
     margin = 0.1e-9
 
@@ -103,7 +102,7 @@ class Deck:
                 lines.append(f"alter @v{node(pin)}[pwl] = [ {_points(pin, run, vdd)} ]")
             for output in cell.outputs:
                 lines.append(f"alter cload_{node(output)} = {run.load:.6g}")
-            lines.append(f"tran {self.tstep:.4g} {run.stop + self.margin:.6g} 0 {self.step:.4g}")
+            lines.append(f"tran 5p {run.stop + self.margin:.6g} 0 {self.step:.4g}")
             lines.append(f"wrdata run_{run.number:04d}.txt {' '.join(vectors)}")
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end"]
