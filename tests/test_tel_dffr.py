@@ -150,7 +150,7 @@ def _devices(text):
     devices = {}
     for line in text.splitlines():
         if line.startswith("M"):
-            name, drain, gate, source, _, model, *rest = line.split()
+            name, drain, gate, source, *_ = line.split()
             devices[name] = (drain, gate, source)
     return devices
 

@@ -67,7 +67,6 @@ def _plan(rules, template):
     via2_half = draw.via1_pad(rules)
     wire2_half = rules["Mn.a"] / 2
     pitch = template["m2_track_pitch"]
-    along = template["m1_track_pitch"]
     rail = template["rail.half_width"]
 
     contacted = launch.to_gate(rules, L)
@@ -245,6 +244,12 @@ def _strap(canvas, net, x, metal):
         draw.wire(canvas, net, x - half, metal[1], x + half, template["row_height"])
 
 
+def _riser2(canvas, net, x, half, y0, y1):
+    """Metal2 up from one wire centre line to another, at least Mn.a long whatever the levels."""
+    reach = canvas.rules["Mn.a"] / 2
+    draw.wire2(canvas, net, x - half, min(y0, y1) - reach, x + half, max(y0, y1) + reach)
+
+
 def _column(canvas, net, x, low, high):
     half = canvas.rules["Cnt.a"] / 2
     draw.wire(canvas, net, x - half, low, x + half, high)
@@ -254,7 +259,6 @@ def _arbiter(canvas, at, nets, place):
     rules = canvas.rules
     endcap = rules["Gat.c"]
     a = {key: place(x) for key, x in at.a.items()}
-    n_top = at.n_low + W_ARBITER_N
     p_top = at.p_low + W_ARBITER_P
 
     # devices
@@ -382,7 +386,7 @@ def _master(canvas, upper, at):
     upper.rect("GatPoly", at.arb_n_pad, at.level_input - L / 2, at.n_arb, at.level_input + L / 2)
 
     # RESET_B pad, taken to the slave's RESET_B strip by Metal2
-    _, metal = draw.poly_contact(upper, at.reset_pad, at.level_dynamic, "RESET_B")
+    draw.poly_contact(upper, at.reset_pad, at.level_dynamic, "RESET_B")
     upper.rect("GatPoly", at.n_reset, at.level_dynamic - pad, at.reset_pad, at.level_dynamic + pad)
     draw.via1(upper, at.reset_pad, at.level_dynamic, "RESET_B")
 
@@ -436,8 +440,7 @@ def _slave(canvas, upper, at):
     # CLK onto the hold nMOS gate, from the CLK Metal2
     draw.poly_contact(canvas, at.s_clock_pad, at.level_dynamic, "CLK")
     draw.via1(canvas, at.s_clock_pad, at.level_dynamic, "CLK")
-    draw.wire2(canvas, "CLK", at.s_clock_pad - pad2, at.level_input, at.s_clock_pad + pad2,
-               at.level_dynamic)
+    _riser2(canvas, "CLK", at.s_clock_pad, pad2, at.level_input, at.level_dynamic)
 
     # SLAVE out to its line
     draw.poly_contact(canvas, at.s_slave, at.level_slave, "SLAVE")
@@ -459,7 +462,7 @@ def _slave(canvas, upper, at):
     draw.poly_contact(canvas, at.k_pad, at.level_dynamic, "CLK")
     canvas.rect("GatPoly", at.k_gate, at.level_dynamic - pad, at.k_pad, at.level_dynamic + pad)
     draw.via1(canvas, at.k_pad, at.level_dynamic, "CLK")
-    draw.wire2(canvas, "CLK", at.k_pad - pad2, at.level_input, at.k_pad + pad2, at.level_dynamic)
+    _riser2(canvas, "CLK", at.k_pad, pad2, at.level_input, at.level_dynamic)
 
     # BIT onto the bus by a riser beside its column
     draw.gate(canvas, at.riser, L, at.bus[0], at.riser_level)
@@ -497,7 +500,7 @@ def _slave(canvas, upper, at):
               max(metal[2], at.reset_track + landing), metal[3])
     draw.via1(upper, at.reset_track, track_y, "RESET_B")
     draw.wire2(upper, "RESET_B", at.reset_pad - wire2_half, track_y - wire2_half, at.reset_track, track_y + wire2_half)
-    draw.wire2(upper, "RESET_B", at.reset_pad - wire2_half, track_y, at.reset_pad + wire2_half, at.level_dynamic)
+    _riser2(upper, "RESET_B", at.reset_pad, wire2_half, track_y, at.level_dynamic)
 
 
 def _pins_and_buses(canvas, upper, at, clock_metal):
