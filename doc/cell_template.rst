@@ -135,7 +135,9 @@ track (V1.a plus V1.c on each side, 0.21), and at one of the Metal1 tracks
 it also holds the Via1 with its endcap (V1.c1) above and below. The
 generator refuses a cell whose pin has no such strip. The row height of 3.78 is 9 Metal1 tracks and the cell height of 7.56 is 18, so
 the Metal1 tracks stay on one grid across every row. Metal1 that is neither
-a pin nor a rail must be given an OBS in the LEF.
+a pin nor a rail must be given an OBS in the LEF. Metal2 inside a cell is
+an OBS too, except where it belongs to a pin's own net, in which case it is
+part of that pin's port.
 
 Layers over the cells
 ---------------------

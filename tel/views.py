@@ -101,10 +101,19 @@ def macro_lef(cell, canvas, width, template):
             lines += [f"    DIRECTION {pin.direction.upper()} ;", "    USE SIGNAL ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        {_rect(box)}" for box in boxes]
+        strap = sorted(set(canvas.boxes("Metal2", pin.name)))
+        if strap:
+            lines.append("      LAYER Metal2 ;")
+            lines += [f"        {_rect(box)}" for box in strap]
         lines += ["    END", f"  END {pin.name}"]
     hidden = sorted({box for layer, box, net in canvas.shapes if layer == "Metal1" and net not in cell.pin_names})
-    # internal Metal2 and its vias are obstructions whatever their net, so the router keeps off them
-    above = {layer: sorted({box for name, box, _ in canvas.shapes if name == layer}) for layer in ("Via1", "Metal2")}
+    # A pin's own Metal2 goes in its port, because its Metal1 can lie wholly
+    # under that Metal2 and the router would find no access. Other Metal2 and
+    # every Via1 are obstructions.
+    above = {
+        "Via1": sorted({box for name, box, _ in canvas.shapes if name == "Via1"}),
+        "Metal2": sorted({box for name, box, net in canvas.shapes if name == "Metal2" and net not in cell.pin_names}),
+    }
     if hidden or any(above.values()):
         lines.append("  OBS")
         for layer, boxes in (("Metal1", hidden), ("Via1", above["Via1"]), ("Metal2", above["Metal2"])):

@@ -61,15 +61,24 @@ def test_committed_lef_is_the_drawn_one(drawn, table):
     assert (ROOT / "lef" / "TEL_DFFR.lef").read_text() == text
 
 
-def test_lef_hides_every_metal2_shape(drawn, table):
+def test_lef_hides_internal_metal2_and_ports_carry_their_own(drawn, table):
     canvas, width = drawn
-    text = views.macro_lef(tel_dffr.CELL, canvas, width, table[1])
+    cell = tel_dffr.CELL
+    text = views.macro_lef(cell, canvas, width, table[1])
     obstruction = text[text.index("  OBS"):]
     metal2 = obstruction[obstruction.index("LAYER Metal2"):]
-    boxes = canvas.boxes("Metal2")
-    assert boxes
-    assert metal2.count("RECT") == len(set(boxes))
-    assert "Metal2" not in text[:text.index("  OBS")]
+    internal = {box for box in canvas.boxes("Metal2") if box not in
+                {own for pin in cell.pin_names for own in canvas.boxes("Metal2", pin)}}
+    assert internal
+    assert metal2.count("RECT") == len(internal)
+    for pin in cell.pin_names:
+        block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
+        own = set(canvas.boxes("Metal2", pin))
+        if own:
+            assert block[block.index("LAYER Metal2"):].count("RECT") == len(own)
+        else:
+            assert "Metal2" not in block
+    assert {"CLK", "RESET_B"} == {pin for pin in cell.pin_names if canvas.boxes("Metal2", pin)}
 
 
 @pytest.mark.parametrize("name", ["cross", "clock"])
