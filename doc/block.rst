@@ -304,7 +304,12 @@ The row cells (TEL_AND2, TEL_INV, SR2TEL_X1, TEL_DFFR) are double-height and are
 placed in TelSite rows. The kit latches and the tie cell are single-height
 and are placed in CoreSite rows among them. The script needs nothing
 particular for either, because the kit cells come from the kit's LEF and
-only the macros of LEF_DIR count as row cells. ``tests/test_block_layout.py``
+only the macros of LEF_DIR count as row cells. TEL_DFFR (32 sites) is the
+only row cell with Metal2 inside. Its LEF carries the Metal2 of CLK and
+RESET_B in those pins' ports and the rest as OBS, which the router keeps
+clear of. The Metal1 of RESET_B lies wholly under its own Metal2, so with
+that Metal2 as an OBS the router found no access point on RESET_B and
+stopped before routing. ``tests/test_block_layout.py``
 places, routes and merges a small top (``tests/cases/block_layout_latch.v``)
 with two latches and the tie cell beside TEL_INV cells, and requires every
 kit cell on a 3.78 um row and every TEL cell on a 7.56 um row pair.
@@ -392,7 +397,8 @@ datatype 25, as in the kit's own cells.
 
 The figures below are from ``make block`` on 2026-12-20 with 2 threads, in
 ``build/block/6_final.txt`` and the router's log, and from the routed check
-of ``signoff run signoff/tel.toml`` on the same day, on the same layout.
+of ``signoff run signoff/tel.toml --only routed`` on the same day, on the
+same layout.
 
 .. list-table::
    :header-rows: 1
@@ -401,31 +407,37 @@ of ``signoff run signoff/tel.toml`` on the same day, on the same layout.
    * - Figure
      - Value
    * - die
-     - 155.52 x 158.76 um
+     - 158.88 x 166.32 um
    * - core
-     - 128.64 x 128.52 um (16533 um2)
+     - 132.00 x 136.08 um (17963 um2)
    * - cell area without fill, utilisation
-     - 8216 um2, 0.497
-   * - TEL_AND2, TEL_INV, SR2TEL_X1
-     - 159, 102, 12
+     - 8680 um2, 0.483
+   * - TEL_AND2, TEL_INV, SR2TEL_X1, TEL_DFFR
+     - 159, 102, 12, 4
    * - sg13g2_dllrq_1, sg13g2_tiehi
      - 12, 1
    * - sg13g2_decap_8, decap_4, fill_2, fill_1
-     - 496, 143, 174, 192
+     - 571, 164, 135, 193
    * - routed wire, per net with wire ends (router's total)
-     - 13742 um (13444 um)
+     - 14180 um (13882 um)
    * - vias
-     - 3339
+     - 3405
    * - router violations by iteration
-     - 119, 13, 20, 0
+     - 124, 19, 21, 1, 1, 0
    * - place and route, merge
-     - 79 s, under 1 s
+     - 187 s, 1 s
    * - signoff routed check
-     - every row cell used, LVS 5443 devices match, no DRC violation, 41 s
+     - every row cell used, LVS 5871 devices match, no DRC violation, 44 s
 
-The kit's DRC deck run on its own (``run_drc.py`` on 2026-12-20, on the
-layout made before SR2TEL_X1's delay stage was shortened) finds only the minimum-density rules (AFil.g, M1.j to M5.j,
-TM1.c and TM2.c), and the routed check does not judge density. The block
-carries no density fill yet. Fill on Metal5 and TopMetal1 would take the
-room of the filter cells, which are not drawn yet, so the fill is left open
-in the ``release1:block`` row of the pending list.
+Most of the place-and-route time is the router's last iteration, which took
+94 s to clear the one violation left on Metal2 after the third. The budget
+for place and route is 6 minutes.
+
+The kit's KLayout deck (``run_drc.py``) was run on this layout as a probe
+on 2026-12-20, twice. With ``--density_only`` it fails the minimum-density
+rules AFil.g, M1.j to M5.j, TM1.c and TM2.c. With ``--antenna_only`` it
+finds no violation of Ant.a to Ant.i. The routed check judges neither
+density nor antennas. The block carries no density fill yet. Fill on
+Metal5 and TopMetal1 would take the room of the filter cells, which are not
+drawn yet, so the fill is left open in the ``release1:block:density`` row of
+the pending list.
