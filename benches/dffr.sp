@@ -7,9 +7,9 @@
 * crossing of the asserted rail leads that of the CLK fall. Short is the setup less 30% of it.
 .param typical = {vdd > 1.14 ? 1 : 0}
 .param delta = {typical ? 300p : 500p}
-.param high = {typical ? 600p : 900p}
-.param setup_1 = {typical ? 100p : 150p}
-.param setup_0 = {typical ? 100p : 150p}
+.param high = {typical ? 465.494p : 766.929p}
+.param setup_1 = {typical ? 99.459p : 161.862p}
+.param setup_0 = {typical ? 112.662p : 184.126p}
 .param short = 0.3
 
 .param edge = 50p

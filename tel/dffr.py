@@ -14,8 +14,8 @@ INPUTS = {1: "D", 0: "D_N"}
 # capture deck applies them. They are provisional until TEL_DFFR's Liberty is committed, and a test
 # then holds them to the Liberty's at the deck's 30 ps transitions.
 STATED = {
-    "typ_1p20V_25C": {"high": 600e-12, "setup_1": 100e-12, "setup_0": 100e-12},
-    "slow_1p08V_125C": {"high": 900e-12, "setup_1": 150e-12, "setup_0": 150e-12},
+    "typ_1p20V_25C": {"high": 465.494e-12, "setup_1": 99.459e-12, "setup_0": 112.662e-12},
+    "slow_1p08V_125C": {"high": 766.929e-12, "setup_1": 161.862e-12, "setup_0": 184.126e-12},
 }
 SHORT_FRACTION = order.SHORT_FRACTION
 MARGIN_SHARE = order.MARGIN_SHARE

@@ -82,7 +82,7 @@ def test_short_setup_kept_from_a_tenth_of_delta(share, kept):
 def test_high_phase_off_the_stated_one(shift, fails):
     text = capture_log(high=STATED["high"] + shift)
     if fails:
-        with pytest.raises(order.OrderError, match="CLK is high for .* not the stated 600.0 ps"):
+        with pytest.raises(order.OrderError, match=f"CLK is high for .* not the stated {STATED['high'] * 1e12:.1f} ps"):
             capture(text)
     else:
         capture(text)
@@ -93,7 +93,7 @@ def test_asserted_rail_off_the_stated_setup(shift, fails):
     fall = RISE + STATED["high"]
     text = capture_log(replace=[("setup_0_d_n", f"setup_0_d_n = {fall - STATED['setup_0'] + shift:.6e}")])
     if fails:
-        with pytest.raises(order.OrderError, match="case setup_0: D_N crosses .* before the CLK fall, not the stated 100.0 ps"):
+        with pytest.raises(order.OrderError, match=f"case setup_0: D_N crosses .* before the CLK fall, not the stated {STATED['setup_0'] * 1e12:.1f} ps"):
             capture(text)
     else:
         capture(text)
