@@ -136,6 +136,18 @@ rises where the state has it high. The power of all sources, the inputs
 included, is averaged over the last 0.3 ns of a 3 ns hold.
 ``cell_leakage_power`` is the mean over the states.
 
+TEL_DFFR holds every input at its state from the operating point instead.
+Its arbiter with both rails and CLK high, its master with no decision and its
+slave while CLK is high are loops with two stable states, and the operating
+point of such a loop is often its balance point, where it drew over 10 nA at
+typ in the first characterisation. The nodes of each loop that a state leaves
+bistable (ARB and ARB_N, MASTER and MASTER_B, SLAVE and SLAVE_B) are therefore
+held while the operating point is found, at the levels of D taken first and
+0 stored, and released for the hold. A state reached by edges is no
+substitute: after D_N rose with CLK low, a stacked node of the arbiter was
+still charging through subthreshold current 3 ns later, and the supply drew
+28 nA against 0.5 nA at the operating point.
+
 Verilog delays
 --------------
 

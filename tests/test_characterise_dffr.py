@@ -378,3 +378,40 @@ def test_specify_refuses_a_pulse_width_of_two_rows(dffr):
     text = text.replace('values ("0.38, 0.42, 1.67");', 'values ("0.38, 0.42, 1.67", "0.38, 0.42, 1.67");')
     with pytest.raises(specify.LibertyError, match="not one row of 3"):
         specify.specify_lines(specify.parse(text, "case"), definition.load("TEL_DFFR"), "case")
+
+
+# leakage
+
+@pytest.mark.parametrize("values, held", [
+    ((0, 0, 0, 0), ()),
+    ((0, 0, 0, 1), ("MASTER", "MASTER_B")),
+    ((0, 0, 1, 1), ("MASTER", "MASTER_B", "SLAVE", "SLAVE_B")),
+    ((1, 0, 1, 1), ("SLAVE", "SLAVE_B")),
+    ((0, 1, 1, 1), ("SLAVE", "SLAVE_B")),
+    ((1, 1, 1, 0), ("ARB", "ARB_N")),
+    ((1, 1, 1, 1), ("ARB", "ARB_N", "SLAVE", "SLAVE_B")),
+    ((1, 1, 0, 1), ("MASTER", "MASTER_B")),
+    ((1, 0, 1, 0), ()),
+])
+def test_only_the_loops_that_a_state_leaves_bistable_are_held(dffr, values, held):
+    state = dict(zip(("D", "D_N", "CLK", "RESET_B"), values))
+    start = dffr.register.start(state, "CLK")
+    assert sorted(start) == sorted(held)
+    assert all(start[node] == (0 if node in ("ARB", "MASTER", "SLAVE") else 1) for node in start)
+
+
+def test_every_state_has_one_leakage_run_and_no_edges(dffr):
+    leakage_decks = flow.register_decks(dffr, CORNER, (0.001,))
+    states = [tuple(sorted(run.state.items())) for deck in leakage_decks for run in deck.runs]
+    assert len(states) == 16 and len(set(states)) == 16
+    assert all(run.edges == [] for deck in leakage_decks for run in deck.runs)
+    assert all(dffr.register.start(run.state, "CLK") == deck.initial for deck in leakage_decks for run in deck.runs)
+    assert not any(window.kind == "leakage" for run in flow.pins_deck(dffr, CORNER, (0.05,) * 3, (0.001,) * 2).runs
+                   for window in run.windows)
+
+
+def test_held_nodes_are_written_as_initial_levels_of_the_cell(dffr):
+    deck = next(deck for deck in flow.register_decks(dffr, CORNER, (0.001,)) if "ARB" in deck.initial)
+    text = deck.text(plan.kit_root())
+    assert ".ic v(xcell.arb)=0" in text and ".ic v(xcell.arb_n)=1.2" in text
+    assert text.index(".ic") < text.index(".control")

@@ -60,6 +60,9 @@ class Deck:
     folder: Path = None
     seconds: float = 0.0
     options: str = OPTIONS
+    # inner nodes held at these levels (share of VDD) while the operating point is found, for a
+    # latch whose operating point would otherwise be its balance point
+    initial: dict = field(default_factory=dict)
 
     # largest time step (s) and time after the last window
     step = 50e-12
@@ -90,6 +93,8 @@ class Deck:
         lines.append(f"xcell {' '.join(connections)} {cell.name}")
         for output in cell.outputs:
             lines.append(f"cload_{node(output)} {node(output)} 0 {first.load:.6g}")
+        for inner, level in sorted(self.initial.items()):
+            lines.append(f".ic v(xcell.{node(inner)})={level * vdd:g}")
 
         vectors = ["i(vsup)"]
         for pin in cell.inputs:

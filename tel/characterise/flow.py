@@ -125,11 +125,37 @@ def shared_groups(arcs):
     return list(groups.values())
 
 
+def register_decks(cell, corner, loads):
+    """Leakage of a register in every input state, from its operating point.
+
+    A latch with no decision, or an arbiter with both rails high, has its balance point as an
+    operating point too, and the solver often finds it. Where an input state leaves a loop
+    bistable, its nodes are therefore held at a resolved state while the operating point is
+    found, one deck for each set of held nodes. Every input is held from the start, because a
+    state reached by edges leaves stacked nodes charging through subthreshold current for
+    nanoseconds after it."""
+    stop = START + CLOCK_RAMP + LEAKAGE_HOLD
+    groups = {}
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, values))
+        start = cell.register.start(state, cell.clock)
+        groups.setdefault(tuple(sorted(start.items())), []).append(state)
+    decks = []
+    for number, (start, states) in enumerate(sorted(groups.items())):
+        runs = [Run(index, dict(state), [], loads[0] * 1e-12,
+                    [Window("leakage", "", "", START, stop, key=("leakage", tuple(state.items())))],
+                    stop, tuple(cell.inputs)) for index, state in enumerate(states)]
+        decks.append(Deck(cell, corner, f"leakage_{number}", runs, initial=dict(start)))
+    return decks
+
+
 def pins_deck(cell, corner, slews, loads):
     """Leakage in every input state, and the charge that each input takes on its edges."""
     runs = []
     stop = START + CLOCK_RAMP + LEAKAGE_HOLD
     for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        if cell.register:
+            break
         state = dict(zip(cell.inputs, values))
         base = {name: value for name, value in state.items() if name != cell.clock}
         edges = [Edge(cell.clock, "rise", START, CLOCK_RAMP)] if state[cell.clock] else []
@@ -193,11 +219,13 @@ def characterise(cells, corners, kit, work, workers=2, slews=SLEWS, loads=LOADS,
                 else:
                     first.append(pool.submit(execute, selection_deck(cell, corner, slews, loads)))
                 first.append(pool.submit(execute, pins_deck(cell, corner, slews, loads)))
+                if cell.register:
+                    first += [pool.submit(execute, deck) for deck in register_decks(cell, corner, loads)]
         for future in first:
             deck, figures = future.result()
             result = results[(deck.cell.name, deck.corner.name)]
             result.seconds += deck.seconds
-            if deck.name == "pins":
+            if deck.name == "pins" or deck.name.startswith("leakage_"):
                 _pins(result, figures)
                 continue
             for arc in deck.cell.arcs:
