@@ -99,11 +99,11 @@ echo second_charge = $&charge_fc
 """
 
 
-def grid_lines():
+def grid_lines(points=GRID_POINTS):
     """Sources, cells and measures of the separation grid."""
     lines = []
     measures = []
-    for point in range(GRID_POINTS):
+    for point in range(points):
         late = 6.1 + point * GRID_STEP * 1e-3
         lines.append(f"vd_{point} d_{point} 0 pwl(0 0 1.4n 0 1.45n 1.2 3.6n 1.2 3.65n 0 6.1n 0 6.15n 1.2 8.6n 1.2 8.65n 0)")
         lines.append(f"vd_n_{point} d_n_{point} 0 pwl(0 0 1.1n 0 1.15n 1.2 3.6n 1.2 3.65n 0 {late:.7f}n 0 {late + 0.05:.7f}n 1.2 8.6n 1.2 8.65n 0)")
@@ -134,7 +134,7 @@ def kit_root():
     return root
 
 
-def simulate(netlist, work, kit, cell="TEL_AND2"):
+def simulate(netlist, work, kit, cell="TEL_AND2", grid_points=GRID_POINTS):
     deck, rows = POINTS[cell]
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -146,7 +146,7 @@ def simulate(netlist, work, kit, cell="TEL_AND2"):
     osdi = kit / "libs.tech/ngspice/osdi/psp103.osdi"
     (work / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     name = f"order_check_{cell.lower()}"
-    grid, measures = grid_lines()
+    grid, measures = grid_lines(grid_points)
     (work / f"{name}.sp").write_text(deck.format(kit=kit, netlist=netlist.resolve(), grid=grid, measures=measures))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -155,11 +155,11 @@ def simulate(netlist, work, kit, cell="TEL_AND2"):
         raise CheckError(f"ngspice exited with {result.returncode}; see {work / f'{name}.log'}")
     figures = read_second(log, {name: row for name, row in rows.items() if name != "separation"})
     if "separation" in rows:
-        figures["separation"] = grid_separation(log)
+        figures["separation"] = grid_separation(log, grid_points)
     return figures
 
 
-def grid_separation(log):
+def grid_separation(log, points=GRID_POINTS):
     """Least separation of the grid from which every point up stores the 1, in ps."""
     launches = {}
     for line in log.splitlines():
@@ -169,12 +169,12 @@ def grid_separation(log):
                 launches[int(match.group(1))] = float(match.group(2))
             except ValueError:
                 raise CheckError(f"cannot read a number in {line.strip()!r}") from None
-    missing = sorted(set(range(GRID_POINTS)) - set(launches))
+    missing = sorted(set(range(points)) - set(launches))
     if missing:
         raise CheckError(f"the second simulation printed no launch for grid points {missing}")
-    if launches[GRID_POINTS - 1] <= 0:
-        raise CheckError(f"the grid's widest separation, {(GRID_POINTS - 1) * GRID_STEP} ps, stores no 1")
-    point = GRID_POINTS - 1
+    if launches[points - 1] <= 0:
+        raise CheckError(f"the grid's widest separation, {(points - 1) * GRID_STEP} ps, stores no 1")
+    point = points - 1
     while point > 0 and launches[point - 1] > 0:
         point -= 1
     return point * GRID_STEP

@@ -266,7 +266,8 @@ def _flip_flop_view(tmp_path, swap):
 def test_flip_flop_deck_on_the_schematic(tmp_path, kit):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    second = order_check.simulate(_flip_flop_view(tmp_path, False), tmp_path / "work", kit, "TEL_DFFR")
+    # the grid is cut to 0 to 3 ps, which holds the schematic's separation, to save test time
+    second = order_check.simulate(_flip_flop_view(tmp_path, False), tmp_path / "work", kit, "TEL_DFFR", grid_points=13)
     assert second["delta"] == pytest.approx(247, abs=5)
     assert 0 < second["separation"] < 3
 
@@ -277,3 +278,10 @@ def test_flip_flop_deck_on_the_arbiter_swapped(tmp_path, kit):
     # the cell with 1 stored launches 0 first, and no point of the grid stores a 1
     with pytest.raises(order_check.CheckError, match="stores no 1"):
         order_check.simulate(_flip_flop_view(tmp_path, True), tmp_path / "work", kit, "TEL_DFFR")
+
+
+def test_a_cut_grid_reads_only_its_own_points():
+    log = "\n".join(f"grid_{point} = {1e-10 if point >= 2 else -1e-10}" for point in range(3))
+    assert order_check.grid_separation(log, 3) == pytest.approx(2 * order_check.GRID_STEP)
+    with pytest.raises(order_check.CheckError, match="missing|no launch|grid"):
+        order_check.grid_separation(log, 4)
