@@ -10,7 +10,8 @@ give the size of each problem and are not figures of the library.
 Every finding must be covered by a test or run. The routed S-box block on
 TEL_INV and TEL_AND2 now covers R3, and its mapper covers the balancing half
 of R1. The Liberty views of the cells, with the order bench, cover R4 and
-R9, and SR2TEL_X1 with its faults covers R11. The study, TEL_DFFR, the
+R9, SR2TEL_X1 with its faults covers R11, and TEL_DFFR with its Liberty,
+order bench and block outputs covers R10. The study, the
 release 2 converters and the die are not built yet, so the other findings
 have no covering test yet. The
 table names the test or run for each one, and the pending row that stands
@@ -147,9 +148,10 @@ Findings
        asserted-rail table would be off by delta.
      - Both rails carry the late-rail delay in Liberty. The asserted-rail
        delay comes from the project benches and goes into the datasheet.
-     - Arcs check of signoff on TEL_DFFR, and the order bench. Both exist
-       for TEL_INV and TEL_AND2. TEL_DFFR is not drawn yet.
-     - ``review:R10``
+     - Covered by the arcs check of signoff on TEL_DFFR, whose Liberty
+       gives both rails the late-rail delay, and by the order bench, which
+       times the asserted and the late rail for both stored values.
+     - none
    * - R11. The SR2TEL swap fault would be caught by lvs
      - major
      - The CDL is written apart from the layout, so a rail swap patched into
@@ -240,11 +242,12 @@ pending row under the ``review:`` entry.
      - ``review:delta_accumulated_loss``
    * - TEL_DFFR can capture only while CLK is high
      - TEL_DFFR characterisation and benches
-     - not built yet
-     - ``review:dffr_setup_falling_edge``
+     - covered
+     - none
    * - The block_order row counts wrong orders only
      - block_order bench
-     - not built yet
+     - TEL_DFFR's own separation row exists; the block's row waits for the
+       delta study
      - ``review:block_dffr_separation``
    * - TEL_DTRIM's CLKD output has no cell to drive
      - release 2 SR2TEL and TEL_DFFR, delta bench
@@ -281,6 +284,19 @@ The setup of D and D_N must be defined against the falling edge of CLK, for
 the asserted and for the late rail, and characterised. A bench captures at
 the shortest permitted high phase.
 
+This is now covered. The Liberty of TEL_DFFR gives D and D_N a setup and
+hold against the falling edge of CLK (``setup_falling``, ``hold_falling``)
+and CLK a minimum high pulse width, from the project's characteriser. The
+capture bench (``dffr`` in the sign-off configuration) runs with the high
+phase at that pulse width, puts the asserted rail at the Liberty's setup
+before the CLK fall and checks that the bit is stored (rows
+``dffr_setup_1`` and ``dffr_setup_0``), and 30% short of it checks that the
+old bit is launched instead (``dffr_setup_1_short``, ``dffr_setup_0_short``).
+The late rail has no setup of its own. Arriving after the asserted rail, it
+is ignored by the arbiter, and it only has to complete before the CLK fall
+so that its cell postcharges, which the delta study's completion rows will
+judge.
+
 Separation of D and D_N in the block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -290,6 +306,11 @@ between D and D_N at a flip-flop whose setup needs more would pass.
 The block_order bench must gain a row for the least separation of D and D_N at
 every TEL_DFFR of the extracted block. Its minimum is the setup of TEL_DFFR
 plus an allowance for skew and mismatch.
+
+TEL_DFFR now states the separation it needs: the row ``dffr_separation``
+bounds the least separation that still stores the first rail at 5% of the
+delta estimate, over both corners and 30 mismatch samples. The block's row
+comes with the delta study and is still open.
 
 CLKD input for the delay trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -338,9 +359,10 @@ and Yosys probes. Five more cases came out of it.
        ``sbox_tel_core`` over all 4096 vectors, and the ``mapper_or_rails``
        fault, which must fail it. The top, with a latch and an SR2TEL_X1 on
        each input, has ``test_top_converts_in_tel_order_and_computes_s1``,
-       compiled with ``-gspecify``. The test of the bit stored in each
-       TEL_DFFR comes with TEL_DFFR.
-     - ``review:T1``
+       compiled with ``-gspecify``. The top's TEL_DFFR on each output pair
+       are read by ``test_top_flops_store_s1``, which compares the bit
+       stored in each model with S1 over all 4096 vectors.
+     - none
    * - T2. The lowered-spacing proof was not per cell
      - One fault entry for each drawn cell with ``fails = "drc:CELL"``, on a
        spacing that the cell uses at its minimum, and a pending row for each
@@ -382,3 +404,61 @@ and Yosys probes. Five more cases came out of it.
        in ``tests/test_sr2tel_x1.py``, and by the fault entry that the order
        row catches.
      - none
+
+Review of the release 1 completion
+----------------------------------
+
+Before TEL_DFFR, the delta study, TEL_DECAP_MIM and the analysis were
+started, the plan and those pieces of work were read once more with small
+calculations and the kit's rule decks. Five more cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 30 14
+
+   * - Case
+     - Fix
+     - Covered by
+     - Pending row
+   * - U1. The power grid shorts the filter cells
+     - Filter cells are fixed in columns before global placement, stripes
+       cross only logic columns, each filter cell joins its top plate to
+       its own VDD rail, and a test of the routed DEF finds no grid shape
+       or via inside a filter cell.
+     - not built yet: TEL_DECAP_MIM is not drawn
+     - ``release1:TEL_DECAP_MIM``
+   * - U2. The high phase cannot hold twelve levels at the slow corner
+     - Completion rows from the rail-timing pass, an SDC period and duty
+       cycle that follow from them, and a minimum high pulse width of CLK
+       in TEL_DFFR's Liberty at which its capture bench runs.
+     - TEL_DFFR's half: the ``min_pulse_width`` of CLK in its Liberty (the
+       shortest high phase at which the cell captures a rail that arrives
+       with its own delay after the CLK rise and both of its own rails
+       complete), and the capture bench, whose high phase is that width at
+       each corner. The completion rows and the clock come with the delta
+       study.
+     - ``release1:delta_study``
+   * - U3. The flip-flop's separation row had the wrong sense
+     - The cell's row is a maximum from the delta budget, with a case just
+       past it in the tests. The block's row is a margin with the mismatch
+       allowance as its minimum.
+     - The cell's half: ``dffr_separation`` and
+       ``dffr_separation_mismatch``, each at most 5% of the delta estimate,
+       and the tests in ``tests/test_dffr_bench.py`` that judge 5.01% as a
+       failure against the bound read from the sign-off configuration, and
+       pick the worse of unequal D-first and D_N-first figures in both
+       orders. The block's margin row waits for the delta study.
+     - ``review:block_dffr_separation``
+   * - U4. Return-to-zero runs have no window
+     - A return-to-zero run takes the window of the TEL-order run with the
+       same cell, loads, filter and corner, and says so; an unpaired trace
+       with no late rail is refused.
+     - not built yet: the analysis is not written
+     - ``review:R7``
+   * - U5. Filter plates and fill can break Metal5's maximum density
+     - The fill keeps every layer between the deck's minimum and maximum
+       with the plates counted, and the core is sized from the drawn MIM
+       area.
+     - not built yet: no filter cells and no fill
+     - ``release1:block:density``
+

@@ -1,0 +1,282 @@
+TEL_DFFR
+========
+
+TEL_DFFR is the flip-flop of the library. While CLK is high it takes the
+rail of the pair (D, D_N) that rises first, and when CLK falls it stores
+that rail's value (1 for D, 0 for D_N). At the next CLK rise it launches the
+stored bit as a TEL pair: the rail of the bit (Q for 1, Q_N for 0) rises
+after the clock-to-rail delay, and the other rail follows after the cell's
+own delay stage. Delta at the outputs is therefore made anew in every
+flip-flop, whatever was left of it at D and D_N. RESET_B low stores 0 at
+once, in either phase of CLK.
+
+Both outputs are high at the end of every evaluation and low while CLK is
+low, so their settled value is CLK whatever the stored bit is, as for
+SR2TEL_X1. The bit lies only in the order of the two rises.
+
+.. include:: pins/TEL_DFFR.rst
+
+Circuit
+-------
+
+The cell has four stages: an arbiter that keeps the first rail, a master
+latch written by the arbiter while CLK is high, a slave latch open while
+CLK is low, and the launch stage of SR2TEL_X1, whose data input is the
+slave's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Stage
+     - Function
+   * - arbiter
+     - ARB = NAND(D, ARB_N, CLK), ARB_N = NAND(D_N, ARB, CLK). The first
+       rail to rise pulls its side low and holds the other side high, so the
+       second rail is ignored. CLK low forces both sides high.
+   * - master
+     - MASTER = NAND(ARB, MASTER_B), MASTER_B = NAND(ARB_N, MASTER,
+       RESET_B), a set-reset latch. ARB low sets it and ARB_N low clears it.
+       With neither low it holds, which it does through the whole low phase.
+   * - slave
+     - a pass gate from MASTER to SLAVE, open while CLK is low, then
+       SLAVE_B = NAND(SLAVE, RESET_B) and a clocked inverter from SLAVE_B
+       back to SLAVE that holds SLAVE while CLK is high
+   * - bit buffer
+     - BIT = NOT(SLAVE_B)
+   * - launch
+     - DYN and Q evaluate on CLK & (BIT | CLKD), DYN_N and Q_N on
+       CLK & (SLAVE_B | CLKD), with CLKD from the delay stage of SR2TEL_X1
+
+The master is written only by a decision of the arbiter, and the arbiter
+decides only while CLK is high. The master is therefore open while CLK is
+high and closed while it is low without a clock of its own, and it does not
+change at the CLK rise, when the slave closes. A rail that reaches D only
+after the first rail has set the master, or after CLK has fallen, changes
+nothing. The CLK input of the arbiter also makes the hold of D and D_N
+against the CLK fall short: the discharge of the input pair may come in
+either order once CLK is low.
+
+RESET_B acts in both latches. It forces MASTER_B high, so the slave, open
+while CLK is low, takes 0. It forces SLAVE_B high, so while CLK is high the
+hold inverter drives SLAVE low and BIT falls. A decision of the arbiter that
+is still present while CLK is high sets MASTER during a reset, and it is
+stored at the CLK fall if RESET_B rises before it (the recovery).
+
+Each launch rail is a footed domino stage as in SR2TEL_X1, with its dynamic
+node, a pMOS precharge on CLK, a keeper pMOS gated by the rail's output and
+an output inverter. The data branches take BIT and SLAVE_B, which are
+static gate outputs. A first version took SLAVE, the node that the hold
+inverter keeps, and SLAVE dipped when CLK rose and the data branch began to
+discharge, by more when the bit had just changed. The asserted rail then
+came 6 ps later at typ and 12 ps later at slow after a change of the bit
+than after a repeated bit, in a schematic trial run during the design (its
+deck was not kept). With the bit buffer the difference in the same trial
+was below 0.3 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 40
+
+   * - Devices
+     - Role
+     - W / L (um)
+     - Reason
+   * - MN1, MN3
+     - arbiter inputs on D, D_N
+     - 0.55 / 0.13
+     - the arbiter's decision sets the setup against the CLK fall, so its
+       three-device pull-down stacks are as wide as the nMOS row allows
+   * - MN2, MN4, MN5
+     - arbiter cross inputs, shared CLK footer
+     - 0.55 / 0.13
+     - as MN1; one footer serves both sides, since only one side conducts
+       once the decision is made. MN5 is drawn as two halves of 0.275 um,
+       one in each row, which lvs merges
+   * - MP1 to MP6
+     - arbiter pull-ups
+     - 0.30 / 0.13
+     - they only hold a side high, and the inputs D and D_N see 0.85 um of
+       gate each
+   * - MN6, MN7, MP7, MP8
+     - master NAND on ARB
+     - 0.40 / 0.13, 0.50 / 0.13
+     - MASTER rises through one pMOS when ARB falls, which is the second
+       step of a capture
+   * - MN8, MN9, MN10, MP9 to MP11
+     - master NAND on ARB_N, MASTER and RESET_B
+     - 0.55 / 0.13, 0.30 / 0.13
+     - three nMOS in series pull MASTER_B down in the third step of a
+       capture; at 0.30 um the latch was still balanced after the CLK fall
+       in a schematic trial with the rail 100 ps before it at typ
+   * - MN11, MP12
+     - clock inverter
+     - 0.30 / 0.13, 0.50 / 0.13
+     - drives the slave's pass gate and hold inverter only
+   * - MN12, MP13
+     - slave pass gate
+     - 0.30 / 0.13
+     - the master does not change while the pass gate opens or closes
+   * - MN13, MN14, MP14, MP15
+     - slave NAND
+     - 0.30 / 0.13
+     - drives BIT, the false launch rail's data branch and the hold
+       inverter
+   * - MN15, MN16, MP16, MP17
+     - slave hold inverter
+     - 0.15 / 0.13
+     - only keeps SLAVE through the high phase
+   * - MN17, MP18
+     - bit buffer
+     - 0.30 / 0.13, 0.50 / 0.13
+     - a static driver for the true rail's data branch
+   * - MN18 to MN31, MP19 to MP28
+     - launch stage and delay stage
+     - as SR2TEL_X1
+     - the two cells then make the same delta; see SR2TEL_X1
+
+The cell has 59 devices, 31 nMOS and 28 pMOS.
+
+Layout
+------
+
+The cell is 32 sites wide, 15.36 by 7.56 um (116.12 um2 in the sign-off
+figure TEL_DFFR.area_um2), 2.21 times sg13g2_dfrbp_1 (52.62 um2) against a
+budget of 2.5 times. From left to right it holds the arbiter, the master,
+the slave with the clock inverter and the bit buffer, and then the launch
+and delay stage of SR2TEL_X1, drawn by the same functions
+(``tel/cells/launch.py``). The true rail of the launch stage is in the lower
+row and the false rail in the upper row, mirrored about y = 3.78 um. The
+upper half of the arbiter is the lower half turned by 180 degrees about a
+point on y = 3.78 um, with D on the lower side and D_N on the upper, so the
+two sides of the arbiter are drawn alike. BIT reaches the true rail on the
+GatPoly bus of the lower row and SLAVE_B the false rail on that of the upper
+row.
+
+Four internal connections run on Metal2: ARB_FOOT between the two halves of
+the footer, CLK along the lower row to the launch stage, MASTER to the pass
+gate, and RESET_B from the master's pad to its pin strip. The LEF carries
+Metal2 and Via1 that belong to no pin as OBS. The Metal2 of CLK and RESET_B
+is part of those pins' ports, since RESET_B's Metal1 lies wholly under its
+own Metal2 and the router could otherwise not reach it. The Metal2 of CLK
+blocks about 9 um of one Metal2 track over the lower row.
+
+The extracted cell has 22.9 fF of wiring (TEL_DFFR.wiring_fF). ARB carries
+1.45 fF and ARB_N 1.61 fF: the halves of the arbiter are alike, but ARB
+reaches the master's gate on GatPoly and ARB_N by Metal1 and a pad. DYN
+carries 1.50 fF and DYN_N 1.38 fF, as in SR2TEL_X1.
+
+Capture and launch
+------------------
+
+The order bench (``benches/order.sp``, see the Order bench) stores each
+value in TEL order, with the asserted rail 100 ps after the CLK rise and the
+late rail 300 ps (typ) or 500 ps (slow) after it, and times the launch at
+the next CLK rise with 5 fF on each output and 50 ps edges. The figures
+below are from the full sign-off run (``signoff run signoff/tel.toml``) of
+2026-12-20 on the extracted cell. Delta is 103% to 105% of the plan's
+estimate of 300 ps at typ and 500 ps at slow, close to SR2TEL_X1's, since
+the two cells share their launch and delay stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to asserted rail, 1 stored (Q) / 0 stored (Q_N) (ps)
+     - 115.2 / 111.1
+     - 182.4 / 175.2
+   * - CLK to late rail, 1 stored (Q_N) / 0 stored (Q) (ps)
+     - 425.0 / 423.0
+     - 703.9 / 700.7
+   * - delta, 1 / 0 stored (ps)
+     - 309.9 / 311.9
+     - 521.5 / 525.5
+   * - charge from VDD per cycle, 1 / 0 stored (fC)
+     - 64.03 / 63.64
+     - 56.77 / 56.78
+   * - charge, greatest less least (fC)
+     - 0.40
+     - 0.01
+   * - wrong orders over both values, and with mismatch (30 samples, typ)
+     - 0
+     - 0
+
+The asserted rail is 4.0 ps (typ) and 7.2 ps (slow) slower with 1 stored.
+DYN carries 0.12 fF more wiring than DYN_N, but SR2TEL_X1 with the same
+difference shows only 1.4 and 2.9 ps, and the rest was not traced. Both
+data branches are driven by static gates, BIT and SLAVE_B, settled long
+before the CLK rise.
+
+Arbiter resolution
+------------------
+
+The separation bench (``benches/dffr_separation.sp``) searches the least
+time between the 50% crossings of D and D_N that still stores the first
+rail, for D first and for D_N first, by halving from 10% of the delta
+estimate six times, and reports the worse of the two. A smaller figure is a
+better arbiter. The block study reads the row's bound, 5% of the delta
+estimate (15 ps at typ, 25 ps at slow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Least separation that stores the first rail
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - D first (ps)
+     - 0.47
+     - 0.78
+   * - worse of D first and D_N first (ps)
+     - 1.87
+     - 2.34
+   * - worse, in % of the delta estimate
+     - 0.62
+     - 0.47
+   * - worse over 30 mismatch samples at typ, in % of 300 ps
+     - 1.72 (5.2 ps)
+     -
+
+The search resolves 0.47 ps at typ and 0.78 ps at slow, so the figures
+carry that much error upwards.
+
+Reset
+-----
+
+The capture bench (``benches/dffr.sp``) pulses RESET_B low for 200 ps
+after a 1 is stored, once while CLK is low and once while it is high, and
+holds it low through a high phase in which D rises first. The next launch
+is 0 in every case at both corners (row ``dffr_reset_wrong``). A decision
+of the arbiter that RESET_B leaves in place is still captured if RESET_B
+rises before the CLK fall less the recovery time of the Liberty.
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` that the faults check of signoff
+plants in a copy of the project. In the full sign-off run of 2026-12-20
+every one of them was caught by the check named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Fault
+     - Planted bug, and the check that catches it
+   * - ``rule_spacing_tel_dffr``
+     - M1.b lowered by one grid step in the rule table, which TEL_DFFR uses
+       at its minimum (``rule_spacing.patch``, shared with the other cells);
+       drc of TEL_DFFR
+   * - ``keeper_contact_tel_dffr``
+     - the poly contact of the true rail's keeper (MP20, gate on Q)
+       removed; lvs of TEL_DFFR
+   * - ``dffr_arbiter_swapped``
+     - D and D_N crossed at the arbiter's inputs (MN1 and MP1 take D_N,
+       MN3 and MP4 take D) in the CDL and the generator alike, with every
+       port list kept, so lvs passes and the cell stores the inverse of the
+       first rail; the order row ``order_wrong_tel_dffr``
+   * - ``dffr_arbiter_swapped_layout``
+     - the same crossing in the generator alone; lvs of TEL_DFFR
