@@ -72,7 +72,7 @@ and2-keeper: build/extracted/TEL_AND2.spice
 	@sed -n -E '/^(typ|slow|calibration)_/p' build/and2/keeper.txt
 
 # second simulation of one point of the order bench, against the values of the last signoff run
-order-check: build/extracted/TEL_AND2.spice build/extracted/SR2TEL_X1.spice
+order-check: build/extracted/TEL_AND2.spice build/extracted/SR2TEL_X1.spice build/extracted/TEL_DFFR.spice
 	$(call TIMED,$(PYTHON) -m tel.order_check,order-check)
 
 # S-box block: yosys and the dual-rail mapper
