@@ -344,6 +344,22 @@ are the full ramps of the pin and of CLK, and G is 0.15 ns):
      - c + 1 ps
      - c + late-rail delay + 0.4 ns
 
+Only the point at 0.02 ns on both indexes is searched over the full bracket,
+with its two ends and nine halving steps (11 runs). The other points follow
+in waves by their distance from it, and each starts from a narrow bracket
+around the figure that its finished neighbours predict. Three neighbours
+predict by a plane through them, and two on the same row or column span from
+the nearer one to the straight extension of the pair. Both give a bracket
+20 ps wider on either side. A single neighbour gives its own figure with a
+sixteenth of the full bracket on either side. The narrow bracket is halved
+until it is no wider than the full bracket over 512, which is the resolution
+of a full search, so a narrow search takes its two ends and four to seven
+steps. Both ends of a narrow bracket are run and judged first. Where the
+failing end passes or the passing end fails, the search goes back to the
+full bracket and its ends and nine steps. A pulse width that passes at its
+own edges (1.0 ns on CLK today) passes at the failing end of any narrow
+bracket too, so it goes back and is floored there.
+
 What is not characterised
 -------------------------
 

@@ -243,13 +243,13 @@ def _stand_in(run):
     return {"clock": 0.0, "Q": 1e-10, "Q_N": 1e-10 + gap, "fall": fall, "complete": {"Q": 1e-9, "Q_N": 1e-9}}
 
 
+def _behave(deck):
+    return {run.windows[0].key: _stand_in(run) for run in deck.runs}
+
+
 def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr):
     search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
-    deck = search_plan.ends()
-    search_plan.take_ends({run.windows[0].key: _stand_in(run) for run in deck.runs})
-    for number in range(10):
-        deck = search_plan.step(number)
-        search_plan.take_step({run.windows[0].key: _stand_in(run) for run in deck.runs})
+    register.drive(search_plan, _behave)
     tables = search_plan.tables()
     for (kind, pin), edge in [(("setup", "D"), SETUP), (("setup", "D_N"), SETUP), (("hold", "D"), HOLD),
                               (("hold", "D_N"), HOLD), (("recovery", "RESET_B"), RECOVERY),
@@ -378,3 +378,124 @@ def test_specify_refuses_a_pulse_width_of_two_rows(dffr):
     text = text.replace('values ("0.38, 0.42, 1.67");', 'values ("0.38, 0.42, 1.67", "0.38, 0.42, 1.67");')
     with pytest.raises(specify.LibertyError, match="not one row of 3"):
         specify.specify_lines(specify.parse(text, "case"), definition.load("TEL_DFFR"), "case")
+
+
+# narrow brackets from finished neighbours
+
+SLEW_AXIS = (0.02, 0.15, 1.0)
+
+
+def test_three_neighbours_predict_by_a_plane():
+    values = {(0, 0): 100e-12, (0, 1): 110e-12, (1, 0): 150e-12}
+    low, high, single = register.predict(values, SLEW_AXIS, 1, 1)
+    assert low == high == pytest.approx(160e-12) and not single
+
+
+@pytest.mark.parametrize("near, far", [(110e-12, 100e-12), (100e-12, 110e-12)])
+def test_two_neighbours_on_a_line_span_from_the_nearer_to_its_extension(near, far):
+    for values, i, j in [({(0, 0): far, (0, 1): near}, 0, 2), ({(0, 0): far, (1, 0): near}, 2, 0)]:
+        low, high, single = register.predict(values, SLEW_AXIS, i, j)
+        extended = near + (near - far) * 0.85 / 0.13
+        assert (low, high) == (pytest.approx(min(near, extended)), pytest.approx(max(near, extended)))
+        assert not single
+
+
+def test_one_neighbour_predicts_its_own_figure_and_none_predicts_nothing():
+    assert register.predict({(0, 0): 90e-12}, SLEW_AXIS, 0, 1) == (90e-12, 90e-12, True)
+    assert register.predict({(0, 0): 90e-12}, SLEW_AXIS, 1, 0) == (90e-12, 90e-12, True)
+    assert register.predict({}, SLEW_AXIS, 0, 0) is None
+    assert register.predict({(0, 0): 90e-12}, SLEW_AXIS, 1, 1) is None
+
+
+def test_a_narrow_bracket_keeps_the_resolution_of_the_full_one():
+    full = (0.0, 512e-12)
+    low, high, steps = register.narrowed(full, (100e-12, 100e-12, False), 9)
+    assert (low, high) == (pytest.approx(80e-12), pytest.approx(120e-12))
+    assert (high - low) / 2 ** steps <= 1e-12 < (high - low) / 2 ** (steps - 1)
+
+
+def test_a_narrow_bracket_stays_inside_the_full_one():
+    low, high, _ = register.narrowed((0.0, 512e-12), (5e-12, 5e-12, False), 9)
+    assert low == 0.0 and high == pytest.approx(25e-12)
+    low, high, _ = register.narrowed((0.0, 512e-12), (510e-12, 530e-12, False), 9)
+    assert low == pytest.approx(490e-12) and high == 512e-12
+
+
+def test_no_narrow_bracket_without_a_prediction_or_when_it_is_no_narrower():
+    assert register.narrowed((0.0, 512e-12), None, 9) is None
+    assert register.narrowed((0.0, 30e-12), (15e-12, 15e-12, False), 9) is None
+    assert register.narrowed((0.0, 512e-12), (-100e-12, -100e-12, False), 9) is None
+
+
+def test_a_single_neighbour_gets_a_sixteenth_of_the_full_bracket():
+    low, high, _ = register.narrowed((0.0, 1.6e-9), (0.8e-9, 0.8e-9, True), 9)
+    assert (low, high) == (pytest.approx(0.7e-9), pytest.approx(0.9e-9))
+
+
+def _second_wave(dffr):
+    search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=9)
+    search_plan.take_ends(_behave(search_plan.ends()))
+    for number in range(9):
+        if search_plan.finished():
+            break
+        search_plan.take_step(_behave(search_plan.step(number)))
+    deck = search_plan.ends()
+    return search_plan, deck
+
+
+def test_the_second_wave_starts_in_narrow_brackets(dffr):
+    search_plan, deck = _second_wave(dffr)
+    point = ("setup", "true", 0.15, 0.02)
+    assert point in search_plan.narrow
+    search = search_plan.searches[point]
+    low, high = search_plan.full(point)
+    assert search.high - search.low <= (high - low) / 8 + 1e-18 and search.steps < 9
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_a_narrow_bracket_whose_end_is_wrong_falls_back_to_the_full_one(dffr, end):
+    search_plan, deck = _second_wave(dffr)
+    point = ("setup", "true", 0.15, 0.02)
+    figures = _behave(deck)
+    wrong = _found("Q", "Q_N", 300e-12) if end == "low" else _found("Q_N", "Q", 300e-12)
+    figures[(end, *point)] = wrong
+    search_plan.take_ends(figures)
+    assert search_plan.widened == [point]
+    search = search_plan.searches[point]
+    assert (search.low, search.high, search.steps) == (*search_plan.full(point), 9)
+    full_deck = search_plan.fallback()
+    assert sorted(run.windows[0].key for run in full_deck.runs) == [("high", *point), ("low", *point)]
+    search_plan.take_fallback(_behave(full_deck))
+    assert search_plan.fallback() is None
+    for number in range(9):
+        if search_plan.finished():
+            break
+        search_plan.take_step(_behave(search_plan.step(number)))
+    assert search_plan.finished()
+    assert SETUP <= search.result("case") <= SETUP + (search_plan.full(point)[1] - search_plan.full(point)[0]) / 2 ** 9
+
+
+def test_a_narrow_bracket_whose_ends_are_right_is_kept(dffr):
+    search_plan, deck = _second_wave(dffr)
+    search_plan.take_ends(_behave(deck))
+    assert search_plan.widened == [] and search_plan.fallback() is None
+
+
+def test_a_full_bracket_after_a_fall_back_that_passes_at_its_failing_end_is_an_error(dffr):
+    search_plan, deck = _second_wave(dffr)
+    point = ("setup", "true", 0.15, 0.02)
+    figures = _behave(deck)
+    figures[("low", *point)] = _found("Q", "Q_N", 300e-12)
+    search_plan.take_ends(figures)
+    full = _behave(search_plan.fallback())
+    full[("low", *point)] = _found("Q", "Q_N", 300e-12)
+    with pytest.raises(CharacteriseError, match="failing end"):
+        search_plan.take_fallback(full)
+
+
+def test_a_missing_end_of_a_narrow_bracket_is_an_error(dffr):
+    search_plan, deck = _second_wave(dffr)
+    figures = _behave(deck)
+    del figures[("high", "setup", "true", 0.15, 0.02)]
+    with pytest.raises(CharacteriseError, match="no figure at an end"):
+        search_plan.take_ends(figures)

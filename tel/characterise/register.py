@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from . import constraints, decks
@@ -27,6 +28,12 @@ LAUNCH_SLEW = 0.05
 
 # the shortest high pulse is its two edges and this flat top, as in the kit's libraries
 FLOOR = 1e-12
+
+# A point next to finished ones is searched in a narrow bracket around the figure they predict,
+# this far to either side, and in the full bracket when a narrow end does not fail or pass as it
+# must. A point with a single finished neighbour on its line gets a sixteenth of its full bracket.
+WINDOW = 20e-12
+SINGLE_SHARE = 1 / 16
 
 
 def data_value(kind, role):
@@ -152,6 +159,46 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     return Run(number, {}, edges, LOAD * 1e-12, [window], stop, tuple(cell.inputs))
 
 
+def predict(values, slews, i, j):
+    """Where the figure at grid point (i, j) is expected from finished neighbours, or None.
+
+    values maps (i, j) to a figure and slews gives the index of both axes. A plane through three
+    neighbours gives one figure, two on the same row or column span from the nearer one to its
+    straight extension, and a single neighbour gives its own figure. Returns (low, high, single).
+    """
+    if all(key in values for key in ((i - 1, j), (i, j - 1), (i - 1, j - 1))):
+        centre = values[(i - 1, j)] + values[(i, j - 1)] - values[(i - 1, j - 1)]
+        return centre, centre, False
+    for index, near, far in ((i, (i - 1, j), (i - 2, j)), (j, (i, j - 1), (i, j - 2))):
+        if near not in values:
+            continue
+        if far not in values:
+            return values[near], values[near], True
+        step = (slews[index] - slews[index - 1]) / (slews[index - 1] - slews[index - 2])
+        extended = values[near] + (values[near] - values[far]) * step
+        return min(values[near], extended), max(values[near], extended), False
+    return None
+
+
+def narrowed(full, expected, steps):
+    """A narrow bracket inside the full one around an expected figure, and the steps that keep its resolution.
+
+    The steps are as many as bring the narrow bracket down to the full bracket's width over
+    2 ** steps. Returns None where the narrow bracket would not be narrower than the full one.
+    """
+    low, high = full
+    if expected is None:
+        return None
+    centre_low, centre_high, single = expected
+    reach = max(WINDOW, SINGLE_SHARE * (high - low)) if single else WINDOW
+    narrow_low, narrow_high = max(low, centre_low - reach), min(high, centre_high + reach)
+    if narrow_high - narrow_low >= high - low or narrow_low >= narrow_high:
+        return None
+    resolution = (high - low) / 2 ** steps
+    count = max(1, math.ceil(math.log2((narrow_high - narrow_low) / resolution) - 1e-9))
+    return narrow_low, narrow_high, count
+
+
 def nominal_run(cell, value, ramp, number):
     """A settled capture of value, with no late rail, and the launch that times both rails."""
     point = ("nominal", "true" if value else "false", PULSE_DATA_SLEW, LAUNCH_SLEW)
@@ -170,6 +217,11 @@ class Plan:
         self.timings = {}
         self.searches = {}
         self.offsets = {}
+        self.found = {}
+        self.wave = -1
+        self.current = []
+        self.narrow = set()
+        self.widened = []
 
     def pin(self, role):
         register = self.cell.register
@@ -212,15 +264,89 @@ class Plan:
         return [capture_run(self.cell, point, offset, self.timing(point), self.ramp, first + number, (label, *point))
                 for number, (point, offset) in enumerate(offsets.items())]
 
-    def ends(self):
+    def grid(self, point):
+        kind, _, data_slew, clock_slew = point
+        return (0 if data_slew is None else self.slews.index(data_slew)), self.slews.index(clock_slew)
+
+    def waves(self):
+        """Points in the order that lets each one start from its finished neighbours."""
+        waves = {}
         for point in self.points():
-            kind, _, data_slew, clock_slew = point
-            data_ramp = self.ramp(PULSE_DATA_SLEW if data_slew is None else data_slew)
-            low, high = bracket(kind, data_ramp, self.ramp(clock_slew), self.late(clock_slew))
-            self.searches[point] = constraints.Search(low, high, self.steps)
-        runs = self._runs({point: search.low for point, search in self.searches.items()}, "low")
-        runs += self._runs({point: search.high for point, search in self.searches.items()}, "high", len(runs))
-        return Deck(self.cell, self.corner, "register_ends", runs, options=constraints.OPTIONS)
+            waves.setdefault(sum(self.grid(point)), []).append(point)
+        return [waves[number] for number in sorted(waves)]
+
+    def full(self, point):
+        kind, _, data_slew, clock_slew = point
+        data_ramp = self.ramp(PULSE_DATA_SLEW if data_slew is None else data_slew)
+        return bracket(kind, data_ramp, self.ramp(clock_slew), self.late(clock_slew))
+
+    def expected(self, point):
+        kind, role, _, _ = point
+        values = {self.grid(other): figure for other, figure in self.found.items() if other[:2] == (kind, role)}
+        return predict(values, self.slews, *self.grid(point))
+
+    def ends(self):
+        """The ends deck of the next wave: narrow brackets where neighbours have finished, else full ones."""
+        self.wave += 1
+        self.current = self.waves()[self.wave]
+        self.narrow = set()
+        for point in self.current:
+            low, high = self.full(point)
+            narrow = narrowed((low, high), self.expected(point), self.steps)
+            if narrow is None:
+                self.searches[point] = constraints.Search(low, high, self.steps)
+            else:
+                self.searches[point] = constraints.Search(*narrow)
+                self.narrow.add(point)
+        return self._ends_deck(self.current, f"register_wave_{self.wave}_ends")
+
+    def _ends_deck(self, points, name):
+        runs = self._runs({point: self.searches[point].low for point in points}, "low")
+        runs += self._runs({point: self.searches[point].high for point in points}, "high", len(runs))
+        return Deck(self.cell, self.corner, name, runs, options=constraints.OPTIONS)
+
+    def take_ends(self, figures):
+        """Checks the ends of the wave; a narrow bracket whose end is wrong goes back to the full one."""
+        self.widened = []
+        for point in self.current:
+            low_passes, high_passes, high_margin = self._ends_of(point, figures)
+            if point in self.narrow:
+                if low_passes or not high_passes:
+                    self.searches[point] = constraints.Search(*self.full(point), self.steps)
+                    self.widened.append(point)
+                    continue
+                self.searches[point].check_ends(low_passes, high_passes, high_margin, self.where(point))
+                continue
+            self._check_full(point, low_passes, high_passes, high_margin)
+
+    def fallback(self):
+        """The ends deck of the full brackets that replaced narrow ones, or None."""
+        if not self.widened:
+            return None
+        return self._ends_deck(self.widened, f"register_wave_{self.wave}_full_ends")
+
+    def take_fallback(self, figures):
+        for point in self.widened:
+            self._check_full(point, *self._ends_of(point, figures))
+        self.widened = []
+
+    def _ends_of(self, point, figures):
+        if ("low", *point) not in figures or ("high", *point) not in figures:
+            raise CharacteriseError(f"{self.where(point)}: no figure at an end of the bracket")
+        low_passes, _ = self.judge(point, figures[("low", *point)])
+        high_passes, high_margin = self.judge(point, figures[("high", *point)])
+        return low_passes, high_passes, high_margin
+
+    def _check_full(self, point, low_passes, high_passes, high_margin):
+        search = self.searches[point]
+        if point[0] == "pulse" and low_passes:
+            # the pulse cannot be shorter than its own edges, so that is its width
+            search.floor(high_passes, high_margin, self.where(point))
+            return
+        search.check_ends(low_passes, high_passes, high_margin, self.where(point))
+
+    def finished(self):
+        return all(self.searches[point].finished for point in self.current)
 
     def judge(self, point, found):
         kind, role, _, clock_slew = point
@@ -231,22 +357,11 @@ class Plan:
             passed = passed and all(moment is not None for moment in found["complete"].values())
         return passed, margin
 
-    def take_ends(self, figures):
-        for point, search in list(self.searches.items()):
-            if ("low", *point) not in figures or ("high", *point) not in figures:
-                raise CharacteriseError(f"{self.where(point)}: no figure at an end of the bracket")
-            low_passes, _ = self.judge(point, figures[("low", *point)])
-            high_passes, high_margin = self.judge(point, figures[("high", *point)])
-            if point[0] == "pulse" and low_passes:
-                # the pulse cannot be shorter than its own edges, so that is its width
-                search.floor(high_passes, high_margin, self.where(point))
-                continue
-            search.check_ends(low_passes, high_passes, high_margin, self.where(point))
-
     def step(self, number):
-        self.offsets = {point: search.middle() for point, search in self.searches.items() if not search.finished}
-        return Deck(self.cell, self.corner, f"register_step_{number:02d}", self._runs(self.offsets, "step"),
-                    options=constraints.OPTIONS)
+        self.offsets = {point: self.searches[point].middle() for point in self.current
+                        if not self.searches[point].finished}
+        return Deck(self.cell, self.corner, f"register_wave_{self.wave}_step_{number:02d}",
+                    self._runs(self.offsets, "step"), options=constraints.OPTIONS)
 
     def take_step(self, figures):
         for point, offset in self.offsets.items():
@@ -255,6 +370,9 @@ class Plan:
                 raise CharacteriseError(f"{self.where(point)}: no figure of this step")
             passed, found = self.judge(point, figures[key])
             self.searches[point].record(offset, passed, found)
+        for point in self.current:
+            if self.searches[point].finished:
+                self.found[point] = self.searches[point].result(self.where(point))
 
     def where(self, point):
         kind, role, data_slew, clock_slew = point
@@ -291,9 +409,23 @@ def search(cell, corner, kit, folder, slews, ramp, thresholds, steps=constraints
         return decks.evaluate(deck, thresholds)
 
     plan.take_nominal(execute(plan.nominal()))
-    plan.take_ends(execute(plan.ends()))
-    for number in range(steps):
-        if all(search.finished for search in plan.searches.values()):
-            break
-        plan.take_step(execute(plan.step(number)))
+    drive(plan, execute)
     return plan.tables(), plan.slews, seconds
+
+
+def drive(plan, execute):
+    """Every wave of the plan in turn: its ends, the full ends of any that fell back, and its steps."""
+    for _ in plan.waves():
+        plan.take_ends(execute(plan.ends()))
+        deck = plan.fallback()
+        if deck is not None:
+            plan.take_fallback(execute(deck))
+        for point in plan.current:
+            if plan.searches[point].finished:
+                plan.found[point] = plan.searches[point].result(plan.where(point))
+        for number in range(plan.steps):
+            if plan.finished():
+                break
+            plan.take_step(execute(plan.step(number)))
+        if not plan.finished():
+            raise CharacteriseError(f"{plan.cell.name} {plan.corner.name}: wave {plan.wave} did not finish")
