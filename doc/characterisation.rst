@@ -360,6 +360,13 @@ full bracket and its ends and nine steps. A pulse width that passes at its
 own edges (1.0 ns on CLK today) passes at the failing end of any narrow
 bracket too, so it goes back and is floored there.
 
+On 2026-12-20 the searches of TEL_DFFR ran 436 runs at typ and 461 at slow,
+against 629 with a full bracket at every point, and simulated 29% fewer time
+points. The points at 0.02 ns on both indexes came out unchanged, and the
+others moved by at most 4.9 ps, inside the resolution of either search. All
+four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
+ngspice, with other ngspice jobs running on the machine.
+
 What is not characterised
 -------------------------
 
