@@ -210,6 +210,66 @@ difference shows only 1.4 and 2.9 ps, and the rest was not traced. Both
 data branches are driven by static gates, BIT and SLAVE_B, settled long
 before the CLK rise.
 
+Liberty
+-------
+
+The characteriser (``python -m tel.characterise``, see the Characterisation)
+times CLK to Q with 0 stored and CLK to Q_N with 1 stored, so both rails
+carry the late-rail delay: the order at a CLK rise is set by the bit stored
+in the cycle before, which no ``when`` can name. The asserted-rail delays
+are those of the order bench above. D and D_N have a setup and a hold
+against the CLK fall, RESET_B a recovery and a removal against it, and CLK
+a minimum high pulse width, the shortest high phase at which a rail that
+arrives with the cell's own asserted delay after the CLK rise is stored and
+both output rails complete. The figures below are read from the committed
+Liberty (``make characterise``, 2026-12-20), constraints at 0.02 ns on both
+pins and delays at 0.05 ns and 5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q / Q_N, rise (late rail) (ps)
+     - 429.7 / 431.7
+     - 708.8 / 712.0
+   * - CLK to Q / Q_N, fall (ps)
+     - 95.4 / 92.5
+     - 142.6 / 137.7
+   * - setup of D / D_N against the CLK fall (ps)
+     - 95.2 / 108.7
+     - 158.1 / 180.5
+   * - hold of D / D_N against the CLK fall (ps)
+     - -182.0 / -162.6
+     - -298.8 / -267.4
+   * - recovery / removal of RESET_B against the CLK fall (ps)
+     - -72.9 / 75.2
+     - -118.5 / 120.8
+   * - minimum high pulse of CLK (ps)
+     - 461.7
+     - 763.4
+   * - capacitance of D, D_N, CLK, RESET_B (fF)
+     - 1.53, 1.54, 14.6, 2.65
+     - 1.49, 1.50, 14.1, 2.56
+
+The hold is negative because CLK low resets the arbiter before a falling
+rail can turn it. The setup of D_N is 13 ps longer than that of D at typ
+(22 ps at slow). A decision for 0 raises MASTER_B through a 0.30 um pMOS,
+where a decision for 1 raises MASTER through a 0.50 um one; the two were
+not simulated apart.
+The arcs check of signoff does not simulate the setup and hold of D and
+D_N ("no allowed input sequence shows them", since the settled outputs
+equal CLK), so the capture bench stands in. It runs with the high phase at
+the minimum pulse width and the asserted rail at the setup before the CLK
+fall (interpolated at the bench's 30 ps transitions: 99.5 and 112.7 ps at
+typ, 161.9 and 184.1 ps at slow). Both bits are stored with the full delta
+at the next launch (rows ``dffr_setup_1`` and ``dffr_setup_0``, 99.99% to
+100.09% of the nominal delta at both corners), and 30% short of the setup
+the old bit is launched instead (``dffr_setup_1_short``,
+``dffr_setup_0_short``).
+
 Arbiter resolution
 ------------------
 

@@ -110,6 +110,10 @@ of the output (`tel.specify.kit_cycle_charge`).
 | sg13g2_and2_1 | A to X, B to X, fall | 80.0, 86.1 | | |
 | SR2TEL_X1 | CLK to asserted rail (Y when D, Y_N when !D), rise | 119.7, 118.3 | 185.4, 182.8 | 53.0 (D = 1), 52.5 (D = 0) |
 | SR2TEL_X1 | CLK to late rail (Y_N when D, Y when !D), rise | 425.3, 423.5 | 700.9, 697.9 | |
+| TEL_DFFR | CLK to Q, CLK to Q_N, rise (the late rail, which the Liberty gives both) | 429.7, 431.7 | 708.8, 712.0 | 64.03 (1 stored), 63.64 (0 stored) |
+| TEL_DFFR | CLK to Q, CLK to Q_N, fall | 95.4, 92.5 | 142.6, 137.7 | |
+| TEL_DFFR | CLK to asserted rail (Q when 1 is stored, Q_N when 0), rise, order bench | 115.2, 111.1 | 182.4, 175.2 | |
+| sg13g2_dfrbp_1 | CLK to Q, rise / fall | 215.6 / 196.7 | | 61.48 |
 
 SR2TEL_X1's delta, the late rail less the asserted one, is 307.3 ps at typ
 and 516.6 ps at slow for D = 1 in the order bench (306.9 and 516.6 ps for
@@ -117,6 +121,22 @@ D = 0), within 95 to 115% of the first estimate of 300 and 500 ps. Its
 Liberty gives D a setup of -41.4 ps (rising) and -39.9 ps (falling) and a
 hold of 257.1 and 230.1 ps at typ, at 0.02 ns on D and CLK, so D may change
 just after the CLK rise and must then stay for most of delta.
+
+TEL_DFFR's delta is 309.9 ps (1 stored) and 311.9 ps (0 stored) at typ and
+521.5 and 525.5 ps at slow in the order bench, 103 to 105% of the estimate.
+Its asserted-rail delays come from the order bench, which times the launch
+after a capture, at 50 ps edges and 5 fF, and are not in the Liberty (see
+`doc/tel_dffr.rst`). The Liberty gives D and D_N a setup against the CLK
+fall of 95.2 and 108.7 ps at typ (158.1 and 180.5 ps at slow), a hold of
+-182.0 and -162.6 ps (-298.8 and -267.4 ps), RESET_B a recovery of -72.9 ps
+and a removal of 75.2 ps (-118.5 and 120.8 ps), all at 0.02 ns on both
+pins, and CLK a minimum high pulse of 461.7 ps (763.4 ps) at 0.02 ns. The
+arbiter stores the first rail from a separation of 1.87 ps at typ and
+2.34 ps at slow (D_N first, the wider direction), and at most 5.2 ps over
+30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
+its clock-to-output delay and its charge for one rise and one fall of Q;
+a TEL_DFFR draws its charge in every cycle, whatever it stores, and loads
+CLK with 14.6 fF against the kit flip-flop's 2.8 fF.
 
 The rails testbench of TEL_AND2 above drives 50 ps full-swing edges, which
 are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
