@@ -301,7 +301,10 @@ estimate (15 ps at typ, 25 ps at slow).
      -
 
 The search resolves 0.47 ps at typ and 0.78 ps at slow, so the figures
-carry that much error upwards.
+carry that much error upwards. A second simulation written apart
+(``make order-check``, a grid of 21 cells in 0.25 ps steps) found 1.75 ps
+with D_N first at typ, and agreed on delta (309.65 against 309.86 ps) and
+charge (64.36 against 64.03 fC) with 1 stored.
 
 Reset
 -----
