@@ -377,7 +377,18 @@ against 629 with a full bracket at every point, and simulated 29% fewer time
 points. The points at 0.02 ns on both indexes came out unchanged, and the
 others moved by at most 4.9 ps, inside the resolution of either search. All
 four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
-ngspice, with other ngspice jobs running on the machine.
+ngspice, with other ngspice jobs running on the machine. The committed
+libraries come from a run on six workers on the same day (688 s, TEL_DFFR
+1698 s of ngspice), so the characterisation line of 15 minutes on two
+workers is not met; signoff/pending lists it.
+
+In the full sign-off run against these libraries (``signoff run
+signoff/tel.toml``, 2026-12-20) the liberty, arcs and logic checks pass for
+all four cells at both corners, TEL_DFFR's leakage states among them. The
+arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
+pulse width, since the settled outputs equal CLK whatever is stored. The
+capture bench applies the setups and the pulse width instead (see the
+Order bench).
 
 What is not characterised
 -------------------------
