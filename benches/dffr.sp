@@ -1,15 +1,19 @@
-* TEL_DFFR capture at its stated setup and least high phase, and reset
+* TEL_DFFR capture at its stated setup and least high phase, and reset with its recovery and removal
 
 * The deck can tell the corner only by its supply, so 1.2 V takes the typical values and anything
-* lower the slow ones. The high phase is the Liberty's min pulse width of CLK and the setups are
-* its setup of D and D_N against the CLK fall, each at the 30 ps transition of the edges below, and
-* a test holds them to the committed Liberty. As in Liberty, a setup is the time by which the 50%
-* crossing of the asserted rail leads that of the CLK fall. Short is the setup less 30% of it.
+* lower the slow ones. The high phase is the Liberty's min pulse width of CLK, the setups are its
+* setup of D and D_N against the CLK fall, and recovery and removal are those of RESET_B rising
+* against the CLK fall, each at the 30 ps transition of the edges below, and a test holds them to
+* the committed Liberty. As in Liberty, a setup or recovery is the time by which the 50% crossing
+* of the input leads that of the CLK fall, and a removal the time by which it follows it. Short is
+* the value less 30% of its size.
 .param typical = {vdd > 1.14 ? 1 : 0}
 .param delta = {typical ? 300p : 500p}
-.param high = {typical ? 465.494p : 766.929p}
-.param setup_1 = {typical ? 99.459p : 161.862p}
-.param setup_0 = {typical ? 112.662p : 184.126p}
+.param high = {typical ? 465.452p : 766.954p}
+.param setup_1 = {typical ? 99.570p : 161.907p}
+.param setup_0 = {typical ? 112.773p : 184.080p}
+.param recovery = {typical ? -75.010p : -119.544p}
+.param removal = {typical ? 77.481p : 122.015p}
 .param short = 0.3
 
 .param edge = 50p
@@ -48,10 +52,12 @@ vp_n p_n 0 pwl(0 0 {first_clock + min(rise_p_n_1, last)} 0 {first_clock + min(ri
 + {second_clock + fall} {level_p_n_2} {second_clock + fall + edge} 0)
 .ends capture_pair
 
-* RESET_B is low from start to stop after the first CLK rise starts; start equal to stop keeps it high
-.subckt capture_case clk supply params: first=1 second=1 at=0 start=0 stop=0
+* RESET_B is low from start to stop after the first CLK rise starts, start equal to stop keeps it
+* high, and held starts it low
+.subckt capture_case clk supply params: first=1 second=1 at=0 start=0 stop=0 held=0
+.param before = {held ? 0 : vdd}
 xpair d d_n capture_pair first={first} second={second} at={at}
-vreset_b reset_b 0 pwl(0 {vdd} {first_clock + start} {vdd} {first_clock + start + edge} {start < stop ? 0 : vdd}
+vreset_b reset_b 0 pwl(0 {before} {first_clock + start} {before} {first_clock + start + edge} {start < stop ? 0 : vdd}
 + {first_clock + max(stop, start + 2 * edge)} {start < stop ? 0 : vdd} {first_clock + max(stop, start + 2 * edge) + edge} {vdd})
 xcell d d_n clk reset_b q q_n supply 0 TEL_DFFR
 cq q 0 {load}
@@ -75,6 +81,13 @@ xreset_low clk supply capture_case first=1 second=2 start={low_middle - reset_wi
 xreset_high clk supply capture_case first=1 second=2 start={period + (high - reset_width) / 2} stop={period + (high + reset_width) / 2}
 xreset_held clk supply capture_case first=1 second=1 at={arrival} start={low_middle} stop={period + low_middle}
 
+* recovery over a 0 held by RESET_B from the start, and removal of a reset that fell before the 1
+.param second_fall = {period + high}
+xrecovery clk supply capture_case first=0 second=1 at={arrival} held=1 stop={second_fall - recovery}
+xrecovery_short clk supply capture_case first=0 second=1 at={arrival} held=1 stop={second_fall - (recovery - short * abs(recovery))}
+xremoval clk supply capture_case first=1 second=1 at={arrival} start={low_middle} stop={second_fall + removal}
+xremoval_short clk supply capture_case first=1 second=1 at={arrival} start={low_middle} stop={second_fall + removal - short * abs(removal)}
+
 .control
 set num_threads=1
 set separator = _
@@ -83,6 +96,7 @@ set second = launch_2
 set third = launch_3
 set true_rail = d
 set false_rail = d_n
+set reset_rail = reset_b
 
 tran 1p 5.4n 0 10p
 
@@ -92,17 +106,20 @@ meas tran clock_fall_2 when v(clk)=$&vmid fall=2
 meas tran clock_rise_3 when v(clk)=$&vmid rise=3
 
 * launches at the second and third CLK rise, and the rails of the tested capture
-foreach case steady_1 steady_0 setup_1 setup_0 setup_1_short setup_0_short reset_none reset_low reset_high reset_held
+foreach case steady_1 steady_0 setup_1 setup_0 setup_1_short setup_0_short reset_none reset_low reset_high reset_held recovery recovery_short removal removal_short
   foreach rail q q_n
     meas tran $case$separator$rail$separator$second when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_rise_2
     meas tran $case$separator$rail$separator$third when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_rise_3
   end
 end
-foreach case setup_1 setup_1_short
+foreach case setup_1 setup_1_short recovery recovery_short removal removal_short
   meas tran $case$separator$true_rail when v(x$case$dot$true_rail)=$&vmid rise=1 td=$&clock_rise_2
 end
 foreach case setup_0 setup_0_short
   meas tran $case$separator$false_rail when v(x$case$dot$false_rail)=$&vmid rise=1 td=$&clock_rise_2
+end
+foreach case recovery recovery_short removal removal_short
+  meas tran $case$separator$reset_rail when v(x$case$dot$reset_rail)=$&vmid rise=1 td=$&clock_rise_2
 end
 .endc
 

@@ -849,12 +849,11 @@ the asserted rail crosses more than 0.5 ps off its stated setup.
      - dffr.reset_wrong
      - max 0
 
-The stated high phase and setups are provisional until TEL_DFFR's Liberty
-is committed: 600 ps and 100 ps at typ, 900 ps and 150 ps at slow. They will
-be the Liberty's min pulse width of CLK and its setup_falling of D and D_N
-(rise constraint), interpolated at the deck's 0.03 ns transitions, and a
-test (``tel.dffr.liberty_capture``) holds the deck's values to the committed
-libraries. That test fails until the Liberty holds TEL_DFFR.
+The stated high phase, setups, recovery and removal are the Liberty's min
+pulse width of CLK, setup_falling of D and D_N, and recovery_falling and
+removal_falling of RESET_B (rise constraints), interpolated at the deck's
+0.03 ns transitions. A test (``tel.dffr.liberty_capture``) holds the deck's
+values to the committed libraries.
 
 Reset is judged in three cases, each after a stored 1, with RESET_B low for
 200 ps in the middle of the low phase, for 200 ps in the middle of the next
@@ -864,6 +863,45 @@ counts as wrong if any launch after RESET_B falls is not 0: the next launch
 for a pulse in the low phase, the launch after the high phase for a pulse
 in it, and both for the held reset. A control case without reset must
 launch its 1 at both rises, or the run is void.
+
+Recovery and removal are applied with D rising first 100 ps after the CLK
+rise, which must lead the CLK fall by at least the setup of D and 100 ps.
+In the recovery case RESET_B is low from the start of the run and rises by
+the stated recovery before the CLK fall (a negative recovery puts the rise
+after the fall), and the 1 must then be launched with at least 80% of delta.
+In the removal case a stored 1 is reset in the middle of the preceding low
+phase, RESET_B rises by the stated removal after the CLK fall, and the launch
+must be 0. 30% short moves the rise of RESET_B by 30% of the value's size
+towards the other check's side, and the other outcome (or rails within 10%
+of delta) is then expected. The post script stops the run if RESET_B crosses
+more than 0.5 ps off its stated time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 42 24
+
+   * - Row
+     - Figure
+     - Limit
+   * - dffr_recovery
+     - dffr.recovery_margin_pct
+     - min 80
+   * - dffr_recovery_short
+     - dffr.recovery_short_kept
+     - max 0
+   * - dffr_removal_wrong
+     - dffr.removal_wrong
+     - max 0
+   * - dffr_removal_short
+     - dffr.removal_short_kept
+     - max 0
+
+On the extracted cell the reset still wins with RESET_B rising at the
+Liberty's recovery (75.0 ps after the CLK fall at typ, 119.5 ps at slow),
+so dffr_recovery misses at both corners with a margin of -101%. RESET_B
+rising 30% short of the removal (54.2 ps and 85.4 ps after the fall) lets
+the 1 be captured, so the cell decides between the two, earlier than the
+recovery in the Liberty states.
 
 Separation
 ----------

@@ -10,12 +10,14 @@ CELL = "TEL_DFFR"
 RAILS = order.FLIP_FLOPS[CELL]
 INPUTS = {1: "D", 0: "D_N"}
 
-# Least high phase of CLK and setup of the asserted rail against the CLK fall, in seconds, as the
-# capture deck applies them. They are provisional until TEL_DFFR's Liberty is committed, and a test
-# then holds them to the Liberty's at the deck's 30 ps transitions.
+# Least high phase of CLK, setup of the asserted rail and recovery and removal of RESET_B, each
+# against the CLK fall, in seconds, as the capture deck applies them. A test holds them to the
+# Liberty's at the deck's 30 ps transitions.
 STATED = {
-    "typ_1p20V_25C": {"high": 465.494e-12, "setup_1": 99.459e-12, "setup_0": 112.662e-12},
-    "slow_1p08V_125C": {"high": 766.929e-12, "setup_1": 161.862e-12, "setup_0": 184.126e-12},
+    "typ_1p20V_25C": {"high": 465.452e-12, "setup_1": 99.570e-12, "setup_0": 112.773e-12,
+                      "recovery": -75.010e-12, "removal": 77.481e-12},
+    "slow_1p08V_125C": {"high": 766.954e-12, "setup_1": 161.907e-12, "setup_0": 184.080e-12,
+                        "recovery": -119.544e-12, "removal": 122.015e-12},
 }
 SHORT_FRACTION = order.SHORT_FRACTION
 MARGIN_SHARE = order.MARGIN_SHARE
@@ -26,6 +28,10 @@ RESET_CONTROL = "reset_none"
 # a separation try stores the right bit when its launch keeps this share of the delta estimate
 STORED_SHARE = 0.5
 SEPARATION_CASES = {"d_first": 1, "d_n_first": 0}
+# RESET_B checks against the CLK fall, and the bit each stores at the stated value
+RESET_CONSTRAINTS = {"recovery": 1, "removal": 0}
+# D leads the CLK fall in the RESET_B cases by at least its setup and this much
+DATA_LEAD = 100e-12
 
 
 def launch_margin(measures, case, bit, launch):
@@ -35,17 +41,23 @@ def launch_margin(measures, case, bit, launch):
     return measure(measures, case, f"{late}_launch_{launch}") - measure(measures, case, f"{asserted}_launch_{launch}")
 
 
+def steady_deltas(measures):
+    """Delta of each bit stored in every cycle, the measure of every capture margin."""
+    deltas = {}
+    for bit in (1, 0):
+        deltas[bit] = launch_margin(measures, f"steady_{bit}", bit, 3)
+        if deltas[bit] <= 0:
+            raise OrderError(f"with {bit} stored in every cycle the rails cross in the wrong order; no capture can be judged against it")
+    return deltas
+
+
 def capture_figures(measures, stated):
     """Margins at the stated setup and 30% short of it, at the stated high phase."""
     rise = clock(measures, "clock_rise_2")
     fall = clock(measures, "clock_fall_2")
     if abs(fall - rise - stated["high"]) > order.TIMING_TOLERANCE:
         raise OrderError(f"CLK is high for {(fall - rise) * 1e12:.1f} ps, not the stated {stated['high'] * 1e12:.1f} ps")
-    deltas = {}
-    for bit in (1, 0):
-        deltas[bit] = launch_margin(measures, f"steady_{bit}", bit, 3)
-        if deltas[bit] <= 0:
-            raise OrderError(f"with {bit} stored in every cycle the rails cross in the wrong order; no capture can be judged against it")
+    deltas = steady_deltas(measures)
 
     printed = {"high_ps": (fall - rise) * 1e12, "delta_1_ps": deltas[1] * 1e12, "delta_0_ps": deltas[0] * 1e12}
     for bit in (1, 0):
@@ -79,6 +91,38 @@ def reset_figures(measures):
         printed[f"{case}_margin_ps"] = order.least((launch, margin) for launch, margin in zip(launches, margins))[1] * 1e12
         wrong += any(margin <= 0 for margin in margins)
     printed["reset_wrong"] = wrong
+    return printed
+
+
+def reset_timing_figures(measures, stated):
+    """Margins with RESET_B rising at its stated recovery and removal, and counts of the captures
+    that go the way of the other check 30% short of each."""
+    fall = clock(measures, "clock_fall_2")
+    deltas = steady_deltas(measures)
+    printed = {}
+    for name, bit in RESET_CONSTRAINTS.items():
+        value = stated[name]
+        for short in (False, True):
+            case = f"{name}_short" if short else name
+            expected = value - SHORT_FRACTION * abs(value) if short else value
+            rise = measure(measures, case, "reset_b")
+            applied = fall - rise if name == "recovery" else rise - fall
+            if abs(applied - expected) > order.TIMING_TOLERANCE:
+                side = "before" if name == "recovery" else "after"
+                raise OrderError(
+                    f"case {case}: RESET_B rises {applied * 1e12:.1f} ps {side} the CLK fall, not the stated {expected * 1e12:.1f} ps"
+                )
+            lead = fall - measure(measures, case, "d")
+            if lead < stated["setup_1"] + DATA_LEAD:
+                raise OrderError(f"case {case}: D leads the CLK fall by {lead * 1e12:.1f} ps, less than its setup and {DATA_LEAD * 1e12:.0f} ps")
+            share = launch_margin(measures, case, bit, 3) / deltas[bit]
+            printed[f"{case}_applied_ps"] = applied * 1e12
+            printed[f"{case}_margin_pct"] = 100 * share
+            if short:
+                # short of either check must store the other bit or leave the rails together
+                printed[f"{case}_kept"] = int(share >= TOGETHER_SHARE)
+            elif bit == 0:
+                printed[f"{case}_wrong"] = int(share <= 0)
     return printed
 
 
@@ -163,9 +207,11 @@ def interpolate_line(table, transition, where):
     return values[position] + share * (values[position + 1] - values[position])
 
 
-def liberty_capture(library, data_ramp, clock_ramp, source):
-    """Least high phase of CLK and setup of D and D_N rising against the CLK fall, in seconds,
-    at the transitions of straight ramps lasting data_ramp and clock_ramp."""
+def liberty_capture(library, data_ramp, clock_ramp, source, reset_ramp=None):
+    """Least high phase of CLK, setup of D and D_N rising and recovery and removal of RESET_B rising,
+    all against the CLK fall, in seconds, at the transitions of straight ramps lasting data_ramp,
+    clock_ramp and reset_ramp (data_ramp unless given)."""
+    reset_ramp = data_ramp if reset_ramp is None else reset_ramp
     try:
         where = f"{source}: {CELL} min_pulse_width of CLK"
         table = _one_table(_pin_timings(library, "CLK", source), "min_pulse_width", "rise_constraint", where)
@@ -180,6 +226,12 @@ def liberty_capture(library, data_ramp, clock_ramp, source):
             table = _one_table(_pin_timings(library, pin, source), "setup_falling", "rise_constraint", where)
             order._constraint_axes(library, table, where)
             found[f"setup_{bit}"] = specify.interpolate(table, data, clock_fall, where) * 1e-9
+        reset = order.ramp_transition(library, reset_ramp, "rise", source)
+        for name in RESET_CONSTRAINTS:
+            where = f"{source}: {CELL} {name}_falling of RESET_B, rise_constraint"
+            table = _one_table(_pin_timings(library, "RESET_B", source), f"{name}_falling", "rise_constraint", where)
+            order._constraint_axes(library, table, where)
+            found[name] = specify.interpolate(table, reset, clock_fall, where) * 1e-9
     except specify.LibertyError as error:
         raise OrderError(str(error)) from None
     return found
@@ -204,6 +256,7 @@ def main(argv=None):
         else:
             printed = capture_figures(measures, STATED[corner])
             printed.update(reset_figures(measures))
+            printed.update(reset_timing_figures(measures, STATED[corner]))
     except OrderError as error:
         print(f"dffr {arguments.bench}: {error}", file=sys.stderr)
         return 1

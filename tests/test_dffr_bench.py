@@ -29,7 +29,8 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
     margins = margins or {}
     bits = {"steady_1": (1, 1), "steady_0": (0, 0), "setup_1": (1, 1), "setup_0": (0, 0),
             "setup_1_short": (0, 1), "setup_0_short": (1, 0), "reset_none": (1, 1),
-            "reset_low": (0, 0), "reset_high": (1, 0), "reset_held": (0, 0)}
+            "reset_low": (0, 0), "reset_high": (1, 0), "reset_held": (0, 0),
+            "recovery": (0, 1), "recovery_short": (0, 0), "removal": (0, 0), "removal_short": (0, 1)}
     fall = RISE + (STATED["high"] if high is None else high)
     lines = [f"clock_rise_2 = {RISE:.6e}", f"clock_fall_2 = {fall:.6e}", f"clock_rise_3 = {LAUNCH[3]:.6e}"]
     for case, launched in bits.items():
@@ -43,6 +44,11 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
         rail = dffr.INPUTS[bit].lower()
         lines.append(f"setup_{bit}_{rail} = {fall - setup:.6e}")
         lines.append(f"setup_{bit}_short_{rail} = {fall - setup * (1 - dffr.SHORT_FRACTION):.6e}")
+    for name, sign in (("recovery", -1), ("removal", 1)):
+        value = STATED[name]
+        for case, applied in ((name, value), (f"{name}_short", value - dffr.SHORT_FRACTION * abs(value))):
+            lines.append(f"{case}_reset_b = {fall + sign * applied:.6e}")
+            lines.append(f"{case}_d = {RISE + 125e-12:.6e}")
     lines = [line for line in lines if line.split()[0] not in drop]
     for name, text in replace:
         lines = [text if line.split()[0] == name else line for line in lines]
@@ -55,6 +61,10 @@ def capture(text):
 
 def reset(text):
     return dffr.reset_figures(order.read_measures(text))
+
+
+def reset_timing(text):
+    return dffr.reset_timing_figures(order.read_measures(text), STATED)
 
 
 # capture
@@ -155,6 +165,85 @@ def test_control_that_loses_its_one_voids_the_run():
 def test_missing_reset_measure_voids_the_run():
     with pytest.raises(order.OrderError, match="no crossing of Q_N_LAUNCH_2 measured in case reset_held"):
         reset(capture_log(drop=["reset_held_q_n_launch_2"]))
+
+
+# recovery and removal
+
+def test_recovery_and_removal_at_the_stated_values():
+    printed = reset_timing(capture_log({("recovery", 3): 0.8 * STEADY[1], ("removal", 3): 0.5 * STEADY[0]}))
+    assert printed["recovery_margin_pct"] == pytest.approx(80)
+    assert printed["recovery_applied_ps"] == pytest.approx(STATED["recovery"] * 1e12, abs=0.01)
+    assert printed["recovery_short_applied_ps"] == pytest.approx(STATED["recovery"] * 1.3e12, abs=0.01)
+    assert printed["removal_margin_pct"] == pytest.approx(50)
+    assert printed["removal_short_applied_ps"] == pytest.approx(STATED["removal"] * 0.7e12, abs=0.01)
+    assert printed["recovery_short_kept"] == printed["removal_wrong"] == printed["removal_short_kept"] == 0
+
+
+@pytest.mark.parametrize("percent, passes", [(79.9, False), (80.1, True)])
+def test_recovery_margin_just_past_the_row_bound(percent, passes):
+    printed = reset_timing(capture_log({("recovery", 3): percent / 100 * STEADY[1]}))
+    rows = tomllib.loads((ROOT / "signoff" / "tel.toml").read_text())["spec"]
+    bound = next(row["min"] for row in rows if row["name"] == "dffr_recovery")
+    assert (printed["recovery_margin_pct"] >= bound) is passes
+
+
+@pytest.mark.parametrize("margin, wrong", [(0.1e-12, 0), (0.0, 1), (-0.1e-12, 1)])
+def test_removal_launch_not_zero_is_counted(margin, wrong):
+    assert reset_timing(capture_log({("removal", 3): margin}))["removal_wrong"] == wrong
+
+
+@pytest.mark.parametrize("share, kept", [(0.101, 1), (0.099, 0), (-1.0, 0)])
+def test_short_reset_checks_kept_from_a_tenth_of_delta(share, kept):
+    printed = reset_timing(capture_log({("recovery_short", 3): -share * STEADY[0], ("removal_short", 3): -share * STEADY[1]}))
+    assert printed["recovery_short_kept"] == kept
+    assert printed["removal_short_kept"] == kept
+
+
+def test_recovery_judges_the_launch_after_the_capture_only():
+    # launch 2 still carries the reset's 0, which recovery does not judge
+    assert reset_timing(capture_log({("recovery", 2): 304e-12}))["recovery_margin_pct"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("case, shift, fails", [("recovery", 0.4e-12, False), ("recovery", 0.6e-12, True), ("recovery", -0.6e-12, True),
+                                                ("removal_short", 0.6e-12, True), ("removal_short", -0.4e-12, False)])
+def test_reset_b_off_the_stated_value(case, shift, fails):
+    name = case.split("_")[0]
+    sign = -1 if name == "recovery" else 1
+    value = STATED[name] * (1 - dffr.SHORT_FRACTION if case.endswith("short") else 1)
+    fall = RISE + STATED["high"]
+    text = capture_log(replace=[(f"{case}_reset_b", f"{case}_reset_b = {fall + sign * value + shift:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match=f"case {case}: RESET_B rises .* the CLK fall, not the stated {value * 1e12:.1f} ps"):
+            reset_timing(text)
+    else:
+        reset_timing(text)
+
+
+@pytest.mark.parametrize("lead, fails", [(STATED["setup_1"] + 100.5e-12, False), (STATED["setup_1"] + 99.5e-12, True)])
+def test_d_too_close_to_the_fall_fails(lead, fails):
+    fall = RISE + STATED["high"]
+    text = capture_log(replace=[("removal_d", f"removal_d = {fall - lead:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match="case removal: D leads the CLK fall by .* less than its setup and 100 ps"):
+            reset_timing(text)
+    else:
+        reset_timing(text)
+
+
+@pytest.mark.parametrize(
+    "drop, message",
+    [("recovery_short_reset_b", "no crossing of RESET_B measured in case recovery_short"),
+     ("removal_q_n_launch_3", "no crossing of Q_N_LAUNCH_3 measured in case removal"),
+     ("steady_0_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case steady_0")],
+)
+def test_missing_reset_timing_measure_voids_the_run(drop, message):
+    with pytest.raises(order.OrderError, match=message):
+        reset_timing(capture_log(drop=[drop]))
+
+
+def test_garbled_reset_timing_value_fails():
+    with pytest.raises(order.OrderError, match="cannot read a number"):
+        reset_timing(capture_log(replace=[("removal_reset_b", "removal_reset_b = 2.87e-O9")]))
 
 
 # separation
@@ -287,7 +376,9 @@ def test_main_prints_both_benches(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text(capture_log())
     assert dffr.main(["--log", str(log), "--corner", CORNER]) == 0
-    assert "reset_wrong = 0" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "reset_wrong = 0" in out
+    assert "removal_wrong = 0" in out
     log.write_text(separation_log({"d_first": 1e-12, "d_n_first": 3e-12}))
     assert dffr.main(["--bench", "separation", "--log", str(log), "--corner", CORNER]) == 0
     out = capsys.readouterr().out
@@ -326,6 +417,21 @@ def test_capture_deck_on_a_behavioural_cell(tmp_path):
     # the behavioural arbiter and master settle within picoseconds, so 30% short still stores
     assert printed["setup_1_short_kept"] == printed["setup_0_short_kept"] == 1
     assert printed["reset_wrong"] == 0
+    printed = dffr.reset_timing_figures(measures, STATED)
+    assert printed["recovery_margin_pct"] == pytest.approx(100, abs=0.5)
+    assert printed["removal_margin_pct"] == pytest.approx(100, abs=0.5)
+    assert printed["recovery_short_kept"] == printed["removal_wrong"] == printed["removal_short_kept"] == 0
+
+
+@pytest.mark.parametrize("hold, caught", [("0p", ("recovery_margin_pct", "removal_short_kept")), ("130p", ("recovery_short_kept", "removal_wrong"))])
+def test_capture_deck_catches_an_arbiter_that_decides_off_the_reset_window(tmp_path, hold, caught):
+    cells = CELLS.read_text()
+    moved = cells.replace("td=76p", f"td={hold}")
+    assert moved != cells
+    printed = dffr.reset_timing_figures(_run(tmp_path, CAPTURE_DECK, moved), STATED)
+    bad = {"recovery_margin_pct": printed["recovery_margin_pct"] < 80, "recovery_short_kept": printed["recovery_short_kept"] == 1,
+           "removal_wrong": printed["removal_wrong"] == 1, "removal_short_kept": printed["removal_short_kept"] == 1}
+    assert sorted(name for name, failed in bad.items() if failed) == sorted(caught)
 
 
 def test_capture_deck_catches_a_reset_that_spares_the_master(tmp_path):
@@ -358,19 +464,22 @@ def test_deck_applies_the_stated_values():
             assert float(found.group(2 - typical)) * 1e-12 == pytest.approx(value)
 
 
-def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transition", "related_pin_transition"), setup_d_n=True):
+def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transition", "related_pin_transition"), setup_d_n=True, removal=True):
     header = ('  time_unit : "1ns";\n  slew_derate_from_library : 1;\n'
               + "".join(f"  slew_{end}_threshold_pct_{edge} : {value};\n" for edge in ("rise", "fall") for end, value in (("lower", 20), ("upper", 80))))
     table = ('rise_constraint (constraint_3x3) {\n index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n'
              ' values ("0.08, 0.09, 0.1", "0.1, 0.11, 0.12", "0.2, 0.21, 0.22");\n}\n')
     setup = lambda pin: f'pin ({pin}) {{\n timing () {{\n related_pin : "CLK";\n timing_type : setup_falling;\n{table} }}\n}}\n'
+    reset_table = lambda sign: table.replace('"0.08, 0.09, 0.1", "0.1, 0.11, 0.12", "0.2, 0.21, 0.22"', f'"{sign}0.07, {sign}0.13, {sign}0.4", "{sign}0.04, {sign}0.1, {sign}0.37", "{sign}0.01, {sign}0.07, {sign}0.33"')
+    reset_timing = lambda kind, sign: f' timing () {{\n related_pin : "CLK";\n timing_type : {kind}_falling;\n{reset_table(sign)} }}\n'
+    reset_pin = f'pin (RESET_B) {{\n{reset_timing("recovery", "-")}{reset_timing("removal", "") if removal else ""}}}\n'
     text = (f"library (case) {{\n{header}"
             f"  lu_table_template (constraint_3x3) {{\n variable_1 : {setup_axes[0]};\n variable_2 : {setup_axes[1]};\n"
             f'    index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n }}\n'
             '  lu_table_template (mpw_3) {\n variable_1 : constrained_pin_transition;\n index_1 ("0.02, 0.15, 1");\n }\n'
             f'  cell (TEL_DFFR) {{\n pin (CLK) {{\n timing () {{\n related_pin : "CLK";\n timing_type : min_pulse_width;\n'
             f'    rise_constraint (mpw_3) {{\n index_1 ("0.02, 0.15, 1");\n values ("{mpw}");\n }}\n }}\n }}\n'
-            f'{setup("D")}{setup("D_N") if setup_d_n else ""}  }}\n}}\n')
+            f'{setup("D")}{setup("D_N") if setup_d_n else ""}{reset_pin}  }}\n}}\n')
     return specify.parse(text, "case")
 
 
@@ -380,12 +489,16 @@ def test_liberty_capture_between_table_points():
     # 0.03 ns on D and on the CLK fall, 1/13 of the way from 0.02 to 0.15 on each axis
     assert found["setup_1"] == pytest.approx((0.08 + 0.03 / 13) * 1e-9)
     assert found["setup_0"] == pytest.approx(found["setup_1"])
+    # RESET_B 1/13 up index_1 adds 0.03/13, the CLK fall 1/13 along index_2 takes off 0.06/13
+    assert found["recovery"] == pytest.approx(-(0.07 + 0.03 / 13) * 1e-9)
+    assert found["removal"] == pytest.approx(-found["recovery"])
 
 
 def test_liberty_capture_on_a_table_point():
     found = dffr.liberty_capture(dffr_library(), 250e-12, 250e-12, "case")
     assert found["high"] == pytest.approx(0.52e-9)
     assert found["setup_0"] == pytest.approx(0.11e-9)
+    assert found["recovery"] == pytest.approx(-0.1e-9)
 
 
 @pytest.mark.parametrize(
@@ -394,6 +507,7 @@ def test_liberty_capture_on_a_table_point():
         (dict(mpw="0.5, 0.52"), "2 values for 3 index points"),
         (dict(mpw="0.5, 0.5x2, 0.6"), "not a number"),
         (dict(setup_d_n=False), "TEL_DFFR has no pin D_N"),
+        (dict(removal=False), "0 removal_falling rise_constraint tables against CLK"),
         (dict(setup_axes=("related_pin_transition", "constrained_pin_transition")), "indexes"),
     ],
 )

@@ -35,10 +35,15 @@ cy_n Y_N VSS 10f
 
 * TEL_DFFR with its arbiter, master and reset as smooth gates behind 1 ps RC stages, a slave that
 * follows the master while CLK is low, and its delay stage as a 300 ps line, so delta is exactly
-* 300 ps and the arbiter resolves a separation of a few picoseconds.
+* 300 ps and the arbiter resolves a separation of a few picoseconds. The arbiter's clock stays high
+* for 76 ps after the CLK fall, which puts the point where RESET_B rising decides the capture between
+* the typical Liberty's recovery and removal at the capture deck's edges.
 .subckt TEL_DFFR D D_N CLK RESET_B Q Q_N VDD VSS
-barb arb_drive VSS v = v(VDD) * (1 - min(max(2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1))
-barb_n arb_n_drive VSS v = v(VDD) * (1 - min(max(2 * v(D_N) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1))
+tarbiter CLK VSS clk_late VSS z0=50 td=76p
+rarbiter clk_late VSS 50
+barbiter_clock arbiter_clock VSS v = max(min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1), min(max(2 * v(clk_late) / v(VDD) - 0.5, 0), 1))
+barb arb_drive VSS v = v(VDD) * (1 - min(max(2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * v(arbiter_clock))
+barb_n arb_n_drive VSS v = v(VDD) * (1 - min(max(2 * v(D_N) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * v(arbiter_clock))
 rarb arb_drive arb 1k
 rarb_n arb_n_drive arb_n 1k
 carb arb VSS 1f
