@@ -387,8 +387,9 @@ signoff/tel.toml``, 2026-12-20) the liberty, arcs and logic checks pass for
 all four cells at both corners, TEL_DFFR's leakage states among them. The
 arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
 pulse width, since the settled outputs equal CLK whatever is stored. The
-capture bench applies the setups and the pulse width instead (see the
-Order bench).
+capture bench applies the setups, the pulse width, the recovery and the
+removal instead (see the Order bench). At the recovery it finds the reset
+winning at both corners, a listed miss (``tel:spec:dffr_recovery``).
 
 What is not characterised
 -------------------------

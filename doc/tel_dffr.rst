@@ -270,6 +270,17 @@ at the next launch (rows ``dffr_setup_1`` and ``dffr_setup_0``, 99.99% to
 the old bit is launched instead (``dffr_setup_1_short``,
 ``dffr_setup_0_short``).
 
+The same bench releases RESET_B at the Liberty's recovery and removal. At
+the removal (75.2 ps after the CLK fall at typ at 0.02 ns) the reset wins,
+and 30% short of it the 1 is stored, as they should. At the recovery, read
+at the bench's transitions as 75.0 ps after the CLK fall at typ and
+119.5 ps at slow, the reset still wins at both corners, where the 1 should
+be stored (row ``dffr_recovery``, a listed miss). The cell decides between
+54 and 75 ps after the CLK fall at typ, so the recovery table is
+optimistic by up to about 20 ps. Its search finds the passing end at
+0.02 ns on both pins, and the bench reads it between the 0.02 and 0.15 ns
+points of the index, as SR2TEL_X1's setup bench found for its setup.
+
 Arbiter resolution
 ------------------
 
