@@ -150,12 +150,12 @@ def register_decks(cell, corner, loads):
 
 
 def pins_deck(cell, corner, slews, loads):
-    """Leakage in every input state, and the charge that each input takes on its edges."""
+    """Leakage in every input state, which a register takes from register_decks instead, and
+    the charge that each input takes on its edges."""
     runs = []
     stop = START + CLOCK_RAMP + LEAKAGE_HOLD
-    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
-        if cell.register:
-            break
+    states = [] if cell.register else itertools.product((0, 1), repeat=len(cell.inputs))
+    for values in states:
         state = dict(zip(cell.inputs, values))
         base = {name: value for name, value in state.items() if name != cell.clock}
         edges = [Edge(cell.clock, "rise", START, CLOCK_RAMP)] if state[cell.clock] else []
