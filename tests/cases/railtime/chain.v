@@ -1,0 +1,63 @@
+module chain (clk,
+    e,
+    k,
+    s,
+    s_n);
+ input clk;
+ input [5:0] e;
+ input [5:0] k;
+ output [0:0] s;
+ output [0:0] s_n;
+
+ wire reset_off;
+ wire clknet_0;
+ wire \core/and_0_y ;
+ wire \core/and_0_y_n ;
+ wire [5:0] e_held;
+ wire [5:0] e_pair;
+ wire [5:0] e_pair_n;
+ wire [5:0] k_held;
+ wire [5:0] k_pair;
+ wire [5:0] k_pair_n;
+ wire [0:0] s_pair;
+ wire [0:0] s_pair_n;
+
+ sg13g2_buf_16 clkbuf_0 (.A(clk),
+    .X(clknet_0));
+ SR2TEL_X1 convert_e_0 (.D(e_held[0]),
+    .CLK(clknet_0),
+    .Y(e_pair[0]),
+    .Y_N(e_pair_n[0]));
+ SR2TEL_X1 convert_k_0 (.D(k_held[0]),
+    .CLK(clknet_0),
+    .Y(k_pair[0]),
+    .Y_N(k_pair_n[0]));
+ TEL_AND2 \core/and_0  (.A(e_pair[0]),
+    .A_N(e_pair_n[0]),
+    .B(k_pair[0]),
+    .B_N(k_pair_n[0]),
+    .CLK(clknet_0),
+    .Y(\core/and_0_y ),
+    .Y_N(\core/and_0_y_n ));
+ TEL_INV \core/inv_0  (.A(\core/and_0_y ),
+    .A_N(\core/and_0_y_n ),
+    .CLK(clknet_0),
+    .Y(s_pair_n[0]),
+    .Y_N(s_pair[0]));
+ TEL_DFFR flop_s_0 (.D(s_pair[0]),
+    .D_N(s_pair_n[0]),
+    .CLK(clknet_0),
+    .RESET_B(reset_off),
+    .Q(s[0]),
+    .Q_N(s_n[0]));
+ sg13g2_dllrq_1 latch_e_0 (.D(e[0]),
+    .GATE_N(clknet_0),
+    .RESET_B(reset_off),
+    .Q(e_held[0]));
+ sg13g2_dllrq_1 latch_k_0 (.D(k[0]),
+    .GATE_N(clknet_0),
+    .RESET_B(reset_off),
+    .Q(k_held[0]));
+ sg13g2_fill_1 FILLER_0_0 ();
+ sg13g2_tiehi tie_reset (.L_HI(reset_off));
+endmodule
