@@ -83,7 +83,7 @@ def test_spef_totals_in_femtofarads_through_the_name_map():
     assert totals["e_pair[0]"] == pytest.approx(4.0)
     assert totals["core/and_0_y"] == pytest.approx(10.0)
     assert totals["e_held[0]"] == pytest.approx(1.0)
-    assert len(totals) == 17
+    assert len(totals) == 19
 
 
 def test_spef_unit_is_read_not_assumed(tmp_path):
@@ -252,3 +252,346 @@ def test_missing_liberty_fails(tmp_path):
 def test_garbled_liberty_fails(tmp_path, old, new, message):
     with pytest.raises(BlockError, match=message):
         block.read_liberty_pins(edited(tmp_path, LIBERTY, old, new))
+
+
+# the pass, on hand tables
+
+import json
+
+import numpy as np
+
+from tel.railtime import __main__ as cli
+from tel.railtime import propagate
+from tel.railtime.propagate import PassError
+
+DIRECT = CASES / "direct.v"
+DIRECT_CLOCK = CASES / "direct_clock.csv"
+TYP = "typ_1p20V_25C"
+
+
+class HandTableError(Exception):
+    pass
+
+
+class HandTables:
+    """Stand-in for the rail delay tables. Delay is a base per arc, 2 ps per fF of load and half the input
+    slew; a two-input arc adds a share of the signed gap (clipped at 100 ps), so a gap of the wrong sign
+    shows. Output slew is 10 ps, 1 ps per fF and a quarter of the input slew. Dyadic shares keep ties exact."""
+
+    BASE = {
+        "SR2TEL_X1.Y.asserted": 100, "SR2TEL_X1.Y.late": 400, "SR2TEL_X1.Y_N.asserted": 120, "SR2TEL_X1.Y_N.late": 450,
+        "TEL_AND2.Y": 60, "TEL_AND2.Y_N": 40, "TEL_INV.Y": 50, "TEL_INV.Y_N": 70,
+        "TEL_AND2.Y.clock": 20, "TEL_AND2.Y_N.clock": 20, "TEL_INV.Y.clock": 20, "TEL_INV.Y_N.clock": 20,
+    }
+
+    def __init__(self, offsets=None, gap_shares=None, corner=TYP):
+        self.offsets = offsets or {}
+        self.gap_shares = {"TEL_AND2.Y": 0.125, "TEL_AND2.Y_N": 0.0625, **(gap_shares or {})}
+        self.corner = corner
+
+    def _check(self, arc, gap, slew, load):
+        if arc not in self.BASE:
+            raise HandTableError(f"no arc {arc}")
+        if (arc in self.gap_shares) != (gap is not None):
+            raise HandTableError(f"arc {arc} looked up with gap {gap}")
+        slew = np.asarray(slew, dtype=float)
+        if np.any(slew < 5) or np.any(slew > 500) or not 0.5 <= load <= 100:
+            raise HandTableError(f"arc {arc}: slew or load {load} outside the grid")
+        return slew
+
+    def delay(self, arc, gap_ps=None, slew_ps=None, load_ff=None):
+        slew = self._check(arc, gap_ps, slew_ps, load_ff)
+        value = self.BASE[arc] + self.offsets.get(arc, 0) + 2 * load_ff + 0.5 * slew
+        if gap_ps is not None:
+            value = value + self.gap_shares[arc] * np.clip(gap_ps, -100, 100)
+        return value
+
+    def slew(self, arc, gap_ps=None, slew_ps=None, load_ff=None):
+        slew = self._check(arc, gap_ps, slew_ps, load_ff)
+        return 10 + load_ff + 0.25 * slew
+
+
+def chain_function(e, k):
+    return {"s": e & k & 1}
+
+
+def direct_function(e, k):
+    return {"s": (e & 1) | (k & 1) << 1}
+
+
+def make_block(netlist=NETLIST, spef=SPEF, clock=CLOCK_CSV, sdc=SDC, corner=TYP, high_ns=None):
+    clock_of_sdc = block.read_sdc_clock(sdc)
+    if high_ns is not None:
+        clock_of_sdc = block.Clock(clock_of_sdc.period_ns, high_ns)
+    return propagate.Block(block.read_netlist(netlist), block.read_spef(spef), block.read_clock(clock, corner),
+                           block.read_liberty_pins(LIBERTY), clock_of_sdc)
+
+
+def chain(tables=None, separation_pct=5.0, **keywords):
+    return propagate.evaluate(make_block(**keywords), tables or HandTables(), TYP, chain_function, separation_pct)
+
+
+def direct(tables=None, separation_pct=5.0, **keywords):
+    keywords = {"netlist": DIRECT, "clock": DIRECT_CLOCK, **keywords}
+    return propagate.evaluate(make_block(**keywords), tables or HandTables(), TYP, direct_function, separation_pct)
+
+
+def row_of(result, instance):
+    rows = [row for row in result.rows if row[1].instance == instance]
+    assert len(rows) == 1
+    return rows[0][0], rows[0][2]
+
+
+def test_chain_rails_match_a_hand_calculation():
+    # e = k = 1 (vector 65), CLK rises at 100, 110, 120 and 130 ps with 40 ps slew
+    # loads (fF): e_pair 4 + 3, e_pair_n 6 + 1, k_pair 2 + 2, k_pair_n 3 + 4, and_0_y 10 + 1, and_0_y_n 8 + 2,
+    # s_pair 1 + 2, s_pair_n 2 + 3
+    # convert_e_0: Y 100 + 100 + 14 + 20 = 234 (slew 27), Y_N 100 + 450 + 14 + 20 = 584 (slew 27)
+    # convert_k_0: Y 110 + 100 + 8 + 20 = 238 (slew 24), Y_N 110 + 450 + 14 + 20 = 594 (slew 27)
+    # and_0 Y: later input B, gap 4: 238 + 60 + 22 + 12 + 0.5 = 332.5 (slew 10 + 11 + 6 = 27)
+    # and_0 Y_N: earlier input A_N, gap 10: 584 + 40 + 20 + 13.5 + 0.625 = 658.125 (slew 26.75)
+    # inv_0 Y (s_pair_n) from A_N: 658.125 + 50 + 10 + 13.375 = 731.5
+    # inv_0 Y_N (s_pair) from A: 332.5 + 70 + 6 + 13.5 = 422
+    result = chain()
+    expected = {"e_pair[0]": (234, 27, True), "e_pair_n[0]": (584, 27, False), "k_pair[0]": (238, 24, True),
+                "k_pair_n[0]": (594, 27, False), "core/and_0_y": (332.5, 27, True),
+                "core/and_0_y_n": (658.125, 26.75, False), "s_pair_n[0]": (731.5, 21.6875, False),
+                "s_pair[0]": (422, 19.75, True)}
+    for net, (time, slew, asserted) in expected.items():
+        rail = result.rails[net]
+        assert (rail.time[65], rail.slew[65], bool(rail.asserted[65])) == pytest.approx((time, slew, asserted), abs=1e-9), net
+    flop = result.details["dffr_inputs"][0]
+    assert flop["instance"] == "flop_s_0"
+
+
+def test_chain_figures_at_the_hand_values():
+    result = chain()
+    figures = result.figures
+    # and_0 is least at e = 0, k = 1: Y 534 + 60 + 22 + 13.5 - 12.5 = 617, Y_N 254 + 40 + 20 + 13.5 + 6.25 = 333.75
+    assert row_of(result, "core/and_0") == pytest.approx((283.25, 64))
+    # convert_k_0 with k = 0: Y 110 + 400 + 8 + 20 = 538 less Y_N 110 + 120 + 14 + 20 = 264
+    assert figures["least_internal_delta_ps"] == pytest.approx(274)
+    assert figures["nominal_delta_ps"] == pytest.approx(274)
+    assert figures["skew_ps"] == pytest.approx(40)
+    assert figures["insertion_ps"] == pytest.approx(140)
+    separation = 0.05 * 300
+    margin = figures["least_dffr_delta_ps"] - separation - 40
+    assert figures["dffr_separation_margin_ps"] == pytest.approx(margin)
+    assert figures["dffr_separation_margin_pct"] == pytest.approx(margin / 3)
+    assert figures["loss_ps"] == pytest.approx(274 - figures["least_dffr_delta_ps"])
+    assert figures["loss_pct_of_allowed"] == pytest.approx(100 * figures["loss_ps"] / (274 - 40 - separation))
+    assert figures["block_wrong_orders"] == 0 and figures["internal_wrong_orders"] == 0
+    # the late rail at the flop's D_N with e = k = 1 (731.5) is its latest; CLK falls at 1250 + 130 there
+    assert result.details["completion"]["late"]["slack_ps"] <= 1380 - 731.5
+
+
+def test_worst_flop_input_paths_run_through_the_inputs_that_set_each_time():
+    worst = chain().details["worst_dffr"]
+    assert worst["instance"] == "flop_s_0"
+    assert worst["asserted_path"][-1] == "core/inv_0" and worst["late_path"][-1] == "core/inv_0"
+    assert worst["asserted_path"][0].startswith("convert_") and worst["late_path"][0].startswith("convert_")
+    assert [step["instance"] for step in worst["asserted_path_deltas"]] == worst["asserted_path"]
+    assert worst["asserted_path_deltas"][-1]["delta_ps"] == pytest.approx(worst["delta_ps"])
+
+
+def test_later_and_earlier_input_in_both_orders(tmp_path):
+    # convert_e_0 ahead of convert_k_0, then behind it; e = k = 1
+    ahead = chain()
+    assert ahead.rails["core/and_0_y"].time[65] == pytest.approx(332.5)
+    assert propagate.path(ahead.rails, "s_pair[0]", 65) == ["convert_k_0", "core/and_0", "core/inv_0"]
+    assert propagate.path(ahead.rails, "s_pair_n[0]", 65) == ["convert_e_0", "core/and_0", "core/inv_0"]
+
+    swapped = tmp_path / "swapped.csv"
+    text = CLOCK_CSV.read_text()
+    text = text.replace("typ_1p20V_25C,convert_e_0,SR2TEL_X1,0.100", "typ_1p20V_25C,convert_e_0,SR2TEL_X1,0.110")
+    text = text.replace("typ_1p20V_25C,convert_k_0,SR2TEL_X1,0.110", "typ_1p20V_25C,convert_k_0,SR2TEL_X1,0.100")
+    swapped.write_text(text)
+    behind = chain(clock=swapped)
+    # Y: later input A at 244, gap 228 - 244: 244 + 60 + 22 + 13.5 - 2 = 337.5
+    # Y_N: earlier input B_N at 584, gap 584 - 594: 584 + 40 + 20 + 13.5 - 0.625 = 656.875
+    assert behind.rails["core/and_0_y"].time[65] == pytest.approx(337.5)
+    assert behind.rails["core/and_0_y_n"].time[65] == pytest.approx(656.875)
+    assert propagate.path(behind.rails, "s_pair[0]", 65) == ["convert_e_0", "core/and_0", "core/inv_0"]
+    assert propagate.path(behind.rails, "s_pair_n[0]", 65) == ["convert_k_0", "core/and_0", "core/inv_0"]
+
+
+def test_gap_sign_decides_the_least_delta_of_a_gate():
+    # with the gap share of Y positive, e = 0, k = 1 (vector 64) is least; negative, e = 1, k = 0 (vector 1):
+    # Y 538 + 94 - 12.5 = 619.5 less Y_N 264 + 40 + 20 + 13.5 - 6.25 = 331.25
+    assert row_of(chain(), "core/and_0") == pytest.approx((283.25, 64))
+    assert row_of(chain(HandTables(gap_shares={"TEL_AND2.Y": -0.125})), "core/and_0") == pytest.approx((288.25, 1))
+
+
+def test_output_waits_for_its_own_clock():
+    # the CLK arc of inv_0's Y_N made slow: 130 + 520 + 6 + 20 = 676, with the CLK arc's slew
+    result = chain(HandTables(offsets={"TEL_INV.Y_N.clock": 500}))
+    rail = result.rails["s_pair[0]"]
+    assert rail.time[65] == pytest.approx(676)
+    assert rail.slew[65] == pytest.approx(10 + 3 + 10)
+    assert propagate.path(result.rails, "s_pair[0]", 65) == ["core/inv_0"]
+
+
+def test_worst_flop_and_late_spread_in_both_orders(tmp_path):
+    # flop_s_0 on e: with e = 0 D at 100 + 400 + 14 + 20 = 534, D_N at 100 + 120 + 22 + 20 = 262, delta 272;
+    # flop_s_1 on k: 528 less 252, 276. The late rails spread by 592 - 534 = 58 and 582 - 528 = 54 ps
+    result = direct()
+    assert result.figures["least_dffr_delta_ps"] == pytest.approx(272)
+    assert result.details["worst_dffr"]["instance"] == "flop_s_0"
+    assert result.details["worst_dffr"]["vector"] == 0
+    assert result.figures["late_spread_ps"] == pytest.approx(58)
+    assert result.details["late_spread"]["instance"] == "flop_s_0"
+    # a larger k_pair_n: D_N 100 + 120 + 20 + 20 = 260, delta 268, and 590 - 528 = 62 of spread
+    heavier = edited(tmp_path, SPEF, "*D_NET *6 0.003", "*D_NET *6 0.007")
+    result = direct(spef=heavier)
+    assert result.figures["least_dffr_delta_ps"] == pytest.approx(268)
+    assert result.details["worst_dffr"]["instance"] == "flop_s_1"
+    assert result.figures["late_spread_ps"] == pytest.approx(62)
+    assert result.details["late_spread"]["instance"] == "flop_s_1"
+    assert [row["instance"] for row in result.details["dffr_inputs"]] == ["flop_s_0", "flop_s_1"]
+
+
+def test_inputs_of_the_nominal_and_internal_figures():
+    result = direct()
+    # inv_0 with e = 0: Y 262 + 50 + 8 + 15.5 = 335.5, Y_N 534 + 70 + 10 + 13.5 = 627.5
+    assert result.figures["least_internal_delta_ps"] == pytest.approx(292)
+    assert result.figures["nominal_delta_ps"] == pytest.approx(272)
+    assert result.figures["skew_ps"] == 0
+
+
+@pytest.mark.parametrize("offset, wrong", [(310.5, 1024), (309.5, 1024), (308.5, 0)])
+def test_wrong_order_at_a_flop_by_one_ps_a_tie_and_one_ps_right(offset, wrong):
+    # the flop's asserted D (422 ps with e = k = 1) is made late by offset against D_N at 731.5
+    result = chain(HandTables(offsets={"TEL_INV.Y_N": offset}))
+    assert result.figures["block_wrong_orders"] == wrong
+    assert result.figures["least_dffr_delta_ps"] == pytest.approx(309.5 - offset)
+    assert result.figures["internal_wrong_orders"] == 0
+
+
+@pytest.mark.parametrize("offset, wrong", [(284.25, 1024), (283.25, 1024), (282.25, 0)])
+def test_wrong_order_inside_by_one_ps_a_tie_and_one_ps_right(offset, wrong):
+    # and_0's least delta of 283.25 (e0 = 0, k0 = 1, where Y_N is asserted) shrinks by offset
+    result = chain(HandTables(offsets={"TEL_AND2.Y_N": offset}))
+    assert result.figures["internal_wrong_orders"] == wrong
+    assert row_of(result, "core/and_0") == pytest.approx((283.25 - offset, 64))
+    assert result.figures["block_wrong_orders"] == 0
+
+
+@pytest.mark.parametrize("step", [-0.25, 0.25])
+def test_separation_margin_just_either_side_of_zero(step):
+    # the flop's delta with e = k = 1 cut to 209.5, and the stated separation set so that the margin is step
+    tables = HandTables(offsets={"TEL_INV.Y_N": 100})
+    assert chain(tables).figures["least_dffr_delta_ps"] == pytest.approx(209.5)
+    percent = 100 * (209.5 - 40 - step) / 300
+    figures = chain(tables, separation_pct=percent).figures
+    assert figures["dffr_separation_margin_ps"] == pytest.approx(step)
+    assert figures["dffr_separation_margin_pct"] == pytest.approx(100 * step / 300)
+    assert figures["loss_pct_of_allowed"] == pytest.approx(100 * (274 - 209.5) / (274 - 40 - (209.5 - 40 - step)))
+
+
+@pytest.mark.parametrize("step", [-0.25, 0.25])
+def test_completion_late_slack_just_either_side_of_zero(step):
+    # the latest late rail is s_pair with e = 1, k = 0: and_0 Y at 538 + 94 + 12.5 = 644.5, then
+    # 644.5 + 70 + 6 + 13.5 = 734; inv_0's CLK falls at 120 ps after the high time, before the flop's at 130
+    result = chain(high_ns=(734 - 120 + step) / 1e3)
+    assert result.figures["completion_late_slack_ps"] == pytest.approx(step)
+    assert result.details["completion"]["late"]["instance"] == "core/inv_0"
+    assert result.details["completion"]["late"]["vector"] == 1
+
+
+@pytest.mark.parametrize("step", [-0.25, 0.25])
+def test_completion_setup_slack_just_either_side_of_zero(step):
+    # D_N asserted at 333.75 + 50 + 10 + 13.375 = 407.125 (e = 0, k = 1) with its setup of 310 ps binds before
+    # D at 422 with 250 ps; the flop's CLK falls 130 ps after the high time
+    result = chain(high_ns=(407.125 + 310 - 130 + step) / 1e3)
+    assert result.figures["completion_setup_slack_ps"] == pytest.approx(step)
+    assert result.details["completion"]["setup"]["vector"] == 64
+
+
+def test_completion_setup_takes_each_pin_its_own_setup():
+    # D_N asserted needs 310 ps, D 250 ps: in direct both flops see D_N asserted at 262 and 252 ps, D at 234 and 228
+    result = direct(high_ns=1.0)
+    # flop_s_0 with e = 0: 1000 + 90 - 310 - 262 = 518; with e = 1: 1090 - 250 - 234 = 606
+    assert result.figures["completion_setup_slack_ps"] == pytest.approx(518)
+    assert result.details["completion"]["setup"]["instance"] == "flop_s_0"
+
+
+def test_nominal_delta_without_room_for_loss_fails():
+    with pytest.raises(PassError, match="leaves nothing for loss"):
+        chain(separation_pct=100 * (274 - 40) / 300)
+
+
+def test_rail_without_spef_entry_fails(tmp_path):
+    spef = edited(tmp_path, SPEF, "*D_NET *8 0.008\n*END\n", "")
+    with pytest.raises(BlockError, match="rail core/and_0_y_n has no \\*D_NET"):
+        make_block(spef=spef)
+
+
+def test_tel_cell_without_clock_arrival_fails(tmp_path):
+    path = edited(tmp_path, CLOCK_CSV, "typ_1p20V_25C,core/inv_0,TEL_INV,0.130,0.120,0.040,0.030\n", "")
+    with pytest.raises(BlockError, match="no CLK arrival for 1 TEL cells, first core/inv_0"):
+        make_block(clock=path)
+
+
+def test_clock_arrival_for_a_cell_not_in_the_netlist_fails(tmp_path):
+    path = tmp_path / "extra.csv"
+    path.write_text(CLOCK_CSV.read_text() + "typ_1p20V_25C,core/and_9,TEL_AND2,0.1,0.1,0.04,0.03\n")
+    with pytest.raises(BlockError, match="no TEL cell of the netlist, first core/and_9"):
+        make_block(clock=path)
+
+
+def test_rail_pin_without_liberty_capacitance_fails(tmp_path):
+    netlist = edited(tmp_path, NETLIST, "TEL_INV \\core/inv_0 ", "TEL_INV2 \\core/inv_0 ")
+    with pytest.raises(BlockError):
+        make_block(netlist=netlist)
+
+
+def test_pair_with_both_rails_asserted_fails(tmp_path):
+    netlist = edited(tmp_path, NETLIST, ".A_N(\\core/and_0_y_n ),\n    .CLK", ".A_N(\\core/and_0_y ),\n    .CLK")
+    # inv_0 reads and_0's true rail on both inputs
+    with pytest.raises(PassError, match="core/inv_0 \\(s_pair_n\\[0\\], s_pair\\[0\\]\\): both rails asserted in 1024 "
+                                        "vectors and neither in 3072, first 0"):
+        chain(netlist=netlist)
+
+
+def test_flop_storing_the_wrong_function_fails():
+    block_ = make_block()
+    with pytest.raises(PassError, match="flop_s_0 would store s\\[0\\] = 0 in 2048 vectors, first 1 \\(e 1, k 0\\), where the function gives 1"):
+        propagate.evaluate(block_, HandTables(), TYP, lambda e, k: {"s": e & ~k & 1}, 5.0)
+
+
+class NarrowTables(HandTables):
+    def _check(self, arc, gap, slew, load):
+        if load > 10:
+            raise HandTableError(f"arc {arc}: load {load} outside the grid")
+        return super()._check(arc, gap, slew, load)
+
+
+def test_load_outside_the_tables_is_not_swallowed():
+    with pytest.raises(HandTableError, match="load 11.0 outside the grid"):
+        chain(NarrowTables())
+
+
+def test_s1_table_of_the_standard():
+    table = propagate.s1_table(ROOT / "tests/fixtures/des_s1.txt")
+    # the standard's example: 011011 gives row 1, column 13, and 5
+    assert table[0b011011] == 5
+    assert sorted(table[:32:2]) == list(range(16))
+
+
+def test_garbled_s1_table_fails(tmp_path):
+    path = edited(tmp_path, ROOT / "tests/fixtures/des_s1.txt", "14  4 13", "14  4 14")
+    with pytest.raises(BlockError, match="permutation"):
+        propagate.s1_table(path)
+
+
+def test_separation_row_is_read_from_the_config(tmp_path):
+    assert propagate.stated_separation_pct(ROOT / "signoff/tel.toml") > 0
+    config = tmp_path / "tel.toml"
+    config.write_text('[[spec]]\nname = "dffr_separation"\nfigure = "x.y"\nmax = 7\nunit = "%"\n')
+    assert propagate.stated_separation_pct(config) == 7
+    config.write_text('[[spec]]\nname = "dffr_separation"\nfigure = "x.y"\nmin = 7\nunit = "%"\n')
+    with pytest.raises(BlockError, match="not a max in %"):
+        propagate.stated_separation_pct(config)
+    config.write_text('[[spec]]\nname = "other"\n')
+    with pytest.raises(BlockError, match="0 \\[\\[spec\\]\\] rows"):
+        propagate.stated_separation_pct(config)
