@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise clean
+.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise delta clean
 
 all: gds block
 
@@ -94,6 +94,11 @@ build/block/6_final.odb: build/block/sbox_tel.v build/.views $(LAYOUT_SOURCES)
 
 build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
 	$(call TIMED,$(KLAYOUT_PYTHON) block/merge_gds.py build/block/6_final.def $@ --top sbox_tel,merge)
+
+# delta study: the rail-timing bench at both corners, then its report
+delta: block
+	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime,delta)
+	$(PYTHON) -m tel.railtime report --runs build/signoff/tel/spec/railtime --out build/delta/report.md
 
 clean:
 	rm -rf build
