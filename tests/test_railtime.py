@@ -1,9 +1,14 @@
+import json
+import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tel.railtime import block
+from tel.railtime import __main__ as cli
+from tel.railtime import block, propagate
 from tel.railtime.block import BlockError
+from tel.railtime.propagate import PassError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/railtime"
@@ -255,14 +260,6 @@ def test_garbled_liberty_fails(tmp_path, old, new, message):
 
 
 # the pass, on hand tables
-
-import json
-
-import numpy as np
-
-from tel.railtime import __main__ as cli
-from tel.railtime import propagate
-from tel.railtime.propagate import PassError
 
 DIRECT = CASES / "direct.v"
 DIRECT_CLOCK = CASES / "direct_clock.csv"
@@ -598,8 +595,6 @@ def test_separation_row_is_read_from_the_config(tmp_path):
 
 
 # the post script and the report
-
-import types
 
 SLOW = "slow_1p08V_125C"
 
