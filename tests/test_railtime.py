@@ -781,3 +781,34 @@ def test_report_of_a_garbled_result_fails(bench_cli, tmp_path, capsys):
     path.write_text("{")
     assert cli.main(["report", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "delta.md")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_least_internal_pair_in_both_orders(tmp_path):
+    # convert_k_0 with k = 0: 538 - 264 = 274 against convert_e_0's 534 - 254 = 280
+    result = chain()
+    assert [row["instance"] for row in result.details["internal_least"]] == ["convert_k_0", "convert_e_0", "core/and_0"]
+    assert result.details["internal_least"][0]["least_delta_ps"] == pytest.approx(274)
+    # e_pair_n at 10 + 1 fF: convert_e_0's Y_N 100 + 120 + 22 + 20 = 262, delta 534 - 262 = 272
+    heavier = edited(tmp_path, SPEF, "*D_NET *4 0.006", "*D_NET *4 0.010")
+    result = chain(spef=heavier)
+    assert result.details["internal_least"][0]["instance"] == "convert_e_0"
+    assert result.figures["least_internal_delta_ps"] == pytest.approx(272)
+
+
+def test_completion_late_slack_at_the_flop_when_its_clock_falls_first(tmp_path):
+    # the flop's CLK falls at 100 ps after the high time, before inv_0's at 120, on the same rails (latest 734)
+    clock = edited(tmp_path, CLOCK_CSV, "typ_1p20V_25C,flop_s_0,TEL_DFFR,0.140,0.130", "typ_1p20V_25C,flop_s_0,TEL_DFFR,0.140,0.100")
+    result = chain(clock=clock, high_ns=1.0)
+    assert result.details["completion"]["late"]["instance"] == "flop_s_0"
+    assert result.figures["completion_late_slack_ps"] == pytest.approx(1100 - 734)
+
+
+def test_completion_setup_slack_on_d_when_its_setup_is_the_greater(tmp_path):
+    # D's setup raised to 400 ps: D at 422 + 400 binds before D_N at 407.125 + 310
+    liberty = edited(tmp_path, LIBERTY, '"0.13, 0.25, 0.14"', '"0.13, 0.40, 0.14"')
+    clock_of_sdc = block.Clock(3.0, 1.0)
+    netlist_block = propagate.Block(block.read_netlist(NETLIST), block.read_spef(SPEF), block.read_clock(CLOCK_CSV, TYP),
+                                    block.read_liberty_pins(liberty), clock_of_sdc)
+    result = propagate.evaluate(netlist_block, HandTables(), TYP, chain_function, 5.0)
+    assert result.figures["completion_setup_slack_ps"] == pytest.approx(1130 - 400 - 422)
+    assert result.details["completion"]["setup"]["vector"] == 65
