@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise delta clean
+.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise delta delta-cone delta-block clean
 
 all: gds block
 
@@ -27,7 +27,7 @@ test: build/.views
 signoff: build/.views build/.specify build/block/6_final.gds
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check
+check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check delta-cone
 
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
@@ -99,6 +99,15 @@ build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
 delta: block
 	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime,delta)
 	$(PYTHON) -m tel.railtime report --runs build/signoff/tel/spec/railtime --out build/delta/report.md
+
+# transistor-level run of the worst TEL_DFFR input's fan-in cone at slow, against the rail-timing
+# pass of the last signoff run
+delta-cone: $(CHARACTERISED:%=build/extracted/%.spice)
+	$(call TIMED,$(PYTHON) -m tel.railtime.cone,delta-cone)
+
+# the whole block with its clock tree, two vectors at both corners, outside CI
+delta-block: $(CHARACTERISED:%=build/extracted/%.spice)
+	$(call TIMED,$(PYTHON) -m tel.railtime.cone --block --out build/delta/block.txt,delta-block)
 
 clean:
 	rm -rf build
