@@ -8,6 +8,7 @@ import pytest
 from tel.railtime import __main__ as cli
 from tel.railtime import block, propagate
 from tel.railtime.block import BlockError
+from tel.railtime.lookup import ArrayTables
 from tel.railtime.propagate import PassError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -307,6 +308,33 @@ class HandTables:
         slew = self._check(arc, gap_ps, slew_ps, load_ff)
         return 10 + load_ff + 0.25 * slew
 
+    def as_json(self):
+        """The same tables in the form of tables.json; multilinear lookup gives them back exactly."""
+        slews, loads, gaps = [5.0, 500.0], [0.5, 100.0], [-100.0, 0.0, 100.0]
+        arcs = {}
+        for arc in self.BASE:
+            if arc in self.gap_shares:
+                points = [[[(gap, slew, load) for load in loads] for slew in slews] for gap in gaps]
+            else:
+                points = [[(None, slew, load) for load in loads] for slew in slews]
+            arcs[arc] = {**ARC_INPUTS.get(arc, {"inputs": ["CLK"], "trigger": "clock"}),
+                         "delay_ps": nested(points, lambda point: float(self.delay(arc, *point))),
+                         "slew_ps": nested(points, lambda point: float(self.slew(arc, *point)))}
+        return {"generated": "tests/test_railtime.py, HandTables", "corner": self.corner,
+                "slew_ps": slews, "load_ff": loads, "gap_ps": gaps, "arcs": arcs}
+
+
+ARC_INPUTS = {
+    "TEL_AND2.Y": {"inputs": ["A", "B"], "trigger": "later"},
+    "TEL_AND2.Y_N": {"inputs": ["A_N", "B_N"], "trigger": "earlier"},
+    "TEL_INV.Y": {"inputs": ["A_N"], "trigger": "single"},
+    "TEL_INV.Y_N": {"inputs": ["A"], "trigger": "single"},
+}
+
+
+def nested(points, function):
+    return [nested(item, function) if isinstance(item, list) else function(item) for item in points]
+
 
 def chain_function(e, k):
     return {"s": e & k & 1}
@@ -600,10 +628,11 @@ SLOW = "slow_1p08V_125C"
 
 
 def fake_tables_module():
+    """Stand-in for tel.railtime.tables: read_run gives the hand tables of the folder's corner."""
+
     def read_run(folder):
-        folder = Path(folder)
-        tables = HandTables(corner=folder.name)
-        tables.dump = lambda path: Path(path).write_text(json.dumps({"corner": folder.name}) + "\n")
+        tables = HandTables(corner=Path(folder).name)
+        tables.dump = lambda path: Path(path).write_text(json.dumps(tables.as_json()) + "\n")
         return tables
 
     def load(path):
@@ -611,7 +640,7 @@ def fake_tables_module():
             data = json.loads(Path(path).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise HandTableError(f"{path}: {error}") from None
-        if "corner" not in data:
+        if not isinstance(data, dict) or "corner" not in data:
             raise HandTableError(f"{path}: no corner")
         return HandTables(corner=data["corner"])
 
@@ -740,7 +769,7 @@ def test_bench_without_signoff_folder_or_corner_fails(bench_cli, monkeypatch, ca
 
 def test_bench_with_tables_of_another_corner_fails(bench_cli, tmp_path, capsys):
     path = tmp_path / "tables.json"
-    path.write_text(json.dumps({"corner": SLOW}))
+    path.write_text(json.dumps(HandTables(corner=SLOW).as_json()))
     status, _ = bench_cli(tables=path)
     assert status == 1
     assert "tables are for slow_1p08V_125C" in capsys.readouterr().err
@@ -812,3 +841,88 @@ def test_completion_setup_slack_on_d_when_its_setup_is_the_greater(tmp_path):
     result = propagate.evaluate(netlist_block, HandTables(), TYP, chain_function, 5.0)
     assert result.figures["completion_setup_slack_ps"] == pytest.approx(1130 - 400 - 422)
     assert result.details["completion"]["setup"]["vector"] == 65
+
+
+# lookup over arrays
+
+
+def small_tables():
+    # Y: gap -10, 0, 10 by slew 10, 20 by load 1, 3; INV.Y: slew by load
+    return {"generated": "by hand", "corner": TYP, "slew_ps": [10, 20], "load_ff": [1, 3], "gap_ps": [-10, 0, 10],
+            "arcs": {"TEL_AND2.Y": {"inputs": ["A", "B"], "trigger": "later",
+                                    "delay_ps": [[[100, 110], [120, 150]], [[200, 210], [220, 250]], [[130, 140], [150, 180]]],
+                                    "slew_ps": [[[30, 31], [32, 33]], [[40, 41], [42, 43]], [[50, 51], [52, 53]]]},
+                     "TEL_INV.Y": {"inputs": ["A_N"], "trigger": "single",
+                                   "delay_ps": [[50, 70], [60, 100]], "slew_ps": [[20, 22], [24, 26]]}}}
+
+
+def test_array_lookup_against_hand_values():
+    tables = ArrayTables(small_tables())
+    # grid points, then the middle of slew and load at gap 0: (200 + 210 + 220 + 250) / 4
+    assert tables.delay("TEL_AND2.Y", np.array([-10.0, 0.0]), np.array([10.0, 20.0]), 3.0).tolist() == [110, 250]
+    assert tables.delay("TEL_AND2.Y", np.array([0.0]), np.array([15.0]), 2.0)[0] == pytest.approx(220)
+    # a quarter of the way from gap 0 to 10 at slew 10, load 1: 200 - 0.25 * 70
+    assert tables.delay("TEL_AND2.Y", np.array([2.5]), np.array([10.0]), 1.0)[0] == pytest.approx(182.5)
+    # and to -10 the other way: 200 - 0.25 * 100
+    assert tables.delay("TEL_AND2.Y", np.array([-2.5]), np.array([10.0]), 1.0)[0] == pytest.approx(175)
+    # a gap past either end takes the end
+    assert tables.delay("TEL_AND2.Y", np.array([-50.0, 50.0]), np.array([10.0, 10.0]), 1.0).tolist() == [100, 130]
+    assert tables.slew("TEL_AND2.Y", np.array([5.0]), np.array([20.0]), 3.0)[0] == pytest.approx(48)
+    assert tables.delay("TEL_INV.Y", None, np.array([12.5]), 3.0)[0] == pytest.approx(70 + 0.25 * 30)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (9.99, 2.0, "slew 9.99 ps lies outside the grid's 10 to 20 ps"),
+    (20.01, 2.0, "slew 20.01 ps lies outside"),
+    (15.0, 0.99, "load 0.99 fF lies outside the grid's 1 to 3 fF"),
+    (15.0, 3.01, "load 3.01 fF lies outside"),
+    (float("nan"), 2.0, "slew nan ps lies outside"),
+])
+def test_array_lookup_just_past_the_grid_fails(slew, load, message):
+    tables = ArrayTables(small_tables())
+    with pytest.raises(PassError, match=message):
+        tables.delay("TEL_INV.Y", None, np.array([15.0, slew]), load)
+
+
+def test_array_lookup_refuses_a_wrong_call_or_table():
+    tables = ArrayTables(small_tables())
+    with pytest.raises(PassError, match="no arc TEL_AND2.Y_N"):
+        tables.delay("TEL_AND2.Y_N", np.array([0.0]), np.array([15.0]), 2.0)
+    with pytest.raises(PassError, match="exactly for a two-input arc"):
+        tables.delay("TEL_INV.Y", np.array([0.0]), np.array([15.0]), 2.0)
+    with pytest.raises(PassError, match="exactly for a two-input arc"):
+        tables.delay("TEL_AND2.Y", None, np.array([15.0]), 2.0)
+    data = small_tables()
+    data["arcs"]["TEL_INV.Y"]["delay_ps"][1] = [60]
+    with pytest.raises(PassError, match="TEL_INV.Y delay_ps is not a table of numbers"):
+        ArrayTables(data)
+    data = small_tables()
+    data["arcs"]["TEL_INV.Y"]["slew_ps"][1][0] = float("nan")
+    with pytest.raises(PassError, match="TEL_INV.Y slew_ps is not a finite table"):
+        ArrayTables(data)
+    data = small_tables()
+    data["load_ff"] = [3, 1]
+    with pytest.raises(PassError, match="load_ff is not an ascending list"):
+        ArrayTables(data)
+
+
+def test_array_lookup_gives_the_hand_tables_back():
+    hand = HandTables()
+    tables = ArrayTables(hand.as_json())
+    generator = np.random.default_rng(1)
+    slews = generator.uniform(5, 500, 200)
+    gaps = generator.uniform(-300, 300, 200)
+    for arc in hand.BASE:
+        gap = gaps if arc in hand.gap_shares else None
+        for load in (0.5, 7.25, 100.0):
+            assert tables.delay(arc, gap, slews, load) == pytest.approx(hand.delay(arc, gap, slews, load), abs=1e-9)
+            assert tables.slew(arc, gap, slews, load) == pytest.approx(hand.slew(arc, gap, slews, load), abs=1e-9)
+
+
+def test_missing_or_garbled_table_file_fails(tmp_path):
+    with pytest.raises(PassError, match="cannot read the tables"):
+        ArrayTables.read(tmp_path / "none.json")
+    path = tmp_path / "tables.json"
+    path.write_text('{"arcs": ')
+    with pytest.raises(PassError, match="cannot read the tables"):
+        ArrayTables.read(path)

@@ -11,6 +11,7 @@ from pathlib import Path
 from . import block as readers
 from . import propagate
 from .block import BlockError
+from .lookup import ArrayTables
 from .propagate import PassError
 
 GENERATOR = "python3 -m tel.railtime --bench"
@@ -81,17 +82,20 @@ def bench(arguments):
     errors = (BlockError, PassError, tables_module.TableError)
     try:
         if arguments.tables:
-            tables = tables_module.load(arguments.tables)
+            table_path = Path(arguments.tables)
+            checked = tables_module.load(table_path)
         else:
-            tables = tables_module.read_run(folder)
-            tables.dump(folder / "tables.json")
-        table_corner = getattr(tables, "corner", corner)
-        if table_corner != corner:
-            raise PassError(f"the tables are for {table_corner}, the run for {corner}")
+            table_path = folder / "tables.json"
+            checked = tables_module.read_run(folder)
+            checked.dump(table_path)
+        if checked.corner != corner:
+            raise PassError(f"the tables are for {checked.corner}, the run for {corner}")
+        # the same file again, for lookups over every vector at once
+        tables = ArrayTables.read(table_path)
         liberty = arguments.liberty or f"lib/tel_{corner}.lib"
         inputs = {"netlist": arguments.netlist, "spef": arguments.spef, "clock_arrival": arguments.clock,
                   "sdc": arguments.sdc, "liberty": liberty, "config": arguments.config, "s1": arguments.s1,
-                  "tables": arguments.tables or str(folder / "tables.json")}
+                  "tables": str(table_path)}
         block = propagate.Block(readers.read_netlist(arguments.netlist), readers.read_spef(arguments.spef),
                                 readers.read_clock(arguments.clock, corner), readers.read_liberty_pins(liberty),
                                 readers.read_sdc_clock(arguments.sdc))

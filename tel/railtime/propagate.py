@@ -128,10 +128,7 @@ def stated_separation_pct(config):
 # tables
 
 def _lookup(tables, kind, arc, slew, load, gap=None):
-    arguments = {"slew_ps": slew, "load_ff": load}
-    if gap is not None:
-        arguments["gap_ps"] = gap
-    value = np.asarray(getattr(tables, kind)(arc, **arguments), dtype=float)
+    value = np.asarray(getattr(tables, kind)(arc, gap, slew, load), dtype=float)
     value = np.broadcast_to(value, np.shape(slew)).copy()
     if not np.all(np.isfinite(value)):
         raise PassError(f"arc {arc}: the tables give a non-finite {kind}")
