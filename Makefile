@@ -78,19 +78,26 @@ order-check: build/extracted/TEL_AND2.spice build/extracted/SR2TEL_X1.spice buil
 # S-box block: yosys and the dual-rail mapper
 BLOCK_SOURCES := block/sbox.v tel/block.py $(wildcard tel/cells/*.py cells/*.toml)
 
-block: build/block/6_final.gds
+block: build/block/6_final.gds build/block/clock_arrival.csv
 
 build/block/sbox_tel.v: $(BLOCK_SOURCES)
 	$(call TIMED,$(PYTHON) -m tel.block --rtl block/sbox.v --top sbox --out build/block,map)
 
 # place and route in OpenROAD, then one GDS with the kit's and the library's cells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_SOURCES := block/place_route.tcl block/route_report.tcl block/sbox.sdc lef/tel_site.lef
+LAYOUT_SOURCES := block/place_route.tcl block/route_report.tcl block/sbox.sdc lef/tel_site.lef lib/tel_typ_1p20V_25C.lib
+CLOCK_SOURCES := block/clock_report.tcl block/clock_figures.tcl block/sbox.sdc lib/tel_typ_1p20V_25C.lib lib/tel_slow_1p08V_125C.lib
 
 build/block/6_final.odb: build/block/sbox_tel.v build/.views $(LAYOUT_SOURCES)
 	$(call TIMED,NETLIST=$< TOP=sbox_tel LEF_DIR=build/lef OUT_DIR=build/block openroad -exit -no_init block/place_route.tcl > build/block/place_route.log 2>&1 || { tail -40 build/block/place_route.log; false; },place_route)
 	@grep '^place_route:' build/block/place_route.log
 	@cat build/block/6_final.txt
+
+# CLK arrivals at both corners from the routed block and its parasitics
+build/block/clock_arrival.csv: build/block/6_final.odb $(CLOCK_SOURCES)
+	$(call TIMED,openroad -exit -no_init block/clock_report.tcl > build/block/clock_report.log 2>&1 || { tail -20 build/block/clock_report.log; false; },clock_report)
+	@grep '^clock_report:' build/block/clock_report.log
+	@grep -E '^(corner|sinks|buffers|dummy|TEL CLK)' build/block/clock.txt
 
 build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
 	$(call TIMED,$(KLAYOUT_PYTHON) block/merge_gds.py build/block/6_final.def $@ --top sbox_tel,merge)

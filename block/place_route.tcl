@@ -40,12 +40,19 @@ set sdc [setting SDC [file join [file dirname [info script]] sbox.sdc]]
 set utilisation [setting UTILISATION 0.5]
 set threads [setting THREADS 2]
 set seed [setting SEED 1]
-set kit_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
-if {![file isdirectory $kit_lef]} {
-  set kit_lef $::env(PDK_ROOT)/libs.ref/sg13g2_stdcell/lef
+set tel_liberty [setting TEL_LIBERTY lib/tel_typ_1p20V_25C.lib]
+set kit_cells_dir $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+if {![file isdirectory $kit_cells_dir]} {
+  set kit_cells_dir $::env(PDK_ROOT)/libs.ref/sg13g2_stdcell
 }
+set kit_lef $kit_cells_dir/lef
+set kit_liberty $kit_cells_dir/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set platform [setting FLOW_HOME /opt/orfs/flow]/platforms/ihp-sg13g2
+set rc_script $platform/setRC.tcl
+set rc_rules $platform/rcx_patterns.rules
 
-foreach path [list $netlist $site_lef $sdc $kit_lef/sg13g2_tech.lef $kit_lef/sg13g2_stdcell.lef] {
+foreach path [list $netlist $site_lef $sdc $kit_lef/sg13g2_tech.lef $kit_lef/sg13g2_stdcell.lef \
+                $tel_liberty $kit_liberty $rc_script $rc_rules] {
   if {![file exists $path]} {
     stop "missing $path"
   }
@@ -60,13 +67,15 @@ if {$cell_lefs eq {}} {
   stop "no cell LEF in $lef_dir"
 }
 file mkdir $out_dir
-foreach name {6_final.odb 6_final.def 6_final.txt} {
+foreach name {6_final.odb 6_final.def 6_final.txt 6_final.v 6_final.spef} {
   file delete -force [file join $out_dir $name]
 }
 set_thread_count $threads
 stage read
 
 # libraries and netlist
+read_liberty $tel_liberty
+read_liberty $kit_liberty
 read_lef $kit_lef/sg13g2_tech.lef
 read_lef $kit_lef/sg13g2_stdcell.lef
 read_lef $site_lef
@@ -135,12 +144,35 @@ make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 stage place
 
 # placement
-# The script reads no Liberty, so placement is not timing driven, and the
-# clock is routed as an ordinary net with no clock tree.
 set_routing_layers -signal Metal2-Metal4
 global_placement -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 15 -min_distance 2
 global_placement
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+stage cts
+
+# clock tree
+# The clock is stopped at the TEL outputs, which follow CLK through
+# combinational arcs, and named with -clk_nets, because CTS crashed when it
+# looked for the clock itself. Without -no_insertion_delay the TEL CLK pins
+# get a tree apart from the latches', and the latches came about 0.1 ns
+# early. buf_1 and buf_2 are left out as too weak for the clock, and each
+# buffer type lengthens CTS's characterisation.
+source $rc_script
+set tel_outputs {}
+foreach inst [get_cells *] {
+  if {[lsearch -exact $row_cells [get_property $inst ref_name]] >= 0} {
+    foreach pin [get_pins -of_objects $inst -filter "direction == output"] {
+      lappend tel_outputs $pin
+    }
+  }
+}
+set_sense -type clock -stop_propagation $tel_outputs
+clock_tree_synthesis -clk_nets clk -root_buf sg13g2_buf_16 \
+  -buf_list {sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16} \
+  -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 detailed_placement
 optimize_mirroring
 check_placement -verbose
@@ -186,8 +218,17 @@ if {[catch {check_routing [drt::detailed_route_num_drvs] $drc_report} message]} 
 stage write
 
 # outputs
+# Extraction rewrites the routed wires without the router's patches, so the
+# database, DEF, netlist and summary are written before it.
+set physical_only {}
+foreach master [lsort -unique [lmap inst [$block getInsts] {[$inst getMaster] getName}]] {
+  if {[[[ord::get_db] findMaster $master] getType] in {CORE_SPACER CORE_ANTENNACELL CORE_WELLTAP}} {
+    lappend physical_only $master
+  }
+}
 write_db [file join $out_dir 6_final.odb]
 write_def [file join $out_dir 6_final.def]
+write_verilog -remove_cells $physical_only [file join $out_dir 6_final.v]
 
 # summary
 set counts [dict create]
@@ -223,4 +264,11 @@ foreach name [lsort [dict keys $counts]] {
   puts $summary [format "%-16s %d" $name [dict get $counts $name]]
 }
 close $summary
+stage extract
+
+# parasitics
+# The platform has one set of extraction rules, which serves both corners.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rc_rules
+write_spef [file join $out_dir 6_final.spef]
 stage done

@@ -227,9 +227,13 @@ def test_place_route_puts_kit_latches_in_single_rows(tmp_path, gds_dir):
         assert re.search(rf"^{cell} +{count}$", summary, re.M), cell
 
     # rows start at 15.12 um; CoreSite rows are 3.78 um apart and TelSite rows 7.56 um
-    placed = re.findall(r"- (\S+) (\S+) \+ PLACED \( (\d+) (\d+) \)", (tmp_path / "out/6_final.def").read_text())
+    placed = re.findall(r"- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ PLACED \( (\d+) (\d+) \)",
+                        (tmp_path / "out/6_final.def").read_text())
     logic = [(name, cell, int(y)) for name, cell, _, y in placed if "fill" not in cell and "decap" not in cell]
-    assert len(logic) == 7
+    clock_tree = [(name, cell) for name, cell, _ in logic if name.startswith(("clkbuf_", "clkload"))]
+    assert clock_tree
+    assert all(cell.startswith(("sg13g2_buf_", "sg13g2_inv_")) for _, cell in clock_tree), clock_tree
+    assert len(logic) - len(clock_tree) == 7
     for name, cell, y in logic:
         pitch = 7560 if cell == "TEL_INV" else 3780
         assert (y - 15120) % pitch == 0, (name, y)
