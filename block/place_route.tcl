@@ -157,9 +157,9 @@ stage cts
 # The clock is stopped at the TEL outputs, which follow CLK through
 # combinational arcs, and named with -clk_nets, because CTS crashed when it
 # looked for the clock itself. Without -no_insertion_delay the TEL CLK pins
-# get a tree apart from the latches', and the latches came about 0.1 ns
-# early. buf_1 and buf_2 are left out as too weak for the clock, and each
-# buffer type lengthens CTS's characterisation.
+# get a tree apart from the latches', with three times the buffers and 74 ps
+# of skew by the placement estimate. buf_1 and buf_2 are left out as too
+# weak for the clock, and each buffer type lengthens CTS's characterisation.
 source $rc_script
 set tel_outputs {}
 foreach inst [get_cells *] {

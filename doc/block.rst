@@ -256,15 +256,17 @@ definition and, with ``-gspecify``, on ``verilog/TEL_DFFR.v``.
 Floorplan and routing
 ---------------------
 
-``block/place_route.tcl`` places and routes the block in OpenROAD, and
-``block/merge_gds.py`` writes its layout. ``make block`` runs both after the
-mapper:
+``block/place_route.tcl`` places and routes the block in OpenROAD with a
+clock tree on clk and extracts its parasitics, ``block/merge_gds.py`` writes
+its layout, and ``block/clock_report.tcl`` reports the clock at every TEL
+cell. ``make block`` runs all three after the mapper:
 
 .. code-block:: sh
 
    NETLIST=build/block/sbox_tel.v TOP=sbox_tel LEF_DIR=build/lef OUT_DIR=build/block \
        openroad -exit -no_init block/place_route.tcl
    $PYTHON_EXE block/merge_gds.py build/block/6_final.def build/block/6_final.gds --top sbox_tel
+   openroad -exit -no_init block/clock_report.tcl
 
 The script takes its inputs from the environment.
 
@@ -289,10 +291,19 @@ The script takes its inputs from the environment.
      - TelSite
    * - OUT_DIR
      - build/block
-     - 6_final.odb, 6_final.def, 6_final.txt and the router's report
+     - 6_final.odb, 6_final.def, 6_final.v, 6_final.spef, 6_final.txt and
+       the router's report
    * - SDC
      - block/sbox.sdc
      - constraints
+   * - TEL_LIBERTY
+     - lib/tel_typ_1p20V_25C.lib
+     - the library's typical Liberty, read with the kit's
+       sg13g2_stdcell_typ_1p20V_25C.lib
+   * - FLOW_HOME
+     - /opt/orfs/flow
+     - OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives setRC.tcl and
+       the extraction rules
    * - UTILISATION
      - 0.5
      - cell area over core area
@@ -324,11 +335,8 @@ Metal5 at a 0.42 um pitch and Metal2 and Metal4 at 0.48 um. The ORFS
 platform's track file has the two pitches the other way round, which would
 put the Metal2 tracks off the TEL pins.
 
-The script reads no Liberty, so placement is not timing driven and clk is
-routed from its pin as an ordinary net, with no clock tree. The TEL cells
-have a Liberty now, but the script does not use it yet, and kit clock
-buffers in single rows are still to come. The 4 ns clock in
-``block/sbox.sdc`` is a placeholder, and nothing is timed against it yet.
+Placement is not timing driven. The 4 ns clock in ``block/sbox.sdc`` is a
+placeholder until the delta study sets the period and the high phase.
 
 The SDC states how the inputs are captured. Every bit of e and k is held by
 its latch while clk is high, so the input delays of e and k are given
@@ -343,10 +351,12 @@ level-sensitive latch, and borrows 1.0 ns of its transparent phase (1.92 ns
 at most), and its hold against the clk rise has 2.07 ns of slack.
 
 The pins are placed on Metal2 at the top and bottom edges and on Metal3 at
-the sides. After global and detailed placement, kit fill (sg13g2_decap_8,
-decap_4, fill_2, fill_1) closes every gap in the rows, because the NWell of
-neighbouring cells would otherwise leave notches below NW.b at the gaps.
-check_placement must be clean before and after the fill.
+the sides. After global and detailed placement the clock tree is built (see
+below) and the placement legalised again. Kit fill (sg13g2_decap_8,
+decap_4, fill_2, fill_1) then closes every gap in the rows, because the
+NWell of neighbouring cells would otherwise leave notches below NW.b at the
+gaps. check_placement must be clean after placement, after the clock tree
+and after the fill.
 
 .. list-table::
    :header-rows: 1
@@ -411,33 +421,222 @@ same layout.
    * - core
      - 132.00 x 136.08 um (17963 um2)
    * - cell area without fill, utilisation
-     - 8680 um2, 0.483
+     - 9859 um2, 0.549
    * - TEL_AND2, TEL_INV, SR2TEL_X1, TEL_DFFR
      - 159, 102, 12, 4
    * - sg13g2_dllrq_1, sg13g2_tiehi
      - 12, 1
+   * - clock buffers, dummy loads
+     - 30, 24
    * - sg13g2_decap_8, decap_4, fill_2, fill_1
-     - 571, 164, 135, 193
+     - 478, 158, 141, 206
    * - routed wire, per net with wire ends (router's total)
-     - 14180 um (13882 um)
+     - 15273 um (14972 um)
    * - vias
-     - 3405
+     - 3598
    * - router violations by iteration
-     - 124, 19, 21, 1, 1, 0
-   * - place and route, merge
-     - 187 s, 1 s
+     - 258, 23, 15, 0
+   * - place and route, merge, clock report
+     - 126 s, 0 s, 2 s
    * - signoff routed check
-     - every row cell used, LVS 5871 devices match, no DRC violation, 44 s
+     - every row cell used, LVS 5865 devices match, no DRC violation, 52 s
 
-Most of the place-and-route time is the router's last iteration, which took
-94 s to clear the one violation left on Metal2 after the third. The budget
-for place and route is 6 minutes.
+Most of the place-and-route time is the detailed router, 95 s for its four
+iterations, and the clock tree takes 13 s. Four runs of the same script on
+the same day took 116 to 141 s, as other jobs shared the machine. The
+budget for place and route is 6 minutes.
 
-The kit's KLayout deck (``run_drc.py``) was run on this layout as a probe
-on 2026-12-20, twice. With ``--density_only`` it fails the minimum-density
-rules AFil.g, M1.j to M5.j, TM1.c and TM2.c. With ``--antenna_only`` it
-finds no violation of Ant.a to Ant.i. The routed check judges neither
+The kit's KLayout deck (``run_drc.py``) was run as a probe on 2026-12-20.
+With ``--density_only``, on the layout before the clock tree, it fails the
+minimum-density rules AFil.g, M1.j to M5.j, TM1.c and TM2.c. With
+``--antenna_only``, on the layout with the clock tree, it finds no
+violation of Ant.a to Ant.i (14 s). The routed check judges neither
 density nor antennas. The block carries no density fill yet. Fill on
 Metal5 and TopMetal1 would take the room of the filter cells, which are not
 drawn yet, so the fill is left open in the ``release1:block:density`` row of
 the pending list.
+
+Clock tree
+----------
+
+After placement, ``clock_tree_synthesis`` builds a tree of kit buffers from
+the clk pin to the CLK pin of every TEL cell and the GATE_N pin of every
+latch. For it the script reads the library's typical Liberty with the
+kit's and sources the wire RC of the ORFS platform (``setRC.tcl``). The kit
+has no clock buffers, so the tree is made of its ordinary buffers, with
+sg13g2_buf_16 at the root and sg13g2_buf_4, buf_8 and buf_16 to choose from
+below it. buf_1 and buf_2 are left out because they are too weak for the
+clock and because every buffer type in the list lengthens CTS's
+characterisation. In a probe on the placed block CTS chose the same
+buffers from all five as from three and took 34 s against 10 to 14 s.
+Sink clustering
+and the repair of long clock nets are on, as in the ORFS flow.
+detailed_placement then legalises the buffers in the CoreSite rows, before
+the fill.
+
+Three settings are particular to TEL cells. Every output of a TEL cell
+follows CLK through a combinational arc, so a clock left to itself would
+propagate through the whole core. The script therefore stops the clock at
+every TEL output (``set_sense -type clock -stop_propagation``) and names the
+clock net (``-clk_nets clk``). Left to find the clock itself, CTS crashed
+with signal 11 in its clock-gater cloning. CTS counts the TEL CLK pins as
+macro sinks and the latches as register sinks, and by default it gives the
+two kinds a tree each. In the probe, with the settings above, that took 90
+buffers and left 74 ps of skew at the TEL cells and the latches' GATE_N
+0.05 to 0.12 ns ahead of the TEL CLK pins, by the placement estimate. With
+``-no_insertion_delay`` CTS builds one tree of 30 buffers for all 289 sinks
+with 6 ps of skew by the same estimate. CTS also adds dummy loads, buffers
+and inverters with open outputs that even out the load of its leaf buffers.
+They are kept, because without them the estimated skew was 11 ps.
+
+Every path from the clk pin passes three buffers: the root sg13g2_buf_16,
+one of four sg13g2_buf_16 and one of 25 sg13g2_buf_8, each of which drives
+6 to 14 sinks and dummy loads. The figures below are from ``make block`` on
+2026-12-20 (``build/block/clock.txt`` and ``build/block/clock_arrival.csv``)
+with the parasitics of the routed block. Insertion delay is the arrival of
+a clk edge at a pin less the time of the same edge at the clk pin, and
+skew is the greatest less the least insertion delay over the TEL cells.
+Slews are 20 to 80%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - sinks
+     - 289
+     - 289
+   * - insertion delay at TEL CLK, rise
+     - 0.243 to 0.255 ns
+     - 0.373 to 0.385 ns
+   * - insertion delay at TEL CLK, fall
+     - 0.254 to 0.266 ns
+     - 0.387 to 0.399 ns
+   * - skew at TEL CLK, rise and fall
+     - 12.0 ps, 12.0 ps
+     - 11.9 ps, 11.8 ps
+   * - slew at TEL CLK, rise
+     - 46 to 53 ps
+     - 68 to 77 ps
+   * - slew at TEL CLK, fall
+     - 39 to 47 ps
+     - 61 to 69 ps
+   * - insertion delay at latch GATE_N, rise
+     - 0.248 to 0.254 ns
+     - 0.378 to 0.384 ns
+   * - OpenSTA setup and hold skew, latch to converter
+     - 18.2 ps, -4.8 ps
+     - 22.8 ps, -6.4 ps
+
+The earliest TEL CLK pin is core/and_98 and the latest convert_k_1 at both
+corners. OpenSTA's ``report_clock_skew`` covers only pins with timing
+checks, which here are the pairs of a latch and its converter, so the skew
+at the TEL cells is taken from each CLK pin's own arrival.
+
+Parasitics
+----------
+
+After routing, ``extract_parasitics`` extracts every signal net with the
+extraction rules of the ORFS platform (``rcx_patterns.rules``), and the
+script writes them as ``build/block/6_final.spef`` (ns, pF and ohm;
+coupling below 0.1 fF is grounded). The platform has this one set of rules,
+with one model, and no worst-case RC rules, so the slow corner's timing uses
+the same extraction. The slow figures above are slow cells on these wires.
+
+Extraction rewrites the routed wires and leaves out the router's patches.
+In a trial that wrote the DEF after extraction, the DEF held none of the
+906 patch rectangles that it holds when written before, and the routed
+check failed M2.d and M3.d at 592 places. The script therefore writes the
+database, the DEF, the netlist and its summary before it extracts.
+
+``build/block/6_final.v`` is the flat routed netlist from ``write_verilog``,
+without the fill and decap cells (the LEF class CORE SPACER). It holds the
+clock buffers and the dummy loads, whose outputs are left unconnected.
+Instance names keep the hierarchy of the mapper's netlist in escaped form
+(``\core/and_0``), and the SPEF names the same instance ``core/and_0``.
+
+Clock report
+------------
+
+``block/clock_report.tcl`` runs in OpenROAD after place and route. It reads
+``6_final.odb``, the SPEF and the library's and the kit's Liberty at
+typ_1p20V_25C and slow_1p08V_125C with OpenSTA's ``define_corners``,
+``read_liberty -corner`` and ``read_spef -corner``, and the SDC. With
+propagated clocks and the clock stopped at the TEL outputs, as for CTS, it
+takes the arrival of both clk edges at every TEL cell's CLK pin and at the
+other sinks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Variable
+     - Default
+     - Use
+   * - ODB
+     - build/block/6_final.odb
+     - routed block
+   * - SPEF
+     - build/block/6_final.spef
+     - its parasitics, for both corners
+   * - VERILOG
+     - build/block/6_final.v
+     - routed netlist, whose TEL cells must be those of the database
+   * - SDC
+     - block/sbox.sdc
+     - constraints
+   * - LIB_DIR
+     - lib
+     - tel_typ_1p20V_25C.lib and tel_slow_1p08V_125C.lib, read with the
+       kit's sg13g2_stdcell Liberty of the same corner
+   * - OUT_DIR
+     - build/block
+     - clock_arrival.csv and clock.txt
+
+``clock_arrival.csv`` has one row for each TEL cell and corner, after a
+comment line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Column
+     - Content
+   * - corner
+     - typ_1p20V_25C or slow_1p08V_125C
+   * - instance, cell
+     - the TEL cell as the SPEF names it, and its cell
+   * - rise_ns, fall_ns
+     - insertion delay of the rising and the falling clk edge at CLK
+   * - rise_slew_ns, fall_slew_ns
+     - 20 to 80% slew of those edges at CLK, as OpenSTA gives it with the
+       Liberty's thresholds
+
+``clock.txt`` gives the clock's waveform and, for each corner, the sinks,
+buffers and dummy loads by cell, the least and greatest insertion delay
+at the TEL CLK pins with their instances and the skew, the same for the
+other sinks, and OpenSTA's ``report_clock_skew`` for setup and hold.
+
+The report stops the block stage with a message, and writes neither file,
+when:
+
+* an input file is missing, or OpenSTA cannot read the database, the SPEF,
+  the SDC or a Liberty, or a Liberty holds no library,
+* a net with a driver and a load has no parasitics at either corner,
+* the TEL cells of the netlist and of the database differ, or the netlist
+  has no module or no end,
+* a TEL cell has no CLK pin, or a propagated clk edge does not reach its
+  CLK pin at either corner, or reaches a sink inverted, ideal or by more
+  than one path.
+
+``tests/test_clock_report.py`` runs the report's helpers in tclsh (the
+netlist reader, the path tags of OpenSTA, least and greatest in either
+order) and runs the report on the placed and routed top of
+``tests/cases/block_layout_latch.v``. It requires a row for each TEL cell
+at both corners and a failure for a missing or truncated SPEF, a SPEF
+without one clock net, a missing, truncated or empty Liberty, a netlist
+with a renamed TEL cell or without its end, and the top of
+``tests/cases/block_layout_unclocked.v``, whose rail_e_1 takes CLK from
+an input pin.
