@@ -199,7 +199,7 @@ def tiny_deck(tiny, kit):
     spef = block.read_spef(CASES / "tiny.spef.txt")
     clock = block.read_clock(CASES / "tiny_clock.csv", cone.CORNER)
     circuit, pins = cone.build_cone(instances, cells, PASS, clock, spef, PIN_CAPS)
-    deck, last, stop = cone.cone_deck(circuit, pins, FIGURES, kit, cone.CORNER)
+    deck, last, stop, _ = cone.cone_deck(circuit, pins, FIGURES, kit, cone.CORNER)
     return circuit, deck, last, stop
 
 
@@ -239,15 +239,22 @@ def test_deck_holds_the_cone_and_no_other_cell(tiny_deck):
 def crossings(deck, source):
     """Times of the 50% crossings of a PWL source, in ns."""
     match = re.search(rf"^v{source} {source} 0 pwl\((.*)\)$", deck, re.M)
-    assert match, f"no source {source}"
-    words = match.group(1).split()
-    points = [(float(words[index][:-1]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    if match:
+        words = match.group(1).split()
+        points = [(float(words[index][:-1]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    else:
+        match = re.search(rf"^b{source} {source} 0 v=pwl\(time, (.*)\)$", deck, re.M)
+        assert match, f"no source {source}"
+        words = [float(word) for word in match.group(1).split(", ")]
+        points = [(words[index] * 1e9, words[index + 1]) for index in range(0, len(words), 2)]
     return [(first[0] + second[0]) / 2 for first, second in zip(points, points[1:]) if first[1] != second[1]], points
 
 
 @needs_cells
 def test_every_clock_pin_has_its_own_source(tiny_deck):
     _, deck, last, _ = tiny_deck
+    # a behavioural source, so that its corners are no breakpoints
+    assert "\nbclk_core_inv_0 clk_core_inv_0 0 v=pwl(time, " in deck
     times, points = crossings(deck, "clk_core_inv_0")
     rise, fall = 0.24, 0.235
     expected = []
@@ -276,9 +283,10 @@ def test_run_stops_at_the_end_of_the_evaluation(tiny, kit):
     figures.worst.late_ps = 3990.0
     figures.worst.delta_ps = 2490.0
     circuit, pins = cone.build_cone(instances, cells, figures.worst, clock, spef, PIN_CAPS)
-    _, last, stop = cone.cone_deck(circuit, pins, figures, kit, cone.CORNER)
+    _, last, stop, reason = cone.cone_deck(circuit, pins, figures, kit, cone.CORNER)
     # the earliest CLK fall at a pin of the cone, convert_e_0's
     assert stop == pytest.approx(last + 4.0 + 0.205)
+    assert reason == "the earliest CLK fall in the cone"
 
 
 @needs_cells

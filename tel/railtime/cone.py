@@ -422,19 +422,28 @@ def check_order(points, name):
         raise ConeError(f"the edges of source {name} overlap; the clock's high or low time is too short for its slews")
 
 
-def clock_source(node_name, vdd, rise_ns, fall_ns, rise_edge, fall_edge, period, high, cycles):
+def clock_points(node_name, vdd, rise_ns, fall_ns, rise_edge, fall_edge, period, high, cycles):
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         start = FIRST_RISE_NS + cycle * period
         points += ramp(0.0, vdd, start + rise_ns, rise_edge)
         points += ramp(vdd, 0.0, start + high + fall_ns, fall_edge)
     check_order(points, node_name)
-    return f"v{node_name} {node_name} 0 {pwl(points)}"
+    return points
 
 
 def pin_clock(node_name, vdd, pin, period, high, cycles):
-    return clock_source(node_name, vdd, pin.rise_ns, pin.fall_ns, pin.rise_slew_ns / SLEW_SPAN,
-                        pin.fall_slew_ns / SLEW_SPAN, period, high, cycles)
+    """A behavioural source, whose corners are no breakpoints.
+
+    Every corner of a voltage source's PWL is a breakpoint at which ngspice cuts its step, and
+    the cone's CLK pins put about 800 of them within a few tens of ps of each other, which
+    tripled the run time. Against voltage sources the 50% crossings of the cone's first 2 ns
+    moved by at most 0.3 ps.
+    """
+    points = clock_points(node_name, vdd, pin.rise_ns, pin.fall_ns, pin.rise_slew_ns / SLEW_SPAN,
+                          pin.fall_slew_ns / SLEW_SPAN, period, high, cycles)
+    values = ", ".join(f"{moment:.6f}e-9, {value:g}" for moment, value in points)
+    return f"b{node_name} {node_name} 0 v=pwl(time, {values})"
 
 
 def data_source(node_name, vdd, levels, period, high):
@@ -572,7 +581,9 @@ def cone_deck(circuit, pins, figures, kit, corner, cycles=3):
     # the rails are all high by the end of the evaluation, and a late rail after the pass's
     # arrival and its tolerance fails anyway
     evaluation_end = last + high + min(row.fall_ns for _, row in pins.values())
-    stop = min(evaluation_end, last + worst.late_ps * 1e-3 * (1 + ARRIVAL_TOLERANCE) + STOP_MARGIN_NS)
+    latest = last + worst.late_ps * 1e-3 * (1 + ARRIVAL_TOLERANCE) + STOP_MARGIN_NS
+    stop = min(evaluation_end, latest)
+    reason = "the earliest CLK fall in the cone" if evaluation_end <= latest else "the pass's late arrival and its tolerance"
     measures = [("asserted_at", nodes[flop.pins[worst.pin_asserted]]), ("late_at", nodes[flop.pins[worst.late_pin]])]
     lines = [
         f"* fan-in cone of {worst.instance} {worst.pin_asserted} at {corner}, vector {worst.vector} after {complement(worst.vector)}",
@@ -588,7 +599,7 @@ def cone_deck(circuit, pins, figures, kit, corner, cycles=3):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", last, stop
+    return "\n".join(lines) + "\n", last, stop, reason
 
 
 def run_ngspice(deck, work, name, kit):
@@ -700,15 +711,15 @@ def run_cone(arguments):
     except block.BlockError as error:
         raise ConeError(str(error)) from None
     circuit, pins = build_cone(instances, cells, figures.worst, clock, spef, pin_caps)
-    deck, last, stop = cone_deck(circuit, pins, figures, kit, CORNER)
+    deck, last, stop, reason = cone_deck(circuit, pins, figures, kit, CORNER)
     log, elapsed = run_ngspice(deck, arguments.work, "cone", kit)
     try:
         times = read_figures(log, ["asserted_at", "late_at"])
     except ConeError as error:
         if "failed!" not in str(error):
             raise
-        raise ConeError(f"{error} (the run ends {(stop - last) * 1e3:.0f} ps after the last clk rise at the port, "
-                        f"past the pass's late arrival and its tolerance)") from None
+        raise ConeError(f"{error}: the rail did not rise by the end of the run, {(stop - last) * 1e3:.0f} ps after "
+                        f"the last clk rise at the port, set by {reason}") from None
     lines, agree = compare(arrivals(times["asserted_at"], times["late_at"], last), figures.worst)
     worst = figures.worst
     print(f"cone of {worst.instance} with {worst.pin_asserted} asserted, vector {worst.vector} "
@@ -765,7 +776,8 @@ def block_deck(circuit, figures, second, kit, corner):
         *header(kit, corner),
         *includes(circuit),
         f"vdd vdd 0 {vdd}",
-        clock_source(nodes[CLOCK_PORT], vdd, 0.0, 0.0, PORT_EDGE_NS, PORT_EDGE_NS, period, high, BLOCK_CYCLES),
+        f"v{nodes[CLOCK_PORT]} {nodes[CLOCK_PORT]} 0 "
+        + pwl(clock_points(nodes[CLOCK_PORT], vdd, 0.0, 0.0, PORT_EDGE_NS, PORT_EDGE_NS, period, high, BLOCK_CYCLES)),
         *input_lines(circuit, nodes, vectors, vdd, period, high),
         *instance_lines(circuit, nodes),
         *load_lines(circuit, nodes),
