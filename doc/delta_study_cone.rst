@@ -67,6 +67,14 @@ Stimulus
      - step to the next vector halfway through each low phase, with 50 ps
        edges, so the latches pass it while clk is low
 
+The CLK sources of the cone are behavioural sources (``v=pwl(time, ...)``)
+and not voltage sources. Every corner of a voltage source's PWL is a
+breakpoint at which ngspice cuts its step, and the cone's 140 CLK pins put
+about 800 of them within a few tens of ps of each other. With voltage
+sources the cone took 574 s on the clock tree's arrivals, against 194 s
+with behavioural sources (each with other simulations on the machine), and over the cone's first 2 ns the 150 rail
+crossings moved by at most 0.29 ps between the two.
+
 The clock's period and high time are read from ``block/sbox.sdc`` and must
 equal those in ``railtime.json``. The first rise at the port is at 0.2 ns,
 after an operating point with clk low. The cone runs the bitwise complement
@@ -112,8 +120,10 @@ below the least it allows.
 
 The largest time step is 10 ps. The kit's transistors come through OSDI and
 ngspice's step control barely shortens the step on their edges, so the
-largest step sets the accuracy. Over the first 2 ns of the cone at slow
-(129 rail crossings), against a 1 ps step, the crossings moved by at most
+largest step sets the accuracy. Over the first 2 ns of the cone of
+``flop_s_2`` at slow, on the block before its clock tree with every CLK pin
+at the same arrival (129 rail crossings), against a 1 ps step, the
+crossings moved by at most
 0.02 ps with 2 ps, 0.17 ps with 5 ps, 0.72 ps with 10 ps, 2.8 ps with
 20 ps and 18.8 ps with 50 ps. The same 2 ns took 106 s, 55 s, 37 s, 31 s
 and 24 s, and 205 s at 1 ps (three runs at a time on the shared machine).
@@ -128,37 +138,42 @@ that point is reported as a failed measure.
 Figures
 -------
 
-No ``railtime.json`` of a signoff run, no clock tree and no SPEF of the
-block's own flow existed when this was written. The figures below come
-from stand-ins and show the cost and the order of magnitude only: a netlist
-and SPEF written by OpenROAD from ``build/block/6_final.odb`` of the block
-without its clock tree (``write_verilog``, ``extract_parasitics`` with the
-ORFS platform's ``IHP_rcx_patterns.rules``, ``write_spef``), a clock file
-with 0.2 ns insertion and 60 ps slews at every TEL cell, a 6 ns clock high
-for 4 ns, and hand-written pass figures for ``flop_s_2`` at vector 1234
-(e 18, k 19, D_N asserted). The pass figures are not a result of the pass,
-so the comparison with them means nothing.
+No ``railtime.json`` of a signoff run existed when this was written,
+because the rail delay tables had not landed, so no comparison with the
+pass has been made. The runs below used the routed block of ``make block``
+on 2026-12-20 with its clock tree (``build/block/6_final.v``, its SPEF and
+``clock_arrival.csv``), and hand-written pass figures for ``flop_s_2`` at
+vector 1234 (e 18, k 19, D_N asserted) in place of the pass's. The
+hand-written figures are not a result of the pass, so the differences that
+the command printed mean nothing. They set the rail to measure, the vector,
+and where the run stops (their late arrival of 3800 ps plus 5%).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - Figure (slow_1p08V_125C, stand-ins)
+   * - Figure (slow_1p08V_125C)
      - Value
-   * - cone
+   * - cone of ``flop_s_2``
      - 140 cells, 2205 transistors, 280 nets
+   * - clock
+     - 6 ns, high for 4 ns (an SDC written for the run)
    * - simulated
      - 16.24 ns
    * - run time, one thread
-     - 178 s
+     - 194 s, with two other simulations on the machine
    * - asserted rail (D_N) at ``flop_s_2``
-     - 2888.2 ps
+     - 3064.5 ps
    * - late rail (D)
-     - 3006.1 ps
+     - 3193.3 ps
    * - delta
-     - 117.9 ps
+     - 128.8 ps
 
-The command was ``python3 -m tel.railtime.cone`` with ``--railtime``,
-``--netlist``, ``--spef``, ``--clock`` and ``--sdc`` pointing at the
-stand-ins. The run time grows with the clock period, since three cycles are
-simulated, and counts to the study's CI budget.
+With the clock of ``block/sbox.sdc`` as it stands (4 ns, high for 2 ns)
+the same cone fails: neither rail at ``flop_s_2`` had risen 2389 ps after
+the port's clk rise, where the earliest CLK fall in the cone ends the
+evaluation. The rails arrive at about 3.1 ns on the 6 ns clock, so the
+evaluation at slow needs more than the 2 ns high time.
+
+The run time grows with the clock period, since three cycles are
+simulated, and counts to the study's CI budget of 8 minutes.

@@ -1,3 +1,4 @@
+import argparse
 import json
 import re
 import shutil
@@ -487,3 +488,43 @@ def test_block_rail_that_rises_a_cycle_late_fails(tiny_block):
     circuit, _, measures, second = tiny_block
     with pytest.raises(cone.ConeError, match="did not rise in cycle 2"):
         cone.block_result("typ_1p20V_25C", FIGURES, second, block_log(measures, 6.5), 1.0, measures, circuit)
+
+
+# inputs of both runs
+
+def arguments(**changes):
+    values = {"railtime": str(CASES / "tiny_railtime.json"), "netlist": str(CASES / "tiny.v"),
+              "spef": str(CASES / "tiny.spef.txt"), "sdc": str(CASES / "tiny.sdc"),
+              "extracted": str(EXTRACTED), "schematics": str(REPO / "cells")}
+    return argparse.Namespace(**(values | changes))
+
+
+@needs_cells
+def test_block_inputs_are_read(kit):
+    figures, instances, cells, spef = cone.read_block(arguments(), cone.CORNER, kit)
+    assert figures.worst.instance == "flop_s_0"
+    assert "FILLER_0_0" not in {instance.name for instance in instances}
+    assert set(cells) == {"TEL_AND2", "TEL_INV", "SR2TEL_X1", "TEL_DFFR", "sg13g2_dllrq_1", "sg13g2_tiehi", "sg13g2_buf_8"}
+    assert spef["core/and_0_y"] == pytest.approx(4.1)
+
+
+@needs_cells
+def test_clock_other_than_the_pass_ran_with_fails(tmp_path, kit):
+    sdc = tmp_path / "sbox.sdc"
+    sdc.write_text("create_clock -name clk -period 6.0 -waveform {0 3.0} [get_ports clk]\n")
+    with pytest.raises(cone.ConeError, match="high for 3.0 ns, but the pass ran with 6.0 ns, high for 4.0 ns"):
+        cone.read_block(arguments(sdc=str(sdc)), cone.CORNER, kit)
+
+
+@needs_cells
+def test_missing_routed_netlist_fails(tmp_path, kit):
+    with pytest.raises(cone.ConeError, match="6_final.v is missing; run make block first"):
+        cone.read_block(arguments(netlist=str(tmp_path / "6_final.v")), cone.CORNER, kit)
+
+
+@needs_cells
+def test_garbled_spef_fails(tmp_path, kit):
+    spef = tmp_path / "tiny.spef"
+    spef.write_text((CASES / "tiny.spef.txt").read_text().replace("*D_NET *9 0.0039", "*D_NET *9 0.00.39"))
+    with pytest.raises(cone.ConeError, match="is not a number"):
+        cone.read_block(arguments(spef=str(spef)), cone.CORNER, kit)
