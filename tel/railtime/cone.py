@@ -56,6 +56,10 @@ STEP_NS = 0.01
 STOP_MARGIN_NS = 0.05
 # a linear ramp crosses 20% to 80% in 0.6 of its full swing
 SLEW_SPAN = 0.6
+# The whole block with its clock tree failed both of ngspice's gmin steppings and reached its
+# operating point by source stepping in about 14 minutes at slow. Source stepping alone took 74 s,
+# and the cone's operating point takes the same 12 s either way.
+OPTIONS = ".option gminsteps=0"
 FIGURE = re.compile(r"^cone_(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -480,6 +484,7 @@ def header(kit, corner):
         ".option seed=1",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
+        OPTIONS,
     ]
 
 
