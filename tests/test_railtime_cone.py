@@ -311,7 +311,7 @@ def test_measures_read_both_rails_in_the_last_cycle(tiny_deck):
     assert f"meas tran asserted_at when v(s_pair_n_0_)=0.54 rise=1 td={last:.6f}n" in deck
     assert f"meas tran late_at when v(s_pair_0_)=0.54 rise=1 td={last:.6f}n" in deck
     assert "cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck and "vdd vdd 0 1.08" in deck
-    assert "\n.option gminsteps=0\n" in deck
+    assert "\n.option gminsteps=0 klu\n" in deck
 
 
 @needs_cells

@@ -58,8 +58,10 @@ STOP_MARGIN_NS = 0.05
 SLEW_SPAN = 0.6
 # The whole block with its clock tree failed both of ngspice's gmin steppings and reached its
 # operating point by source stepping in about 14 minutes at slow. Source stepping alone took 74 s,
-# and the cone's operating point takes the same 12 s either way.
-OPTIONS = ".option gminsteps=0"
+# and the cone's operating point takes the same 12 s either way. KLU's ordering leaves 19 thousand
+# fill-ins in the block's matrix where the default solver left 149 thousand on the clock tree's
+# nets, which made a time step four times as long.
+OPTIONS = ".option gminsteps=0 klu"
 FIGURE = re.compile(r"^cone_(\w+)\s*=\s*(\S+)\s*$")
 
 
