@@ -426,8 +426,11 @@ def tiny_block(tiny, kit):
     instances, cells = tiny
     circuit = cone.build_block(instances, cells, block.read_spef(CASES / "tiny.spef.txt"))
     second = cone.second_vector(FIGURES)
-    deck, measures = cone.block_deck(circuit, FIGURES, second, kit, "typ_1p20V_25C")
+    deck, measures = cone.block_deck(circuit, FIGURES, second, kit, cone.CORNER)
     return circuit, deck, measures, second
+
+
+CLOCK = block.read_clock(CASES / "tiny_clock.csv", cone.CORNER)
 
 
 @needs_cells
@@ -439,7 +442,7 @@ def test_block_holds_every_cell_with_its_wire_load(tiny_block):
     assert capacitor(deck, "e_pair_0_") == pytest.approx(3.1)
     assert capacitor(deck, "clknet_0_clk") == pytest.approx(20.8)
     assert "xclkbuf_0_clk clknet_0_clk clk vdd 0 sg13g2_buf_8" in deck
-    assert "cornerMOSlv.lib mos_tt" in deck and "vdd vdd 0 1.2" in deck
+    assert "cornerMOSlv.lib mos_ss" in deck and "vdd vdd 0 1.08" in deck
 
 
 @needs_cells
@@ -462,11 +465,13 @@ def test_block_runs_the_two_vectors_after_a_complement(tiny_block):
 
 
 def block_log(measures, late):
-    """A log of the tiny block: the second input just as the pass has it, every other flop with D_N at
-    1.5 ns and D at late after its cycle's clk rise."""
+    """A log of the tiny block: clk on its one CLK net at 300 ps, the second input just as the pass
+    has it, every other flop with D_N at 1.5 ns and D at late after its cycle's clk rise."""
     lines = []
-    for name, (cycle, flop, pin) in measures.items():
-        if (cycle, flop) == (4, "flop_s_1"):
+    for name, (cycle, where, pin) in measures.items():
+        if pin == "CLK":
+            arrival = 0.3
+        elif (cycle, where) == (4, "flop_s_1"):
             arrival = 1.45 if pin == "D" else 1.87
         else:
             arrival = 1.5 if pin == "D_N" else late
@@ -478,17 +483,41 @@ def block_log(measures, late):
 @pytest.mark.parametrize("late, agree", [(1.9, True), (1.939, True), (1.861, True), (1.941, False), (1.859, False)])
 def test_block_result_compares_both_named_inputs(tiny_block, late, agree):
     circuit, _, measures, second = tiny_block
-    lines, result = cone.block_result("typ_1p20V_25C", FIGURES, second, block_log(measures, late), 1.0, measures, circuit)
+    lines, result = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, late), 1.0, measures, circuit, CLOCK)
     assert result is agree
     assert f"| 3 | 65 | 1 | 1 | flop_s_0 | {late * 1e3:.1f} | 1500.0 | {1500.0 - late * 1e3:.1f} |" in lines
     assert "block_delta_ps = 420.0" in lines
 
 
 @needs_cells
+def test_block_measures_clk_at_every_clock_net(tiny_block):
+    _, deck, measures, _ = tiny_block
+    assert [where for _, where, pin in measures.values() if pin == "CLK"] == ["clknet_0_clk"]
+    assert f"meas tran k0 when v(clknet_0_clk)=0.54 rise=1 td={cone.FIRST_RISE_NS + 12.0:.6f}n" in deck
+
+
+@needs_cells
+def test_block_clock_beside_the_report(tiny_block):
+    circuit, _, measures, second = tiny_block
+    lines, _ = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, CLOCK)
+    # the report's rows run from 210 ps (convert_e_0) to 280 ps (flop_s_1)
+    line = next(line for line in lines if line.startswith("clk rise"))
+    assert "clock_arrival.csv: 210.0 to 280.0 ps; greatest difference 90.0 ps (convert_e_0)" in line
+
+
+@needs_cells
+def test_block_clock_pin_without_row_fails(tiny_block):
+    circuit, _, measures, second = tiny_block
+    clock = {name: row for name, row in CLOCK.items() if name != "core/inv_1"}
+    with pytest.raises(cone.ConeError, match="no row for core/inv_1"):
+        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, clock)
+
+
+@needs_cells
 def test_block_rail_that_rises_a_cycle_late_fails(tiny_block):
     circuit, _, measures, second = tiny_block
     with pytest.raises(cone.ConeError, match="did not rise in cycle 2"):
-        cone.block_result("typ_1p20V_25C", FIGURES, second, block_log(measures, 6.5), 1.0, measures, circuit)
+        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 6.5), 1.0, measures, circuit, CLOCK)
 
 
 # inputs of both runs

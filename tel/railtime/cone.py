@@ -777,6 +777,13 @@ def block_deck(circuit, figures, second, kit, corner):
                 name = f"c{cycle}_{node(flop.name)}_{pin}".lower()
                 measures[name] = (cycle, flop.name, pin)
                 lines += measure_lines([(name, nodes[flop.pins[pin]])], start, vdd)
+    # clk's rise on every net that reaches a TEL cell's CLK, in the first measured cycle
+    clock_nets = sorted({instance.pins["CLK"] for instance in circuit.instances
+                         if instance.cell in TEL_CELLS and "CLK" in instance.pins})
+    for index, net in enumerate(clock_nets):
+        name = f"k{index}"
+        measures[name] = (MEASURED[0], net, "CLK")
+        lines += measure_lines([(name, nodes[net])], FIRST_RISE_NS + MEASURED[0] * period, vdd)
     stop = FIRST_RISE_NS + (BLOCK_CYCLES - 1) * period + high
     deck = [
         f"* routed S-box block with its clock tree at {corner}, vectors {vectors}",
@@ -797,21 +804,46 @@ def block_deck(circuit, figures, second, kit, corner):
     return "\n".join(deck) + "\n", measures
 
 
-def block_result(corner, figures, second, log, elapsed, measures, circuit):
+def clock_lines(circuit, arrival, clock):
+    """clk's simulated rise at each TEL cell's CLK net beside the clock report's insertion delay."""
+    rows = []
+    for instance in circuit.instances:
+        if instance.cell not in TEL_CELLS or "CLK" not in instance.pins:
+            continue
+        if instance.name not in clock:
+            raise ConeError(f"clock_arrival.csv has no row for {instance.name} at the corner")
+        simulated = arrival[MEASURED[0], instance.pins["CLK"], "CLK"]
+        rows.append((simulated - clock[instance.name].rise_ns * 1e3, simulated, instance.name))
+    if not rows:
+        raise ConeError("the block has no TEL cell with a CLK net")
+    least = min(rows, key=lambda row: row[1])
+    greatest = max(rows, key=lambda row: row[1])
+    widest = max(rows, key=lambda row: abs(row[0]))
+    reported = [clock[name].rise_ns * 1e3 for _, _, name in rows]
+    return [
+        f"clk rise at the TEL cells' CLK nets: {least[1]:.1f} ps ({least[2]}) to {greatest[1]:.1f} ps ({greatest[2]}); "
+        f"clock_arrival.csv: {min(reported):.1f} to {max(reported):.1f} ps; greatest difference {widest[0]:.1f} ps "
+        f"({widest[2]}), the simulation less the report",
+    ]
+
+
+def block_result(corner, figures, second, log, elapsed, measures, circuit, clock):
     """Lines of block.txt for one corner, and whether both named inputs agree with the pass."""
     times = read_figures(log, list(measures))
     period = figures.period_ns
     arrival = {}
-    for name, (cycle, flop, pin) in measures.items():
+    for name, (cycle, where, pin) in measures.items():
         value = times[name] * 1e12 - (FIRST_RISE_NS + cycle * period) * 1e3
         if value >= period * 1e3:
-            raise ConeError(f"{flop} {pin} did not rise in cycle {cycle} at {corner}")
-        arrival[cycle, flop, pin] = value
+            raise ConeError(f"{where} {pin} did not rise in cycle {cycle} at {corner}")
+        arrival[cycle, where, pin] = value
     lines = [
         f"## {corner}",
         "",
         f"clock {period:g} ns, high {figures.high_ns:g} ns; {len(circuit.instances)} cells, {circuit.devices} transistors; "
         f"run time {elapsed:.0f} s",
+        "",
+        *clock_lines(circuit, arrival, clock),
         "",
         "| cycle | vector | e | k | TEL_DFFR | D (ps) | D_N (ps) | D_N less D (ps) |",
         "|---|---|---|---|---|---|---|---|",
@@ -836,17 +868,23 @@ def block_result(corner, figures, second, log, elapsed, measures, circuit):
 
 
 def run_block(arguments, argv):
+    from tel.railtime import block
+
     kit = kit_root()
     jobs = []
     for corner in arguments.corners:
         figures, instances, cells, spef = read_block(arguments, corner, kit)
+        try:
+            clock = block.read_clock(arguments.clock, corner)
+        except block.BlockError as error:
+            raise ConeError(str(error)) from None
         second = second_vector(figures)
         circuit = build_block(instances, cells, spef)
         deck, measures = block_deck(circuit, figures, second, kit, corner)
-        jobs.append((corner, figures, second, circuit, deck, measures))
+        jobs.append((corner, figures, second, circuit, deck, measures, clock))
 
     def simulate(job):
-        corner, _, _, _, deck, _ = job
+        corner, _, _, _, deck, _, _ = job
         return run_ngspice(deck, Path(arguments.work) / corner, "block", kit)
 
     # one thread for each run, both corners at once
@@ -863,8 +901,8 @@ def run_block(arguments, argv):
         "",
     ]
     agree = True
-    for (corner, figures, second, circuit, _, measures), (log, elapsed) in zip(jobs, runs):
-        result, within = block_result(corner, figures, second, log, elapsed, measures, circuit)
+    for (corner, figures, second, circuit, _, measures, clock), (log, elapsed) in zip(jobs, runs):
+        result, within = block_result(corner, figures, second, log, elapsed, measures, circuit, clock)
         lines += result
         agree = agree and within
     out = Path(arguments.out)
