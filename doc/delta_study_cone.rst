@@ -72,7 +72,8 @@ and not voltage sources. Every corner of a voltage source's PWL is a
 breakpoint at which ngspice cuts its step, and the cone's 140 CLK pins put
 about 800 of them within a few tens of ps of each other. With voltage
 sources the cone took 574 s on the clock tree's arrivals, against 194 s
-with behavioural sources (each with other simulations on the machine), and over the cone's first 2 ns the 150 rail
+with behavioural sources (both with the default solver and other
+simulations on the machine), and over the cone's first 2 ns the 150 rail
 crossings moved by at most 0.29 ps between the two.
 
 The clock's period and high time are read from ``block/sbox.sdc`` and must
@@ -128,7 +129,16 @@ crossings moved by at most
 20 ps and 18.8 ps with 50 ps. The same 2 ns took 106 s, 55 s, 37 s, 31 s
 and 24 s, and 205 s at 1 ps (three runs at a time on the shared machine).
 A smaller ``trtol`` with a larger step was both less accurate and not
-faster, and KLU was no faster than the default solver.
+faster.
+
+Both runs use KLU and find their operating point by source stepping alone
+(``.option gminsteps=0 klu``). On the whole block with its clock tree the
+default solver's ordering left 149 thousand fill-ins in the matrix, against
+18 thousand on the block before the tree, and a time step took about four
+times as long as with KLU (19 thousand fill-ins). Its operating point
+failed both gmin steppings and took about 14 minutes to reach by source
+stepping, against 74 s by source stepping alone. On the cone neither setting
+changed the run time (12 s to the operating point either way).
 
 The cone run stops at the earlier of the end of the last evaluation (the
 earliest CLK fall in the cone) and the latest late rail that could still
@@ -161,7 +171,7 @@ and where the run stops (their late arrival of 3800 ps plus 5%).
    * - simulated
      - 16.24 ns
    * - run time, one thread
-     - 194 s, with two other simulations on the machine
+     - 157 s, with four other simulations on the machine
    * - asserted rail (D_N) at ``flop_s_2``
      - 3064.5 ps
    * - late rail (D)
