@@ -187,3 +187,83 @@ evaluation at slow needs more than the 2 ns high time.
 
 The run time grows with the clock period, since three cycles are
 simulated, and counts to the study's CI budget of 8 minutes.
+
+The whole block ran with the same hand-written figures at both corners,
+which name vector 1234 first and vector 7 (e 7, k 0, the least delta of
+``flop_s_0`` in the hand-written ``dffr_inputs``) second, on the same 6 ns
+clock (``python3 -m tel.railtime.cone --block`` with ``--railtime`` and
+``--sdc`` pointing at the stand-ins, 2026-12-21). The rail times below are
+the simulation's own; only the choice of vectors comes from the stand-ins.
+Each corner took 344 cells and 4597 transistors, and 556 s (typical) and
+600 s (slow) of one thread for 24.2 ns, both corners at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Vector
+     - TEL_DFFR
+     - D_N less D, typ (ps)
+     - D_N less D, slow (ps)
+     - D_N at slow (ps)
+     - D at slow (ps)
+   * - 1234
+     - flop_s_0
+     - -73.1
+     - -134.7
+     - 3021.7
+     - 3156.4
+   * - 1234
+     - flop_s_1
+     - -6.4
+     - -2.8
+     - 3081.2
+     - 3084.0
+   * - 1234
+     - flop_s_2
+     - -79.2
+     - -141.4
+     - 2998.6
+     - 3140.0
+   * - 1234
+     - flop_s_3
+     - -28.4
+     - -44.4
+     - 3137.5
+     - 3181.9
+   * - 7
+     - flop_s_0
+     - -120.5
+     - -184.2
+     - 3042.8
+     - 3227.0
+   * - 7
+     - flop_s_1
+     - -81.8
+     - -115.3
+     - 3039.2
+     - 3154.5
+   * - 7
+     - flop_s_2
+     - 24.2
+     - 67.3
+     - 3067.5
+     - 3000.2
+   * - 7
+     - flop_s_3
+     - -44.8
+     - -98.6
+     - 2996.4
+     - 3095.0
+
+Every pair rose in the order that S1 gives (D_N first where the bit is 0),
+but ``flop_s_1`` kept only 6.4 ps at typical and 2.8 ps at slow for vector
+1234. The block run also measures clk's rise on each net that reaches a
+TEL cell's CLK. At slow it rose 314.5 to 321.3 ps after the port, where
+``clock_arrival.csv`` gives 373.2 to 385.1 ps, and at typical 203.3 to
+207.4 ps against 242.9 to 255.0 ps. The simulation lumps each clock net and
+drives the port with a 10 ps edge, while OpenSTA times the kit's Liberty
+with the wires' resistance, and the difference (up to 70 ps) was not
+traced further. The cone, whose CLK sources follow the report, had both
+rails of ``flop_s_2`` about 66 ps later than the whole block, and 12.6 ps
+less delta.
