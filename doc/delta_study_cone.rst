@@ -195,7 +195,7 @@ clock (``python3 -m tel.railtime.cone --block`` with ``--railtime`` and
 ``--sdc`` pointing at the stand-ins, 2026-12-21). The rail times below are
 the simulation's own; only the choice of vectors comes from the stand-ins.
 Each corner took 344 cells and 4597 transistors, and 556 s (typical) and
-600 s (slow) of one thread for 24.2 ns, both corners at once.
+600 s (slow) of one thread for 28.2 ns, both corners at once.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +264,6 @@ TEL cell's CLK. At slow it rose 314.5 to 321.3 ps after the port, where
 207.4 ps against 242.9 to 255.0 ps. The simulation lumps each clock net and
 drives the port with a 10 ps edge, while OpenSTA times the kit's Liberty
 with the wires' resistance, and the difference (up to 70 ps) was not
-traced further. The cone, whose CLK sources follow the report, had both
-rails of ``flop_s_2`` about 66 ps later than the whole block, and 12.6 ps
-less delta.
+traced further. In the cone, whose CLK sources follow the report, the
+asserted rail of ``flop_s_2`` came 65.9 ps and the late rail 53.3 ps later
+than in the whole block, which left it 12.6 ps less delta.
