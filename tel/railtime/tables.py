@@ -12,7 +12,7 @@ from pathlib import Path
 # each output rail. The gap ends must lie where the side input has settled, so that a further
 # step moves no delay by more than END_FLATNESS_PS.
 SLEWS_PS = (15, 50, 150, 400)
-LOADS_FF = (2, 10, 80)
+LOADS_FF = (1, 4, 12, 80)
 GAPS_PS = (-1400, -1200, -500, -200, -80, -30, 0, 30, 80, 200, 500, 1200, 1400)
 END_FLATNESS_PS = 1.0
 
