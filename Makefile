@@ -104,7 +104,7 @@ build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
 
 # delta study: the rail-timing bench at both corners, then its report
 delta: block
-	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime --samples 0,delta)
+	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime --samples 0 -j 2,delta)
 	$(PYTHON) -m tel.railtime report --runs build/signoff/tel.sim.railtime/spec/railtime --out build/delta/report.md
 
 clean:
