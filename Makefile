@@ -24,7 +24,7 @@ views: build/.views build/.specify
 test: build/.views
 	$(call TIMED,$(PYTHON) -m pytest -q tests,test)
 
-signoff: build/.views build/.specify build/block/6_final.gds
+signoff: build/.views build/.specify build/block/6_final.gds build/block/clock_arrival.csv
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
 check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check

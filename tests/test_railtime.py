@@ -644,7 +644,10 @@ def fake_tables_module():
             raise HandTableError(f"{path}: no corner")
         return HandTables(corner=data["corner"])
 
-    return types.SimpleNamespace(read_run=read_run, load=load, TableError=HandTableError)
+    def figures(tables):
+        return {"gap_end_step_ps": 0.25}
+
+    return types.SimpleNamespace(read_run=read_run, load=load, figures=figures, TableError=HandTableError)
 
 
 @pytest.fixture
@@ -674,7 +677,7 @@ def test_bench_prints_every_figure_and_writes_its_files(bench_cli, capsys):
     out = capsys.readouterr()
     assert status == 0, out.err
     names = [line.split(" = ")[0] for line in out.out.splitlines()]
-    assert names == list(cli.FIGURES)
+    assert names == [*cli.FIGURES, "gap_end_step_ps"]
     for line in out.out.splitlines():
         float(line.split(" = ")[1])
     assert "block_wrong_orders = 0" in out.out.splitlines()

@@ -101,6 +101,7 @@ def bench(arguments):
                                 readers.read_sdc_clock(arguments.sdc))
         result = propagate.evaluate(block, tables, corner, propagate.s1_function(arguments.s1),
                                     propagate.stated_separation_pct(arguments.config))
+        table_figures = tables_module.figures(checked)
     except errors as error:
         raise PassError(str(error)) from None
 
@@ -117,7 +118,7 @@ def bench(arguments):
     }
     (folder / RESULT).write_text(json.dumps(record, indent=1) + "\n")
     (folder / PAIRS).write_text(pairs_csv(result))
-    return result
+    return result, table_figures
 
 
 def print_figures(figures):
@@ -245,11 +246,13 @@ def main(argv=None):
     parser.add_argument("--s1", default="tests/fixtures/des_s1.txt", help="DES S1 as printed in the standard")
     arguments = parser.parse_args(argv)
     try:
-        result = bench(arguments)
+        result, table_figures = bench(arguments)
     except PassError as error:
         print(f"railtime: {error}", file=sys.stderr)
         return 1
     print_figures(result.figures)
+    for name, value in table_figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
