@@ -17,7 +17,7 @@
 .param short = 0.3
 
 .param edge = 50p
-.param period = 2n
+.param period = 6n
 .param first_clock = 0.3n
 .param arrival = 100p
 .param release = 100p
@@ -98,7 +98,7 @@ set true_rail = d
 set false_rail = d_n
 set reset_rail = reset_b
 
-tran 1p 5.4n 0 10p
+tran 1p 13.4n 0 10p
 
 let vmid = vecmax(v(clk)) / 2
 meas tran clock_rise_2 when v(clk)=$&vmid rise=2

@@ -1,4 +1,8 @@
-create_clock -name clk -period 4.0 [get_ports clk]
+# clock
+# The high phase holds the evaluation of the deepest path at the slow corner, late rails included,
+# and the TEL_DFFR setup against the CLK fall. The low phase discharges every rail and lets the
+# input latches pass the next vector.
+create_clock -name clk -period 6.0 -waveform {0 4.0} [get_ports clk]
 
 # input latches
 # Every bit of e and k is captured by an sg13g2_dllrq_1 that is transparent while clk is low and holds

@@ -186,7 +186,7 @@ cells' models with their specify delays, the kit's ``sg13g2_stdcell.v`` and
 ``sg13g2_udp.v`` read as libraries from the PDK, and ``verilog/SR2TEL_X1.v``,
 whose ``if (D)`` and ``if (!D)`` delays come from the typical Liberty.
 
-The clock has a period of 8 ns with a 4 ns high phase. Eight vectors are run,
+The testbench runs at the block's clock (6 ns, 4 ns high). Eight vectors are run,
 chosen so that every bit of e and k takes both values. Each vector is
 applied 50 ps after the preceding CLK rise, well inside the hold of the
 converters, and so reaches them only through the latches. During each
@@ -237,7 +237,7 @@ named regs: an arbiter that the first of D and D_N to rise sets while CLK
 is high (x if both rise at once) and that CLK low clears, a master that a
 decision sets, and ``stored``, which takes the master while CLK is low.
 RESET_B low clears the master and ``stored`` at once. Each vector is applied
-while clk is low, clk is then high for 4 ns and low for 5 ns, and 1 ns after
+while clk is low, clk is then high for 4 ns and low for 2 ns (the block's clock), and 1 ns after
 each fall the testbench prints ``dut.flop_s_0.stored`` to
 ``dut.flop_s_3.stored``. The test requires S1 of the vector in the four
 stored bits. The order at the flops comes only from the cells' specify
@@ -335,8 +335,9 @@ Metal5 at a 0.42 um pitch and Metal2 and Metal4 at 0.48 um. The ORFS
 platform's track file has the two pitches the other way round, which would
 put the Metal2 tracks off the TEL pins.
 
-Placement is not timing driven. The 4 ns clock in ``block/sbox.sdc`` is a
-placeholder until the delta study sets the period and the high phase.
+Placement is not timing driven. The clock in ``block/sbox.sdc`` has a
+period of 6 ns and a high phase of 4 ns (duty 2/3), set from the completion
+figures of the delta study at the slow corner.
 
 The SDC states how the inputs are captured. Every bit of e and k is held by
 its latch while clk is high, so the input delays of e and k are given

@@ -4,6 +4,7 @@ import sys
 
 from tel import order, specify
 from tel.order import OrderError, clock, measure
+from tel.railtime.block import BlockError, read_sdc_clock
 
 CELL = "TEL_DFFR"
 # the rail that each stored bit launches first, and the input rail that stores it
@@ -32,6 +33,8 @@ SEPARATION_CASES = {"d_first": 1, "d_n_first": 0}
 RESET_CONSTRAINTS = {"recovery": 1, "removal": 0}
 # D leads the CLK fall in the RESET_B cases by at least its setup and this much
 DATA_LEAD = 100e-12
+# the block's clock, whose period the capture deck runs at
+SDC = "block/sbox.sdc"
 
 
 def launch_margin(measures, case, bit, launch):
@@ -51,10 +54,21 @@ def steady_deltas(measures):
     return deltas
 
 
-def capture_figures(measures, stated):
-    """Margins at the stated setup and 30% short of it, at the stated high phase."""
+def block_period(path=SDC):
+    """Period of the block's clock in seconds."""
+    try:
+        return read_sdc_clock(path).period_ns * 1e-9
+    except BlockError as error:
+        raise OrderError(str(error)) from None
+
+
+def capture_figures(measures, stated, period):
+    """Margins at the stated setup and 30% short of it, at the stated high phase and the block's period."""
     rise = clock(measures, "clock_rise_2")
     fall = clock(measures, "clock_fall_2")
+    applied = clock(measures, "clock_rise_3") - rise
+    if abs(applied - period) > order.TIMING_TOLERANCE:
+        raise OrderError(f"CLK has a period of {applied * 1e12:.1f} ps, not the block's {period * 1e12:.1f} ps")
     if abs(fall - rise - stated["high"]) > order.TIMING_TOLERANCE:
         raise OrderError(f"CLK is high for {(fall - rise) * 1e12:.1f} ps, not the stated {stated['high'] * 1e12:.1f} ps")
     deltas = steady_deltas(measures)
@@ -254,7 +268,7 @@ def main(argv=None):
             printed, case = separation_figures(measures, order.DELTA[corner])
             print(f"{CELL}: worse separation with {case.replace('_', ' ')}")
         else:
-            printed = capture_figures(measures, STATED[corner])
+            printed = capture_figures(measures, STATED[corner], block_period())
             printed.update(reset_figures(measures))
             printed.update(reset_timing_figures(measures, STATED[corner]))
     except OrderError as error:

@@ -10,6 +10,7 @@ import pytest
 
 from tel import block
 from tel.block import MappingError
+from tel.railtime.block import read_sdc_clock
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests/cases/sbox_core_tb.v"
@@ -753,3 +754,12 @@ def test_gate_with_inputs_from_different_levels_is_refused(deep_first):
     last.inputs[pin] = (buffer.inputs[0][0], inverted)
     with pytest.raises(MappingError, match="not all from level 1"):
         block.check_levels(core)
+
+
+def test_top_testbench_runs_at_the_blocks_clock():
+    clock = read_sdc_clock(ROOT / "block/sbox.sdc")
+    text = TOP_BENCH.read_text()
+    low = int(re.search(r"localparam LOW_NS = (\d+);", text).group(1))
+    high_steps = int(re.search(r"localparam HIGH_STEPS = (\d+);", text).group(1))
+    assert high_steps * 1e-3 == pytest.approx(clock.high_ns)
+    assert low + high_steps * 1e-3 == pytest.approx(clock.period_ns)

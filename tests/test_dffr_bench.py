@@ -16,7 +16,8 @@ CORNER = "typ_1p20V_25C"
 STATED = dffr.STATED[CORNER]
 DELTA = 300e-12
 RISE = 2.325e-9
-LAUNCH = {2: RISE, 3: RISE + 2e-9}
+PERIOD = 6e-9
+LAUNCH = {2: RISE, 3: RISE + PERIOD}
 ASSERTED = 105e-12
 STEADY = {1: 306e-12, 0: 304e-12}
 
@@ -55,8 +56,8 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
     return "\n".join(lines) + "\n"
 
 
-def capture(text):
-    return dffr.capture_figures(order.read_measures(text), STATED)
+def capture(text, period=PERIOD):
+    return dffr.capture_figures(order.read_measures(text), STATED, period)
 
 
 def reset(text):
@@ -86,6 +87,32 @@ def test_short_setup_kept_from_a_tenth_of_delta(share, kept):
     printed = capture(capture_log({("setup_1_short", 3): share * STEADY[1], ("setup_0_short", 3): share * STEADY[0]}))
     assert printed["setup_1_short_kept"] == kept
     assert printed["setup_0_short_kept"] == kept
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
+def test_period_off_the_blocks_one(shift, fails):
+    text = capture_log()
+    if fails:
+        with pytest.raises(order.OrderError, match=f"CLK has a period of .* not the block's {(PERIOD + shift) * 1e12:.1f} ps"):
+            capture(text, PERIOD + shift)
+    else:
+        capture(text, PERIOD + shift)
+
+
+def test_block_period_from_the_sdc(tmp_path):
+    sdc = tmp_path / "block.sdc"
+    sdc.write_text("create_clock -name clk -period 5.5 -waveform {0 3.5} [get_ports clk]\n")
+    assert dffr.block_period(sdc) == pytest.approx(5.5e-9)
+    with pytest.raises(order.OrderError, match="no such SDC"):
+        dffr.block_period(tmp_path / "none.sdc")
+    sdc.write_text("create_clock -name clk -period fast [get_ports clk]\n")
+    with pytest.raises(order.OrderError):
+        dffr.block_period(sdc)
+
+
+def test_capture_deck_runs_at_the_blocks_period():
+    deck = CAPTURE_DECK.read_text()
+    assert f".param period = {dffr.block_period(ROOT / dffr.SDC) * 1e9:g}n" in deck
 
 
 @pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
@@ -409,7 +436,7 @@ def _run(tmp_path, deck, cells):
 
 def test_capture_deck_on_a_behavioural_cell(tmp_path):
     measures = _run(tmp_path, CAPTURE_DECK, CELLS.read_text())
-    printed = dffr.capture_figures(measures, STATED)
+    printed = dffr.capture_figures(measures, STATED, dffr.block_period(ROOT / dffr.SDC))
     printed.update(dffr.reset_figures(measures))
     assert printed["delta_1_ps"] == pytest.approx(300, abs=0.5)
     assert printed["setup_1_margin_pct"] == pytest.approx(100, abs=0.5)

@@ -14,10 +14,10 @@ module sbox_store_tb;
     clk = 1'b0;
     for (e_value = 0; e_value < 64; e_value = e_value + 1)
       for (k_value = 0; k_value < 64; k_value = k_value + 1) begin
-        // the latches take the vector while clk is low
-        #1 e = e_value;
+        // the block's clock: 2 ns low, in which the latches take the vector, and 4 ns high
+        #0.5 e = e_value;
         k = k_value;
-        #3 clk = 1'b1;
+        #0.5 clk = 1'b1;
 
         // every late rail has risen long before the fall, where the flops store
         #4 clk = 1'b0;

@@ -2,7 +2,9 @@
 
 module sbox_top_tb;
   localparam VECTORS = 8;
-  localparam HIGH_STEPS = 3900;
+  // the block's clock: 2 ns low, 4 ns high in 1 ps steps
+  localparam LOW_NS = 2;
+  localparam HIGH_STEPS = 4000;
 
   reg clk;
   reg [5:0] e, k;
@@ -40,7 +42,7 @@ module sbox_top_tb;
     clk = 1'b0;
     {k, e} = vectors[0];
     for (index = 0; index < VECTORS; index = index + 1) begin
-      #4 $display("discharge %h %h %h %h", core_true, core_false, result, result_n);
+      #LOW_NS $display("discharge %h %h %h %h", core_true, core_false, result, result_n);
       clk = 1'b1;
       held_at_rise = converter_d;
       held_changes = 0;
