@@ -7,6 +7,7 @@ import pytest
 
 from tel.railtime import __main__ as cli
 from tel.railtime import block, propagate
+from tel.railtime import tables as rail_tables
 from tel.railtime.block import BlockError
 from tel.railtime.lookup import ArrayTables
 from tel.railtime.propagate import PassError
@@ -929,3 +930,74 @@ def test_missing_or_garbled_table_file_fails(tmp_path):
     path.write_text('{"arcs": ')
     with pytest.raises(PassError, match="cannot read the tables"):
         ArrayTables.read(path)
+
+
+# with the tables module itself
+
+ARC_SHAPES = {**ARC_INPUTS, **{name: {"inputs": ["CLK"], "trigger": "clock"} for name in HandTables.BASE if name not in ARC_INPUTS}}
+
+
+def test_array_lookup_agrees_with_the_tables_module(tmp_path):
+    # random tables, so a wrong bracket or weight shows; gaps past both ends and points on the grid
+    generator = np.random.default_rng(7)
+    grids = {"slew_ps": [15.0, 60.0, 200.0], "load_ff": [1.0, 5.0, 30.0], "gap_ps": [-300.0, -50.0, 0.0, 40.0, 300.0]}
+    arcs = {}
+    for name, shape in ARC_SHAPES.items():
+        size = (5, 3, 3) if len(shape["inputs"]) == 2 else (3, 3)
+        arcs[name] = {**shape, "delay_ps": generator.uniform(100, 400, size).tolist(),
+                      "slew_ps": generator.uniform(20, 200, size).tolist()}
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps({"generated": "random, fixed seed", "corner": TYP, **grids, "arcs": arcs}))
+    checked = rail_tables.load(path)
+    arrays = ArrayTables.read(path)
+    slews = np.concatenate([generator.uniform(15, 200, 300), [15.0, 60.0, 200.0]])
+    gaps = np.concatenate([generator.uniform(-500, 500, 300), [-300.0, 0.0, 300.0]])
+    for name, shape in ARC_SHAPES.items():
+        gap = gaps if len(shape["inputs"]) == 2 else None
+        for load in (1.0, 3.7, 30.0):
+            for kind in ("delay", "slew"):
+                expected = [getattr(checked, kind)(name, None if gap is None else float(gap[index]), float(slews[index]), load)
+                            for index in range(slews.size)]
+                assert getattr(arrays, kind)(name, gap, slews, load) == pytest.approx(expected, abs=1e-9), (name, kind, load)
+
+
+@pytest.fixture
+def real_tables_cli(monkeypatch, tmp_path):
+    monkeypatch.setattr(propagate, "s1_function", lambda path: chain_function)
+    folder = tmp_path / TYP
+    folder.mkdir()
+
+    def run(tables):
+        return cli.main(["--bench", "--dir", str(folder), "--corner", TYP, "--tables", str(tables),
+                         "--netlist", str(NETLIST), "--spef", str(SPEF), "--clock", str(CLOCK_CSV), "--sdc", str(SDC),
+                         "--liberty", str(LIBERTY)]), folder
+
+    return run
+
+
+def test_bench_with_the_tables_module_and_hand_tables(real_tables_cli, tmp_path, capsys):
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(HandTables().as_json()))
+    status, folder = real_tables_cli(path)
+    out = capsys.readouterr()
+    assert status == 0, out.err
+    assert "least_internal_delta_ps = 274" in out.out.splitlines()
+    assert json.loads((folder / "railtime.json").read_text())["worst_dffr"]["instance"] == "flop_s_0"
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no arc", "nan"])
+def test_bench_with_a_bad_table_file_of_the_tables_module_fails(real_tables_cli, tmp_path, capsys, damage):
+    path = tmp_path / "tables.json"
+    data = HandTables().as_json()
+    if damage == "no arc":
+        del data["arcs"]["TEL_INV.Y_N"]
+    if damage == "nan":
+        data["arcs"]["TEL_AND2.Y"]["delay_ps"][1][0][0] = float("nan")
+    if damage != "missing":
+        text = json.dumps(data)
+        path.write_text(text[:-40] if damage == "garbled" else text)
+    status, folder = real_tables_cli(path)
+    out = capsys.readouterr()
+    assert status == 1
+    assert out.out == "" and out.err.startswith("railtime: ")
+    assert not (folder / "railtime.json").exists()
