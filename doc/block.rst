@@ -18,7 +18,7 @@ RTL
 is bit 1 of the standard's numbering, so the row of the S-box is
 ``{x[5], x[0]}`` and the column ``x[4:1]``. Bit 3 of ``s`` is the first
 output bit of the standard. The table in the RTL and the one that the
-function test reads (``tests/fixtures/des_s1.txt``) are both taken from
+function test reads (``block/des_s1.txt``) are both taken from
 the table of S1 in *Data Encryption Standard (DES)*, FIPS PUB 46-3.
 
 .. list-table::

@@ -37,7 +37,7 @@ Inputs
        run
    * - ``signoff/tel.toml``
      - the bound of TEL_DFFR's ``dffr_separation`` row
-   * - ``tests/fixtures/des_s1.txt``
+   * - ``block/des_s1.txt``
      - S1 as printed in FIPS PUB 46-3, to check the logic values
 
 Every TEL cell must have a CLK row at the corner, every rail a ``*D_NET``,

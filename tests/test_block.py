@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests/cases/sbox_core_tb.v"
 TOP_BENCH = ROOT / "tests/cases/sbox_top_tb.v"
 STORE_BENCH = ROOT / "tests/cases/sbox_store_tb.v"
-TABLE = ROOT / "tests/fixtures/des_s1.txt"
+TABLE = ROOT / "block/des_s1.txt"
 
 
 def read_table(path):

@@ -598,14 +598,14 @@ def test_load_outside_the_tables_is_not_swallowed():
 
 
 def test_s1_table_of_the_standard():
-    table = propagate.s1_table(ROOT / "tests/fixtures/des_s1.txt")
+    table = propagate.s1_table(ROOT / "block/des_s1.txt")
     # the standard's example: 011011 gives row 1, column 13, and 5
     assert table[0b011011] == 5
     assert sorted(table[:32:2]) == list(range(16))
 
 
 def test_garbled_s1_table_fails(tmp_path):
-    path = edited(tmp_path, ROOT / "tests/fixtures/des_s1.txt", "14  4 13", "14  4 14")
+    path = edited(tmp_path, ROOT / "block/des_s1.txt", "14  4 13", "14  4 14")
     with pytest.raises(BlockError, match="permutation"):
         propagate.s1_table(path)
 

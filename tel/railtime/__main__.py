@@ -243,7 +243,7 @@ def main(argv=None):
     parser.add_argument("--sdc", default="block/sbox.sdc")
     parser.add_argument("--liberty", help="default lib/tel_<corner>.lib")
     parser.add_argument("--config", default="signoff/tel.toml")
-    parser.add_argument("--s1", default="tests/fixtures/des_s1.txt", help="DES S1 as printed in the standard")
+    parser.add_argument("--s1", default="block/des_s1.txt", help="DES S1 as printed in the standard")
     arguments = parser.parse_args(argv)
     try:
         result, table_figures = bench(arguments)
