@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from tel import build, rules, views
-from tel.cells import sr2tel_x1
+from tel.cells import launch, sr2tel_x1, tel_dffr
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "SR2TEL_X1.cdl"
@@ -44,6 +44,18 @@ def test_width_is_within_its_limit(drawn, table):
     sites = round(width / template["site_width"])
     assert sites * template["site_width"] == pytest.approx(width)
     assert sites <= SITES
+
+
+# lengths of the delay stage at which the pin track and the output strip once found no place
+@pytest.mark.parametrize("length", [0.85, 0.92, 0.93, 1.05])
+@pytest.mark.parametrize("module", [sr2tel_x1, tel_dffr])
+def test_longer_delay_stages_still_place(table, monkeypatch, module, length):
+    monkeypatch.setattr(launch, "L_SLOW", length)
+    monkeypatch.setattr(sr2tel_x1, "L_SLOW", length)
+    canvas, width = module.draw_cell(*table)
+    sites = round(width / table[1]["site_width"])
+    assert sites * table[1]["site_width"] == pytest.approx(width)
+    assert views.pin_access(canvas, module.CELL.signals, table[1], table[0]) == []
 
 
 @pytest.mark.parametrize("name", ["clock", "late", "slow_in", "crossing"])

@@ -81,9 +81,15 @@ def place(rules, template, at, name, left):
     if at.buffer1_pad - pad < at.slow_in + L_SLOW / 2 + rules["Gat.b"] - 1e-9:
         raise ValueError(f"{name}: DELAY2 pad runs into the second delay inverter")
 
+    # The D and CLK pins share the first Metal2 track after the first delay inverter, and the rail
+    # moves right where a long stage leaves it no room before that track.
+    reach = max(draw.pin_half_width(rules), pad_metal)
+    first = at.lower_supply + half + space + reach
+    at.pin_track = -(-round(first / pitch, 6) // 1) * pitch
+
     # rail nMOS: DYN | CLKD | FOOT_LATE | CLK | VSS | CLK | FOOT_D | D | DYN
     stage_end = max(at.lower_supply, at.late_out) + edge
-    at.dynamic_left = stage_end + rules["Act.b"] + edge
+    at.dynamic_left = max(stage_end + rules["Act.b"] + edge, at.pin_track + reach + space + half)
     at.late = at.dynamic_left + to_gate(rules, L)
     # The pMOS strip starts Gat.d clear of the CLKD line, and the CLK pad at the output level
     # sits between the CLKD line and the DYN column of the pMOS row.
@@ -107,15 +113,13 @@ def place(rules, template, at, name, left):
     at.outer = max(at.dynamic_right, at.p_inner) + split
     at.output = at.outer + to_gate(rules, L)
     at.out = at.output + to_gate(rules, L)
-    at.width = frame.width_for(template, at.out + edge + rules["Act.b"] / 2)
 
-    # pins on one Metal2 track between the first delay inverter and the rail
-    reach = max(draw.pin_half_width(rules), pad_metal)
-    first = at.lower_supply + half + space + reach
-    last = at.dynamic_left - half - space - reach
-    at.pin_track = -(-round(first / pitch, 6) // 1) * pitch
-    if at.pin_track > last + 1e-9:
-        raise ValueError(f"{name}: no Metal2 track for the D and CLK pins")
+    # The output strip needs a Via1 on the first Metal2 track clear of the inverter's supply
+    # column, which can take one more site than the devices.
+    landing = draw.pin_half_width(rules)
+    strip_low = at.outer + half + space + landing
+    out_track = -(-round(strip_low / pitch, 6) // 1) * pitch
+    at.width = frame.width_for(template, max(at.out + edge + rules["Act.b"] / 2, out_track + landing))
 
 
 def gaps(rules, at):
