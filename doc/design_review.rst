@@ -9,7 +9,7 @@ give the size of each problem and are not figures of the library.
 
 Every finding must be covered by a test or run. The routed S-box block on
 TEL_INV and TEL_AND2 now covers R3, and its mapper covers the balancing half
-of R1. The Liberty views of the cells, with the order bench, cover R4 and
+of R1, whose rail-timing half the delta study now runs. The Liberty views of the cells, with the order bench, cover R4 and
 R9, SR2TEL_X1 with its faults covers R11, and TEL_DFFR with its Liberty,
 order bench and block outputs covers R10. The study, the
 release 2 converters and the die are not built yet, so the other findings
@@ -43,9 +43,14 @@ Findings
        the characterised delays. SR2TEL_X1 holds D for delta.
      - Balancing is covered by the mapper, which refuses a cell whose input
        pairs come from different levels, and by its tests in
-       ``tests/test_block.py``. The rail-timing pass and the block_order
-       bench on the extracted routed block are still to come.
-     - ``review:R1``
+       ``tests/test_block.py``. The rail-timing pass (``tel.railtime``, the
+       ``railtime`` bench, ``tests/test_railtime.py``) judges the order at
+       every TEL_DFFR over all 4096 vectors in the row
+       ``block_wrong_orders``. It finds that balancing depth is not enough:
+       pairs of equal depth reach a gate hundreds of picoseconds apart, and
+       the row fails at today's delta (see the delta study). The block_order
+       bench on the extracted routed block is still to come.
+     - ``review:R1``, ``tel:spec:block_wrong_orders``
    * - R2. filler_placement can't place TEL_DECAP_MIM
      - major
      - OpenROAD stops with DPL-0002 on the double-height filter cell, and
@@ -237,18 +242,19 @@ pending row under the ``review:`` entry.
      - Status
      - Pending row
    * - Delta shrinks at every level, not once
-     - delta study
-     - not built yet
-     - ``review:delta_accumulated_loss``
+     - delta study: the rail-timing pass with simultaneous-arrival tables
+       and routed loads, and the row ``delta_accumulated_loss``
+     - covered; the row fails at today's delta
+     - ``tel:spec:delta_accumulated_loss``, ``release1:delta_study``
    * - TEL_DFFR can capture only while CLK is high
      - TEL_DFFR characterisation and benches
      - covered
      - none
    * - The block_order row counts wrong orders only
-     - block_order bench
-     - TEL_DFFR's own separation row exists; the block's row waits for the
-       delta study
-     - ``review:block_dffr_separation``
+     - TEL_DFFR's own separation row and the block's
+       ``block_dffr_separation`` row from the rail-timing pass
+     - covered; the block's row fails at today's delta
+     - ``tel:spec:block_dffr_separation``
    * - TEL_DTRIM's CLKD output has no cell to drive
      - release 2 SR2TEL and TEL_DFFR, delta bench
      - not built yet
@@ -273,6 +279,13 @@ The delta study must propagate both rails through the whole block with
 simultaneous-arrival delays and wire loads. Delta is set from the largest
 accumulated loss at any gate or TEL_DFFR input, plus skew and setup.
 
+The rail-timing pass now does this at both corners, with tables that carry
+the gap between a gate's two input pairs, and judges the loss in the row
+``delta_accumulated_loss``. The loss it finds is larger than the case
+foresaw, and comes less from the simultaneous-arrival penalty than from
+pairs of equal depth that reach a gate far apart, so the row fails and
+delta is not set yet (see the delta study).
+
 Setup of TEL_DFFR against the falling edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -294,8 +307,8 @@ before the CLK fall and checks that the bit is stored (rows
 old bit is launched instead (``dffr_setup_1_short``, ``dffr_setup_0_short``).
 The late rail has no setup of its own. Arriving after the asserted rail, it
 is ignored by the arbiter, and it only has to complete before the CLK fall
-so that its cell postcharges, which the delta study's completion rows will
-judge.
+so that its cell postcharges. The delta study's completion rows judge
+that on the routed block, and the block's clock follows from them.
 
 Separation of D and D_N in the block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -310,7 +323,9 @@ plus an allowance for skew and mismatch.
 TEL_DFFR now states the separation it needs: the row ``dffr_separation``
 bounds the least separation that still stores the first rail at 5% of the
 delta estimate, over both corners and 30 mismatch samples. The block's row
-comes with the delta study and is still open.
+``block_dffr_separation`` from the rail-timing pass takes the least
+separation at every TEL_DFFR over all vectors, less that bound, less skew,
+with the mismatch allowance as its minimum. It fails at today's delta.
 
 CLKD input for the delay trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -435,9 +450,12 @@ calculations and the kit's rule decks. Five more cases came out of it.
        shortest high phase at which the cell captures a rail that arrives
        with its own delay after the CLK rise and both of its own rails
        complete), and the capture bench, whose high phase is that width at
-       each corner. The completion rows and the clock come with the delta
-       study.
-     - ``release1:delta_study``
+       each corner. The rows ``completion_late`` and ``completion_setup``
+       of the rail-timing pass, which pass at both corners with the block's
+       clock of 6 ns and a 4 ns high phase set from them. The capture bench
+       runs at that period, and the pass is checked against a transistor-level
+       run of the worst TEL_DFFR input's fan-in cone (``make delta-cone``).
+     - none
    * - U3. The flip-flop's separation row had the wrong sense
      - The cell's row is a maximum from the delta budget, with a case just
        past it in the tests. The block's row is a margin with the mismatch
@@ -447,8 +465,11 @@ calculations and the kit's rule decks. Five more cases came out of it.
        and the tests in ``tests/test_dffr_bench.py`` that judge 5.01% as a
        failure against the bound read from the sign-off configuration, and
        pick the worse of unequal D-first and D_N-first figures in both
-       orders. The block's margin row waits for the delta study.
-     - ``review:block_dffr_separation``
+       orders. The block's half: ``block_dffr_separation``, the least D to
+       D_N separation less the cell's stated separation (read from its row)
+       less skew, with a minimum of the mismatch allowance, and its tests in
+       ``tests/test_railtime.py``. The row fails at today's delta.
+     - ``tel:spec:block_dffr_separation``
    * - U4. Return-to-zero runs have no window
      - A return-to-zero run takes the window of the TEL-order run with the
        same cell, loads, filter and corner, and says so; an unpaired trace
