@@ -152,19 +152,36 @@ are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
 The S-box block (the key XOR and S-box 1 of DES, six bits E and six key
 bits K) is mapped onto TEL_AND2 and TEL_INV by `python -m tel.block`, which
 also puts a kit latch (open while CLK is low) and an SR2TEL_X1 on each
-single-rail input and a TEL_DFFR on each output pair in the block's top. The block is placed
-and routed by OpenROAD and judged by the routed check of `signoff`. Its
-design is in `doc/block.rst`. The figures come from `make block` on
-2026-12-20 (build/block/mapping.txt and build/block/6_final.txt).
+single-rail input and a TEL_DFFR on each output pair in the block's top. The
+block is placed and routed by OpenROAD, with a clock tree of kit buffers,
+and judged by the routed check of `signoff`. Its design is in
+`doc/block.rst`. The figures come from `make block` on 2026-12-21
+(build/block/mapping.txt, build/block/6_final.txt and build/block/clock.txt)
+and from the delta study's runs of the same day (`doc/delta_study.rst`).
 
-| figure | value |
-|---|---|
-| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers), 12 SR2TEL_X1, 4 TEL_DFFR, 12 sg13g2_dllrq_1, 1 sg13g2_tiehi |
-| depth | 12 levels of TEL_AND2 |
-| largest fanout | 6, the mapper's limit |
-| core | 132.00 by 136.08 um, 17963 um2 |
-| utilisation | 0.483 (8680 um2 of cells, fill aside) |
-| routed wire | 14180 um on Metal2 to Metal4 |
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers), 12 SR2TEL_X1, 4 TEL_DFFR, 12 sg13g2_dllrq_1, 1 sg13g2_tiehi | |
+| clock tree | 30 kit buffers (sg13g2_buf_16, sg13g2_buf_8) and 24 dummy loads on 289 sinks | |
+| depth | 12 levels of TEL_AND2 | |
+| largest fanout | 6, the mapper's limit | |
+| core | 132.00 by 136.08 um, 17963 um2 | |
+| utilisation | 0.549 (9859 um2 of cells, fill aside) | |
+| routed wire | 15273 um on Metal2 to Metal4 | |
+| clock (block/sbox.sdc) | 6 ns, high for 4 ns | 6 ns, high for 4 ns |
+| CLK insertion delay at the TEL cells | 0.243 to 0.255 ns | 0.373 to 0.385 ns |
+| skew at the TEL cells | 12.1 ps | 11.9 ps |
+| delta launched by SR2TEL_X1 at its routed load, least | 294.5 ps | 496.9 ps |
+| least delta at a TEL_DFFR input, over all 4096 vectors | -113.6 ps (wrong order) | -152.6 ps (wrong order) |
+| wrong orders at the TEL_DFFR inputs, of 16384 | 3997 | 2662 |
+| completion slack, late rails / TEL_DFFR setup | 2209 / 1930 ps | 1079 / 694 ps |
+
+At today's delta the block does not keep its rail order: pairs of equal
+depth reach some gates several hundred picoseconds apart, and delta shrinks
+by 408 ps (typ) and 649 ps (slow) before it reaches the flip-flops. The
+block's separation, loss and order rows fail and stand on the pending list,
+and delta is not set yet. The delta study gives the figures, the worst
+vector and path, and what delta the block needs.
 
 ## Repository
 
