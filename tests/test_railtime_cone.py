@@ -276,6 +276,20 @@ def test_run_stops_after_the_latest_late_rail_that_could_agree(tiny_deck):
 
 
 @needs_cells
+def test_run_stops_after_the_asserted_rail_where_the_pass_has_it_later(tiny, kit):
+    instances, cells = tiny
+    spef = block.read_spef(CASES / "tiny.spef.txt")
+    clock = block.read_clock(CASES / "tiny_clock.csv", cone.CORNER)
+    figures = cone.read_pass(CASES / "tiny_railtime.json")
+    figures.worst.asserted_ps, figures.worst.late_ps = 2100.0, 1900.0
+    figures.worst.delta_ps = -200.0
+    circuit, pins = cone.build_cone(instances, cells, figures.worst, clock, spef, PIN_CAPS)
+    _, last, stop, reason = cone.cone_deck(circuit, pins, figures, kit, cone.CORNER)
+    assert stop == pytest.approx(last + 2.1 * 1.05 + cone.STOP_MARGIN_NS)
+    assert reason == "the pass's later arrival and its tolerance"
+
+
+@needs_cells
 def test_run_stops_at_the_end_of_the_evaluation(tiny, kit):
     instances, cells = tiny
     spef = block.read_spef(CASES / "tiny.spef.txt")

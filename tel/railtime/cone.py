@@ -52,7 +52,7 @@ PORT_EDGE_NS = 0.01
 # on their edges, so the largest step sets the accuracy. On the cone at slow, 10 ps moved the
 # 50% crossings by at most 0.7 ps against 1 ps, where 20 ps moved them by 2.8 ps.
 STEP_NS = 0.01
-# the cone run stops this long after the latest late rail that would still agree with the pass
+# the cone run stops this long after the later rail that would still agree with the pass
 STOP_MARGIN_NS = 0.05
 # a linear ramp crosses 20% to 80% in 0.6 of its full swing
 SLEW_SPAN = 0.6
@@ -583,12 +583,13 @@ def cone_deck(circuit, pins, figures, kit, corner, cycles=3):
     vectors = [complement(worst.vector)] + [worst.vector] * (cycles - 1)
     sources += input_lines(circuit, nodes, vectors, vdd, period, high)
     last = FIRST_RISE_NS + (cycles - 1) * period
-    # the rails are all high by the end of the evaluation, and a late rail after the pass's
-    # arrival and its tolerance fails anyway
+    # The rails are all high by the end of the evaluation, and a rail after the pass's arrival
+    # and its tolerance fails anyway. Where the pass has the rails in the wrong order, the
+    # asserted rail is the later one.
     evaluation_end = last + high + min(row.fall_ns for _, row in pins.values())
-    latest = last + worst.late_ps * 1e-3 * (1 + ARRIVAL_TOLERANCE) + STOP_MARGIN_NS
+    latest = last + max(worst.late_ps, worst.asserted_ps) * 1e-3 * (1 + ARRIVAL_TOLERANCE) + STOP_MARGIN_NS
     stop = min(evaluation_end, latest)
-    reason = "the earliest CLK fall in the cone" if evaluation_end <= latest else "the pass's late arrival and its tolerance"
+    reason = "the earliest CLK fall in the cone" if evaluation_end <= latest else "the pass's later arrival and its tolerance"
     measures = [("asserted_at", nodes[flop.pins[worst.pin_asserted]]), ("late_at", nodes[flop.pins[worst.late_pin]])]
     lines = [
         f"* fan-in cone of {worst.instance} {worst.pin_asserted} at {corner}, vector {worst.vector} after {complement(worst.vector)}",
