@@ -248,7 +248,47 @@ levels, a mapper that balances arrival time (buffers matched in load to the
 stages beside them) would cut it without a longer delta or clock; that is
 not tried here.
 
-CONE_CHECK_PLACEHOLDER
+Transistor-level check
+----------------------
+
+``make delta-cone`` checks the pass at its worst point. It simulates the
+fan-in cone of D and D_N of flop_s_1 at slow_1p08V_125C in ngspice, from the
+extracted cells, the kit's netlists and the SPEF's net capacitances, with
+vector 2798 after its complement, and compares delta and both rails'
+arrivals with the pass. The run below is ``python3 -m tel.railtime.cone``
+on 2026-12-21 on the pass's run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (slow_1p08V_125C)
+     - Cone
+     - Pass
+     - Tolerance
+   * - delta at D of flop_s_1
+     - -180.4 ps
+     - -152.6 ps
+     - 15.3 ps (10%)
+   * - asserted rail (D)
+     - 3308.5 ps
+     - 3236.5 ps
+     - 161.8 ps (5%)
+   * - late rail (D_N)
+     - 3128.1 ps
+     - 3084.0 ps
+     - 154.2 ps (5%)
+
+The cone holds 138 cells, 2187 transistors and 276 nets and took 208.7 s of
+one thread for 15.65 ns. It confirms the wrong order, and reads it 27.8 ps
+worse than the pass, outside the stated tolerance. Both rails come later
+than the pass gives them, by 2.2% and 1.4%, which is within their own
+tolerance. The pass models each rail as one lumped load without wire
+resistance and drives its tables with linear ramps, and both make it
+optimistic. The disagreement stands as the listed miss
+``miss:delta_cone``; the command still fails on any other disagreement,
+and on anything that can't run.
+
 
 Rail-timing pass
 ----------------

@@ -543,3 +543,18 @@ def test_garbled_spef_fails(tmp_path, kit):
     spef.write_text((CASES / "tiny.spef.txt").read_text().replace("*D_NET *9 0.0039", "*D_NET *9 0.00.39"))
     with pytest.raises(cone.ConeError, match="is not a number"):
         cone.read_block(arguments(spef=str(spef)), cone.CORNER, kit)
+
+
+# a disagreement is a listed miss only by its own row
+
+def test_agreeing_cone_passes_without_a_pending_list(tmp_path):
+    assert cone.verdict(True, tmp_path / "none") == 0
+
+
+def test_disagreeing_cone_fails_unless_listed(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("miss:delta_block   another row\nmiss:delta_cone_old  not this one\n")
+    assert cone.verdict(False, pending) == 1
+    assert cone.verdict(False, tmp_path / "none") == 1
+    pending.write_text("miss:delta_block   another row\nmiss:delta_cone   the cone reads 27.8 ps more\n")
+    assert cone.verdict(False, pending) == 0

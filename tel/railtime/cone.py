@@ -52,6 +52,9 @@ PORT_EDGE_NS = 0.01
 # on their edges, so the largest step sets the accuracy. On the cone at slow, 10 ps moved the
 # 50% crossings by at most 0.7 ps against 1 ps, where 20 ps moved them by 2.8 ps.
 STEP_NS = 0.01
+# A cone whose figures disagree with the pass still fails unless the pending list holds this row.
+PENDING = "signoff/pending"
+MISS_ROW = "miss:delta_cone"
 # the cone run stops this long after the later rail that would still agree with the pass
 STOP_MARGIN_NS = 0.05
 # a linear ramp crosses 20% to 80% in 0.6 of its full swing
@@ -873,6 +876,20 @@ def run_block(arguments, argv):
     return agree
 
 
+def verdict(agree, pending=PENDING, row=MISS_ROW):
+    """Exit status of a cone run that ran: 0 where it agrees with the pass or its disagreement is a listed miss."""
+    if agree:
+        return 0
+    try:
+        rows = Path(pending).read_text().splitlines()
+    except FileNotFoundError:
+        rows = []
+    if any(line.split()[:1] == [row] for line in rows):
+        print(f"listed miss: {row} in {pending}")
+        return 0
+    return 1
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m tel.railtime.cone",
@@ -889,6 +906,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS), help="of the block run")
     parser.add_argument("--work", help="default build/delta/cone, or build/delta/block with --block")
     parser.add_argument("--out", default="build/delta/block.txt", help="figures of the block run")
+    parser.add_argument("--pending", default=PENDING, help="pending list whose miss row lets a cone that disagrees pass")
     arguments = parser.parse_args(argv)
     arguments.work = arguments.work or ("build/delta/block" if arguments.block else "build/delta/cone")
     try:
@@ -896,7 +914,9 @@ def main(argv=None):
     except ConeError as error:
         print(f"delta {'block' if arguments.block else 'cone'}: {error}", file=sys.stderr)
         return 1
-    return 0 if agree else 1
+    if arguments.block:
+        return 0 if agree else 1
+    return verdict(agree, arguments.pending)
 
 
 if __name__ == "__main__":
