@@ -286,8 +286,9 @@ than the pass gives them, by 2.2% and 1.4%, which is within their own
 tolerance. The pass models each rail as one lumped load without wire
 resistance and drives its tables with linear ramps, and both make it
 optimistic. The disagreement stands as the listed miss
-``miss:delta_cone``; the command still fails on any other disagreement,
-and on anything that can't run.
+``miss:delta_cone``. While that row is on the pending list the command
+prints a disagreement as that miss and exits 0, and without it the command
+fails. It fails on anything that can't run in either case.
 
 
 Rail-timing pass
