@@ -24,7 +24,7 @@ views: build/.views build/.specify
 test: build/.views
 	$(call TIMED,$(PYTHON) -m pytest -q tests,test)
 
-signoff: build/.views build/.specify build/block/6_final.gds
+signoff: build/.views build/.specify build/block/6_final.gds build/block/clock_arrival.csv
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
 check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check delta-cone
@@ -104,7 +104,7 @@ build/block/6_final.gds: build/block/6_final.odb block/merge_gds.py
 
 # delta study: the rail-timing bench at both corners, then its report
 delta: block
-	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime --samples 0,delta)
+	$(call TIMED,$(SIGNOFF) sim signoff/tel.toml railtime --samples 0 -j 2,delta)
 	$(PYTHON) -m tel.railtime report --runs build/signoff/tel.sim.railtime/spec/railtime --out build/delta/report.md
 
 # transistor-level run of the worst TEL_DFFR input's fan-in cone at slow, against the rail-timing

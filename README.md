@@ -23,20 +23,25 @@ characterises the extracted cells at typ and slow (`make characterise`),
 runs the tests (the block's function test among them), the TEL_INV sizing
 testbench (`make sizing`, which checks its own measurements against closed
 forms first) and then `signoff run signoff/tel.toml` over the whole library
-and the block. `bash .ci/run` does both, installs what is missing, prints
-`signoff/pending` and the time of each stage.
+and the block, whose `railtime` bench is the delta study's rail-timing pass.
+It ends with `make delta-cone`, a transistor-level run of the fan-in cone of
+the TEL_DFFR input that the pass finds worst. `bash .ci/run` does both,
+installs what is missing, prints `signoff/pending` and the time of each
+stage. `make delta` writes the delta study's report (`build/delta/report.md`)
+and `make delta-block` simulates the whole block at both corners; neither
+runs in CI.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 with gdstk and pytest | generator, LEF writer, dual-rail mapper, tests |
+| Python 3.11 with gdstk, numpy and pytest | generator, LEF writer, dual-rail mapper, rail-timing pass, tests |
 | IHP SG13G2 under `$PDK_ROOT` | rule deck values, models, kit cells for abutment |
 | `signoff` | the project's sign-off: KLayout DRC, Magic and Netgen LVS, extraction, LEF, originality, abutment, logic, rebuilt views, faults |
 | ngspice 45 | the characteriser, the cells' testbenches, and `signoff`'s simulations |
 | Yosys | maps the S-box RTL to AND, OR and NOT for the dual-rail mapper |
 | Icarus Verilog | function test of the TEL core over all 4096 vectors |
-| OpenROAD | places and routes the block |
+| OpenROAD | places and routes the block, builds its clock tree, extracts its parasitics and reports the CLK arrivals with OpenSTA |
 | KLayout | merges the routed block with the cells' GDS; run by `signoff` for DRC |
 | Magic, Netgen | run by `signoff` |
 
@@ -147,19 +152,36 @@ are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
 The S-box block (the key XOR and S-box 1 of DES, six bits E and six key
 bits K) is mapped onto TEL_AND2 and TEL_INV by `python -m tel.block`, which
 also puts a kit latch (open while CLK is low) and an SR2TEL_X1 on each
-single-rail input and a TEL_DFFR on each output pair in the block's top. The block is placed
-and routed by OpenROAD and judged by the routed check of `signoff`. Its
-design is in `doc/block.rst`. The figures come from `make block` on
-2026-12-20 (build/block/mapping.txt and build/block/6_final.txt).
+single-rail input and a TEL_DFFR on each output pair in the block's top. The
+block is placed and routed by OpenROAD, with a clock tree of kit buffers,
+and judged by the routed check of `signoff`. Its design is in
+`doc/block.rst`. The figures come from `make block` on 2026-12-21
+(build/block/mapping.txt, build/block/6_final.txt and build/block/clock.txt)
+and from the delta study's runs of the same day (`doc/delta_study.rst`).
 
-| figure | value |
-|---|---|
-| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers), 12 SR2TEL_X1, 4 TEL_DFFR, 12 sg13g2_dllrq_1, 1 sg13g2_tiehi |
-| depth | 12 levels of TEL_AND2 |
-| largest fanout | 6, the mapper's limit |
-| core | 132.00 by 136.08 um, 17963 um2 |
-| utilisation | 0.483 (8680 um2 of cells, fill aside) |
-| routed wire | 14180 um on Metal2 to Metal4 |
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| cells | 159 TEL_AND2, 102 TEL_INV (depth-balancing buffers), 12 SR2TEL_X1, 4 TEL_DFFR, 12 sg13g2_dllrq_1, 1 sg13g2_tiehi | |
+| clock tree | 30 kit buffers (sg13g2_buf_16, sg13g2_buf_8) and 24 dummy loads on 289 sinks | |
+| depth | 12 levels of TEL_AND2 | |
+| largest fanout | 6, the mapper's limit | |
+| core | 132.00 by 136.08 um, 17963 um2 | |
+| utilisation | 0.549 (9859 um2 of cells, fill aside) | |
+| routed wire | 15273 um on Metal2 to Metal4 | |
+| clock (block/sbox.sdc) | 6 ns, high for 4 ns | 6 ns, high for 4 ns |
+| CLK insertion delay at the TEL cells | 0.243 to 0.255 ns | 0.373 to 0.385 ns |
+| skew at the TEL cells | 12.1 ps | 11.9 ps |
+| delta launched by SR2TEL_X1 at its routed load, least | 294.5 ps | 496.9 ps |
+| least delta at a TEL_DFFR input, over all 4096 vectors | -113.6 ps (wrong order) | -152.6 ps (wrong order) |
+| wrong orders at the TEL_DFFR inputs, of 16384 | 3997 | 2662 |
+| completion slack, late rails / TEL_DFFR setup | 2209 / 1930 ps | 1079 / 694 ps |
+
+At today's delta the block does not keep its rail order: pairs of equal
+depth reach some gates several hundred picoseconds apart, and delta shrinks
+by 408 ps (typ) and 649 ps (slow) before it reaches the flip-flops. The
+block's separation, loss and order rows fail and stand on the pending list,
+and delta is not set yet. The delta study gives the figures, the worst
+vector and path, and what delta the block needs.
 
 ## Repository
 
@@ -171,7 +193,7 @@ design is in `doc/block.rst`. The figures come from `make block` on
 | lef/ | generated LEF (TelSite and one file a cell), held to a fresh build |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated by the characteriser |
 | verilog/ | behavioural models from the definitions, with specify delays from the typical Liberty |
-| block/ | S-box RTL, OpenROAD script, SDC, GDS merge |
+| block/ | S-box RTL and the S1 table of the standard, OpenROAD scripts (place and route, clock report), SDC, GDS merge |
 | benches/ | SPICE decks |
 | signoff/ | tel.toml, the locked tel.limits.toml, pending |
 | doc/ | template, cells, block, design review; doc/pins is generated |
