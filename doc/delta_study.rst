@@ -861,84 +861,83 @@ CLK pin and prints it beside ``clock_arrival.csv``, and prints both rails
 of every TEL_DFFR in the two measured cycles. It compares the worst input
 and the second one with the pass within the cone's tolerances.
 
-Before the pass had run, the whole block was simulated on hand-written
-pass figures that name vector 1234 (e 18, k 19) first and vector 7 (e 7,
-k 0) second, on the 6 ns clock with a 4 ns high phase and the block routed
-with its clock tree on 2026-12-20 (``python3 -m tel.railtime.cone --block``
-with ``--railtime`` and ``--sdc`` pointing at the stand-ins, 2026-12-21).
-The rail times below are the simulation's own, and only the choice of
-vectors comes from the stand-ins. Each corner took 344 cells and 4597
-transistors, and 556 s (typical) and 600 s (slow) of one thread for
-28.2 ns, both corners at once.
+The run below is ``python3 -m tel.railtime.cone --block`` on 2026-12-21 on
+the pass's runs of ``make delta`` (``--railtime`` pointing at
+``build/signoff/tel.sim.railtime/spec/railtime``), with the block routed
+with its clock tree and the 6 ns clock. The worst input is D of
+``flop_s_1`` at vector 2798 at both corners. The second is D of
+``flop_s_2``, at vector 3681 (typical) and 3941 (slow). Each corner took
+344 cells and 4597 transistors, and 567 s (typical) and 613 s (slow) of one
+thread for 28.2 ns, both corners at once.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
-   * - Vector
-     - TEL_DFFR
-     - D_N less D, typ (ps)
-     - D_N less D, slow (ps)
-     - D_N at slow (ps)
-     - D at slow (ps)
-   * - 1234
-     - flop_s_0
-     - -73.1
-     - -134.7
-     - 3021.7
-     - 3156.4
-   * - 1234
-     - flop_s_1
-     - -6.4
-     - -2.8
-     - 3081.2
-     - 3084.0
-   * - 1234
-     - flop_s_2
-     - -79.2
-     - -141.4
-     - 2998.6
-     - 3140.0
-   * - 1234
-     - flop_s_3
-     - -28.4
-     - -44.4
-     - 3137.5
-     - 3181.9
-   * - 7
-     - flop_s_0
-     - -120.5
-     - -184.2
-     - 3042.8
-     - 3227.0
-   * - 7
-     - flop_s_1
-     - -81.8
-     - -115.3
-     - 3039.2
-     - 3154.5
-   * - 7
-     - flop_s_2
-     - 24.2
-     - 67.3
-     - 3067.5
-     - 3000.2
-   * - 7
-     - flop_s_3
-     - -44.8
-     - -98.6
-     - 2996.4
-     - 3095.0
+   * - Input
+     - Block, typ
+     - Pass, typ
+     - Block, slow
+     - Pass, slow
+     - Tolerance, slow
+     - Verdict, slow
+   * - ``flop_s_1`` D, delta
+     - -119.1 ps
+     - -113.6 ps
+     - -169.8 ps
+     - -152.6 ps
+     - 15.3 ps
+     - outside
+   * - asserted rail
+     - 2006.4 ps
+     - 2008.2 ps
+     - 3248.8 ps
+     - 3236.5 ps
+     - 161.8 ps
+     - within
+   * - late rail
+     - 1887.3 ps
+     - 1894.7 ps
+     - 3079.0 ps
+     - 3084.0 ps
+     - 154.2 ps
+     - within
+   * - ``flop_s_2`` D, delta
+     - -102.8 ps
+     - -101.9 ps
+     - -143.7 ps
+     - -116.4 ps
+     - 11.6 ps
+     - outside
+   * - asserted rail
+     - 1968.6 ps
+     - 1987.9 ps
+     - 3188.5 ps
+     - 3187.4 ps
+     - 159.4 ps
+     - within
+   * - late rail
+     - 1865.8 ps
+     - 1886.0 ps
+     - 3044.8 ps
+     - 3071.0 ps
+     - 153.6 ps
+     - within
 
-Every pair rose in the order that S1 gives for these two vectors (D_N first
-where the bit is 0), but ``flop_s_1`` kept only 6.4 ps at typical and
-2.8 ps at slow for vector 1234. At slow clk rose on the TEL cells' clock
-nets 314.5 to 321.3 ps after the port, where ``clock_arrival.csv`` gives
-373.2 to 385.1 ps, and at typical 203.3 to 207.4 ps against 242.9 to
-255.0 ps. The simulation lumps each clock net and drives the port with a
-10 ps edge, while OpenSTA times the kit's Liberty with the wires'
-resistance. The difference (up to 70 ps) was not traced further. A cone of
-``flop_s_2`` at vector 1234, whose CLK sources follow the report, had its
-asserted rail 65.9 ps and its late rail 53.3 ps later than the whole block,
-and 12.6 ps less delta (128.8 ps against 141.4 ps).
+At typical every figure lies within its tolerance. At slow both rails'
+arrivals agree within 27 ps, but the block reads delta 17.2 ps and 27.3 ps
+worse than the pass, outside the 10%, and the command exits 1. The block
+run is outside CI and has no listed-miss row. In the two measured cycles
+the other flip-flops kept between 4.0 ps and 207.5 ps, several of them in
+the wrong order.
+
+At slow clk rose on the TEL cells' clock nets 314.5 to 321.3 ps after the
+port, where ``clock_arrival.csv`` gives 373.2 to 385.1 ps, and at typical
+203.3 to 207.4 ps against 242.9 to 255.0 ps. The simulation lumps each
+clock net and drives the port with a 10 ps edge, while OpenSTA times the
+kit's Liberty with the wires' resistance. The difference (up to 70 ps) was
+not traced further. The cone, whose CLK sources follow the report, had the
+asserted rail of ``flop_s_1`` 59.7 ps and its late rail 49.1 ps later than
+the whole block, and read delta 10.6 ps worse (-180.4 ps against
+-169.8 ps).
 

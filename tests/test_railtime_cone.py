@@ -445,6 +445,8 @@ def tiny_block(tiny, kit):
 
 
 CLOCK = block.read_clock(CASES / "tiny_clock.csv", cone.CORNER)
+# a made-up S1 that stores 0 everywhere, so D_N is the asserted pin of every row
+TABLE = [0] * 64
 
 
 @needs_cells
@@ -497,9 +499,9 @@ def block_log(measures, late):
 @pytest.mark.parametrize("late, agree", [(1.9, True), (1.939, True), (1.861, True), (1.941, False), (1.859, False)])
 def test_block_result_compares_both_named_inputs(tiny_block, late, agree):
     circuit, _, measures, second = tiny_block
-    lines, result = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, late), 1.0, measures, circuit, CLOCK)
+    lines, result = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, late), 1.0, measures, circuit, CLOCK, TABLE)
     assert result is agree
-    assert f"| 3 | 65 | 1 | 1 | flop_s_0 | {late * 1e3:.1f} | 1500.0 | {1500.0 - late * 1e3:.1f} |" in lines
+    assert f"| 3 | 65 | 1 | 1 | flop_s_0 | {late * 1e3:.1f} | 1500.0 | D_N | {late * 1e3 - 1500.0:.1f} |" in lines
     assert "block_delta_ps = 420.0" in lines
 
 
@@ -513,7 +515,7 @@ def test_block_measures_clk_at_every_clock_net(tiny_block):
 @needs_cells
 def test_block_clock_beside_the_report(tiny_block):
     circuit, _, measures, second = tiny_block
-    lines, _ = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, CLOCK)
+    lines, _ = cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, CLOCK, TABLE)
     # the report's rows run from 210 ps (convert_e_0) to 280 ps (flop_s_1)
     line = next(line for line in lines if line.startswith("clk rise"))
     assert "clock_arrival.csv: 210.0 to 280.0 ps; greatest difference 90.0 ps (convert_e_0)" in line
@@ -524,14 +526,14 @@ def test_block_clock_pin_without_row_fails(tiny_block):
     circuit, _, measures, second = tiny_block
     clock = {name: row for name, row in CLOCK.items() if name != "core/inv_1"}
     with pytest.raises(cone.ConeError, match="no row for core/inv_1"):
-        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, clock)
+        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 1.9), 1.0, measures, circuit, clock, TABLE)
 
 
 @needs_cells
 def test_block_rail_that_rises_a_cycle_late_fails(tiny_block):
     circuit, _, measures, second = tiny_block
     with pytest.raises(cone.ConeError, match="did not rise in cycle 2"):
-        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 6.5), 1.0, measures, circuit, CLOCK)
+        cone.block_result(cone.CORNER, FIGURES, second, block_log(measures, 6.5), 1.0, measures, circuit, CLOCK, TABLE)
 
 
 # inputs of both runs
@@ -587,3 +589,18 @@ def test_disagreeing_cone_fails_unless_listed(tmp_path):
     assert cone.verdict(False, tmp_path / "none") == 1
     pending.write_text("miss:delta_block   another row\nmiss:delta_cone   the cone reads 27.8 ps more\n")
     assert cone.verdict(False, pending) == 0
+
+
+@pytest.mark.parametrize("output, vector, bit", [("s[1]", 65, 1), ("s[0]", 65, 0), ("s[1]", 64 + 2, 0), ("s[3]", 3, 1)])
+def test_stored_bit_is_the_bit_of_s1_on_q(output, vector, bit):
+    table = [0] * 64
+    table[0] = 0b0010
+    flop = cone.Instance("flop", cone.FLOP, {"Q": output})
+    # vector 65 is e 1, k 1 (index 0); 66 is e 2, k 1 (index 3); 3 is e 3, k 0 (index 3)
+    table[3] = 0b1001
+    assert cone.stored_bit(flop, table, vector) == bit
+
+
+def test_flop_whose_q_is_no_bit_of_s_fails():
+    with pytest.raises(cone.ConeError, match="flop.Q is on s_n\\[0\\], no bit of s"):
+        cone.stored_bit(cone.Instance("flop", cone.FLOP, {"Q": "s_n[0]"}), [0] * 64, 0)

@@ -831,7 +831,17 @@ def clock_lines(circuit, arrival, clock):
     ]
 
 
-def block_result(corner, figures, second, log, elapsed, measures, circuit, clock):
+def stored_bit(flop, table, vector):
+    """The bit of S1(e xor k) that a flip-flop stores, from the port bit s[i] on its Q."""
+    output = flop.pins.get("Q", "")
+    port, _, rest = output.partition("[")
+    if port != "s" or not rest.endswith("]") or not rest[:-1].isdigit():
+        raise ConeError(f"{flop.name}.Q is on {output or 'no net'}, no bit of s")
+    e, k = vector % 2 ** BITS, vector // 2 ** BITS
+    return int(table[e ^ k]) >> int(rest[:-1]) & 1
+
+
+def block_result(corner, figures, second, log, elapsed, measures, circuit, clock, table):
     """Lines of block.txt for one corner, and whether both named inputs agree with the pass."""
     times = read_figures(log, list(measures))
     period = figures.period_ns
@@ -849,16 +859,19 @@ def block_result(corner, figures, second, log, elapsed, measures, circuit, clock
         "",
         *clock_lines(circuit, arrival, clock),
         "",
-        "| cycle | vector | e | k | TEL_DFFR | D (ps) | D_N (ps) | D_N less D (ps) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| cycle | vector | e | k | TEL_DFFR | D (ps) | D_N (ps) | asserted | delta (ps) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
+    flops = {instance.name: instance for instance in circuit.instances if instance.cell == FLOP}
     for (cycle, flop, pin), value in sorted(arrival.items()):
         if pin != "D":
             continue
         entry = figures.worst if cycle == MEASURED[0] else second
         other = arrival[cycle, flop, "D_N"]
+        bit = stored_bit(flops[flop], table, entry.vector)
+        delta = other - value if bit else value - other
         lines.append(f"| {cycle + 1} | {entry.vector} | {entry.e} | {entry.k} | {flop} | {value:.1f} | {other:.1f} | "
-                     f"{other - value:.1f} |")
+                     f"{'D' if bit else 'D_N'} | {delta:.1f} |")
     agree = True
     for cycle, entry, what in ((MEASURED[0], figures.worst, "worst input"), (MEASURED[1], second, "second input")):
         simulated = {"asserted_ps": arrival[cycle, entry.instance, entry.pin_asserted],
@@ -872,9 +885,13 @@ def block_result(corner, figures, second, log, elapsed, measures, circuit, clock
 
 
 def run_block(arguments, argv):
-    from tel.railtime import block
+    from tel.railtime import block, propagate
 
     kit = kit_root()
+    try:
+        table = propagate.s1_table(arguments.s1)
+    except block.BlockError as error:
+        raise ConeError(str(error)) from None
     jobs = []
     for corner in arguments.corners:
         figures, instances, cells, spef = read_block(arguments, corner, kit)
@@ -901,12 +918,13 @@ def run_block(arguments, argv):
         f"Command: python3 -m tel.railtime.cone {shlex.join(argv)}",
         "",
         "Times are ps from the rise of clk at the port. Each corner runs the first vector after its complement "
-        "for two cycles, then the second vector for two cycles.",
+        "for two cycles, then the second vector for two cycles. The asserted pin is the one that S1 gives, and "
+        "delta is the other pin's time less its own, negative where the rails rose in the wrong order.",
         "",
     ]
     agree = True
     for (corner, figures, second, circuit, _, measures, clock), (log, elapsed) in zip(jobs, runs):
-        result, within = block_result(corner, figures, second, log, elapsed, measures, circuit, clock)
+        result, within = block_result(corner, figures, second, log, elapsed, measures, circuit, clock, table)
         lines += result
         agree = agree and within
     out = Path(arguments.out)
@@ -946,6 +964,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS), help="of the block run")
     parser.add_argument("--work", help="default build/delta/cone, or build/delta/block with --block")
     parser.add_argument("--out", default="build/delta/block.txt", help="figures of the block run")
+    parser.add_argument("--s1", default="block/des_s1.txt", help="DES S1 as printed in the standard, for the block run")
     parser.add_argument("--pending", default=PENDING, help="pending list whose miss row lets a cone that disagrees pass")
     arguments = parser.parse_args(argv)
     arguments.work = arguments.work or ("build/delta/block" if arguments.block else "build/delta/cone")
