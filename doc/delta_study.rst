@@ -927,9 +927,11 @@ thread for 28.2 ns, both corners at once.
 At typical every figure lies within its tolerance. At slow both rails'
 arrivals agree within 27 ps, but the block reads delta 17.2 ps and 27.3 ps
 worse than the pass, outside the 10%, and the command exits 1. The block
-run is outside CI and has no listed-miss row. In the two measured cycles
-the other flip-flops kept between 4.0 ps and 207.5 ps, several of them in
-the wrong order.
+run is outside CI and has no listed-miss row. Of the six other flip-flop
+inputs in the two measured cycles, all rose in the order of S1 at slow,
+with 4.0 ps to 207.5 ps of delta. At typical five did, with 15.1 ps to
+130.8 ps, and D of ``flop_s_0`` at vector 2798 rose 14.6 ps in the wrong
+order.
 
 At slow clk rose on the TEL cells' clock nets 314.5 to 321.3 ps after the
 port, where ``clock_arrival.csv`` gives 373.2 to 385.1 ps, and at typical
