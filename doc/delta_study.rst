@@ -60,7 +60,7 @@ rows at each CI run.
    * - separation margin (least delta less 5% of the estimate less skew)
      - -46.9%
      - -37.9%
-     - min 10%, missed
+     - min 17%, missed
    * - wrong orders at the TEL_DFFR inputs, of 16384
      - 3997
      - 2662
@@ -221,13 +221,13 @@ Delta
 -----
 
 Delta is not set yet. For every row to pass, SR2TEL_X1 must launch at
-least the loss plus the skew, TEL_DFFR's stated separation (5% of the
-estimate) and the mismatch allowance (10%), about 494 ps at typ and 778 ps
-at slow, where it launches 294.5 ps and 496.9 ps at its routed loads. The
+least the loss and the skew plus TEL_DFFR's stated separation and the
+mismatch allowance (5% and 17% of a delta estimate equal to that delta),
+about 540 ps at typ and 850 ps at slow, where it launches 294.5 ps and 496.9 ps at its routed loads. The
 mismatch allowance comes from the ``railtime_mismatch`` bench: three sigma
-of one TEL_AND2 level's rail difference (4.43 ps at typ in a first run of
-30 samples) over thirteen levels is 47.9 ps, 16% of today's 300 ps estimate
-and about 10% of the delta that the block needs.
+of one TEL_AND2 level's rail difference (4.70 ps at typ over 30 samples)
+over thirteen levels is 50.8 ps, 17% of today's 300 ps estimate, the
+minimum of the row.
 
 A first try lengthened both delay inverters of the launch stage from 0.45 um
 to 0.90 um. The generator now places that stage (one site more in each
@@ -672,28 +672,31 @@ Mismatch
 ~~~~~~~~
 
 ``benches/railtime_mismatch.sp`` is one TEL_AND2 point of the same deck with both pairs
-aligned, 150 ps slew and 10 fF, and prints the delay of each rail and their difference. Thirty
-mismatch samples at typ_1p20V_25C gave these figures (sample standard deviation).
+aligned, 150 ps slew and the grid's middle load, and prints the delay of each rail and their
+difference. signoff runs it over 30 mismatch samples at typ_1p20V_25C and records the sigma of
+each figure (rows ``railtime_mismatch_*``).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Figure
-     - Mean, ps
-     - Sigma, ps
+   * - Sigma of
+     - 12 fF, signoff run in CI, ps
+     - 10 fF, first run, ps
    * - Y delay
-     - 194.45
+     - 3.40
      - 3.16
    * - Y_N delay
-     - 143.36
+     - 3.47
      - 3.30
    * - Y delay less Y_N delay
-     - 51.10
+     - 4.70
      - 4.43
 
-The two delays are nearly uncorrelated (correlation 0.06). For thirteen levels whose
-mismatch is independent, three sigma of the difference grows to 3 × 4.43 × √13 = 47.9 ps.
+The first run, on the first grid's 10 fF, gave means of 194.45 ps (Y) and 143.36 ps (Y_N) and
+a correlation of 0.06 between the two delays. For thirteen levels whose mismatch is
+independent, three sigma of the difference grows to 3 x 4.70 x sqrt(13) = 50.8 ps, 17% of the
+typical delta estimate of 300 ps, which is the minimum of the ``block_dffr_separation`` row.
 
 Run time
 ~~~~~~~~
