@@ -25,9 +25,9 @@ Results
 The figures come from ``signoff sim signoff/tel.toml railtime`` at both
 corners on 2026-12-21 (tree of commit 436f5ee with the block's clock
 changed to its present value, block routed with its clock tree on the same
-day), and ``python3 -m tel.railtime report`` over those runs. The routed
-block of every later run is the same, and ``signoff run`` prints the same
-rows at each CI run.
+day), and ``python3 -m tel.railtime report`` over those runs. The signoff
+run of ``bash .ci/run`` in a clean clone of commit 8dfe934, later the same day,
+printed the same value for every ``railtime`` row at both corners.
 
 .. list-table::
    :header-rows: 1
