@@ -279,8 +279,8 @@ on 2026-12-21 on the pass's run above.
      - 3084.0 ps
      - 154.2 ps (5%)
 
-The cone holds 138 cells, 2187 transistors and 276 nets and took 208.7 s of
-one thread for 15.65 ns. It confirms the wrong order, and reads it 27.8 ps
+The cone holds 138 cells, 2187 transistors and 276 nets and took 160 s to
+209 s of one thread for 15.65 ns (with KLU and without). It confirms the wrong order, and reads it 27.8 ps
 worse than the pass, outside the stated tolerance. Both rails come later
 than the pass gives them, by 2.2% and 1.4%, which is within their own
 tolerance. The pass models each rail as one lumped load without wire

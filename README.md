@@ -28,8 +28,10 @@ It ends with `make delta-cone`, a transistor-level run of the fan-in cone of
 the TEL_DFFR input that the pass finds worst. `bash .ci/run` does both,
 installs what is missing, prints `signoff/pending` and the time of each
 stage. `make delta` writes the delta study's report (`build/delta/report.md`)
-and `make delta-block` simulates the whole block at both corners; neither
-runs in CI.
+and `make delta-block` simulates the whole block at both corners on the
+pass's figures of the last `signoff run` (after `make delta` alone, give it
+`--railtime 'build/signoff/tel.sim.railtime/spec/railtime/{corner}/railtime.json'`);
+neither runs in CI.
 
 ## Tools
 
