@@ -25,10 +25,15 @@ PIN_CAPS = {
 }
 TINY_CONE = {"latch_e_0", "latch_k_0", "convert_e_0", "convert_k_0", "core/and_0", "core/inv_0", "flop_s_0"}
 
-needs_cells = pytest.mark.skipif(
-    not all((EXTRACTED / f"{cell}.spice").is_file() for cell in cone.TEL_CELLS),
-    reason="the extracted cells are built by make; signoff extract writes them",
-)
+@pytest.fixture
+def extracted_cells():
+    missing = [cell for cell in cone.TEL_CELLS if not (EXTRACTED / f"{cell}.spice").is_file()]
+    if missing:
+        pytest.fail(f"no extracted netlist of {', '.join(missing)}; make builds them with signoff extract")
+
+
+# a test that needs the extracted cells fails without them
+needs_cells = pytest.mark.usefixtures("extracted_cells")
 
 
 @pytest.fixture
@@ -406,8 +411,9 @@ def test_run_log_is_read():
     assert figures == {"asserted_at": 1.0e-08, "late_at": 1.04e-08}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_broken_deck_fails(tmp_path, kit):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
     deck = "* broken\nv1 a 0 1\nr1 a 0 nonsense\n.control\ntran 1p 10p\nmeas tran x when v(a)=0.5 rise=1\necho cone_x = $&x\n.endc\n.end\n"
     with pytest.raises(cone.ConeError):
         log, _ = cone.run_ngspice(deck, tmp_path, "broken", kit)
