@@ -482,4 +482,9 @@ calculations and the kit's rule decks. Five more cases came out of it.
        area.
      - not built yet: no filter cells and no fill
      - ``release1:block:density``
-
+   * - U6. TEL_DFFR draws 14 fC more in a cycle that changes its bit
+       (found by the order bench)
+     - A dual-rail master and slave; drawn three times, each missed the
+       area, the bound or the capture rows
+     - ``order_charge_classes_tel_dffr``
+     - ``tel:spec:order_charge_classes_tel_dffr``

@@ -194,15 +194,50 @@ the two cells share their launch and delay stage.
    * - delta, 1 / 0 stored (ps)
      - 309.9 / 311.9
      - 521.5 / 525.5
-   * - charge from VDD per cycle, 1 / 0 stored (fC)
+   * - charge from VDD per cycle, bit repeated, 1 / 0 (fC)
      - 64.03 / 63.64
      - 56.77 / 56.78
-   * - charge, greatest less least (fC)
+   * - charge, bit repeated, 1 less 0 in size (fC)
      - 0.40
      - 0.01
    * - wrong orders over both values, and with mismatch (30 samples, typ)
      - 0
      - 0
+
+The charge in the table above is that of a cycle that launches the bit it
+captures again. A cycle that launches one bit and captures the other draws
+about 14 fC more, because the master, the slave and the bit buffer are
+static single-rail stages that switch only when the stored bit changes. The
+order bench's four (launched, captured) classes give the figures below
+(``signoff sim signoff/tel.toml order``, 2026-12-21, on the extracted cell,
+with the stimulus above and the pair carrying the captured bit in the
+second high phase).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Charge from VDD per cycle (fC)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - launched 0, captured 0 / launched 1, captured 1
+     - 63.64 / 64.03
+     - 56.78 / 56.77
+   * - launched 0, captured 1 / launched 1, captured 0
+     - 77.88 / 78.04
+     - 69.96 / 68.93
+   * - greatest less least over the four classes
+     - 14.41
+     - 13.19
+
+The cell therefore misses the row ``order_charge_classes_tel_dffr`` (at
+most 0.40 fC over the four classes), which stands on the pending list as a
+miss. A dual-rail master and slave that clear both rails in every cycle and
+set one was drawn in place of them and not taken. It met the bound after
+extraction, but only in a layout wider than the area budget, and its master
+holds the captured rail on its own capacitance through the CLK fall, where
+the rail sags below what the slave can take, so the capture and reset rows
+failed. The pending row gives the figures of those layouts.
 
 The asserted rail is 4.0 ps (typ) and 7.2 ps (slow) slower with 1 stored.
 DYN carries 0.12 fF more wiring than DYN_N, but SR2TEL_X1 with the same

@@ -117,7 +117,7 @@ of the output (`tel.specify.kit_cycle_charge`).
 | sg13g2_and2_1 | A to X, B to X, fall | 80.0, 86.1 | | |
 | SR2TEL_X1 | CLK to asserted rail (Y when D, Y_N when !D), rise | 119.7, 118.3 | 185.4, 182.8 | 53.0 (D = 1), 52.5 (D = 0) |
 | SR2TEL_X1 | CLK to late rail (Y_N when D, Y when !D), rise | 425.3, 423.5 | 700.9, 697.9 | |
-| TEL_DFFR | CLK to Q, CLK to Q_N, rise (the late rail, which the Liberty gives both) | 429.7, 431.7 | 708.8, 712.0 | 64.03 (1 stored), 63.64 (0 stored) |
+| TEL_DFFR | CLK to Q, CLK to Q_N, rise (the late rail, which the Liberty gives both) | 429.7, 431.7 | 708.8, 712.0 | 64.03 (1 repeated), 63.64 (0 repeated), 78.04 (1 then 0), 77.88 (0 then 1) |
 | TEL_DFFR | CLK to Q, CLK to Q_N, fall | 95.4, 92.5 | 142.6, 137.7 | |
 | TEL_DFFR | CLK to asserted rail (Q when 1 is stored, Q_N when 0), rise, order bench | 115.2, 111.1 | 182.4, 175.2 | |
 | sg13g2_dfrbp_1 | CLK to Q, rise / fall | 215.6 / 196.7 | | 61.48 |
@@ -141,9 +141,15 @@ pins, and CLK a minimum high pulse of 461.7 ps (763.4 ps) at 0.02 ns. The
 arbiter stores the first rail from a separation of 1.87 ps at typ and
 2.34 ps at slow (D_N first, the wider direction), and at most 5.2 ps over
 30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
-its clock-to-output delay and its charge for one rise and one fall of Q;
-a TEL_DFFR draws its charge in every cycle, whatever it stores, and loads
-CLK with 14.6 fF against the kit flip-flop's 2.8 fF.
+its clock-to-output delay and its charge for one rise and one fall of Q.
+A TEL_DFFR draws charge in every cycle, but not the same charge: in the
+order bench's cycle at typ it draws 63.64 and 64.03 fC when the bit it
+captures repeats the one it launches (0 and 1) and 77.88 and 78.04 fC when
+the bit changes (0 then 1, 1 then 0), 14.41 fC apart, against the bound of
+0.40 fC that the row `order_charge_classes_tel_dffr` sets (56.77 to
+69.96 fC, 13.19 fC apart, at slow; `signoff sim signoff/tel.toml order`,
+2026-12-21). The row is a listed miss (see `doc/tel_dffr.rst`). The cell
+loads CLK with 14.6 fF against the kit flip-flop's 2.8 fF.
 
 The rails testbench of TEL_AND2 above drives 50 ps full-swing edges, which
 are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
