@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 SOURCES := $(wildcard tel/*.py tel/cells/*.py tech/*.toml cells/*.toml)
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check characterise delta delta-cone delta-block clean
+.PHONY: all gds views block check test signoff sizing sr2tel-sizing and2-rails and2-keeper order-check dffr-fall-check characterise delta delta-cone delta-block clean
 
 all: gds block
 
@@ -27,7 +27,7 @@ test: build/.views
 signoff: build/.views build/.specify build/block/6_final.gds build/block/clock_arrival.csv
 	$(call TIMED,$(SIGNOFF) run signoff/tel.toml,signoff)
 
-check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check delta-cone
+check: test sizing sr2tel-sizing and2-rails and2-keeper signoff order-check dffr-fall-check delta-cone
 
 # keeper and delay sizing of TEL_INV at schematic level
 sizing:
@@ -74,6 +74,10 @@ and2-keeper: build/extracted/TEL_AND2.spice
 # second simulation of one point of the order bench, against the values of the last signoff run
 order-check: build/extracted/TEL_AND2.spice build/extracted/SR2TEL_X1.spice build/extracted/TEL_DFFR.spice
 	$(call TIMED,$(PYTHON) -m tel.order_check,order-check)
+
+# second simulation of one point of TEL_DFFR's fall bench, against the values of the last signoff run
+dffr-fall-check: build/extracted/TEL_DFFR.spice
+	$(call TIMED,$(PYTHON) -m tel.dffr_fall_check,dffr-fall-check)
 
 # S-box block: yosys and the dual-rail mapper
 BLOCK_SOURCES := block/sbox.v tel/block.py $(wildcard tel/cells/*.py cells/*.toml)
