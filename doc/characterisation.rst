@@ -264,13 +264,16 @@ stores it at the CLK fall and launches it at the next CLK rise. Its settled
 outputs equal CLK whatever it stores, and the order at a CLK rise is set by
 the bit stored in the cycle before, which no ``when`` can name. Each rail is
 therefore timed in the state that makes it late: CLK to Q with 0 stored and
-CLK to Q_N with 1 stored, with no ``when``. The characteriser holds the
-cell's pins in a short list (``REGISTERS`` in
-``tel/characterise/plan.py``). Every run of a delay table starts with
-RESET_B low, releases it and stores the bit by a settled capture (CLK high
-for 1 ns with 50 ps edges, the bit's rail rising 0.15 ns after CLK), so
-the timed edges follow 0.25 ns after that cycle with D, D_N low and RESET_B
-high. RESET_B has no arc, because no settled output depends on it.
+CLK to Q_N with 1 stored, with no ``when``. The fall arcs are timed in the
+same states, although a rail falls later with its own bit stored. The fall
+bench of TEL_DFFR compares both stored states with these tables (TEL_DFFR,
+Views against the stored bit). The characteriser holds the cell's pins in a
+short list (``REGISTERS`` in ``tel/characterise/plan.py``). Every run of a
+delay table starts with RESET_B low, releases it and stores the bit by a
+settled capture (CLK high for 1 ns with 50 ps edges, the bit's rail rising
+0.15 ns after CLK), so the timed edges follow 0.25 ns after that cycle with
+D, D_N low and RESET_B high. RESET_B has no arc, because no settled output
+depends on it.
 
 The checks are written against the CLK fall, which is the capture edge:
 

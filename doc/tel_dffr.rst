@@ -316,6 +316,110 @@ optimistic by up to about 20 ps. Its search finds the passing end at
 0.02 ns on both pins, and the bench reads it between the 0.02 and 0.15 ns
 points of the index, as SR2TEL_X1's setup bench found for its setup.
 
+Views against the stored bit
+----------------------------
+
+Two benches hold the Liberty and the Verilog model to the cell in both
+stored states. They drive and measure the cell's pins only, so they serve
+any circuit behind them.
+
+The fall bench (``benches/dffr_fall.sp`` with its post script
+``tel/dffr_fall.py``, bench ``dffr_fall`` of ``signoff/tel.toml``) runs on
+the extracted cell at both corners. Each case stores its bit by a settled
+capture at the block's clock (6 ns, 4 ns high, 50 ps edges, RESET_B high
+after power-up), launches it at the next CLK rise and captures the same bit
+again, with the bit's rail 100 ps after CLK is high and the other rail delta
+later. D and D_N stay high until 1 ns after the timed CLK fall, as in use.
+Both edges of the timed cycle are the Liberty header's straight ramp at the
+case's CLK transition, and both outputs carry the case's table load. The
+post script reads the applied transitions and loads back from the run and
+fails the run where a case is off its index point by more than 1%, where
+the other bit's rail leads at the launch, or where D, D_N or an output is
+not high when CLK begins to fall. It takes cell_fall (50% of CLK to 50% of
+the output) and fall_transition (80% to 20%) of Q and Q_N, reads the
+committed Liberty of the corner bilinearly at the applied transition and
+load, and counts the items where the two differ by more than 5% of the
+simulated figure or 2 ps, whichever is looser (row ``dffr_fall_outside``).
+
+The bench covers seven of the 25 points of the fall tables: the reverse
+diagonal, which takes every transition and every load of the index once,
+and the two smallest diagonal points, where the Verilog delays and the
+README's figures are read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - CLK transition (ns)
+     - Load (fF)
+   * - 1, 0.4, 0.15, 0.05, 0.02
+     - 1, 5, 15, 40, 100, in that order
+   * - 0.02, 0.05
+     - 1, 5
+
+Each point is run with 1 and with 0 stored, and each run times both
+outputs, so a corner gives 56 items. The figures below are from
+``signoff sim signoff/tel.toml dffr_fall`` of 2026-12-21, one corner at a
+time on one thread (84 s at typ, 76 s at slow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - items outside 5% or 2 ps, of 56
+     - 9
+     - 8
+   * - Q_N cell_fall, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
+     - 273.52 / 237.53
+     - 378.56 / 346.70
+   * - Q cell_fall, 1 stored, 1 ns, 1 fF, simulated / Liberty (ps)
+     - 277.73 / 242.51
+     - 385.33 / 354.50
+   * - Q_N fall_transition, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
+     - 46.16 / 49.86
+     - 61.91 / 65.41
+   * - greatest error, in % of the simulated figure
+     - 13.2
+     - 8.4
+   * - greatest error with the other bit stored (%)
+     - 0.5
+     - 0.6
+
+Every item outside the tolerance has the output's own bit stored (Q with 1,
+Q_N with 0). The rail falls later in that state, and the Liberty's cell_fall
+is fast there at every point of the bench. Row ``dffr_fall_outside`` is a
+listed miss.
+``make dffr-fall-check`` (``tel/dffr_fall_check.py``) simulates the Q_N
+point with 0 stored at 1 ns and 1 fF again in a deck of its own, with 0
+stored by a reset, pulse sources and trigger-to-target measures, and holds
+the rows ``dffr_fall_q_n_0_delay`` and ``dffr_fall_q_n_0_transition`` of
+the last signoff run to it within 2%. On the bench run above it read 273.51
+and 46.16 ps at typ.
+
+The model bench (``benches/dffr_first_rail_tb.v`` with its reader
+``tel/dffr_model.py``, bench ``dffr_first_rail``) compiles the committed
+model with Icarus and ``-gspecify``, so the path delays of the specify block
+set the order of the outputs. It captures the sequence 0, 0, 1, 1, 0, 1, 0,
+which changes the bit both ways, from TEL pairs at the block's clock (the
+bit's rail 0.1 ns after the CLK rise, the other 0.3 ns later, both low
+0.1 ns after the fall) and prints the first rise of Q and of Q_N after
+every CLK rise. The reader counts the launches whose first rail is not the
+stored bit's (row ``dffr_model_first_rail``), with a tie or a missing rise
+counted as wrong, and fails the run on an incomplete or unreadable log or a
+sequence that does not change the bit both ways. It runs as a command bench
+of signoff with ``cell = "TEL_DFFR"`` so that it also compares the model's
+ports with the extracted netlist that signoff hands it. The model has no
+corner (its delays are the typical Liberty's), so signoff runs it at each
+corner with the same figure.
+
+In ``signoff sim signoff/tel.toml dffr_first_rail`` of 2026-12-21 (under
+2 s) the model raised Q 0.430 ns and Q_N 0.432 ns after every CLK rise, so
+every launch of a 0 had the wrong first rail: 4 of the 7 at both corners, a
+listed miss.
+
 Arbiter resolution
 ------------------
 
