@@ -25,9 +25,6 @@ ABSOLUTE = 2e-12
 # applied CLK transitions and loads must lie this close to their index points
 APPLIED_SHARE = 0.01
 
-# the point of the recorded rows: Q_N falling with 0 stored, at 1 ns and 1 fF
-RECORDED = ("Q_N", 0, (4, 0))
-
 
 def case_name(bit, point):
     return f"stored_{bit}_at_{point[0]}_{point[1]}"

@@ -1,9 +1,10 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from tel import dffr_fall, dffr_fall_check, order, specify
+from tel import dffr_fall, dffr_fall_check, order, order_check, specify
 from tel.order import OrderError
 from tel.order_check import CheckError
 
@@ -324,7 +325,14 @@ def test_deck_points_are_the_committed_index(corner):
 def test_points_take_every_transition_and_every_load():
     assert {row for row, _ in dffr_fall.POINTS} == set(range(5))
     assert {column for _, column in dffr_fall.POINTS} == set(range(5))
-    assert dffr_fall.RECORDED[2] in dffr_fall.POINTS
+
+
+def test_every_row_of_the_bench_is_printed():
+    with (ROOT / "signoff" / "tel.toml").open("rb") as handle:
+        rows = [row["figure"] for row in tomllib.load(handle)["spec"] if row["figure"].startswith("dffr_fall.")]
+    printed, _ = run(fall_log())
+    assert len(rows) == 4
+    assert all(row.removeprefix("dffr_fall.") in printed for row in rows)
 
 
 def test_deck_ramp_is_the_liberty_headers():
@@ -372,7 +380,6 @@ def test_bench_rows_are_read(tmp_path):
                       "dffr_fall_q_n_0_delay,typ_1p20V_25C,273.52,ps,extracted\n"
                       "dffr_fall_q_n_0_transition,typ_1p20V_25C,46.16,ps,extracted\n"
                       "dffr_fall_q_n_0_delay,slow_1p08V_125C,378.56,ps,extracted\n")
-    from tel import order_check
     assert order_check.read_bench(values, dffr_fall_check.CORNER, dffr_fall_check.ROWS) == {"delay": 273.52, "transition": 46.16}
 
 
