@@ -217,7 +217,10 @@ FLIP_FLOP = """\
     if (!RESET_B)
       stored = 1'b0;
     else if (!CLK)
-      stored = master;"""
+      stored = master;
+
+  // the stored bit as the Liberty's internal node, which selects the path delays
+  wire IQ = stored;"""
 
 MODELS = {"flip-flop": FLIP_FLOP.splitlines()}
 

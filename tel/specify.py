@@ -230,10 +230,16 @@ def _delay(value):
     return f"{round(value, 3):.3f}"
 
 
+def _delays(values):
+    if len(values) == 1:
+        return _delay(values[0])
+    return "(" + ", ".join(_delay(value) for value in values) + ")"
+
+
 def specify_lines(library, cell, source):
     """One path delay for every arc of the cell, from its tables at SLEW and LOAD, and one
     $setuphold for every edge of a constrained input, at SLEW on both of its indexes."""
-    lines, checks, falling, widths = [], {}, {}, []
+    lines, checks, falling, widths, slowest = [], {}, {}, [], {}
     for pin in _cell(library, cell.name, source).named("pin"):
         output = pin.arguments[0] if pin.arguments else ""
         for timing in pin.named("timing"):
@@ -276,12 +282,17 @@ def specify_lines(library, cell, source):
             where = f"{source}: {cell.name} {related} to {output}"
             condition = timing.attributes.get("when")
             prefix = f"if ({_condition(condition, where)}) " if condition else ""
-            rise_value = _delay(table_value(rise, SLEW, LOAD, where))
-            if fall is None:
-                lines.append(f"{prefix}({related} => {output}) = {rise_value};")
-            else:
-                fall_value = _delay(table_value(fall, SLEW, LOAD, where))
-                lines.append(f"{prefix}({related} => {output}) = ({rise_value}, {fall_value});")
+            values = [table_value(rise, SLEW, LOAD, where)]
+            if fall is not None:
+                values.append(table_value(fall, SLEW, LOAD, where))
+            lines.append(f"{prefix}({related} => {output}) = {_delays(values)};")
+            if condition:
+                worst = slowest.setdefault((related, output), values)
+                if len(worst) != len(values):
+                    raise LibertyError(f"{where}: conditional arcs with and without cell_fall")
+                slowest[(related, output)] = [max(pair) for pair in zip(worst, values)]
+    # a path whose condition is unknown, such as a stored x, takes the slowest of the conditions
+    lines += [f"ifnone ({related} => {output}) = {_delays(values)};" for (related, output), values in slowest.items()]
     for (related, data, edge), values in checks.items():
         missing = sorted(set(CHECKS.values()) - set(values))
         if missing:

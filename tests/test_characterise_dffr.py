@@ -18,19 +18,20 @@ def dffr(tmp_path):
 
 # arcs
 
-def test_each_rail_is_timed_with_the_bit_that_makes_it_late(dffr):
+def test_each_rail_is_timed_in_both_stored_bits(dffr):
     arcs = {arc.name: arc for arc in dffr.arcs}
-    assert sorted(arcs) == ["CLK_Q", "CLK_Q_N"]
-    assert arcs["CLK_Q"].stored == 0 and arcs["CLK_Q_N"].stored == 1
-    assert all(arc.when == () and arc.edges == ("rise", "fall") for arc in dffr.arcs)
-    assert arcs["CLK_Q"].states == ({"D": 0, "D_N": 0, "RESET_B": 1},)
+    assert sorted(arcs) == ["CLK_Q_IQ0", "CLK_Q_IQ1", "CLK_Q_N_IQ0", "CLK_Q_N_IQ1"]
+    assert all(arc.stored == arc.when[0][1] and arc.when[0][0] == "IQ" for arc in dffr.arcs)
+    assert arcs["CLK_Q_IQ1"].condition == "IQ" and arcs["CLK_Q_IQ0"].condition == "!IQ"
+    assert all(arc.edges == ("rise", "fall") for arc in dffr.arcs)
+    assert arcs["CLK_Q_IQ0"].states == ({"D": 0, "D_N": 0, "RESET_B": 1},)
 
 
 def test_the_two_stored_bits_never_share_a_deck(dffr):
     groups = flow.shared_groups(dffr.arcs)
-    assert [[arc.name for arc in group] for group in groups] == [["CLK_Q"], ["CLK_Q_N"]]
+    assert [[arc.name for arc in group] for group in groups] == [["CLK_Q_IQ1", "CLK_Q_N_IQ1"], ["CLK_Q_IQ0", "CLK_Q_N_IQ0"]]
     with pytest.raises(CharacteriseError, match="do not share one run"):
-        flow.shared_deck(dffr, CORNER, dffr.arcs, (0.05,), (0.005,))
+        flow.shared_deck(dffr, CORNER, [groups[0][0], groups[1][0]], (0.05,), (0.005,))
 
 
 @pytest.mark.parametrize("stored, rail", [(0, "D_N"), (1, "D")])
@@ -309,8 +310,11 @@ def _result(dffr):
     slews, loads = (0.02, 0.05), (0.001, 0.005)
     result = flow.Result(dffr, CORNER, slews, loads)
     for arc in dffr.arcs:
+        # the stored bit's own rail rises first and falls later
+        own = (arc.output == "Q") == (arc.stored == 1)
+        delays = {"rise": 1.1e-10 if own else 4.3e-10, "fall": 1.0e-10 if own else 0.9e-10}
         result.tables[arc.name] = {
-            edge: {"delay": [[3.4e-10 if edge == "rise" else 0.9e-10] * 2 for _ in slews],
+            edge: {"delay": [[delays[edge]] * 2 for _ in slews],
                    "slew": [[5e-11, 6e-11] for _ in slews],
                    "energy": [[1e-15, 2e-15] for _ in slews]}
             for edge in arc.edges}
@@ -330,7 +334,13 @@ def test_the_liberty_carries_the_checks_against_the_clock_fall(dffr):
     assert [group.arguments[0] for group in library.named("lu_table_template")][-2:] == ["constraint_3x3", "width_3"]
     cell = library.named("cell")[0]
     pins = {pin.arguments[0]: pin for pin in cell.named("pin")}
-    assert all("when" not in timing.attributes for timing in pins["Q"].named("timing"))
+    assert [timing.attributes["when"] for timing in pins["Q"].named("timing")] == ["IQ", "!IQ"]
+    assert pins["IQ"].attributes == {"direction": "internal", "internal_node": "IQ"}
+    table = cell.named("statetable")[0]
+    assert table.arguments == ["D D_N CLK RESET_B", "IQ"]
+    rows = [row.split() for row in table.attributes["table"].split(",")]
+    assert all(len(row) == 8 and row[4] == ":" and row[6] == ":" for row in rows)
+    assert ["-", "-", "-", "L", ":", "-", ":", "L"] in rows and ["H", "L", "F", "H", ":", "-", ":", "H"] in rows
     for pin in ("D", "D_N"):
         timings = pins[pin].named("timing")
         assert [timing.attributes["timing_type"] for timing in timings] == ["setup_falling", "hold_falling"]
@@ -351,12 +361,16 @@ def test_a_register_without_one_of_its_tables_is_an_error(dffr, missing):
         liberty.library([result], CORNER, flow.THRESHOLDS, "test", "ramp")
 
 
-def test_specify_gives_the_late_delays_and_the_checks_against_the_clock_fall(dffr):
+def test_specify_gives_each_stored_bit_its_delays_and_the_checks_against_the_clock_fall(dffr):
     library = specify.parse(liberty.library([_result(dffr)], CORNER, flow.THRESHOLDS, "test", "ramp"), "case")
     lines = specify.specify_lines(library, definition.load("TEL_DFFR"), "case")
     assert lines == [
-        "(CLK => Q) = (0.340, 0.090);",
-        "(CLK => Q_N) = (0.340, 0.090);",
+        "if (IQ) (CLK => Q) = (0.110, 0.100);",
+        "if (!IQ) (CLK => Q) = (0.430, 0.090);",
+        "if (IQ) (CLK => Q_N) = (0.430, 0.090);",
+        "if (!IQ) (CLK => Q_N) = (0.110, 0.100);",
+        "ifnone (CLK => Q) = (0.430, 0.100);",
+        "ifnone (CLK => Q_N) = (0.430, 0.100);",
         "$setup(posedge D, negedge CLK, 0.085);",
         "$hold(negedge CLK, negedge D, -0.012);",
         "$setup(posedge D_N, negedge CLK, 0.081);",

@@ -341,6 +341,8 @@ def test_specify_gives_conditional_delays_and_setuphold_at_the_nearest_points(co
         "if (!D) (CLK => Y) = (0.400, 0.090);",
         "if (D) (CLK => Y_N) = (0.400, 0.090);",
         "if (!D) (CLK => Y_N) = (0.100, 0.090);",
+        "ifnone (CLK => Y) = (0.400, 0.090);",
+        "ifnone (CLK => Y_N) = (0.400, 0.090);",
         "$setuphold(posedge CLK, posedge D, -0.043, 0.255);",
         "$setuphold(posedge CLK, negedge D, -0.049, 0.234);",
     ]

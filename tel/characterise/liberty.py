@@ -118,6 +118,9 @@ def cell_group(result):
         lines += ["    leakage_power () {", f"      value : {_number(value * 1e12)};",
                   f'      when : "{when_expression(ordered)}";', "    }"]
 
+    if cell.register:
+        lines += _statetable(cell)
+
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", '      direction : "output";',
                   f'      function : "{cell.functions[output]}";',
@@ -157,6 +160,22 @@ def cell_group(result):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def _statetable(cell):
+    """The stored bit as an internal node: the first rail's value at the CLK fall, 0 while reset.
+
+    Both rails are high at the CLK fall in use, and which rose first is an order that a state
+    table cannot name, so that row and the row of no rail give X.
+    """
+    register = cell.register
+    inputs = " ".join((register.true_rail, register.false_rail, cell.clock, register.reset))
+    rows = ("- - - L : - : L", "H L F H : - : H", "L H F H : - : L", "H H F H : - : X", "L L F H : - : X",
+            "- - ~F H : - : N")
+    return [f'    statetable ("{inputs}", "{register.state}") {{',
+            f'      table : "{", ".join(rows)}";', "    }",
+            f"    pin ({register.state}) {{", "      direction : internal;",
+            f'      internal_node : "{register.state}";', "    }"]
 
 
 def _constraints(result, pin):

@@ -25,6 +25,8 @@ class Register:
     arbiter: tuple = ()
     master: tuple = ()
     slave: tuple = ()
+    # the stored bit as the Liberty's internal node, which the CLK arcs' when names
+    state: str = "IQ"
 
     def start(self, state, clock):
         """Inner nodes that the input state leaves bistable, each with the level (0 or 1) it starts from."""
@@ -234,17 +236,16 @@ def _check_register(cell):
 
 
 def register_arcs(cell):
-    """CLK to each output with the bit stored that makes it the late rail.
+    """CLK to each output in each stored bit, with the stored bit as its when.
 
-    The order at a CLK rise is set by the bit stored in the previous cycle, which no when can
-    name, so each rail is timed in the state that makes it late: the true rail with 0 stored,
-    the false rail with 1. The data rails are low and the reset is off during the timed edges.
+    The bit stored at the last CLK fall decides which rail rises first, so each output is timed
+    with 1 and with 0 stored: as the asserted rail in one and as the late rail in the other. The
+    data rails are low and the reset is off during the timed edges.
     """
     register = cell.register
     state = {register.true_rail: 0, register.false_rail: 0, register.reset: 1}
-    true_output, false_output = cell.outputs
-    return [Arc(cell.clock, true_output, ("rise", "fall"), (dict(state),), stored=0),
-            Arc(cell.clock, false_output, ("rise", "fall"), (dict(state),), stored=1)]
+    return [Arc(cell.clock, output, ("rise", "fall"), (dict(state),), ((register.state, stored),), stored)
+            for stored in (1, 0) for output in cell.outputs]
 
 
 def plan_arcs(cell):
