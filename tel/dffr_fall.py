@@ -14,6 +14,9 @@ INPUTS = {1: "D", 0: "D_N"}
 OUTPUTS = ("Q", "Q_N")
 TABLES = ("cell_fall", "fall_transition")
 AXES = ("input_net_transition", "total_output_net_capacitance")
+# the Liberty's stored bit, and the when of the CLK arcs that hold with each value of it
+STATE = "IQ"
+WHENS = {1: STATE, 0: f"!{STATE}"}
 
 # (transition, load) positions in the fall tables' index that the deck runs
 POINTS = ((4, 0), (3, 1), (2, 2), (1, 3), (0, 4), (0, 0), (1, 1))
@@ -67,37 +70,50 @@ def fall_tables(library, source):
         output = pin.arguments[0]
         timings = [timing for timing in pin.named("timing") if timing.attributes.get("related_pin") == CLOCK
                    and timing.attributes.get("timing_type", "combinational") == "combinational"]
-        if len(timings) != 1:
-            raise OrderError(f"{source}: {CELL} has {len(timings)} timing groups from {CLOCK} to {output}, not one")
-        if "when" in timings[0].attributes:
-            raise OrderError(f"{source}: {CELL} {CLOCK} to {output} has a when, which this bench does not split")
-        for kind in TABLES:
-            tables = [table for table in timings[0].groups if table.kind == kind]
-            where = f"{source}: {CELL} {CLOCK} to {output} {kind}"
-            if len(tables) != 1:
-                raise OrderError(f"{where}: {len(tables)} tables, not one")
-            templates = [group for group in library.named("lu_table_template") if group.arguments == tables[0].arguments]
-            if len(templates) != 1:
-                raise OrderError(f"{where}: {len(templates)} templates named {tables[0].arguments}")
-            axes = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
-            if axes != AXES:
-                raise OrderError(f"{where}: template {tables[0].arguments[0]} indexes {axes}")
-            try:
-                transitions, loads, _ = specify._grid(tables[0], where)
-            except specify.LibertyError as error:
-                raise OrderError(str(error)) from None
-            found[(output, kind)] = (tables[0], transitions, loads)
-    missing = [f"{output} {kind}" for output in OUTPUTS for kind in TABLES if (output, kind) not in found]
+        for bit, timing in _by_stored_bit(timings, f"{source}: {CELL} {CLOCK} to {output}").items():
+            _read_tables(library, timing, output, bit, found, source)
+    missing = [f"{output} {kind} with {bit} stored" for output in OUTPUTS for kind in TABLES for bit in (1, 0)
+               if (output, kind, bit) not in found]
     if missing:
         raise OrderError(f"{source}: {CELL} has no {', '.join(missing)} table")
     return found
 
 
-def liberty_value(tables, output, kind, transition, load, source):
-    """The table's figure in seconds, read bilinearly at transition (ns) and load (pF).
+def _by_stored_bit(timings, where):
+    """The timing group that holds with each stored bit: one group for both, or one for each by its when."""
+    if len(timings) == 1 and "when" not in timings[0].attributes:
+        return {1: timings[0], 0: timings[0]}
+    whens = {timing.attributes.get("when", "").replace(" ", ""): timing for timing in timings}
+    if len(timings) != 2 or set(whens) != set(WHENS.values()):
+        named = ", ".join(repr(timing.attributes.get("when", "")) for timing in timings)
+        raise OrderError(f"{where}: timing groups with when {named}, not one group or one for {STATE} and !{STATE}")
+    return {bit: whens[when] for bit, when in WHENS.items()}
+
+
+def _read_tables(library, timing, output, bit, found, source):
+    for kind in TABLES:
+        tables = [table for table in timing.groups if table.kind == kind]
+        where = f"{source}: {CELL} {CLOCK} to {output} {kind}"
+        if len(tables) != 1:
+            raise OrderError(f"{where}: {len(tables)} tables, not one")
+        templates = [group for group in library.named("lu_table_template") if group.arguments == tables[0].arguments]
+        if len(templates) != 1:
+            raise OrderError(f"{where}: {len(templates)} templates named {tables[0].arguments}")
+        axes = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
+        if axes != AXES:
+            raise OrderError(f"{where}: template {tables[0].arguments[0]} indexes {axes}")
+        try:
+            transitions, loads, _ = specify._grid(tables[0], where)
+        except specify.LibertyError as error:
+            raise OrderError(str(error)) from None
+        found[(output, kind, bit)] = (tables[0], transitions, loads)
+
+
+def liberty_value(tables, output, kind, bit, transition, load, source):
+    """The table's figure in seconds for the stored bit, read bilinearly at transition (ns) and load (pF).
 
     An applied value that lies a rounding error outside the index is read at its end."""
-    table, transitions, loads = tables[(output, kind)]
+    table, transitions, loads = tables[(output, kind, bit)]
     transition = min(max(transition, transitions[0]), transitions[-1])
     load = min(max(load, loads[0]), loads[-1])
     try:
@@ -183,11 +199,11 @@ def figures(measures, tables, delta, source):
             simulated, transition, loads = case_figures(measures, bit, point, delta)
             for output in OUTPUTS:
                 for kind in TABLES:
-                    _, transitions, index_loads = tables[(output, kind)]
+                    _, transitions, index_loads = tables[(output, kind, bit)]
                     if point[0] >= len(transitions) or point[1] >= len(index_loads):
                         raise OrderError(f"{source}: {output} {kind} has no index point {point}")
                     check_applied(case, transition, {output: loads[output]}, transitions[point[0]], index_loads[point[1]])
-                    liberty = liberty_value(tables, output, kind, transition * 1e9, loads[output] * 1e12, source)
+                    liberty = liberty_value(tables, output, kind, bit, transition * 1e9, loads[output] * 1e12, source)
                     figure = simulated[(output, kind)]
                     name = item_name(output, kind, bit, point)
                     error = error_pct(figure, liberty)

@@ -23,7 +23,8 @@ def table_value(output, kind, row, column):
     return base + (0.001 if output == "Q_N" else 0.0)
 
 
-def liberty_text(drop=(), axes=("input_net_transition", "total_output_net_capacitance"), when=False):
+def liberty_text(drop=(), axes=("input_net_transition", "total_output_net_capacitance"), when=False, split=()):
+    """A test Liberty; split names the whens of one timing group each, whose entries are those of the plane times 1.5 for !IQ."""
     index = f'index_1 ("{", ".join(f"{value:g}" for value in TRANSITIONS)}");\n      index_2 ("{", ".join(f"{value:g}" for value in LOADS)}");'
     pins = []
     for output in ("Q", "Q_N"):
@@ -34,10 +35,17 @@ def liberty_text(drop=(), axes=("input_net_transition", "total_output_net_capaci
             rows = ", ".join('"' + ", ".join(f"{table_value(output, kind, row, column):.6f}" for column in range(5)) + '"'
                              for row in range(5))
             tables.append(f"        {kind} (delay_5x5) {{\n          {index}\n          values ({rows});\n        }}")
-        condition = '        when : "D";\n' if when else ""
-        pins.append(f"    pin ({output}) {{\n      direction : output;\n      function : \"CLK\";\n      timing () {{\n"
-                    f"        related_pin : \"CLK\";\n        timing_type : combinational;\n{condition}" + "\n".join(tables)
-                    + "\n      }\n    }")
+        groups = []
+        for condition in split or ("D" if when else "",):
+            scale = 1.5 if condition == "!IQ" else 1.0
+            scaled = [re.sub(r"\d+\.\d+", lambda number: f"{float(number.group()) * scale:.6f}",
+                             table.split("values")[1]) for table in tables]
+            body = "\n".join(table.split("values")[0] + "values" + values for table, values in zip(tables, scaled))
+            line = f'        when : "{condition}";\n' if condition else ""
+            groups.append("      timing () {\n        related_pin : \"CLK\";\n        timing_type : combinational;\n"
+                          f"{line}" + body + "\n      }")
+        pins.append(f"    pin ({output}) {{\n      direction : output;\n      function : \"CLK\";\n" + "\n".join(groups)
+                    + "\n    }")
     return (f"library (test) {{\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);\n"
             f"  lu_table_template (delay_5x5) {{\n    variable_1 : {axes[0]};\n    variable_2 : {axes[1]};\n    {index}\n  }}\n"
             f"  cell (TEL_DFFR) {{\n" + "\n".join(pins) + "\n  }\n}\n")
@@ -247,7 +255,7 @@ def test_missing_table_fails():
 
 
 def test_missing_output_fails():
-    with pytest.raises(OrderError, match="test.lib: TEL_DFFR has no Q_N cell_fall, Q_N fall_transition table"):
+    with pytest.raises(OrderError, match="test.lib: TEL_DFFR has no Q_N cell_fall with 1 stored, Q_N cell_fall with 0 stored"):
         tables(liberty_text().replace("pin (Q_N)", "pin (Q_X)"))
 
 
@@ -256,9 +264,26 @@ def test_table_on_other_axes_fails():
         tables(liberty_text(axes=("total_output_net_capacitance", "input_net_transition")))
 
 
-def test_conditional_arc_fails():
-    with pytest.raises(OrderError, match="has a when"):
+def test_arc_on_another_condition_fails():
+    with pytest.raises(OrderError, match="not one group or one for IQ and !IQ"):
         tables(liberty_text(when=True))
+
+
+@pytest.mark.parametrize("split", [("IQ",), ("IQ", "IQ"), ("IQ", "!IQ", "D")])
+def test_stored_bit_arcs_other_than_one_for_each_value_fail(split):
+    with pytest.raises(OrderError, match="not one group or one for IQ and !IQ"):
+        tables(liberty_text(split=split))
+
+
+@pytest.mark.parametrize("split", [("IQ", "!IQ"), ("!IQ", "IQ")])
+def test_each_stored_bit_is_held_to_the_arc_of_its_when(split):
+    # the !IQ tables are 1.5 times the plane, so a figure compared with the other bit's arc is outside
+    found = tables(liberty_text(split=split))
+    figures = {(output, kind, 0, point): seconds(output, kind, point) * 1.5
+               for output in ("Q", "Q_N") for kind in dffr_fall.TABLES for point in dffr_fall.POINTS}
+    printed, _ = run(fall_log(figures), found)
+    assert printed["outside"] == 0
+    assert run(fall_log(), found)[0]["outside"] == 2 * 2 * len(dffr_fall.POINTS)
 
 
 def test_garbled_liberty_fails(tmp_path):
