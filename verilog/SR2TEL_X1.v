@@ -15,6 +15,8 @@ module SR2TEL_X1 (D, CLK, Y, Y_N);
     if (!D) (CLK => Y) = (0.423, 0.095);
     if (D) (CLK => Y_N) = (0.425, 0.093);
     if (!D) (CLK => Y_N) = (0.118, 0.098);
+    ifnone (CLK => Y) = (0.423, 0.100);
+    ifnone (CLK => Y_N) = (0.425, 0.098);
     $setuphold(posedge CLK, posedge D, -0.041, 0.257);
     $setuphold(posedge CLK, negedge D, -0.040, 0.230);
   endspecify

@@ -39,9 +39,16 @@ module TEL_DFFR (D, D_N, CLK, RESET_B, Q, Q_N);
     else if (!CLK)
       stored = master;
 
+  // the stored bit as the Liberty's internal node, which selects the path delays
+  wire IQ = stored;
+
   specify
-    (CLK => Q) = (0.430, 0.095);
-    (CLK => Q_N) = (0.432, 0.092);
+    if (IQ) (CLK => Q) = (0.122, 0.100);
+    if (!IQ) (CLK => Q) = (0.430, 0.095);
+    if (IQ) (CLK => Q_N) = (0.432, 0.092);
+    if (!IQ) (CLK => Q_N) = (0.119, 0.098);
+    ifnone (CLK => Q) = (0.430, 0.100);
+    ifnone (CLK => Q_N) = (0.432, 0.098);
     $setup(posedge D, negedge CLK, 0.095);
     $hold(negedge CLK, negedge D, -0.182);
     $setup(posedge D_N, negedge CLK, 0.109);
