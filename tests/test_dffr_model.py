@@ -132,6 +132,12 @@ def test_bench_reads_a_behavioural_flip_flop(tmp_path, swap, expected):
     assert dffr_model.wrong_first_rails(launches) == expected
 
 
+def test_committed_model_launches_the_stored_bit_first(tmp_path):
+    launches = dffr_model.read_launches(dffr_model.simulate(ROOT / dffr_model.BENCH, ROOT / dffr_model.MODEL, tmp_path))
+    assert [launch.bit for launch in launches] == list(BITS)
+    assert dffr_model.wrong_first_rails(launches) == 0
+
+
 def test_bench_launches_at_the_blocks_clock(tmp_path):
     model = tmp_path / "TEL_DFFR.v"
     model.write_text(FLIP_FLOP.replace("SWAP", "1'b0"))
