@@ -262,12 +262,12 @@ Flip-flop
 TEL_DFFR takes the rail of (D, D_N) that rises first while CLK is high,
 stores it at the CLK fall and launches it at the next CLK rise. Its settled
 outputs equal CLK whatever it stores, and the order at a CLK rise is set by
-the bit stored in the cycle before, which no ``when`` can name. Each rail is
-therefore timed in the state that makes it late: CLK to Q with 0 stored and
-CLK to Q_N with 1 stored, with no ``when``. The fall arcs are timed in the
-same states, although a rail falls later with its own bit stored. The fall
-bench of TEL_DFFR compares both stored states with these tables (TEL_DFFR,
-Views against the stored bit). The characteriser holds the cell's pins in a
+the bit stored in the cycle before. The Liberty names that bit as the
+internal node IQ of a state table, and each output is timed with 1 and with
+0 stored, as one arc when IQ and one when !IQ, for the rise and the fall
+alike. One deck serves both outputs for each stored bit. The fall bench of
+TEL_DFFR compares both stored states with these tables (TEL_DFFR, Views
+against the stored bit). The characteriser holds the cell's pins in a
 short list (``REGISTERS`` in ``tel/characterise/plan.py``). Every run of a
 delay table starts with RESET_B low, releases it and stores the bit by a
 settled capture (CLK high for 1 ns with 50 ps edges, the bit's rail rising
@@ -381,13 +381,15 @@ points. The points at 0.02 ns on both indexes came out unchanged, and the
 others moved by at most 4.9 ps, inside the resolution of either search. All
 four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
 ngspice, with other ngspice jobs running on the machine. The committed
-libraries come from a run on six workers on the same day (688 s, TEL_DFFR
-1698 s of ngspice), so the characterisation line of 15 minutes on two
-workers is not met; signoff/pending lists it.
+libraries come from a run on four workers on 2026-12-21 (597 s), in which
+TEL_DFFR's CLK arcs were first timed in both stored bits; every table but
+those arcs came out as in the libraries of 2026-12-20. The characterisation
+line of 15 minutes on two workers is not met; signoff/pending lists it.
 
 In the full sign-off run against these libraries (``signoff run
-signoff/tel.toml``, 2026-12-20) the liberty, arcs and logic checks pass for
-all four cells at both corners, TEL_DFFR's leakage states among them. The
+signoff/tel.toml``, 2026-12-21) the liberty, arcs and logic checks pass for
+all four cells at both corners, TEL_DFFR's leakage states and its when IQ
+and when !IQ arcs among them. The
 arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
 pulse width, since the settled outputs equal CLK whatever is stored. The
 capture bench applies the setups, the pulse width, the recovery and the

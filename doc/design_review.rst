@@ -151,11 +151,10 @@ Findings
        previous cycle while D and D_N are low. A ``when`` on D leaves that
        bit free, signoff takes the late rail as the slow side state, and an
        asserted-rail table would be off by delta.
-     - Both rails carry the late-rail delay in Liberty. The asserted-rail
-       delay comes from the project benches and goes into the datasheet.
-     - Covered by the arcs check of signoff on TEL_DFFR, whose Liberty
-       gives both rails the late-rail delay, and by the order bench, which
-       times the asserted and the late rail for both stored values.
+     - The CLK arcs are split on the stored bit, the internal node IQ of a
+       state table, not on D.
+     - Covered by the arcs check of signoff on TEL_DFFR's when IQ and when
+       !IQ arcs, the fall and first-rail benches, and the order bench.
      - none
    * - R11. The SR2TEL swap fault would be caught by lvs
      - major

@@ -249,16 +249,26 @@ Liberty
 -------
 
 The characteriser (``python -m tel.characterise``, see the Characterisation)
-times CLK to Q with 0 stored and CLK to Q_N with 1 stored, so both rails
-carry the late-rail delay: the order at a CLK rise is set by the bit stored
-in the cycle before, which no ``when`` can name. The asserted-rail delays
-are those of the order bench above. D and D_N have a setup and a hold
-against the CLK fall, RESET_B a recovery and a removal against it, and CLK
-a minimum high pulse width, the shortest high phase at which a rail that
-arrives with the cell's own asserted delay after the CLK rise is stored and
-both output rails complete. The figures below are read from the committed
-Liberty (``make characterise``, 2026-12-20), constraints at 0.02 ns on both
-pins and delays at 0.05 ns and 5 fF.
+times CLK to Q and CLK to Q_N with 1 and with 0 stored. The bit stored at
+the last CLK fall sets which rail rises first at the next CLK rise, so the
+Liberty names it as the internal node IQ of a state table (0 while RESET_B
+is low, the value of D at a CLK fall with D and D_N apart) and gives each
+output one timing group when IQ and one when !IQ. Each output thus carries
+its asserted-rail delay in one group and its late-rail delay in the other,
+and its fall in both stored bits. A rail falls later with its own bit
+stored (Q with 1, Q_N with 0), because its data branch then conducts and
+the precharge also lifts the node under the data device. The model's
+specify block takes the same tables as path delays on ``IQ`` (a wire on the
+stored bit), with an ``ifnone`` path at the slower figure of the two for an
+unknown bit.
+
+D and D_N have a setup and a hold against the CLK fall, RESET_B a recovery
+and a removal against it, and CLK a minimum high pulse width, the shortest
+high phase at which a rail that arrives with the cell's own asserted delay
+after the CLK rise is stored and both output rails complete. The figures
+below are read from the committed Liberty (``make characterise``,
+2026-12-20 for the checks and 2026-12-21 for the CLK arcs), constraints at
+0.02 ns on both pins and delays at 0.05 ns and 5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -267,10 +277,16 @@ pins and delays at 0.05 ns and 5 fF.
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - CLK to Q / Q_N, rise (late rail) (ps)
-     - 429.7 / 431.7
-     - 708.8 / 712.0
-   * - CLK to Q / Q_N, fall (ps)
+   * - CLK to Q when IQ / CLK to Q_N when !IQ, rise (asserted rail) (ps)
+     - 122.3 / 119.0
+     - 190.4 / 184.3
+   * - CLK to Q_N when IQ / CLK to Q when !IQ, rise (late rail) (ps)
+     - 431.7 / 429.7
+     - 712.0 / 708.8
+   * - CLK to Q when IQ / CLK to Q_N when !IQ, fall (own bit stored) (ps)
+     - 100.2 / 97.5
+     - 149.7 / 145.2
+   * - CLK to Q when !IQ / CLK to Q_N when IQ, fall (ps)
      - 95.4 / 92.5
      - 142.6 / 137.7
    * - setup of D / D_N against the CLK fall (ps)
@@ -358,9 +374,9 @@ README's figures are read.
      - 1, 5
 
 Each point is run with 1 and with 0 stored, and each run times both
-outputs, so a corner gives 56 items. The figures below are from
-``signoff sim signoff/tel.toml dffr_fall`` of 2026-12-21, one corner at a
-time on one thread (84 s at typ, 76 s at slow).
+outputs, so a corner gives 56 items. Each item is compared with the arc
+whose ``when`` names its stored bit. The figures below are from the full
+sign-off run (``signoff run signoff/tel.toml``) of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -370,28 +386,21 @@ time on one thread (84 s at typ, 76 s at slow).
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - items outside 5% or 2 ps, of 56
-     - 9
-     - 8
+     - 0
+     - 0
    * - Q_N cell_fall, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 273.52 / 237.53
-     - 378.56 / 346.70
+     - 273.52 / 273.31
+     - 378.56 / 378.22
    * - Q cell_fall, 1 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 277.73 / 242.51
-     - 385.33 / 354.50
+     - 277.73 / 277.53
+     - 385.33 / 385.00
    * - Q_N fall_transition, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 46.16 / 49.86
-     - 61.91 / 65.41
+     - 46.16 / 46.29
+     - 61.91 / 62.06
    * - greatest error, in % of the simulated figure
-     - 13.2
-     - 8.4
-   * - greatest error with the other bit stored (%)
-     - 0.5
-     - 0.6
+     - 0.68
+     - 0.62
 
-Every item outside the tolerance has the output's own bit stored (Q with 1,
-Q_N with 0). The rail falls later in that state, and the Liberty's cell_fall
-is fast there at every point of the bench. Row ``dffr_fall_outside`` is a
-listed miss.
 ``make dffr-fall-check`` (``tel/dffr_fall_check.py``) simulates the Q_N
 point with 0 stored at 1 ns and 1 fF again in a deck of its own, with 0
 stored by a reset, pulse sources and trigger-to-target measures, and holds
@@ -415,10 +424,11 @@ ports with the extracted netlist that signoff hands it. The model has no
 corner (its delays are the typical Liberty's), so signoff runs it at each
 corner with the same figure.
 
-In ``signoff sim signoff/tel.toml dffr_first_rail`` of 2026-12-21 (under
-2 s) the model raised Q 0.430 ns and Q_N 0.432 ns after every CLK rise, so
-every launch of a 0 had the wrong first rail: 4 of the 7 at both corners, a
-listed miss.
+In the full sign-off run of 2026-12-21 the model raised Q 0.122 ns and Q_N
+0.432 ns after the CLK rise with 1 stored, and Q_N 0.119 ns and Q 0.430 ns
+with 0 stored, so every one of the 7 launches had the stored bit's rail
+first (row ``dffr_model_first_rail``, 0 at both corners). A test compiles
+the committed model in the same bench and expects the same.
 
 Arbiter resolution
 ------------------

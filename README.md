@@ -99,7 +99,8 @@ rail of each launch with the stored bit (row `dffr_model_first_rail`).
 ## Timing and charge
 
 The delays below are read from the committed Liberty (`make characterise`,
-`python -m tel.characterise`, on 2026-12-20) and from the kit's typical
+`python -m tel.characterise`, on 2026-12-20, and for TEL_DFFR's CLK arcs on
+2026-12-21) and from the kit's typical
 Liberty, both at a 50 ps input transition (20 to 80%) and 5 fF, where the
 kit's figures are interpolated between its table points
 (`tel.specify.kit_delays`). The method is in `doc/characterisation.rst`.
@@ -122,9 +123,10 @@ of the output (`tel.specify.kit_cycle_charge`).
 | sg13g2_and2_1 | A to X, B to X, fall | 80.0, 86.1 | | |
 | SR2TEL_X1 | CLK to asserted rail (Y when D, Y_N when !D), rise | 119.7, 118.3 | 185.4, 182.8 | 53.0 (D = 1), 52.5 (D = 0) |
 | SR2TEL_X1 | CLK to late rail (Y_N when D, Y when !D), rise | 425.3, 423.5 | 700.9, 697.9 | |
-| TEL_DFFR | CLK to Q, CLK to Q_N, rise (the late rail, which the Liberty gives both) | 429.7, 431.7 | 708.8, 712.0 | 64.03 (1 repeated), 63.64 (0 repeated), 78.04 (1 then 0), 77.88 (0 then 1) |
-| TEL_DFFR | CLK to Q, CLK to Q_N, fall | 95.4, 92.5 | 142.6, 137.7 | |
-| TEL_DFFR | CLK to asserted rail (Q when 1 is stored, Q_N when 0), rise, order bench | 115.2, 111.1 | 182.4, 175.2 | |
+| TEL_DFFR | CLK to asserted rail (Q when IQ, Q_N when !IQ), rise | 122.3, 119.0 | 190.4, 184.3 | 64.03 (1 repeated), 63.64 (0 repeated), 78.04 (1 then 0), 77.88 (0 then 1) |
+| TEL_DFFR | CLK to late rail (Q_N when IQ, Q when !IQ), rise | 431.7, 429.7 | 712.0, 708.8 | |
+| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the rail's own bit stored (the slower) | 100.2, 97.5 | 149.7, 145.2 | |
+| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the other bit stored | 95.4, 92.5 | 142.6, 137.7 | |
 | sg13g2_dfrbp_1 | CLK to Q, rise / fall | 215.6 / 196.7 | | 61.48 |
 
 SR2TEL_X1's delta, the late rail less the asserted one, is 307.3 ps at typ
@@ -136,9 +138,12 @@ just after the CLK rise and must then stay for most of delta.
 
 TEL_DFFR's delta is 309.9 ps (1 stored) and 311.9 ps (0 stored) at typ and
 521.5 and 525.5 ps at slow in the order bench, 103 to 105% of the estimate.
-Its asserted-rail delays come from the order bench, which times the launch
-after a capture, at 50 ps edges and 5 fF, and are not in the Liberty (see
-`doc/tel_dffr.rst`). The Liberty gives D and D_N a setup against the CLK
+Its Liberty names the stored bit as the internal node IQ of a state table
+and gives each CLK arc twice, when IQ and when !IQ, so each output has its
+asserted-rail and its late-rail delay, and the Verilog model takes them as
+state-dependent path delays (see `doc/tel_dffr.rst`). The order bench, with
+50 ps full-swing edges, times the asserted rail at 115.2 and 111.1 ps at
+typ. The Liberty gives D and D_N a setup against the CLK
 fall of 95.2 and 108.7 ps at typ (158.1 and 180.5 ps at slow), a hold of
 -182.0 and -162.6 ps (-298.8 and -267.4 ps), RESET_B a recovery of -72.9 ps
 and a removal of 75.2 ps (-118.5 and 120.8 ps), all at 0.02 ns on both
