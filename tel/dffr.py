@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 from tel import order, specify
@@ -258,11 +257,7 @@ def main(argv=None):
     parser.add_argument("--bench", choices=("capture", "separation"), default="capture")
     arguments = parser.parse_args(argv)
     try:
-        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise OrderError("no corner: give --corner or run under signoff")
-        if corner not in order.DELTA:
-            raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(order.DELTA)}")
+        corner = order.bench_corner(arguments.corner)
         measures = order.read_measures(order.log_text(arguments.log))
         if arguments.bench == "separation":
             printed, case = separation_figures(measures, order.DELTA[corner])

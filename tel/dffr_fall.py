@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -226,11 +225,7 @@ def main(argv=None):
     parser.add_argument("--liberty", help="Liberty of the corner; default: lib/tel_CORNER.lib")
     arguments = parser.parse_args(argv)
     try:
-        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise OrderError("no corner: give --corner or run under signoff")
-        if corner not in order.DELTA:
-            raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(order.DELTA)}")
+        corner = order.bench_corner(arguments.corner)
         path = Path(arguments.liberty) if arguments.liberty else liberty_path(corner)
         tables = fall_tables(read_library(path), str(path))
         measures = order.read_measures(order.log_text(arguments.log))

@@ -1,7 +1,5 @@
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -43,40 +41,13 @@ echo second_transition = $&transition_ps
 
 
 def simulate(netlist, work, kit):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CheckError(f"{netlist} is missing; run signoff extract signoff/tel.toml TEL_DFFR first")
-    if shutil.which("ngspice") is None:
-        raise CheckError("ngspice is not installed")
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    osdi = kit / "libs.tech/ngspice/osdi/psp103.osdi"
-    (work / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    (work / "dffr_fall_check.sp").write_text(DECK.format(kit=kit, netlist=netlist.resolve()))
-    result = subprocess.run(["ngspice", "-b", "dffr_fall_check.sp"], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / "dffr_fall_check.log").write_text(log)
-    if result.returncode != 0:
-        raise CheckError(f"ngspice exited with {result.returncode}; see {work / 'dffr_fall_check.log'}")
+    log = order_check.run_deck(netlist, work, kit, "TEL_DFFR", "dffr_fall_check",
+                               lambda path: DECK.format(kit=kit, netlist=path))
     return read_second(log)
 
 
 def read_second(log):
-    figures = {}
-    for line in log.splitlines():
-        if line.startswith("Error") or "failed!" in line:
-            raise CheckError(f"ngspice: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            name, value = match.groups()
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise CheckError(f"cannot read a number in {line.strip()!r}") from None
-    for name in ROWS:
-        if name not in figures:
-            raise CheckError(f"the second simulation printed no {name}")
-    return figures
+    return order_check.read_second(log, ROWS, FIGURE)
 
 
 def compare(second, bench, tolerance=TOLERANCE):

@@ -464,6 +464,16 @@ def log_text(log):
         raise OrderError(f"cannot read {log}: {error.strerror}") from None
 
 
+def bench_corner(given):
+    """The corner a bench script runs at: the one given, or signoff's; it must have a delta estimate."""
+    corner = given or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise OrderError("no corner: give --corner or run under signoff")
+    if corner not in DELTA:
+        raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(DELTA)}")
+    return corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the order bench from its ngspice log")
     parser.add_argument("--log", help="ngspice log; default: run.log in $SIGNOFF_DIR")
@@ -472,11 +482,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     worst = {}
     try:
-        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise OrderError("no corner: give --corner or run under signoff")
-        if corner not in DELTA:
-            raise OrderError(f"no delta estimate for corner {corner}; known: {', '.join(DELTA)}")
+        corner = bench_corner(arguments.corner)
         measures = read_measures(log_text(arguments.log))
         if arguments.bench == "setup_hold":
             printed = setup_hold_figures(measures, STATED[corner])

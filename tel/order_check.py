@@ -137,6 +137,17 @@ def kit_root():
 
 def simulate(netlist, work, kit, cell="TEL_AND2", grid_points=GRID_POINTS):
     deck, rows = POINTS[cell]
+    grid, measures = grid_lines(grid_points)
+    log = run_deck(netlist, work, kit, cell, f"order_check_{cell.lower()}",
+                   lambda path: deck.format(kit=kit, netlist=path, grid=grid, measures=measures))
+    figures = read_second(log, {name: row for name, row in rows.items() if name != "separation"})
+    if "separation" in rows:
+        figures["separation"] = grid_separation(log, grid_points)
+    return figures
+
+
+def run_deck(netlist, work, kit, cell, name, write):
+    """Runs the deck that write makes from the netlist's path in work, one thread, and returns the log."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f"{netlist} is missing; run signoff extract signoff/tel.toml {cell} first")
@@ -146,18 +157,13 @@ def simulate(netlist, work, kit, cell="TEL_AND2", grid_points=GRID_POINTS):
     work.mkdir(parents=True, exist_ok=True)
     osdi = kit / "libs.tech/ngspice/osdi/psp103.osdi"
     (work / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    name = f"order_check_{cell.lower()}"
-    grid, measures = grid_lines(grid_points)
-    (work / f"{name}.sp").write_text(deck.format(kit=kit, netlist=netlist.resolve(), grid=grid, measures=measures))
+    (work / f"{name}.sp").write_text(write(netlist.resolve()))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise CheckError(f"ngspice exited with {result.returncode}; see {work / f'{name}.log'}")
-    figures = read_second(log, {name: row for name, row in rows.items() if name != "separation"})
-    if "separation" in rows:
-        figures["separation"] = grid_separation(log, grid_points)
-    return figures
+    return log
 
 
 def grid_separation(log, points=GRID_POINTS):
@@ -181,12 +187,12 @@ def grid_separation(log, points=GRID_POINTS):
     return point * GRID_STEP
 
 
-def read_second(log, rows=ROWS):
+def read_second(log, rows=ROWS, figure=FIGURE):
     figures = {}
     for line in log.splitlines():
         if line.startswith("Error") or "failed!" in line:
             raise CheckError(f"ngspice: {line.strip()}")
-        match = FIGURE.match(line)
+        match = figure.match(line)
         if match:
             name, value = match.groups()
             try:
