@@ -22,7 +22,7 @@ MP6 ARB_N CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP7 MASTER_P1 RESET VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 MP8 MASTER_P2 SLAVE MASTER_P1 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 MP9 MASTER ARB MASTER_P2 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
-MP10 MASTER VDD VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP10 MASTER VDD VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN6 MASTER ARB MASTER_C1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN7 MASTER_C1 VDD MASTER_C2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN8 MASTER_C2 DELAY3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
@@ -31,7 +31,7 @@ MN10 MASTER RESET VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP11 MASTER_N_P1 VSS VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 MP12 MASTER_N_P2 SLAVE_N MASTER_N_P1 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 MP13 MASTER_N ARB_N MASTER_N_P2 VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
-MP14 MASTER_N RESET_BI VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP14 MASTER_N RESET_BI VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN11 MASTER_N ARB_N MASTER_N_C1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN12 MASTER_N_C1 RESET_BI MASTER_N_C2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN13 MASTER_N_C2 DELAY3 VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
@@ -41,8 +41,8 @@ MN15 MASTER_N VSS VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * reset and clock inverters
 MN16 RESET RESET_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP15 RESET RESET_B VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN17 RESET_BI RESET VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
-MP16 RESET_BI RESET VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN17 RESET_BI RESET VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP16 RESET_BI RESET VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN18 CLK_B CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP17 CLK_B CLK VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 
@@ -53,7 +53,7 @@ MN20 SLAVE_B_F CLK_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN21 SLAVE_B SLAVE SLAVE_B_K VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN22 SLAVE_B_K CLK_B VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP18 SLAVE_B_P CLK_B VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP19 SLAVE_B DELAY3 SLAVE_B_P VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP19 SLAVE_B DELAY3 SLAVE_B_P VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP20 SLAVE_B SLAVE VDD VDD sg13_lv_pmos m=1 w=150.00n l=260.00n ng=1
 MP21 SLAVE_B RESET_BI VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN23 SLAVE SLAVE_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -63,7 +63,7 @@ MN25 SLAVE_N_B_F CLK_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN26 SLAVE_N_B SLAVE_N SLAVE_N_B_K VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN27 SLAVE_N_B_K CLK_B VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP23 SLAVE_N_B_P CLK_B VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP24 SLAVE_N_B DELAY3 SLAVE_N_B_P VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP24 SLAVE_N_B DELAY3 SLAVE_N_B_P VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP25 SLAVE_N_B SLAVE_N VDD VDD sg13_lv_pmos m=1 w=150.00n l=260.00n ng=1
 MP26 SLAVE_N_B VDD VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN28 SLAVE_N SLAVE_N_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
