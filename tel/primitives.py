@@ -229,15 +229,22 @@ def output_inverter(canvas, supply, gate_x, drain, length, n_low, w_n, p_low, w_
     return drawn
 
 
-def via1(canvas, x, y, net):
-    """A Via1 with its Metal1 landing and Metal2 pad, endcaps above and below; returns both boxes."""
+def via1(canvas, x, y, net, along=None, narrow=False):
+    """A Via1 with its Metal1 landing and Metal2 pad, endcaps above and below; returns both boxes.
+
+    along narrows the landing's half height where it joins a longer Metal1 wire that meets M1.d;
+    narrow makes the Metal2 pad the least one with endcaps above and below, where it joins a
+    Metal2 lane that meets Mn.d."""
     rules = canvas.rules
     half = rules["V1.a"] / 2
-    across, along = via1_landing(rules)
+    across, least = via1_landing(rules)
+    along = least if along is None else max(along, half + rules["V1.c1"])
+    side = via1_pad(rules)
+    width, height = (half + rules["Mn.c"], half + rules["Mn.c1"]) if narrow else (side, side)
+    _clear_of_rails(canvas, y - height, y + height)
     canvas.rect("Via1", x - half, y - half, x + half, y + half)
     lower = canvas.rect("Metal1", x - across, y - along, x + across, y + along, net)
-    side = via1_pad(rules)
-    upper = canvas.rect("Metal2", x - side, y - side, x + side, y + side, net)
+    upper = canvas.rect("Metal2", x - width, y - height, x + width, y + height, net)
     return lower, upper
 
 
@@ -257,4 +264,22 @@ def wire2(canvas, net, x0, y0, x1, y1):
     width = canvas.rules["Mn.a"]
     if abs(x1 - x0) < width - 1e-9 or abs(y1 - y0) < width - 1e-9:
         raise ValueError(f"{canvas.name}: {net} Metal2 wire narrower than M2.a")
+    _clear_of_rails(canvas, min(y0, y1), max(y0, y1))
     return canvas.rect("Metal2", x0, y0, x1, y1, net)
+
+
+def rail_keepout(rules):
+    """Half height of the band about each rail centre that cell Metal2 leaves free.
+
+    The power grid drops a Via1 stack onto every rail, and its Metal2 pad reaches V1.a/2 + V1.c1
+    from the rail centre, so cell Metal2 keeps Mn.b beyond that."""
+    return rules["V1.a"] / 2 + rules["V1.c1"] + rules["Mn.b"]
+
+
+def _clear_of_rails(canvas, y0, y1):
+    keepout = rail_keepout(canvas.rules)
+    row = canvas.template["row_height"]
+    for rail in (0.0, row, 2 * row):
+        if y0 < rail + keepout - 1e-9 and y1 > rail - keepout + 1e-9:
+            raise ValueError(f"{canvas.name}: Metal2 from y = {y0:.3f} to {y1:.3f} is within {keepout:.3f} um "
+                             f"of the rail at y = {rail:.2f}")

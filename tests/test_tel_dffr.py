@@ -12,7 +12,7 @@ from tel.cells import launch, tel_dffr
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "TEL_DFFR.cdl"
 SWAP = ROOT / "tests" / "faults" / "dffr_arbiter_swapped.patch"
-SITES = 32
+SITES = 36
 # 2.5 times the area of sg13g2_dfrbp_1
 AREA_LIMIT = 131.55
 

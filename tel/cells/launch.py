@@ -35,6 +35,7 @@ def rows(rules, template, at, name):
     at.level_output = at.level_dynamic + step
     at.p_low = rules.snap_up(max(template["nwell.bottom"] + rules["NW.c"], at.level_output + clear))
     at.p_high = at.p_low + W_P
+    at.slow_length = L_SLOW
     if at.p_high + rules["Gat.c"] + rules["Gat.d"] > template["tap.ntap_bottom"]:
         raise ValueError(f"{name}: pMOS row runs into the well tap")
 
@@ -61,14 +62,14 @@ def place(rules, template, at, name, left):
 
     # lower stage: DELAY1 line, first delay inverter
     at.delay1 = at.slow_in + beside
-    at.clock_gate = at.delay1 + to_gate(rules, L_SLOW, True)
-    at.lower_supply = at.clock_gate + to_gate(rules, L_SLOW, True)
+    at.clock_gate = at.delay1 + to_gate(rules, at.slow_length, True)
+    at.lower_supply = at.clock_gate + to_gate(rules, at.slow_length, True)
 
     # upper stage: second delay inverter and first buffer on one supply column, then the second buffer
-    at.delay2 = at.slow_in - to_gate(rules, L_SLOW, True)
+    at.delay2 = at.slow_in - to_gate(rules, at.slow_length, True)
     if at.delay2 - edge < left - 1e-9:
         raise ValueError(f"{name}: second delay inverter runs into the D_N line")
-    at.upper_supply = at.slow_in + to_gate(rules, L_SLOW, True)
+    at.upper_supply = at.slow_in + to_gate(rules, at.slow_length, True)
     at.buffer1 = at.upper_supply + to_gate(rules, L)
     at.delay3 = at.buffer1 + to_gate(rules, L)
     at.buffer_supply = at.delay3 + split
@@ -78,7 +79,7 @@ def place(rules, template, at, name, left):
     # pads beside an output column keep the column's Metal1 clear
     at.buffer1_pad = at.delay3 - half - space - pad_metal
     at.buffer2_pad = at.late_out - half - space - pad_metal
-    if at.buffer1_pad - pad < at.slow_in + L_SLOW / 2 + rules["Gat.b"] - 1e-9:
+    if at.buffer1_pad - pad < at.slow_in + at.slow_length / 2 + rules["Gat.b"] - 1e-9:
         raise ValueError(f"{name}: DELAY2 pad runs into the second delay inverter")
 
     # The D and CLK pins share the first Metal2 track after the first delay inverter, and the rail
@@ -189,8 +190,8 @@ def first_delay(canvas, at):
     endcap = rules["Gat.c"]
     n_columns = {at.delay1: "DELAY1", at.lower_supply: "VSS"}
     p_columns = {at.delay1: "DELAY1", at.lower_supply: "VDD"}
-    inverters(canvas, at, n_columns, p_columns, [(at.clock_gate, L_SLOW, W_SLOW_N, W_FIRST_P)])
-    draw.gate(canvas, at.clock_gate, L_SLOW, at.n_low - endcap, at.p_low + W_FIRST_P + endcap)
+    inverters(canvas, at, n_columns, p_columns, [(at.clock_gate, at.slow_length, W_SLOW_N, W_FIRST_P)])
+    draw.gate(canvas, at.clock_gate, at.slow_length, at.n_low - endcap, at.p_low + W_FIRST_P + endcap)
     pad_wire(canvas, "DELAY1", at.slow_in, at.level_dynamic, at.delay1)
     _, metal = draw.poly_contact(canvas, at.clock_gate, at.level_output, "CLK")
     return metal
@@ -214,10 +215,10 @@ def upper_stage(canvas, at):
                  at.buffer_supply: "VSS", at.late_out: "CLKD"}
     p_columns = {at.delay2: "DELAY2", at.upper_supply: "VDD", at.delay3: "DELAY3",
                  at.buffer_supply: "VDD", at.late_out: "CLKD"}
-    gates = [(at.slow_in, L_SLOW, W_SLOW_N, W_SECOND_P), (at.buffer1, L, W_BUFFER_N, W_BUFFER_P),
+    gates = [(at.slow_in, at.slow_length, W_SLOW_N, W_SECOND_P), (at.buffer1, L, W_BUFFER_N, W_BUFFER_P),
              (at.buffer2, L, W_BUFFER_N, W_BUFFER_P)]
     inverters(canvas, at, n_columns, p_columns, gates)
-    draw.gate(canvas, at.slow_in, L_SLOW, at.n_low - endcap, at.p_low + W_SECOND_P + endcap)
+    draw.gate(canvas, at.slow_in, at.slow_length, at.n_low - endcap, at.p_low + W_SECOND_P + endcap)
     for x in (at.buffer1, at.buffer2):
         draw.gate(canvas, x, L, at.n_low - endcap, at.p_low + W_BUFFER_P + endcap)
 

@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 from .. import definition
@@ -9,24 +10,43 @@ from .launch import L
 NAME = "TEL_DFFR"
 CELL = definition.load(NAME)
 
-# channel widths in um
+# channel widths and lengths in um
 W_ARBITER_N = 0.55
 W_FOOTER_HALF = 0.275
 W_ARBITER_P = 0.30
-W_MASTER_N = 0.40
-W_MASTER_P = 0.50
-W_MASTER_B_N = 0.55
-W_MASTER_B_P = 0.30
-W_PASS = 0.30
-W_HOLD = 0.15
-W_SLAVE = 0.30
-W_INVERTER_N = 0.30
-W_INVERTER_P = 0.50
+W_MASTER_N = 0.30
+W_MASTER_DELAY_N = 0.15
+W_MASTER_P = 0.80
+W_MASTER_TWIN_P = 0.50
+W_RESET_N = 0.30
+W_RESET_P = 0.50
+W_RESET_BI_N = 0.30
+W_RESET_BI_P = 0.50
+W_CLOCK_N = 0.30
+W_CLOCK_P = 0.50
+W_SET_N = 0.30
+W_KEEP_N = 0.15
+W_CLEAR_P = 0.30
+W_CLEAR_DELAY_P = 0.30
+W_WEAK_P = 0.15
+W_SLAVE_RESET_P = 0.50
+W_SLAVE_INV_N = 0.30
+W_SLAVE_INV_P = 0.50
+L_WEAK = 0.26
+L_DELAY = 0.38
 
 RAIL_NETS = {"Y": "Q", "DYN": "DYN"}
 FALSE_RAIL = {"Y": "Q_N", "DYN": "DYN_N"}
 ARBITER = {"D": "D", "ARB": "ARB", "ARB_N": "ARB_N", "ARB_S": "ARB_S"}
 ARBITER_N = {"D": "D_N", "ARB": "ARB_N", "ARB_N": "ARB", "ARB_S": "ARB_N_S"}
+MASTER = {"M": "MASTER", "M_OTHER": "MASTER_N", "ARB": "ARB", "SLAVE": "SLAVE", "P1": "MASTER_P1",
+          "P2": "MASTER_P2", "C1": "MASTER_C1", "C2": "MASTER_C2", "RESET": "RESET", "TWIN": "VDD"}
+MASTER_N = {"M": "MASTER_N", "M_OTHER": "MASTER", "ARB": "ARB_N", "SLAVE": "SLAVE_N", "P1": "MASTER_N_P1",
+            "P2": "MASTER_N_P2", "C1": "MASTER_N_C1", "C2": "MASTER_N_C2", "RESET": "VSS", "TWIN": "RESET_BI"}
+SLAVE = {"B": "SLAVE_B", "S": "SLAVE", "M": "MASTER", "F": "SLAVE_B_F", "K": "SLAVE_B_K", "P": "SLAVE_B_P",
+         "RESET": "RESET_BI"}
+SLAVE_N = {"B": "SLAVE_N_B", "S": "SLAVE_N", "M": "MASTER_N", "F": "SLAVE_N_B_F", "K": "SLAVE_N_B_K",
+           "P": "SLAVE_N_B_P", "RESET": "VDD"}
 
 
 def draw_cell(rules, template):
@@ -37,12 +57,18 @@ def draw_cell(rules, template):
     upper = canvas.mirrored(row, {})
 
     # arbiter halves, the upper one turned about the middle of the pair
-    _arbiter(canvas, at, ARBITER, lambda x: x)
-    _arbiter(upper, at, ARBITER_N, lambda x: at.turn - x)
+    _arbiter(canvas, at, ARBITER, lambda x: x, at.arb_pad, at.arb_jog)
+    _arbiter(upper, at, ARBITER_N, lambda x: at.turn - x, at.arb_n_pad, at.turn - at.a["column"])
     _arbiter_links(canvas, upper, at)
+    _clock_inverter(upper, at)
+    _reset_pair(canvas, at)
 
-    _master(canvas, upper, at)
-    _slave(canvas, upper, at)
+    # master and slave, the false rail mirrored about the VDD rail
+    for half, nets in ((canvas, MASTER), (upper, MASTER_N)):
+        _master(half, at, nets)
+        _slave(half, at, nets is MASTER and SLAVE or SLAVE_N)
+    _master_cross(canvas, upper, at)
+    _boundary(canvas, upper, at)
 
     # launch stage
     launch.lines(canvas, at)
@@ -51,66 +77,63 @@ def draw_cell(rules, template):
     clock_metal = launch.first_delay(canvas, at)
     launch.clock_feed(canvas, at, clock_metal)
     launch.upper_stage(upper, at)
-    _pins_and_buses(canvas, upper, at, clock_metal)
+    _pins_and_links(canvas, upper, at, clock_metal)
     return canvas, at.width
 
 
 def _plan(rules, template):
     at = SimpleNamespace()
     launch.rows(rules, template, at, NAME)
+    at.slow_length = L_DELAY
     half = rules["Cnt.a"] / 2
     space = rules["M1.b"]
     edge = at.edge_to_contact
     pad = half + rules["Cnt.d"]
-    pad_metal = half + rules["M1.c1"]
     landing = draw.pin_half_width(rules)
-    via2_half = draw.via1_pad(rules)
-    wire2_half = rules["Mn.a"] / 2
     pitch = template["m2_track_pitch"]
     rail = template["rail.half_width"]
-
     contacted = launch.to_gate(rules, L)
     notched = launch.to_gate(rules, L, True)
-    padded = rules["Cnt.a"] + space + rules["M1.c1"]
+    series = L + rules["Gat.b"]
     line_clear = L / 2 + rules["Gat.d"]
     beside = rules.snap_up(line_clear + edge)
+    # a gate line that carries a pad keeps Gat.b from the pad of its neighbour
+    padded_line = rules.snap_up(L / 2 + rules["Gat.b"] + pad)
+    # a contact column keeps M1.b from the Metal1 of a pad
+    padded = rules["Cnt.a"] + space + rules["M1.c1"]
+    at.split = 2 * edge + rules["Act.b"]
 
-    # levels: pads under the nMOS, a SLAVE_B run under the slave's nMOS, a CLK_B run over its pMOS
-    # The runs pass along a rail for more than M1.e's length, so they keep M1.e from it.
-    _, via_reach = draw.via1_landing(rules)
-    at.level_low = rail + space + half
-    at.level_channel = rail + rules["M1.e"] + half
-    at.n_low_slave = max(at.n_low, rules.snap_up(at.level_channel + half + space - (W_PASS - rules["Cnt.a"]) / 2
-                                                 + rules["M1.c1"]))
-    p_top = at.p_low + W_SLAVE
-    contact_top = (at.p_low + p_top + rules["Cnt.a"]) / 2 + rules["M1.c1"]
-    at.level_top = rules.snap_up(max(contact_top, (at.p_low + p_top) / 2 + via_reach) + space + half)
-    if at.level_top + half + rules["M1.e"] > template["row_height"] - rail + 1e-9:
-        raise ValueError(f"{NAME}: CLK_B run over the pMOS runs into the VDD rail")
-    n_top_slave = at.n_low_slave + W_PASS
-    at.level_slave = rules.snap_up(max(n_top_slave + rules["Cnt.e"] + half,
-                                       n_top_slave + rules["Gat.d"] + pad,
-                                       (at.n_low_slave + n_top_slave + rules["Cnt.a"]) / 2 + rules["M1.c1"] + space
-                                       + half))
+    # channel levels of the master and slave: a contact column's Metal1 ends Cnt.c - M1.c1 inside its strip,
+    # and the master's widest pMOS keeps pSD.i from the top of pSD
+    at.ms_n_high = at.n_low + W_MASTER_N
+    first = space + rules["M1.a"] / 2 + rules["M1.c1"] - rules["Cnt.c"]
+    step = rules["M1.a"] + space
+    at.lane = [rules.snap_up(at.ms_n_high + first) + k * step for k in range(4)]
+    at.ms_p_low = _snap_down(rules, template["psd.pmos_top"] - rules["pSD.i"] - W_MASTER_P)
+    if at.ms_p_low + W_MASTER_P + rules["Gat.c"] + rules["Gat.d"] > template["tap.ntap_bottom"] + 1e-9:
+        raise ValueError(f"{NAME}: master pMOS row runs into the well tap")
 
     # arbiter, relative to its ARB column: ARB | D | VDD | ARB_N | FOOT/ARB | CLK | VSS/VDD
     # The pair is turned about a point on a Metal2 half-track, so that the D_N pin lands on a
-    # track exactly where the D pin does, and the D strip fits between ARB and the ARB_FOOT via.
-    # The cross gate moves right by grid steps until both hold.
+    # track exactly where the D pin does, and the D strip fits between ARB and the foot column.
     low = half + space + landing
-    first = rules.snap_up(edge + rules["Act.b"] / 2)
+    start0 = rules.snap_up(edge + rules["Act.b"] / 2)
+    # left of the lower half's cross line, the upper row holds the ARB_FOOT line and the clock inverter
+    foot_crossing = rules.snap_up(max(pad + rules["Gat.b"] / 2, half + rules["M1.c1"] + space / 2))
+    least_cross = foot_crossing + 2 * (line_clear + edge) + 2 * contacted
     found = None
-    for step in range(round(pitch / rules.grid) + 1):
-        shift = step * rules.grid
+    for shift_step in range(round(pitch / rules.grid) + 1):
+        shift = shift_step * rules.grid
         arbiter = {"column": 0.0, "data": contacted, "supply": 2 * contacted, "cross": 3 * contacted + shift,
                    "foot": 4 * contacted + shift, "clock": 4 * contacted + notched + shift,
                    "end": 4 * contacted + 2 * notched + shift}
         turn = arbiter["cross"] + arbiter["end"] + edge + line_clear
-        high = min(arbiter["foot"] - landing - space - landing,
-                   arbiter["foot"] - via2_half - rules["Mn.b"] - wire2_half)
+        high = arbiter["foot"] - half - space - landing
         for index in range(round(pitch / rules.grid)):
-            start = round(first + index * rules.grid, 4)
+            start = round(start0 + index * rules.grid, 4)
             track = -(-round((start + low) / pitch, 6) // 1) * pitch
+            if start + arbiter["cross"] < least_cross - 1e-9:
+                continue
             if track <= start + high + 1e-9 and abs(round((2 * start + turn) / pitch, 6) % 1) < 1e-6:
                 found = start, track
                 break
@@ -125,74 +148,166 @@ def _plan(rules, template):
     at.cross_n = at.turn - at.a["cross"]
     at.clock_n = at.turn - at.a["clock"]
     at.foot_n = at.turn - at.a["foot"]
+    at.foot_level = at.level_input
+    at.arbiter_right = at.turn - at.a["column"] + edge
 
-    # CLK enters the arbiter by a Via1 clear of the ARB_FOOT Metal2
-    at.clock_via = max(at.a["clock"], at.a["foot"] + wire2_half + rules["Mn.b"] + via2_half)
+    # clock inverter in the upper row, left of the lower half's cross line: VSS/VDD | CLK | CLK_B
+    at.k_out = _snap_down(rules, at.a["cross"] - line_clear - edge)
+    at.k_gate = at.k_out - contacted
+    at.k_supply = at.k_gate - contacted
+    # ARB_FOOT crosses the rows at the cell edge, where SR2TEL_X1 has its D_N line
+    at.foot_crossing = foot_crossing
+    if at.foot_crossing + line_clear > at.k_supply - edge + 1e-9:
+        raise ValueError(f"{NAME}: ARB_FOOT line runs into the clock inverter")
+    # CLK enters the arbiter on a pad beside the lower clock line, clear of the ARB line and the ARB_FOOT via
+    across, _ = draw.via1_landing(rules)
+    via_pad = draw.via1_pad(rules)
+    at.arbiter_clock_pad = _snap_down(rules, at.cross_n - L / 2 - rules["Gat.b"] - pad)
+    if at.arbiter_clock_pad - half - rules["M1.c1"] < at.a["foot"] + across + space - 1e-9:
+        raise ValueError(f"{NAME}: CLK pad runs into the ARB_FOOT via")
+    at.arbiter_clock_via = max(at.arbiter_clock_pad, rules.snap_up(at.a["foot"] + 2 * via_pad + rules["Mn.b"]))
 
-    # master: MASTER | ARB | VDD | MASTER_B | VSS/MASTER below, MASTER_B | ARB_N | VDD | MASTER | MASTER_B | RESET_B | VSS/VDD above
-    at.m0 = max(at.cross_n + padded, at.clock_via + landing + space + half,
-                at.turn - at.a["column"] + padded - 3 * contacted)
-    at.m_arb = at.m0 + contacted
-    at.m1 = at.m0 + 2 * contacted
-    at.m_master_b = at.m0 + 3 * contacted
-    at.m2 = at.m0 + 4 * contacted
-    at.n0 = at.m_master_b + beside
-    at.n_arb = at.n0 + contacted
-    at.n1 = at.n0 + 2 * contacted
-    at.n_master = at.n0 + 3 * contacted
-    at.n2 = at.n0 + 4 * contacted
-    at.n_reset = at.n0 + 5 * contacted
-    at.n3 = at.n0 + 6 * contacted
-    at.arb_n_pad = at.n0 - padded
-    at.reset_pad = at.n2 + padded
+    # reset pair in the lower row after the ARB line: RESET_BI | RESET | VSS/VDD | RESET_B | RESET
+    at.r_bi = rules.snap_up(at.cross_n + line_clear + edge)
+    at.r_gate_bi = at.r_bi + contacted
+    at.r_supply = at.r_gate_bi + contacted
+    at.r_gate = at.r_supply + contacted
+    at.r_out = at.r_gate + contacted
+    # The RESET pad on the RESET_BI inverter's gate sits right of its line, clear of the RESET_B line, and
+    # the RESET_BI column steps left between the rows to keep M1.b from it. The RESET_B pad sits two levels
+    # higher, left of the RESET_B line.
+    at.r_bi_pad = _snap_down(rules, at.r_gate - L / 2 - rules["Gat.b"] - pad)
+    at.r_bi_jog = at.r_bi + min(0.0, _snap_down(rules, at.r_bi_pad - half - rules["M1.c1"] - space - half - at.r_bi))
+    at.reset_b_pad = rules.snap_up(at.r_gate_bi + L / 2 + rules["Gat.b"] + pad)
 
-    # slave: VDD | SLAVE_B | (MASTER) | CLK_B | SLAVE | CLK | (MASTER) | SLAVE_B | VSS
-    at.s_supply = at.n_master + beside
-    at.s_hold_p = at.s_supply + notched
-    at.s0 = at.s_hold_p + beside
-    at.s_pass = at.s0 + contacted
-    at.s1 = at.s_pass + notched
-    at.s_hold_n = at.s1 + notched
-    at.s_clock_pad = at.s1 + padded
-    at.s2 = at.s_hold_n + contacted
-    at.s_slave_b = at.s2 + beside
-    at.s3 = at.s_slave_b + padded
-    at.s_slave = at.s3 + beside
+    # the ARB pad on the upper half's cross line moves left, clear of the RESET_BI column
+    at.arb_pad = min(at.cross_n, _snap_down(rules, at.r_bi_jog - half - space - half - rules["M1.c1"]))
+    # the ARB_N pad on the lower half's cross line moves right, clear of the clock inverter's output
+    at.arb_n_pad = max(at.a["cross"], _snap_down(rules, at.clock_n - L / 2 - rules["Gat.b"] - pad))
+    # The ARB column steps right between the rows, clear of the ARB_FOOT pad: it leaves its contact column
+    # below the pad and the step starts clear of the D pin strip.
+    pad_metal = half + rules["M1.c1"]
+    at.foot_pad_half = rules.snap_up(rules["M1.d"] / (4 * pad_metal))
+    at.arb_jog = max(at.a["column"], rules.snap_up(foot_crossing + pad_metal + space + half))
+    along = template["m1_track_pitch"]
+    pin_bottom = rail + space
+    at.data_pin = (pin_bottom, -(-round(pin_bottom / along, 6) // 1) * along + along + rules["V1.a"] / 2
+                   + rules["V1.c1"])
+    rise = _rise(space, at.data_track - landing - at.arb_jog - half)
+    at.arb_jog_low = rules.snap_up(at.data_pin[1] + rise)
+    rise = _rise(space, at.a["column"] - half - foot_crossing - pad_metal)
+    at.arb_jog_high = _snap_down(rules, at.foot_level - at.foot_pad_half - rise)
+    if at.arb_jog_high - at.arb_jog_low < rules["M1.a"] - 1e-9:
+        raise ValueError(f"{NAME}: ARB column has no room to step round the ARB_FOOT pad")
 
-    # clock inverter and bit buffer on one supply column; above them SLAVE_B = NAND(SLAVE, RESET_B)
-    at.k0 = at.s_slave + padded
-    at.k_gate = at.k0 + contacted
-    at.k1 = at.k_gate + contacted
-    at.k_pad = at.k0 + padded
-    at.bit_gate = rules.snap_up(max(at.k1 + contacted, at.k_pad + pad + rules["Gat.b"] + L / 2))
-    at.bit = at.bit_gate + contacted
-    at.riser = at.bit + padded
-    at.u0 = at.s_slave - contacted
-    at.u1 = at.s_slave + contacted
-    at.u_reset = at.u1 + contacted
-    at.u2 = at.u_reset + contacted
-    at.reset_track = round(at.u_reset / pitch) * pitch
-    if at.bit_gate - line_clear < at.u2 + edge - 1e-9:
-        raise ValueError(f"{NAME}: bit buffer gate runs into the SLAVE_B gate above it")
+    # master: VSS/VDD | RESET | MASTER | ARB | C1 | TWIN | C2 | DELAY3 | VSS | cross | C2 (nMOS)
+    # The SLAVE gate carries a pad between the RESET and ARB lines, and the TWIN gate one clear of MASTER.
+    at.m0 = max(at.r_out + at.split, at.arbiter_right + rules["Act.b"] + edge)
+    at.m_reset = at.m0 + contacted
+    at.m_slave = at.m_reset + padded_line
+    at.m_arb = at.m_slave + padded_line
+    at.m_p_master = at.m_arb + contacted
+    at.m_twin = at.m_p_master + padded
+    at.m_p_end = at.m_twin + contacted
+    at.m_n_master = at.m_arb - contacted
+    at.m_c2 = at.m_p_end
+    # RESET_BI changes rows just past the master's pMOS, then come DELAY3 and the cross gate, whose lines
+    # change rows one each side of it
+    at.bi_line = rules.snap_up(at.m_p_end + edge + line_clear)
+    at.m_delay = at.bi_line + padded_line
+    at.m_vss = at.m_delay + notched
+    at.cross_jog = rules.snap_up(max(series, padded_line) / 2)
+    at.cross_low = at.m_delay + padded_line
+    at.m_cross = max(at.cross_low + at.cross_jog, at.m_vss + contacted)
+    at.cross_high = at.m_cross + at.cross_jog
+    at.m_c2_end = at.m_cross + contacted
+    at.m_right = at.m_c2_end + edge
+    at.jog_top = at.lane[1] - pad - rules["Gat.b"]
 
-    # launch stage after the riser below and the bit buffer gate above
-    left = at.bit_gate + line_clear
-    at.slow_in = rules.snap_up(max(at.riser + pad + rules["Gat.d"] + edge - beside,
-                                   at.riser + pad_metal + space + half - beside,
-                                   left + edge + launch.to_gate(rules, launch.L_SLOW, True)))
+    # MASTER rises to the bus between master and slave, beside the cross line's pad
+    at.master_riser = rules.snap_up(at.cross_high + L / 2 + rules["Gat.b"] + pad)
+
+    # slave: SB | RESET_BI | VDD | CLK_B | P | DELAY3 | SB | SLAVE | VDD | SB | SLAVE (pMOS)
+    weak = launch.to_gate(rules, L_WEAK, True)
+    offsets = {"s_reset": contacted}
+    offsets["s_vdd"] = offsets["s_reset"] + contacted
+    offsets["s_clear"] = offsets["s_vdd"] + notched
+    offsets["s_delay"] = offsets["s_clear"] + series
+    offsets["s_b"] = offsets["s_delay"] + contacted
+    offsets["s_weak"] = offsets["s_b"] + weak
+    # nMOS: VSS | CLK_B | F | MASTER | SB | SLAVE | K | CLK_B | VSS | SB | SLAVE
+    n_chain = {"n_set_clock": contacted}
+    n_chain["n_set"] = n_chain["n_set_clock"] + series
+    n_chain["n_b"] = n_chain["n_set"] + contacted
+    n_chain["n_keep"] = n_chain["n_b"] + notched
+    n_chain["n_keep_clock"] = n_chain["n_keep"] + series
+    n_chain["n_vss2"] = n_chain["n_keep_clock"] + notched
+    at.s0 = rules.snap_up(max(at.cross_high + line_clear + edge,
+                              at.master_riser + line_clear + edge - (offsets["s_weak"] + weak - n_chain["n_vss2"])))
+    n_vss = max(at.s0 + offsets["s_weak"] + weak - n_chain["n_vss2"], at.master_riser + line_clear + edge,
+                at.m_right + rules["Act.b"] + edge)
+    for key, value in offsets.items():
+        setattr(at, key, at.s0 + value)
+    at.n_vss = n_vss
+    for key, value in n_chain.items():
+        setattr(at, key, n_vss + value)
+    at.s_vdd2 = at.n_vss2
+    at.s_inv = at.s_vdd2 + contacted
+    at.s_out = at.s_inv + contacted
+    at.s_right = at.s_out + edge
+    # CLK_B joins the two footers and the clear pMOS on one GatPoly bar above the slave's nMOS
+    at.clock_bar = (at.ms_n_high + rules["Gat.c"] + rules["Gat.b"],
+                    at.ms_n_high + rules["Gat.c"] + rules["Gat.b"] + rules["Gat.a"])
+    # pads on the slave's gates, offset from their lines to clear the neighbouring columns
+    at.slave_pad = rules.snap_up(at.s_b + half + space + half + rules["M1.c1"])
+    at.b_pad = _snap_down(rules, at.s_out - half - space - half - rules["M1.c1"])
+    at.delay_pad = rules.snap_up(at.s_clear + L / 2 + rules["Gat.b"] + pad)
+    at.clear_pad = _snap_down(rules, at.s_delay - L / 2 - rules["Gat.b"] - pad)
+    at.tie_level = rules.snap_up(at.ms_p_low + W_SLAVE_RESET_P + rules["Cnt.e"] + half)
+    at.twin_level = rules.snap_up(at.ms_p_low + W_MASTER_TWIN_P + rules["Cnt.e"] + half)
+    at.riser_pad = rules.snap_up(at.s_inv + L / 2 + rules["Gat.b"] + pad)
+
+    # Metal2 lanes: a pad on one lane keeps Mn.b from a wire on the next, and two pads side by side Mn.b
+    wire2 = rules["Mn.a"] / 2
+    lane_pitch = via_pad + rules["Mn.b"] + wire2
+    pad_pitch = 2 * via_pad + rules["Mn.b"]
+    at.level_low = rail + space + half
+    at.clock_lane = at.n_low + W_MASTER_N / 2
+    # DELAY3 runs along the upper row's rail side, as high as the keep-out lets its pads
+    at.delay_lane = _snap_down(rules, template["row_height"] - draw.rail_keepout(rules) - via_pad)
+    at.b_lane = at.delay_lane - lane_pitch
+    at.b_lane_low = at.delay_lane - pad_pitch
+    at.bi_lane = at.delay_lane
+    at.clock_b_lane = at.delay_lane - lane_pitch
+    at.clock_b_end = at.s0 - pad_pitch
+    at.slave_jog = at.m_slave + lane_pitch
+    at.arb_riser = rules.snap_up(at.arbiter_right + line_clear)
+    at.reset_b_track = -(-round((at.r_bi + half + space + landing) / pitch, 6) // 1) * pitch
+
+    # delay and launch stage
+    left = at.s_right + rules["Act.b"]
+    at.slow_in = rules.snap_up(left + edge + launch.to_gate(rules, at.slow_length, True))
     launch.place(rules, template, at, NAME, left)
-    at.bit_pad = min(at.bit_gate, at.delay2 - padded)
-    if at.bit_pad - pad < at.u_reset + L / 2 + rules["Gat.b"] - 1e-9:
-        raise ValueError(f"{NAME}: SLAVE_B pad of the bit buffer runs into the RESET_B gate")
-    at.riser_level = at.n_low + W_INVERTER_N / 2
 
-    # well tap gaps for every line between the rows, merged where the piece between holds no contact
-    crossings = [at.a["cross"], at.cross_n, at.m_master_b, at.n_master, at.s_slave_b, at.s_slave, at.bit_gate]
+    # well tap gaps for every line between the rows
+    crossings = [at.a["cross"], at.cross_n, at.bi_line, at.m_delay, at.cross_low, at.cross_high,
+                 at.s_clear, at.s_delay]
     gaps = [(x - line_clear, x + line_clear) for x in crossings]
+    # the ARB_FOOT line's gap runs to the cell edge, since a piece of tap there would be narrower than Act.a
+    gaps.append((0.0, at.foot_crossing + line_clear))
     gaps.append((min(at.a["clock"], at.clock_n) - line_clear, max(at.a["clock"], at.clock_n) + line_clear))
     gaps += launch.gaps(rules, at)
     at.gaps = _merge(rules, template, sorted(gaps))
     return at
+
+
+def _rise(space, across):
+    """Height two corners must part to keep space when they are across apart."""
+    return math.sqrt(space ** 2 - across ** 2) if across < space else 0.0
+
+
+def _snap_down(rules, value):
+    return math.floor(round(value / rules.grid, 6)) * rules.grid
 
 
 def _merge(rules, template, gaps):
@@ -244,20 +359,82 @@ def _strap(canvas, net, x, metal):
         draw.wire(canvas, net, x - half, metal[1], x + half, template["row_height"])
 
 
-def _riser2(canvas, net, x, half, y0, y1):
-    """Metal2 up from one wire centre line to another, at least Mn.a long whatever the levels."""
-    reach = canvas.rules["Mn.a"] / 2
-    draw.wire2(canvas, net, x - half, min(y0, y1) - reach, x + half, max(y0, y1) + reach)
-
-
 def _column(canvas, net, x, low, high):
     half = canvas.rules["Cnt.a"] / 2
-    draw.wire(canvas, net, x - half, low, x + half, high)
+    draw.wire(canvas, net, x - half, min(low, high), x + half, max(low, high))
 
 
-def _arbiter(canvas, at, nets, place):
+def _level(canvas, net, x0, x1, y):
+    """A Metal1 run along a channel level, from centre x0 to centre x1, ending a contact half wider."""
+    half = canvas.rules["M1.a"] / 2
+    reach = canvas.rules["Cnt.a"] / 2
+    draw.wire(canvas, net, min(x0, x1) - reach, y - half, max(x0, x1) + reach, y + half)
+
+
+def _pad(canvas, net, x, y, line=None):
+    """A poly contact at (x, y); with line, a GatPoly tab joins it to the gate line at x = line."""
+    pad = canvas.rules["Cnt.a"] / 2 + canvas.rules["Cnt.d"]
+    _, metal = draw.poly_contact(canvas, x, y, net)
+    if line is not None and abs(line - x) > 1e-9:
+        canvas.rect("GatPoly", min(x, line), y - pad, max(x, line), y + pad)
+    return metal
+
+
+def _via(canvas, net, x, y):
+    """A Via1 whose landing joins a Metal1 wire, so it needs only its endcaps."""
+    rules = canvas.rules
+    draw.via1(canvas, x, y, net, along=rules["V1.a"] / 2 + rules["V1.c1"])
+
+
+def _lane(canvas, net, x0, x1, y):
+    reach = canvas.rules["Mn.a"] / 2
+    draw.wire2(canvas, net, min(x0, x1) - reach, y - reach, max(x0, x1) + reach, y + reach)
+
+
+def _jog2(canvas, net, x, y0, y1, wide=False):
+    """A Metal2 riser; wide makes it as wide as a Via1 pad, so it leaves no notch beside the pad."""
+    reach = draw.via1_pad(canvas.rules) if wide else canvas.rules["Mn.a"] / 2
+    end = canvas.rules["Mn.a"] / 2
+    draw.wire2(canvas, net, x - reach, min(y0, y1) - end, x + reach, max(y0, y1) + end)
+
+
+def _upright_pad(canvas, net, x, y, line):
+    """A poly contact whose Metal1 runs along y, for a pad close beside a contact column."""
+    rules = canvas.rules
+    half = rules["Cnt.a"] / 2
+    pad = half + rules["Cnt.d"]
+    cap = rules["M1.c1"]
+    canvas.rect("Cont", x - half, y - half, x + half, y + half)
+    canvas.rect("GatPoly", min(x - pad, line), y - pad, max(x + pad, line), y + pad)
+    return draw.wire(canvas, net, x - half, y - half - cap, x + half, y + half + cap)
+
+
+def _landing(canvas, net, x, y):
+    """A Via1 on a lone pad; its landing widens across the pad until it meets M1.d."""
+    rules = canvas.rules
+    along = rules["V1.a"] / 2 + rules["V1.c1"]
+    across = rules.snap_up(rules["M1.d"] / (4 * along))
+    draw.via1(canvas, x, y, net, along=along)
+    draw.wire(canvas, net, x - across, y - along, x + across, y + along)
+
+
+def _inverter(canvas, at, supply, gate, out, w_n, w_p, p_low, nets):
+    """An inverter on its own strips, supply column on either side; nets holds VSS, VDD, input and output."""
     rules = canvas.rules
     endcap = rules["Gat.c"]
+    n = _row(canvas, at, at.n_low, {supply: "VSS", out: nets["out"]}, [(gate, w_n)])
+    p = _row(canvas, at, p_low, {supply: "VDD", out: nets["out"]}, [(gate, w_p)])
+    _strap(canvas, "VSS", supply, n[supply])
+    _strap(canvas, "VDD", supply, p[supply])
+    _column(canvas, nets["out"], out, n[out][1], p[out][3])
+    draw.gate(canvas, gate, L, at.n_low - endcap, p_low + w_p + endcap)
+    return n, p
+
+
+def _arbiter(canvas, at, nets, place, cross_pad, column_jog):
+    rules = canvas.rules
+    endcap = rules["Gat.c"]
+    row = canvas.template["row_height"]
     a = {key: place(x) for key, x in at.a.items()}
     p_top = at.p_low + W_ARBITER_P
 
@@ -274,32 +451,37 @@ def _arbiter(canvas, at, nets, place):
 
     # gate lines; the data gate hangs down to its pad under the nMOS, the clock line meets its twin at VDD
     draw.gate(canvas, a["data"], L, at.level_low, p_top + endcap)
-    draw.gate(canvas, a["cross"], L, at.n_low - endcap, canvas.template["row_height"])
-    draw.gate(canvas, a["clock"], L, at.n_low - endcap, canvas.template["row_height"])
+    draw.gate(canvas, a["cross"], L, at.n_low - endcap, row)
+    draw.gate(canvas, a["clock"], L, at.n_low - endcap, row)
 
     # output node: nMOS and pMOS drains at the output level
-    _column(canvas, nets["ARB"], a["column"], n[a["column"]][1], p[a["column"]][3])
+    column = a["column"]
+    wire_width = rules["M1.a"]
+    if column_jog == column:
+        _column(canvas, nets["ARB"], column, n[column][1], p[column][3])
+    else:
+        _column(canvas, nets["ARB"], column, n[column][1], at.arb_jog_high)
+        _column(canvas, nets["ARB"], column_jog, at.arb_jog_low, p[column][1] + wire_width)
     out = p[a["foot"]]
-    _column(canvas, nets["ARB"], a["foot"], at.level_output - rules["M1.a"] / 2, out[3])
-    cross = place(at.cross_n)
+    _column(canvas, nets["ARB"], a["foot"], at.level_output - wire_width / 2, out[3])
     half = rules["Cnt.a"] / 2
-    draw.wire(canvas, nets["ARB"], min(a["column"] - half, cross), at.level_output - rules["M1.a"] / 2,
-              max(a["column"] + half, cross), at.level_output + rules["M1.a"] / 2)
+    draw.wire(canvas, nets["ARB"], min(column - half, cross_pad), at.level_output - wire_width / 2,
+              max(column + half, cross_pad), at.level_output + wire_width / 2)
 
     # the other half's cross line ends on a pad on this output
-    draw.poly_contact(canvas, cross, at.level_output, nets["ARB"])
-    draw.gate(canvas, cross, L, at.level_output, canvas.template["row_height"])
+    cross = place(at.cross_n)
+    _pad(canvas, nets["ARB"], cross_pad, at.level_output, cross)
+    draw.gate(canvas, cross, L, at.level_output, row)
 
-    # ARB_FOOT to the other half through Metal2
+    # ARB_FOOT leaves the foot column on Metal2 above the nMOS
     foot = n[a["foot"]]
-    draw.via1(canvas, a["foot"], (foot[1] + foot[3]) / 2, "ARB_FOOT")
+    _column(canvas, "ARB_FOOT", a["foot"], foot[1], at.foot_level)
+    _via(canvas, "ARB_FOOT", a["foot"], at.foot_level)
 
     # input pad under the nMOS, its pin strip over ARB_S on the pin's track
     template = canvas.template
     landing = draw.pin_half_width(rules)
-    along = template["m1_track_pitch"]
-    bottom = template["rail.half_width"] + rules["M1.b"]
-    top = -(-round(bottom / along, 6) // 1) * along + along + rules["V1.a"] / 2 + rules["V1.c1"]
+    bottom, top = at.data_pin
     _, metal = draw.poly_contact(canvas, a["data"], at.level_low, nets["D"])
     track = place(at.data_track)
     draw.wire(canvas, nets["D"], min(metal[0], track - landing), metal[1], max(metal[2], track + landing), metal[3])
@@ -309,208 +491,279 @@ def _arbiter(canvas, at, nets, place):
 def _arbiter_links(canvas, upper, at):
     rules = canvas.rules
     row = canvas.template["row_height"]
-    wire2_half = rules["Mn.a"] / 2
 
     # CLK lines of both halves joined over the well tap
     low, high = sorted((at.a["clock"], at.clock_n))
     canvas.rect("GatPoly", low - L / 2, row - L / 2, high + L / 2, row + L / 2)
 
-    # ARB_FOOT: Metal2 up the lower foot column, across at VDD, up the upper foot column
-    y_low = at.n_low + W_ARBITER_N / 2
-    y_high = 2 * row - y_low
-    x_low, x_high = at.a["foot"], at.foot_n
-    draw.wire2(canvas, "ARB_FOOT", x_low - wire2_half, y_low, x_low + wire2_half, row + wire2_half)
-    draw.wire2(canvas, "ARB_FOOT", x_low - wire2_half, row - wire2_half, x_high + wire2_half, row + wire2_half)
-    draw.wire2(canvas, "ARB_FOOT", x_high - wire2_half, row - wire2_half, x_high + wire2_half, y_high)
+    # ARB_FOOT: Metal2 from each foot column to the cell edge, and GatPoly between the rows there
+    for half, foot in ((canvas, at.a["foot"]), (upper, at.foot_n)):
+        _lane(half, "ARB_FOOT", at.foot_crossing, foot, at.foot_level)
+        # the Metal2 pad at the cell edge is the narrow one, to keep Mn.b from a flipped neighbour
+        metal = _pad(half, "ARB_FOOT", at.foot_crossing, at.foot_level)
+        draw.via1(half, at.foot_crossing, at.foot_level, "ARB_FOOT", along=0.0, narrow=True)
+        draw.wire(half, "ARB_FOOT", metal[0], at.foot_level - at.foot_pad_half, metal[2],
+                  at.foot_level + at.foot_pad_half)
+    draw.gate(canvas, at.foot_crossing, L, at.foot_level, 2 * row - at.foot_level)
 
-    # CLK pad on the lower clock line, its Via1 on the CLK Metal2
-    _, metal = draw.poly_contact(canvas, at.a["clock"], at.level_input, "CLK")
-    lower, _ = draw.via1(canvas, at.clock_via, at.level_input, "CLK")
-    draw.wire(canvas, "CLK", metal[0], metal[1], lower[2], metal[3])
+    # ARB to the master on the lower bus, down the upper half's cross line
+    draw.gate(canvas, at.cross_n, L, at.bus[0], at.level_output)
+    canvas.rect("GatPoly", at.cross_n - L / 2, at.bus[0], at.m_arb + L / 2, at.bus[1])
+
+    # ARB_N to the master on the upper bus, by a riser beside the upper half
+    column = at.turn - at.a["column"]
+    metal = _pad(upper, "ARB_N", at.arb_riser, at.level_dynamic)
+    draw.wire(upper, "ARB_N", column - rules["Cnt.a"] / 2, metal[1], metal[2], metal[3])
+    draw.gate(upper, at.arb_riser, L, at.bus[0], at.level_dynamic)
+    upper.rect("GatPoly", at.arb_riser - L / 2, at.bus[0], at.m_arb + L / 2, at.bus[1])
+
+    # CLK on a pad beside the lower clock line, to its Via1 on the CLK Metal2
+    metal = _pad(canvas, "CLK", at.arbiter_clock_pad, at.foot_level, at.a["clock"])
+    draw.wire(canvas, "CLK", metal[0], metal[1], at.arbiter_clock_via, metal[3])
+    draw.via1(canvas, at.arbiter_clock_via, at.foot_level, "CLK")
 
 
-def _master(canvas, upper, at):
+def _clock_inverter(upper, at):
+    """CLK_B = NOT(CLK) in the upper row, its gate joined to the upper clock line by a GatPoly bar."""
+    _inverter(upper, at, at.k_supply, at.k_gate, at.k_out, W_CLOCK_N, W_CLOCK_P, at.p_low, {"out": "CLK_B"})
+    upper.rect("GatPoly", at.k_gate - L / 2, at.foot_level - L / 2, at.clock_n + L / 2, at.foot_level + L / 2)
+    _via(upper, "CLK_B", at.k_out, at.clock_b_lane)
+
+
+def _reset_pair(canvas, at):
+    """RESET = NOT(RESET_B) and RESET_BI = NOT(RESET) in the lower row, on one supply column."""
     rules = canvas.rules
     endcap = rules["Gat.c"]
-    half = rules["Cnt.a"] / 2
-    pad = half + rules["Cnt.d"]
-    row = canvas.template["row_height"]
-    wire_half = rules["M1.a"] / 2
+    wire_width = rules["M1.a"]
+    reach = rules["V1.a"] / 2 + rules["V1.c1"]
+    lane = at.lane
+    n = _row(canvas, at, at.n_low, {at.r_bi: "RESET_BI", at.r_supply: "VSS", at.r_out: "RESET"},
+             [(at.r_gate_bi, W_RESET_BI_N), (at.r_gate, W_RESET_N)])
+    p = _row(canvas, at, at.ms_p_low, {at.r_bi: "RESET_BI", at.r_supply: "VDD", at.r_out: "RESET"},
+             [(at.r_gate_bi, W_RESET_BI_P), (at.r_gate, W_RESET_P)])
+    _strap(canvas, "VSS", at.r_supply, n[at.r_supply])
+    _strap(canvas, "VDD", at.r_supply, p[at.r_supply])
+    _column(canvas, "RESET", at.r_out, n[at.r_out][1], p[at.r_out][3])
+    draw.gate(canvas, at.r_gate_bi, L, at.n_low - endcap, at.ms_p_low + W_RESET_BI_P + endcap)
+    draw.gate(canvas, at.r_gate, L, at.n_low - endcap, at.ms_p_low + W_RESET_P + endcap)
 
-    # MASTER = NAND(ARB, MASTER_B), lower row
-    n = _row(canvas, at, at.n_low, {at.m0: "MASTER", at.m1: None, at.m2: "VSS"},
-             [(at.m_arb, W_MASTER_N), (at.m_master_b, W_MASTER_N)])
-    p = _row(canvas, at, at.p_low, {at.m0: "MASTER", at.m1: "VDD", at.m2: "MASTER"},
-             [(at.m_arb, W_MASTER_P), (at.m_master_b, W_MASTER_P)])
-    _strap(canvas, "VSS", at.m2, n[at.m2])
-    _strap(canvas, "VDD", at.m1, p[at.m1])
-    _column(canvas, "MASTER", at.m0, n[at.m0][1], p[at.m0][3])
-    _column(canvas, "MASTER", at.m2, at.level_output - wire_half, p[at.m2][3])
-    p_top = at.p_low + W_MASTER_P
-    draw.gate(canvas, at.m_arb, L, at.n_low - endcap, p_top + endcap)
-    draw.gate(canvas, at.m_master_b, L, at.n_low - endcap, 2 * row - at.level_output)
+    # RESET_BI: drains joined left of the RESET pad, up to its Via1 on the rail side
+    _column(canvas, "RESET_BI", at.r_bi_jog, n[at.r_bi][3] - wire_width, p[at.r_bi][1] + wire_width)
+    _column(canvas, "RESET_BI", at.r_bi, p[at.r_bi][1], at.bi_lane + reach)
+    _via(canvas, "RESET_BI", at.r_bi, at.bi_lane)
 
-    # ARB onto its gate by a bar under the MASTER column
-    canvas.rect("GatPoly", at.cross_n, at.level_output - L / 2, at.m_arb, at.level_output + L / 2)
+    # RESET onto the RESET_BI inverter's gate and on to the master, along the first level
+    _pad(canvas, "RESET", at.r_bi_pad, lane[0], at.r_gate_bi)
+    _level(canvas, "RESET", at.r_bi_pad, at.m_reset, lane[0])
 
-    # MASTER along the output level to the MASTER line's pad and on to the slave
-    draw.poly_contact(canvas, at.n_master, at.level_output, "MASTER")
-    draw.wire(canvas, "MASTER", at.m0 - half, at.level_output - wire_half, at.s0 + half,
-              at.level_output + wire_half)
-
-    # MASTER_B = NAND(ARB_N, MASTER, RESET_B), upper row
-    n = _row(upper, at, at.n_low, {at.n0: "MASTER_B", at.n1: None, at.n2: None, at.n3: "VSS"},
-             [(at.n_arb, W_MASTER_B_N), (at.n_master, W_MASTER_B_N), (at.n_reset, W_MASTER_B_N)])
-    p = _row(upper, at, at.p_low, {at.n0: "MASTER_B", at.n1: "VDD", at.n2: "MASTER_B", at.n3: "VDD"},
-             [(at.n_arb, W_MASTER_B_P), (at.n_master, W_MASTER_B_P), (at.n_reset, W_MASTER_B_P)])
-    _strap(upper, "VSS", at.n3, n[at.n3])
-    for x in (at.n1, at.n3):
-        _strap(upper, "VDD", x, p[x])
-    _column(upper, "MASTER_B", at.n0, n[at.n0][1], p[at.n0][3])
-    _column(upper, "MASTER_B", at.n2, at.level_output - wire_half, p[at.n2][3])
-    p_top = at.p_low + W_MASTER_B_P
-    draw.gate(upper, at.n_arb, L, at.n_low - endcap, p_top + endcap)
-    draw.gate(upper, at.n_master, L, at.n_low - endcap, row)
-    draw.gate(upper, at.n_reset, L, at.n_low - endcap, p_top + endcap)
-    draw.gate(canvas, at.n_master, L, at.level_output, row)
-
-    # MASTER_B from the pad of the lower gate line to both drains
-    draw.poly_contact(upper, at.m_master_b, at.level_output, "MASTER_B")
-    draw.wire(upper, "MASTER_B", at.m_master_b - half, at.level_output - wire_half, at.n2 + half,
-              at.level_output + wire_half)
-
-    # ARB_N at the input level, onto its gate by a bar under the MASTER_B column
-    draw.poly_contact(upper, at.arb_n_pad, at.level_input, "ARB_N")
-    draw.wire(upper, "ARB_N", at.turn - at.a["column"] - half, at.level_input - wire_half, at.arb_n_pad,
-              at.level_input + wire_half)
-    upper.rect("GatPoly", at.arb_n_pad, at.level_input - L / 2, at.n_arb, at.level_input + L / 2)
-
-    # RESET_B pad, taken to the slave's RESET_B strip by Metal2
-    draw.poly_contact(upper, at.reset_pad, at.level_dynamic, "RESET_B")
-    upper.rect("GatPoly", at.n_reset, at.level_dynamic - pad, at.reset_pad, at.level_dynamic + pad)
-    draw.via1(upper, at.reset_pad, at.level_dynamic, "RESET_B")
-
-
-def _slave(canvas, upper, at):
-    rules = canvas.rules
-    endcap = rules["Gat.c"]
-    half = rules["Cnt.a"] / 2
-    pad = half + rules["Cnt.d"]
-    row = canvas.template["row_height"]
-    wire_half = rules["M1.a"] / 2
-    wire2_half = rules["Mn.a"] / 2
+    # RESET_B pin on the first Metal2 track right of the supply column, over its pad
     along = canvas.template["m1_track_pitch"]
     landing = draw.pin_half_width(rules)
-    pad2 = draw.via1_pad(rules)
-    n_low = at.n_low_slave
-    p_top = at.p_low + W_PASS
-
-    # pass gate and clocked hold
-    n = _row(canvas, at, n_low, {at.s0: "MASTER", at.s1: "SLAVE", at.s2: None, at.s3: "VSS"},
-             [(at.s_pass, W_PASS), (at.s_hold_n, W_HOLD), (at.s_slave_b, W_HOLD)])
-    p = _row(canvas, at, at.p_low, {at.s_supply: "VDD", at.s0: None, at.s1: "SLAVE", at.s2: "MASTER"},
-             [(at.s_hold_p, W_HOLD), (at.s_pass, W_HOLD), (at.s_hold_n, W_PASS)])
-    _strap(canvas, "VSS", at.s3, n[at.s3])
-    _strap(canvas, "VDD", at.s_supply, p[at.s_supply])
-    _column(canvas, "SLAVE", at.s1, n[at.s1][1], p[at.s1][3])
-    draw.gate(canvas, at.s_hold_p, L, at.level_channel, at.p_low + W_HOLD + endcap)
-    draw.gate(canvas, at.s_pass, L, n_low - endcap, at.level_top)
-    draw.gate(canvas, at.s_hold_n, L, n_low - endcap, p_top + endcap)
-    draw.gate(canvas, at.s_slave_b, L, at.level_channel, 2 * row - at.bus[0])
-
-    # SLAVE_B under the nMOS between the two hold gates
-    draw.poly_contact(canvas, at.s_hold_p, at.level_channel, "SLAVE_B")
-    draw.poly_contact(canvas, at.s_slave_b, at.level_channel, "SLAVE_B")
-    cap = half + rules["M1.c1"]
-    draw.wire(canvas, "SLAVE_B", at.s_hold_p - cap, at.level_channel - wire_half, at.s_slave_b + cap,
-              at.level_channel + wire_half)
-
-    # MASTER to the pMOS side of the pass gate through Metal2
-    y = (at.p_low + p_top) / 2
-    _column(canvas, "MASTER", at.s0, n[at.s0][1], y)
-    first, _ = draw.via1(canvas, at.s0, y, "MASTER")
-    canvas.rect("Metal1", first[0], at.level_output - wire_half, first[2], first[1], "MASTER")
-    draw.via1(canvas, at.s2, y, "MASTER")
-    draw.wire2(canvas, "MASTER", at.s0, y - wire2_half, at.s2, y + wire2_half)
-
-    # CLK_B over the pMOS from the pass gate to the clock inverter
-    draw.poly_contact(canvas, at.s_pass, at.level_top, "CLK_B")
-    draw.wire(canvas, "CLK_B", at.s_pass - cap, at.level_top - wire_half, at.k0 + half, at.level_top + wire_half)
-
-    # CLK onto the hold nMOS gate, from the CLK Metal2
-    draw.poly_contact(canvas, at.s_clock_pad, at.level_dynamic, "CLK")
-    draw.via1(canvas, at.s_clock_pad, at.level_dynamic, "CLK")
-    _riser2(canvas, "CLK", at.s_clock_pad, pad2, at.level_input, at.level_dynamic)
-
-    # SLAVE out to its line
-    draw.poly_contact(canvas, at.s_slave, at.level_slave, "SLAVE")
-    draw.wire(canvas, "SLAVE", at.s1 - half, at.level_slave - wire_half, at.s_slave, at.level_slave + wire_half)
-    draw.gate(canvas, at.s_slave, L, at.level_slave, row)
-
-    # clock inverter and bit buffer
-    n = _row(canvas, at, at.n_low, {at.k0: "CLK_B", at.k1: "VSS", at.bit: "BIT"},
-             [(at.k_gate, W_INVERTER_N), (at.bit_gate, W_INVERTER_N)])
-    p = _row(canvas, at, at.p_low, {at.k0: "CLK_B", at.k1: "VDD", at.bit: "BIT"},
-             [(at.k_gate, W_INVERTER_P), (at.bit_gate, W_INVERTER_P)])
-    _strap(canvas, "VSS", at.k1, n[at.k1])
-    _strap(canvas, "VDD", at.k1, p[at.k1])
-    _column(canvas, "CLK_B", at.k0, n[at.k0][1], at.level_top + wire_half)
-    _column(canvas, "BIT", at.bit, n[at.bit][1], p[at.bit][3])
-    p_top = at.p_low + W_INVERTER_P
-    draw.gate(canvas, at.k_gate, L, at.n_low - endcap, p_top + endcap)
-    draw.gate(canvas, at.bit_gate, L, at.n_low - endcap, 2 * row - at.level_output)
-    draw.poly_contact(canvas, at.k_pad, at.level_dynamic, "CLK")
-    canvas.rect("GatPoly", at.k_gate, at.level_dynamic - pad, at.k_pad, at.level_dynamic + pad)
-    draw.via1(canvas, at.k_pad, at.level_dynamic, "CLK")
-    _riser2(canvas, "CLK", at.k_pad, pad2, at.level_input, at.level_dynamic)
-
-    # BIT onto the bus by a riser beside its column
-    draw.gate(canvas, at.riser, L, at.bus[0], at.riser_level)
-    _, metal = draw.poly_contact(canvas, at.riser, at.riser_level, "BIT")
-    draw.wire(canvas, "BIT", at.bit - half, metal[1], metal[2], metal[3])
-    canvas.rect("GatPoly", at.riser - L / 2, at.bus[0], at.data + L / 2, at.bus[1])
-
-    # SLAVE_B = NAND(SLAVE, RESET_B), upper row
-    n = _row(upper, at, at.n_low, {at.u0: "SLAVE_B", at.u1: None, at.u2: "VSS"},
-             [(at.s_slave, W_SLAVE), (at.u_reset, W_SLAVE)])
-    p = _row(upper, at, at.p_low, {at.u0: "SLAVE_B", at.u1: "VDD", at.u2: "SLAVE_B"},
-             [(at.s_slave, W_SLAVE), (at.u_reset, W_SLAVE)])
-    _strap(upper, "VSS", at.u2, n[at.u2])
-    _strap(upper, "VDD", at.u1, p[at.u1])
-    _column(upper, "SLAVE_B", at.u0, n[at.u0][1], p[at.u0][3])
-    _column(upper, "SLAVE_B", at.u2, at.level_output - wire_half, p[at.u2][3])
-    p_top = at.p_low + W_SLAVE
-    draw.gate(upper, at.s_slave, L, at.n_low - endcap, row)
-    draw.gate(upper, at.u_reset, L, at.n_low - endcap, p_top + endcap)
-
-    # SLAVE_B to the bit buffer's gate line, and to the line that carries it to the false rail
-    draw.poly_contact(upper, at.bit_pad, at.level_output, "SLAVE_B")
-    upper.rect("GatPoly", at.bit_pad, at.level_output - pad, at.bit_gate, at.level_output + pad)
-    draw.wire(upper, "SLAVE_B", at.u0 - half, at.level_output - wire_half, at.bit_pad, at.level_output + wire_half)
-    draw.poly_contact(upper, at.s_slave_b, at.level_input, "SLAVE_B")
-    draw.wire(upper, "SLAVE_B", at.s_slave_b, at.level_input - wire_half, at.u0 + half, at.level_input + wire_half)
-    upper.rect("GatPoly", at.s_slave_b - L / 2, at.bus[0], at.data + L / 2, at.bus[1])
-
-    # RESET_B pin over the SLAVE_B nMOS, joined to the master's RESET_B pad by Metal2
-    _, metal = draw.poly_contact(upper, at.u_reset, at.level_dynamic, "RESET_B")
-    reach = rules["V1.a"] / 2 + rules["V1.c1"]
-    track_y = (round((metal[3] - reach) / along, 6) // 1) * along
-    draw.pin(upper, "RESET_B", at.reset_track - landing, track_y - along, at.reset_track + landing, metal[3])
-    draw.wire(upper, "RESET_B", min(metal[0], at.reset_track - landing), metal[1],
-              max(metal[2], at.reset_track + landing), metal[3])
-    draw.via1(upper, at.reset_track, track_y, "RESET_B")
-    draw.wire2(upper, "RESET_B", at.reset_pad - wire2_half, track_y - wire2_half, at.reset_track, track_y + wire2_half)
-    _riser2(upper, "RESET_B", at.reset_pad, wire2_half, track_y, at.level_dynamic)
+    bottom = max(n[at.r_supply][3], lane[0] + wire_width / 2) + rules["M1.b"]
+    first = -(-round((bottom + reach) / along, 6) // 1) * along
+    top = first + along + reach
+    draw.pin(canvas, "RESET_B", at.reset_b_track - landing, bottom, at.reset_b_track + landing, top)
+    _upright_pad(canvas, "RESET_B", at.reset_b_pad, lane[2], at.r_gate)
 
 
-def _pins_and_buses(canvas, upper, at, clock_metal):
+def _master(half, at, nets):
+    """One rail of the master; nets maps the rail's names, and the false rail's twin gates are tied off."""
+    rules = half.rules
+    endcap = rules["Gat.c"]
+    wire_half = rules["M1.a"] / 2
+    lower = nets is MASTER
+    lane = at.lane
+    c1 = (at.m_arb + at.m_twin) / 2
+    p1 = (at.m_reset + at.m_slave) / 2
+    p2 = (at.m_slave + at.m_arb) / 2
+    n = _row(half, at, at.n_low, {at.m0: "VSS", at.m_n_master: nets["M"], c1: None, at.m_c2: nets["C2"],
+                                  at.m_vss: "VSS", at.m_c2_end: nets["C2"]},
+             [(at.m_reset, W_MASTER_N), (at.m_arb, W_MASTER_N), (at.m_twin, W_MASTER_N),
+              (at.m_delay, W_MASTER_DELAY_N), (at.m_cross, W_MASTER_N)])
+    p = _row(half, at, at.ms_p_low, {at.m0: "VDD", p1: None, p2: None, at.m_p_master: nets["M"], at.m_p_end: "VDD"},
+             [(at.m_reset, W_MASTER_P), (at.m_slave, W_MASTER_P), (at.m_arb, W_MASTER_P),
+              (at.m_twin, W_MASTER_TWIN_P)])
+    for x in (at.m0, at.m_vss):
+        _strap(half, "VSS", x, n[x])
+    for x in (at.m0, at.m_p_end):
+        _strap(half, "VDD", x, p[x])
+
+    # MASTER: nMOS drain up to the first level, across, and up the pMOS drain; out along the second level
+    _column(half, nets["M"], at.m_n_master, n[at.m_n_master][1], lane[0] + wire_half)
+    _level(half, nets["M"], at.m_n_master, at.m_p_master, lane[0])
+    _column(half, nets["M"], at.m_p_master, lane[0] - wire_half, p[at.m_p_master][3])
+    _level(half, nets["M"], at.m_p_master, at.master_riser, lane[1])
+
+    # C2 on both sides of the VSS column, joined along the first level
+    for x in (at.m_c2, at.m_c2_end):
+        _column(half, nets["C2"], x, n[x][1], lane[0] + wire_half)
+    _level(half, nets["C2"], at.m_c2, at.m_c2_end, lane[0])
+
+    # gate lines
+    p_top = at.ms_p_low + W_MASTER_P
+    draw.gate(half, at.m_reset, L, at.n_low - endcap, p_top + endcap)
+    if lower:
+        _pad(half, "RESET", at.m_reset, lane[0])
+    else:
+        _column(half, "VSS", at.m0, n[at.m0][1], lane[0] + wire_half)
+        _level(half, "VSS", at.m0, at.m_reset, lane[0])
+        _pad(half, "VSS", at.m_reset, lane[0])
+    draw.gate(half, at.m_slave, L, lane[2], p_top + endcap)
+    _pad(half, nets["SLAVE"], at.m_slave, lane[2])
+    _landing(half, nets["SLAVE"], at.m_slave, lane[2])
+    draw.gate(half, at.m_arb, L, at.bus[0], p_top + endcap)
+    if lower:
+        draw.gate(half, at.m_twin, L, at.n_low - endcap, at.twin_level)
+        metal = _pad(half, "VDD", at.m_twin, at.twin_level)
+        draw.wire(half, "VDD", metal[0], metal[1], at.m_p_end, metal[3])
+    else:
+        draw.gate(half, at.m_twin, L, at.n_low - endcap, at.ms_p_low + W_MASTER_TWIN_P + endcap)
+        _pad(half, "RESET_BI", at.m_twin, lane[2])
+
+
+def _master_cross(canvas, upper, at):
+    """Each rail onto the other's cross gate, the line turned about the gate, and down its riser to the slave."""
+    rules = canvas.rules
+    endcap = rules["Gat.c"]
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    row = canvas.template["row_height"]
+    lane = at.lane
+    for half, jog_to, pad_at, net in ((canvas, at.cross_low, at.cross_high, "MASTER"),
+                                      (upper, at.cross_high, at.cross_low, "MASTER_N")):
+        draw.gate(half, at.m_cross, L, at.n_low - endcap, at.jog_top)
+        half.rect("GatPoly", min(at.m_cross, jog_to) - L / 2, at.jog_top - L, max(at.m_cross, jog_to) + L / 2,
+                  at.jog_top)
+        draw.gate(half, jog_to, L, at.jog_top - L, row)
+        draw.gate(half, pad_at, L, lane[1], row)
+        _pad(half, net, pad_at, lane[1])
+        draw.gate(half, at.master_riser, L, at.bus[0], lane[1])
+        _pad(half, net, at.master_riser, lane[1])
+        half.rect("GatPoly", at.master_riser - L / 2, at.bus[0], at.n_set + L / 2, at.bus[1])
+
+    # in the lower row the cross pad and the riser pad are one piece of GatPoly
+    canvas.rect("GatPoly", at.cross_high, lane[1] - pad, at.master_riser, lane[1] + pad)
+
+
+def _slave(half, at, nets):
+    rules = half.rules
+    endcap = rules["Gat.c"]
+    wire_half = rules["M1.a"] / 2
+    lower = nets is SLAVE
+    lane = at.lane
+    p_mid = (at.s_clear + at.s_delay) / 2
+    f_mid = (at.n_set_clock + at.n_set) / 2
+    k_mid = (at.n_keep + at.n_keep_clock) / 2
+    p = _row(half, at, at.ms_p_low, {at.s0: nets["B"], at.s_vdd: "VDD", p_mid: None, at.s_b: nets["B"],
+                                     at.s_vdd2: "VDD", at.s_out: nets["S"]},
+             [(at.s_reset, W_SLAVE_RESET_P), (at.s_clear, W_CLEAR_P), (at.s_delay, W_CLEAR_DELAY_P),
+              (at.s_weak, W_WEAK_P), (at.s_inv, W_SLAVE_INV_P)])
+    n = _row(half, at, at.n_low, {at.n_vss: "VSS", f_mid: None, at.n_b: nets["B"], k_mid: None, at.n_vss2: "VSS",
+                                  at.s_out: nets["S"]},
+             [(at.n_set_clock, W_SET_N), (at.n_set, W_SET_N), (at.n_keep, W_KEEP_N), (at.n_keep_clock, W_KEEP_N),
+              (at.s_inv, W_SLAVE_INV_N)])
+    for x in (at.s_vdd, at.s_vdd2):
+        _strap(half, "VDD", x, p[x])
+    for x in (at.n_vss, at.n_vss2):
+        _strap(half, "VSS", x, n[x])
+
+    # SLAVE: output column down to its bus pad, a Via1 for the master, and the weak pMOS gate on the top level
+    _column(half, nets["S"], at.s_out, at.level_low, p[at.s_out][3])
+    _level(half, nets["S"], at.s_out, at.riser_pad, at.level_low)
+    _pad(half, nets["S"], at.riser_pad, at.level_low)
+    draw.gate(half, at.riser_pad, L, at.bus[0], at.level_low)
+    half.rect("GatPoly", at.n_keep - L / 2, at.bus[0], at.data + L / 2, at.bus[1])
+    _level(half, nets["S"], at.slave_pad, at.s_out, lane[3])
+    _via(half, nets["S"], at.s_out, lane[3])
+
+    # SB: nMOS drain and pMOS drain joined on the second level, on to the output inverter's gate; the far
+    # pMOS drain joins on Metal2 over the pMOS
+    _column(half, nets["B"], at.n_b, n[at.n_b][1], lane[1] + wire_half)
+    _column(half, nets["B"], at.s_b, lane[1] - wire_half, p[at.s_b][3])
+    _level(half, nets["B"], at.n_b, at.b_pad, lane[1])
+    _via(half, nets["B"], at.s0, at.b_lane)
+    across, _ = draw.via1_landing(rules)
+    along = rules["V1.a"] / 2 + rules["V1.c1"]
+    draw.wire(half, nets["B"], at.s0 + across - rules.snap_up(rules["M1.d"] / (2 * along)), at.b_lane - along,
+              at.s0 + across, at.b_lane + along)
+    _via(half, nets["B"], at.s_b, at.b_lane_low)
+    _lane(half, nets["B"], at.s0, at.s_b, at.b_lane)
+    _jog2(half, nets["B"], at.s_b, at.b_lane_low, at.b_lane)
+
+    # gate lines; both CLK_B footers hang from one bar above the nMOS
+    draw.gate(half, at.s_inv, L, at.n_low - endcap, at.ms_p_low + W_SLAVE_INV_P + endcap)
+    _pad(half, nets["B"], at.b_pad, lane[1], at.s_inv)
+    for x in (at.n_set_clock, at.n_keep_clock):
+        draw.gate(half, x, L, at.n_low - endcap, at.clock_bar[1])
+    half.rect("GatPoly", at.n_set_clock - L / 2, at.clock_bar[0], at.n_keep_clock + L / 2, at.clock_bar[1])
+    draw.gate(half, at.n_set, L, at.bus[0], at.n_low + W_SET_N + endcap)
+    draw.gate(half, at.n_keep, L, at.bus[0], at.n_low + W_KEEP_N + endcap)
+    draw.gate(half, at.s_weak, L_WEAK, lane[3], at.ms_p_low + W_WEAK_P + endcap)
+    _pad(half, nets["S"], at.slave_pad, lane[3], at.s_weak)
+    reset_top = at.ms_p_low + W_SLAVE_RESET_P + endcap
+    if lower:
+        draw.gate(half, at.s_reset, L, lane[3], reset_top)
+        _pad(half, "RESET_BI", at.s_reset, lane[3])
+    else:
+        draw.gate(half, at.s_reset, L, at.ms_p_low - endcap, at.tie_level)
+        metal = _pad(half, "VDD", at.s_reset, at.tie_level)
+        draw.wire(half, "VDD", metal[0], metal[1], at.s_vdd, metal[3])
+
+
+def _boundary(canvas, upper, at):
+    """Lines between the rows for RESET_BI, CLK_B and DELAY3."""
+    endcap = canvas.rules["Gat.c"]
+    top = 2 * canvas.template["row_height"]
+    lane = at.lane
+
+    # RESET_BI: from its Metal2 onto the lower slave's reset gate, and on to the upper master's twin gate
+    draw.gate(canvas, at.bi_line, L, lane[3], top - lane[2])
+    _pad(canvas, "RESET_BI", at.bi_line, lane[3])
+    _level(canvas, "RESET_BI", at.bi_line, at.s_reset, lane[3])
+    _via(canvas, "RESET_BI", at.bi_line, lane[3])
+    _pad(upper, "RESET_BI", at.bi_line, lane[2])
+    _level(upper, "RESET_BI", at.bi_line, at.m_twin, lane[2])
+
+    # CLK_B: the slave's clear line through both rows, fed in the upper row
+    draw.gate(canvas, at.s_clear, L, at.clock_bar[0], top - at.clock_bar[0])
+    _pad(upper, "CLK_B", at.clear_pad, lane[3], at.s_clear)
+    _level(upper, "CLK_B", at.clock_b_end, at.clear_pad, lane[3])
+    _via(upper, "CLK_B", at.clock_b_end, lane[3])
+
+    # DELAY3: the master's line through both rows, the slave's through both pMOS rows, fed in the upper row
+    draw.gate(canvas, at.m_delay, L, at.n_low - endcap, top - at.n_low + endcap)
+    draw.gate(canvas, at.s_delay, L, at.ms_p_low - endcap, top - at.ms_p_low + endcap)
+    _pad(upper, "DELAY3", at.m_delay, at.delay_lane)
+    _pad(upper, "DELAY3", at.delay_pad, at.delay_lane, at.s_delay)
+    for x in (at.m_delay, at.delay_pad):
+        _landing(upper, "DELAY3", x, at.delay_lane)
+
+
+def _pins_and_links(canvas, upper, at, clock_metal):
     rules = canvas.rules
     rail = canvas.template["rail.half_width"]
     space = rules["M1.b"]
-    wire2_half = rules["Mn.a"] / 2
+    reach = rules["V1.a"] / 2 + rules["V1.c1"]
+    lane = at.lane
 
-    # CLK pin on its track beside the first delay inverter, the CLK Metal2 along the input level
+    # CLK pin on its track beside the first delay inverter, and the CLK Metal2 from the arbiter to it
     left, right = draw.covering_track(canvas, at.pin_track, at.lower_supply, at.dynamic_left)
     draw.pin(canvas, "CLK", left, rail + space, right, clock_metal[3])
-    draw.via1(canvas, at.pin_track, at.level_input, "CLK")
-    draw.wire2(canvas, "CLK", at.clock_via, at.level_input - wire2_half, at.pin_track, at.level_input + wire2_half)
+    _via(canvas, "CLK", at.pin_track, at.clock_lane)
+    _jog2(canvas, "CLK", at.arbiter_clock_via, at.clock_lane, at.foot_level)
+    _lane(canvas, "CLK", at.arbiter_clock_via, at.pin_track, at.clock_lane)
+
+    # RESET_BI, CLK_B and DELAY3 Metal2
+    _lane(canvas, "RESET_BI", at.r_bi, at.bi_line, at.bi_lane)
+    _jog2(canvas, "RESET_BI", at.bi_line, lane[3], at.bi_lane)
+    _lane(upper, "CLK_B", at.k_out, at.clock_b_end, at.clock_b_lane)
+    _jog2(upper, "CLK_B", at.clock_b_end, lane[3], at.clock_b_lane, wide=True)
+    _column(upper, "DELAY3", at.delay3, at.p_low, at.delay_lane + reach)
+    _via(upper, "DELAY3", at.delay3, at.delay_lane)
+    _lane(upper, "DELAY3", at.m_delay, at.delay3, at.delay_lane)
+
+    # SLAVE and SLAVE_N on Metal2 from the slave's output to the master's pMOS gate, low over the tail
+    for half, net in ((canvas, "SLAVE"), (upper, "SLAVE_N")):
+        _lane(half, net, at.m_slave, at.slave_jog, lane[2])
+        _jog2(half, net, at.slave_jog, lane[1], lane[2])
+        _lane(half, net, at.slave_jog, at.s_out, lane[1])
+        _jog2(half, net, at.s_out, lane[1], lane[3], wide=True)
