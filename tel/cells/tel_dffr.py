@@ -211,14 +211,14 @@ def _plan(rules, template):
     at.m_p_end = at.m_twin + contacted
     at.m_n_master = at.m_arb - contacted
     at.m_c2 = at.m_p_end
-    # RESET_BI changes rows just past the master's pMOS, then come DELAY3 and the cross gate, whose lines
-    # change rows one each side of it
-    at.bi_line = rules.snap_up(at.m_p_end + edge + line_clear)
-    at.m_delay = at.bi_line + padded_line
-    at.m_vss = at.m_delay + notched
+    # DELAY3 changes rows just past the master's pMOS, then RESET_BI, which keeps DELAY3 off the cross gate's
+    # lines; those change rows one each side of the gate
+    at.m_delay = rules.snap_up(at.m_p_end + edge + line_clear)
+    at.bi_line = at.m_delay + padded_line
     at.cross_jog = rules.snap_up(max(series, padded_line) / 2)
-    at.cross_low = at.m_delay + padded_line
-    at.m_cross = max(at.cross_low + at.cross_jog, at.m_vss + contacted)
+    at.cross_low = at.bi_line + padded_line
+    at.m_cross = max(at.cross_low + at.cross_jog, at.m_delay + notched + contacted)
+    at.m_vss = at.m_cross - contacted
     at.cross_high = at.m_cross + at.cross_jog
     at.m_c2_end = at.m_cross + contacted
     at.m_right = at.m_c2_end + edge
@@ -268,6 +268,7 @@ def _plan(rules, template):
     at.riser_pad = rules.snap_up(at.s_inv + L / 2 + rules["Gat.b"] + pad)
 
     # Metal2 lanes: a pad on one lane keeps Mn.b from a wire on the next, and two pads side by side Mn.b
+    across, _ = draw.via1_landing(rules)
     wire2 = rules["Mn.a"] / 2
     lane_pitch = via_pad + rules["Mn.b"] + wire2
     pad_pitch = 2 * via_pad + rules["Mn.b"]
@@ -277,10 +278,17 @@ def _plan(rules, template):
     at.delay_lane = _snap_down(rules, template["row_height"] - draw.rail_keepout(rules) - via_pad)
     at.b_lane = at.delay_lane - lane_pitch
     at.b_lane_low = at.delay_lane - pad_pitch
-    at.bi_lane = at.delay_lane
-    at.clock_b_lane = at.delay_lane - lane_pitch
-    at.clock_b_end = at.s0 - pad_pitch
-    at.slave_jog = at.m_slave + lane_pitch
+    # RESET_BI in the lower row and CLK_B in the upper one run one lane lower, and drop to the top level on
+    # a Metal1 stub clear of the DELAY3 pad and of the RESET_BI pad
+    at.stub_lane = at.delay_lane - lane_pitch
+    at.stub = rules.snap_up(max(at.m_delay + 2 * via_pad + _rise(rules["Mn.b"], lane_pitch - 2 * via_pad),
+                                at.bi_line + half + rules["M1.c1"] + space + across))
+    # a VSS Metal2 shield under SLAVE in both rows keeps the CLK Metal2 off it; its Via1 sits where the
+    # second level is free
+    at.shield = rules.snap_up(at.clock_lane + wire2 + rules["Mn.b"] + via_pad)
+    at.shield_via = rules.snap_up(at.master_riser + half + rules["M1.c1"] + space + across)
+    if at.shield_via > at.n_b - half - space - across + 1e-9:
+        raise ValueError(f"{NAME}: no room for the shield's Via1")
     at.arb_riser = rules.snap_up(at.arbiter_right + line_clear)
     at.reset_b_track = -(-round((at.r_bi + half + space + landing) / pitch, 6) // 1) * pitch
 
@@ -527,7 +535,7 @@ def _clock_inverter(upper, at):
     """CLK_B = NOT(CLK) in the upper row, its gate joined to the upper clock line by a GatPoly bar."""
     _inverter(upper, at, at.k_supply, at.k_gate, at.k_out, W_CLOCK_N, W_CLOCK_P, at.p_low, {"out": "CLK_B"})
     upper.rect("GatPoly", at.k_gate - L / 2, at.foot_level - L / 2, at.clock_n + L / 2, at.foot_level + L / 2)
-    _via(upper, "CLK_B", at.k_out, at.clock_b_lane)
+    _via(upper, "CLK_B", at.k_out, at.stub_lane)
 
 
 def _reset_pair(canvas, at):
@@ -549,8 +557,7 @@ def _reset_pair(canvas, at):
 
     # RESET_BI: drains joined left of the RESET pad, up to its Via1 on the rail side
     _column(canvas, "RESET_BI", at.r_bi_jog, n[at.r_bi][3] - wire_width, p[at.r_bi][1] + wire_width)
-    _column(canvas, "RESET_BI", at.r_bi, p[at.r_bi][1], at.bi_lane + reach)
-    _via(canvas, "RESET_BI", at.r_bi, at.bi_lane)
+    _via(canvas, "RESET_BI", at.r_bi, at.stub_lane)
 
     # RESET onto the RESET_BI inverter's gate and on to the master, along the first level
     _pad(canvas, "RESET", at.r_bi_pad, lane[0], at.r_gate_bi)
@@ -585,8 +592,14 @@ def _master(half, at, nets):
               (at.m_twin, W_MASTER_TWIN_P)])
     for x in (at.m0, at.m_vss):
         _strap(half, "VSS", x, n[x])
-    for x in (at.m0, at.m_p_end):
-        _strap(half, "VDD", x, p[x])
+    _strap(half, "VDD", at.m0, p[at.m0])
+    if lower:
+        _strap(half, "VDD", at.m_p_end, p[at.m_p_end])
+    else:
+        # the upper row's DELAY3 pad sits beside this column, so it climbs to the rail further left
+        metal = p[at.m_p_end]
+        x = _snap_down(rules, at.m_delay - rules["Cnt.a"] - rules["M1.c1"] - rules["M1.b"])
+        draw.wire(half, "VDD", x - wire_half, metal[1], x + wire_half, half.template["row_height"])
 
     # MASTER: nMOS drain up to the first level, across, and up the pMOS drain; out along the second level
     _column(half, nets["M"], at.m_n_master, n[at.m_n_master][1], lane[0] + wire_half)
@@ -618,7 +631,7 @@ def _master(half, at, nets):
         draw.wire(half, "VDD", metal[0], metal[1], at.m_p_end, metal[3])
     else:
         draw.gate(half, at.m_twin, L, at.n_low - endcap, at.ms_p_low + W_MASTER_TWIN_P + endcap)
-        _pad(half, "RESET_BI", at.m_twin, lane[2])
+        _pad(half, "RESET_BI", at.m_twin, lane[3])
 
 
 def _master_cross(canvas, upper, at):
@@ -665,6 +678,13 @@ def _slave(half, at, nets):
         _strap(half, "VDD", x, p[x])
     for x in (at.n_vss, at.n_vss2):
         _strap(half, "VSS", x, n[x])
+
+    # VSS shield under the SLAVE Metal2, from the first VSS column
+    top = n[at.n_vss][3]
+    draw.wire(half, "VSS", at.n_vss - rules["Cnt.a"] / 2, top - rules["M1.a"], at.shield_via + rules["Cnt.a"] / 2, top)
+    _column(half, "VSS", at.shield_via, top - rules["M1.a"], at.shield)
+    _via(half, "VSS", at.shield_via, at.shield)
+    _lane(half, "VSS", at.m_slave, at.s_out, at.shield)
 
     # SLAVE: output column down to its bus pad, a Via1 for the master, and the weak pMOS gate on the top level
     _column(half, nets["S"], at.s_out, at.level_low, p[at.s_out][3])
@@ -716,26 +736,34 @@ def _boundary(canvas, upper, at):
     lane = at.lane
 
     # RESET_BI: from its Metal2 onto the lower slave's reset gate, and on to the upper master's twin gate
-    draw.gate(canvas, at.bi_line, L, lane[3], top - lane[2])
+    draw.gate(canvas, at.bi_line, L, lane[3], top - lane[3])
     _pad(canvas, "RESET_BI", at.bi_line, lane[3])
     _level(canvas, "RESET_BI", at.bi_line, at.s_reset, lane[3])
-    _via(canvas, "RESET_BI", at.bi_line, lane[3])
-    _pad(upper, "RESET_BI", at.bi_line, lane[2])
-    _level(upper, "RESET_BI", at.bi_line, at.m_twin, lane[2])
+    _column(canvas, "RESET_BI", at.stub, lane[3], at.stub_lane)
+    _via(canvas, "RESET_BI", at.stub, at.stub_lane)
+    _pad(upper, "RESET_BI", at.bi_line, lane[3])
+    _level(upper, "RESET_BI", at.bi_line, at.m_twin, lane[3])
 
-    # CLK_B: the slave's clear line through both rows, fed in the upper row
+    # CLK_B: the slave's clear line through both rows, fed in the upper row as RESET_BI is in the lower
     draw.gate(canvas, at.s_clear, L, at.clock_bar[0], top - at.clock_bar[0])
     _pad(upper, "CLK_B", at.clear_pad, lane[3], at.s_clear)
-    _level(upper, "CLK_B", at.clock_b_end, at.clear_pad, lane[3])
-    _via(upper, "CLK_B", at.clock_b_end, lane[3])
+    _level(upper, "CLK_B", at.stub, at.clear_pad, lane[3])
+    _column(upper, "CLK_B", at.stub, lane[3], at.stub_lane)
+    _via(upper, "CLK_B", at.stub, at.stub_lane)
 
-    # DELAY3: the master's line through both rows, the slave's through both pMOS rows, fed in the upper row
+    # DELAY3: the master's line through both rows, fed in the upper row, the slave's through both pMOS rows,
+    # fed in both; the pad on the master's line reaches right for M1.d, clear of the VDD column
     draw.gate(canvas, at.m_delay, L, at.n_low - endcap, top - at.n_low + endcap)
     draw.gate(canvas, at.s_delay, L, at.ms_p_low - endcap, top - at.ms_p_low + endcap)
-    _pad(upper, "DELAY3", at.m_delay, at.delay_lane)
-    _pad(upper, "DELAY3", at.delay_pad, at.delay_lane, at.s_delay)
-    for x in (at.m_delay, at.delay_pad):
-        _landing(upper, "DELAY3", x, at.delay_lane)
+    for half in (canvas, upper):
+        _pad(half, "DELAY3", at.delay_pad, at.delay_lane, at.s_delay)
+        _landing(half, "DELAY3", at.delay_pad, at.delay_lane)
+    rules = canvas.rules
+    along = rules["V1.a"] / 2 + rules["V1.c1"]
+    metal = _pad(upper, "DELAY3", at.m_delay, at.delay_lane)
+    draw.via1(upper, at.m_delay, at.delay_lane, "DELAY3", along=along)
+    draw.wire(upper, "DELAY3", metal[0], at.delay_lane - along, metal[0] + rules.snap_up(rules["M1.d"] / (2 * along)),
+              at.delay_lane + along)
 
 
 def _pins_and_links(canvas, upper, at, clock_metal):
@@ -753,17 +781,19 @@ def _pins_and_links(canvas, upper, at, clock_metal):
     _lane(canvas, "CLK", at.arbiter_clock_via, at.pin_track, at.clock_lane)
 
     # RESET_BI, CLK_B and DELAY3 Metal2
-    _lane(canvas, "RESET_BI", at.r_bi, at.bi_line, at.bi_lane)
-    _jog2(canvas, "RESET_BI", at.bi_line, lane[3], at.bi_lane)
-    _lane(upper, "CLK_B", at.k_out, at.clock_b_end, at.clock_b_lane)
-    _jog2(upper, "CLK_B", at.clock_b_end, lane[3], at.clock_b_lane, wide=True)
+    _lane(canvas, "RESET_BI", at.r_bi, at.stub, at.stub_lane)
+    _lane(upper, "CLK_B", at.k_out, at.stub, at.stub_lane)
     _column(upper, "DELAY3", at.delay3, at.p_low, at.delay_lane + reach)
     _via(upper, "DELAY3", at.delay3, at.delay_lane)
-    _lane(upper, "DELAY3", at.m_delay, at.delay3, at.delay_lane)
 
-    # SLAVE and SLAVE_N on Metal2 from the slave's output to the master's pMOS gate, low over the tail
+    # DELAY3 Metal2 over both slaves alike; in the lower row it is fed from the slave's line alone
+    side = draw.via1_pad(rules)
+    for half in (canvas, upper):
+        _lane(half, "DELAY3", at.m_delay, at.delay3, at.delay_lane)
+        for x in (at.m_delay, at.delay3):
+            draw.wire2(half, "DELAY3", x - side, at.delay_lane - side, x + side, at.delay_lane + side)
+
+    # SLAVE and SLAVE_N on Metal2 from the slave's output to the master's pMOS gate
     for half, net in ((canvas, "SLAVE"), (upper, "SLAVE_N")):
-        _lane(half, net, at.m_slave, at.slave_jog, lane[2])
-        _jog2(half, net, at.slave_jog, lane[1], lane[2])
-        _lane(half, net, at.slave_jog, at.s_out, lane[1])
-        _jog2(half, net, at.s_out, lane[1], lane[3], wide=True)
+        _lane(half, net, at.m_slave, at.s_out, lane[2])
+        _jog2(half, net, at.s_out, lane[2], lane[3], wide=True)
