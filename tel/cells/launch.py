@@ -159,17 +159,26 @@ def strip(canvas, at, y0, columns, gates):
     return metals
 
 
-def inverters(canvas, at, n_columns, p_columns, gates):
-    """nMOS and pMOS rows of inverters that share their gate lines; gates holds (x, length, w_n, w_p)."""
+def inverters(canvas, at, n_columns, p_columns, gates, channel=None):
+    """nMOS and pMOS rows of inverters that share their gate lines; gates holds (x, length, w_n, w_p).
+
+    channel moves the link between a drain's nMOS and pMOS contacts to another x between the rows."""
     rules = canvas.rules
     row = canvas.template["row_height"]
     rail = canvas.template["rail.half_width"]
     half = rules["Cnt.a"] / 2
     n_metal = strip(canvas, at, at.n_low, n_columns, [(x, length, w_n) for x, length, w_n, _ in gates])
     p_metal = strip(canvas, at, at.p_low, p_columns, [(x, length, w_p) for x, length, _, w_p in gates])
+    width = rules["M1.a"]
     for x, net in n_columns.items():
         if net == "VSS":
             draw.wire(canvas, "VSS", x - half, -rail, x + half, n_metal[x][3])
+        elif channel and x in channel:
+            link = channel[x]
+            low, high = n_metal[x][3] - width, p_metal[x][1] + width
+            draw.wire(canvas, net, min(x, link) - half, low, max(x, link) + half, n_metal[x][3])
+            draw.wire(canvas, net, link - half, low, link + half, high)
+            draw.wire(canvas, net, min(x, link) - half, p_metal[x][1], max(x, link) + half, high)
         else:
             draw.wire(canvas, net, x - half, n_metal[x][1], x + half, p_metal[x][3])
     for x, net in p_columns.items():
@@ -193,7 +202,13 @@ def first_delay(canvas, at):
     inverters(canvas, at, n_columns, p_columns, [(at.clock_gate, at.slow_length, W_SLOW_N, W_FIRST_P)])
     draw.gate(canvas, at.clock_gate, at.slow_length, at.n_low - endcap, at.p_low + W_FIRST_P + endcap)
     pad_wire(canvas, "DELAY1", at.slow_in, at.level_dynamic, at.delay1)
-    _, metal = draw.poly_contact(canvas, at.clock_gate, at.level_output, "CLK")
+
+    # a short channel brings the gate close to the DELAY1 column, and the CLK pad then sits right of it
+    half = rules["Cnt.a"] / 2
+    pad_x = max(at.clock_gate, rules.snap_up(at.delay1 + 2 * half + rules["M1.b"] + rules["M1.c1"]))
+    pad, metal = draw.poly_contact(canvas, pad_x, at.level_output, "CLK")
+    if pad_x > at.clock_gate:
+        canvas.rect("GatPoly", at.clock_gate, pad[1], pad_x, pad[3])
     return metal
 
 
@@ -205,7 +220,8 @@ def clock_feed(canvas, at, metal):
     canvas.rect("GatPoly", at.clock_pad, at.level_output - pad, at.clock, at.level_output + pad)
 
 
-def upper_stage(canvas, at):
+def upper_stage(canvas, at, channel=None):
+    """Second delay inverter and both buffers; channel is as for inverters."""
     rules = canvas.rules
     endcap = rules["Gat.c"]
     pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
@@ -217,13 +233,13 @@ def upper_stage(canvas, at):
                  at.buffer_supply: "VDD", at.late_out: "CLKD"}
     gates = [(at.slow_in, at.slow_length, W_SLOW_N, W_SECOND_P), (at.buffer1, L, W_BUFFER_N, W_BUFFER_P),
              (at.buffer2, L, W_BUFFER_N, W_BUFFER_P)]
-    inverters(canvas, at, n_columns, p_columns, gates)
+    inverters(canvas, at, n_columns, p_columns, gates, channel)
     draw.gate(canvas, at.slow_in, at.slow_length, at.n_low - endcap, at.p_low + W_SECOND_P + endcap)
     for x in (at.buffer1, at.buffer2):
         draw.gate(canvas, x, L, at.n_low - endcap, at.p_low + W_BUFFER_P + endcap)
 
     # DELAY2 and DELAY3 on pads beside their gates, CLKD out to the CLKD line
-    pad_wire(canvas, "DELAY2", at.buffer1_pad, at.level_dynamic, at.delay2)
+    pad_wire(canvas, "DELAY2", at.buffer1_pad, at.level_dynamic, (channel or {}).get(at.delay2, at.delay2))
     canvas.rect("GatPoly", at.buffer1_pad, at.level_dynamic - pad, at.buffer1, at.level_dynamic + pad)
     pad_wire(canvas, "DELAY3", at.buffer2_pad, at.level_input, at.delay3)
     canvas.rect("GatPoly", at.buffer2_pad, at.level_input - pad, at.buffer2, at.level_input + pad)

@@ -33,7 +33,7 @@ W_SLAVE_RESET_P = 0.50
 W_SLAVE_INV_N = 0.30
 W_SLAVE_INV_P = 0.50
 L_WEAK = 0.26
-L_DELAY = 0.38
+L_DELAY = 0.28
 
 RAIL_NETS = {"Y": "Q", "DYN": "DYN"}
 FALSE_RAIL = {"Y": "Q_N", "DYN": "DYN_N"}
@@ -75,8 +75,8 @@ def draw_cell(rules, template):
     for half_cell, nets in ((canvas, RAIL_NETS), (upper, FALSE_RAIL)):
         launch.rail(half_cell, at, nets)
     clock_metal = launch.first_delay(canvas, at)
-    launch.clock_feed(canvas, at, clock_metal)
-    launch.upper_stage(upper, at)
+    launch.upper_stage(upper, at, {at.delay2: at.delay2_link})
+    _clock_feed(canvas, upper, at, clock_metal)
     _pins_and_links(canvas, upper, at, clock_metal)
     return canvas, at.width
 
@@ -264,7 +264,7 @@ def _plan(rules, template):
     at.delay_pad = rules.snap_up(at.s_clear + L / 2 + rules["Gat.b"] + pad)
     at.clear_pad = _snap_down(rules, at.s_delay - L / 2 - rules["Gat.b"] - pad)
     at.tie_level = rules.snap_up(at.ms_p_low + W_SLAVE_RESET_P + rules["Cnt.e"] + half)
-    at.twin_level = rules.snap_up(at.ms_p_low + W_MASTER_TWIN_P + rules["Cnt.e"] + half)
+    at.reset_pad = _snap_down(rules, at.s_vdd - half - space - half - rules["M1.c1"])
     at.riser_pad = rules.snap_up(at.s_inv + L / 2 + rules["Gat.b"] + pad)
 
     # Metal2 lanes: a pad on one lane keeps Mn.b from a wire on the next, and two pads side by side Mn.b
@@ -294,8 +294,26 @@ def _plan(rules, template):
 
     # delay and launch stage
     left = at.s_right + rules["Act.b"]
-    at.slow_in = rules.snap_up(left + edge + launch.to_gate(rules, at.slow_length, True))
+    # The delay stage moves right, away from the slave's output column, as far as the width allows.
+    first = rules.snap_up(left + edge + launch.to_gate(rules, at.slow_length, True))
+    at.slow_in = first
     launch.place(rules, template, at, NAME, left)
+    width = at.width
+    for step in range(1, round(template["site_width"] / rules.grid)):
+        at.slow_in = round(first + step * rules.grid, 4)
+        launch.place(rules, template, at, NAME, left)
+        if at.width > width + 1e-9:
+            at.slow_in = round(first + (step - 1) * rules.grid, 4)
+            launch.place(rules, template, at, NAME, left)
+            break
+
+    # the DELAY2 drains join over the second delay inverter's gate, away from the slave's output column
+    at.delay2_link = _snap_down(rules, min(at.buffer1_pad - pad_metal, at.upper_supply - half) - space - half)
+
+    # CLK enters the launch's CLK line on a pad above the nMOS, below the dynamic node's level
+    at.clock_entry = rules.snap_up(max(at.n_high + rules["Gat.d"] + pad, at.n_high + rules["Cnt.e"] + half))
+    at.clock_via = min(at.clock_entry, _snap_down(rules, at.level_dynamic - rules["M1.a"] / 2 - space
+                                                  - rules["V1.a"] / 2 - rules["V1.c1"]))
 
     # well tap gaps for every line between the rows
     crossings = [at.a["cross"], at.cross_n, at.bi_line, at.m_delay, at.cross_low, at.cross_high,
@@ -625,12 +643,14 @@ def _master(half, at, nets):
     _pad(half, nets["SLAVE"], at.m_slave, lane[2])
     _landing(half, nets["SLAVE"], at.m_slave, lane[2])
     draw.gate(half, at.m_arb, L, at.bus[0], p_top + endcap)
+    # the twin gate's pad sits on the top level in both rails, tied to VDD down the pMOS VDD column in the
+    # lower one
+    draw.gate(half, at.m_twin, L, at.n_low - endcap, at.ms_p_low + W_MASTER_TWIN_P + endcap)
     if lower:
-        draw.gate(half, at.m_twin, L, at.n_low - endcap, at.twin_level)
-        metal = _pad(half, "VDD", at.m_twin, at.twin_level)
-        draw.wire(half, "VDD", metal[0], metal[1], at.m_p_end, metal[3])
+        metal = _pad(half, "VDD", at.m_twin, lane[3])
+        draw.wire(half, "VDD", metal[0], metal[1], at.bi_line + rules["Cnt.a"] / 2 + rules["M1.c1"], metal[3])
+        _column(half, "VDD", at.m_p_end, lane[3] - wire_half, p[at.m_p_end][1])
     else:
-        draw.gate(half, at.m_twin, L, at.n_low - endcap, at.ms_p_low + W_MASTER_TWIN_P + endcap)
         _pad(half, "RESET_BI", at.m_twin, lane[3])
 
 
@@ -719,13 +739,10 @@ def _slave(half, at, nets):
     draw.gate(half, at.n_keep, L, at.bus[0], at.n_low + W_KEEP_N + endcap)
     draw.gate(half, at.s_weak, L_WEAK, lane[3], at.ms_p_low + W_WEAK_P + endcap)
     _pad(half, nets["S"], at.slave_pad, lane[3], at.s_weak)
-    reset_top = at.ms_p_low + W_SLAVE_RESET_P + endcap
-    if lower:
-        draw.gate(half, at.s_reset, L, lane[3], reset_top)
-        _pad(half, "RESET_BI", at.s_reset, lane[3])
-    else:
-        draw.gate(half, at.s_reset, L, at.ms_p_low - endcap, at.tie_level)
-        metal = _pad(half, "VDD", at.s_reset, at.tie_level)
+    # the reset pMOS takes RESET_BI in the lower rail and VDD in the upper one on a pad on the rail side
+    draw.gate(half, at.s_reset, L, at.ms_p_low - endcap, at.tie_level)
+    metal = _pad(half, nets["RESET"], at.reset_pad, at.tie_level, at.s_reset)
+    if not lower:
         draw.wire(half, "VDD", metal[0], metal[1], at.s_vdd, metal[3])
 
 
@@ -735,20 +752,24 @@ def _boundary(canvas, upper, at):
     top = 2 * canvas.template["row_height"]
     lane = at.lane
 
-    # RESET_BI: from its Metal2 onto the lower slave's reset gate, and on to the upper master's twin gate
-    draw.gate(canvas, at.bi_line, L, lane[3], top - lane[3])
-    _pad(canvas, "RESET_BI", at.bi_line, lane[3])
-    _level(canvas, "RESET_BI", at.bi_line, at.s_reset, lane[3])
-    _column(canvas, "RESET_BI", at.stub, lane[3], at.stub_lane)
-    _via(canvas, "RESET_BI", at.stub, at.stub_lane)
+    # RESET_BI: up from its Metal2 to the rail side of the lower row, along it to the lower slave's reset
+    # pad, and up its line to the upper master's twin gate
+    draw.gate(canvas, at.bi_line, L, at.tie_level, top - lane[3])
+    _pad(canvas, "RESET_BI", at.bi_line, at.tie_level)
+    _level(canvas, "RESET_BI", at.bi_line, at.reset_pad, at.tie_level)
+    _column(canvas, "RESET_BI", at.bi_line, at.stub_lane, at.tie_level)
+    _via(canvas, "RESET_BI", at.bi_line, at.stub_lane)
     _pad(upper, "RESET_BI", at.bi_line, lane[3])
     _level(upper, "RESET_BI", at.bi_line, at.m_twin, lane[3])
 
-    # CLK_B: the slave's clear line through both rows, fed in the upper row as RESET_BI is in the lower
+    # CLK_B: the slave's clear line through both rows, fed in the upper row on the top level; the lower row
+    # has the same pad, wire and stub
     draw.gate(canvas, at.s_clear, L, at.clock_bar[0], top - at.clock_bar[0])
-    _pad(upper, "CLK_B", at.clear_pad, lane[3], at.s_clear)
-    _level(upper, "CLK_B", at.stub, at.clear_pad, lane[3])
-    _column(upper, "CLK_B", at.stub, lane[3], at.stub_lane)
+    reach = canvas.rules["V1.a"] / 2 + canvas.rules["V1.c1"]
+    for half in (canvas, upper):
+        _pad(half, "CLK_B", at.clear_pad, lane[3], at.s_clear)
+        _level(half, "CLK_B", at.stub, at.clear_pad, lane[3])
+        _column(half, "CLK_B", at.stub, lane[3], at.stub_lane + reach)
     _via(upper, "CLK_B", at.stub, at.stub_lane)
 
     # DELAY3: the master's line through both rows, fed in the upper row, the slave's through both pMOS rows,
@@ -766,6 +787,27 @@ def _boundary(canvas, upper, at):
               at.delay_lane + along)
 
 
+def _clock_feed(canvas, upper, at, clock_metal):
+    """CLK to the first delay inverter and the launch, and CLKD pads, alike in both rows near the dynamic nodes."""
+    rules = canvas.rules
+    along = rules["V1.a"] / 2 + rules["V1.c1"]
+    width = rules.snap_up(rules["M1.d"] / (2 * along))
+
+    # first delay inverter's pad down to the pin's level
+    _column(canvas, "CLK", at.clock_gate, at.level_input, clock_metal[3])
+    _level(canvas, "CLK", at.clock_gate, at.pin_track, at.level_input)
+
+    # a pad on the launch's CLK line in each row, the lower one on its Via1
+    for half in (canvas, upper):
+        metal = _pad(half, "CLK", at.clock, at.clock_entry)
+        draw.wire(half, "CLK", metal[0], at.clock_via - along, metal[0] + width, at.clock_via + along)
+    draw.via1(canvas, at.clock, at.clock_via, "CLK", along=along)
+
+    # the lower row's CLKD line gets the upper row's pad and wire
+    metal = _pad(canvas, "CLKD", at.late, at.level_output)
+    draw.wire(canvas, "CLKD", at.late_out - rules["Cnt.a"] / 2, metal[1], metal[2], metal[3])
+
+
 def _pins_and_links(canvas, upper, at, clock_metal):
     rules = canvas.rules
     rail = canvas.template["rail.half_width"]
@@ -775,23 +817,24 @@ def _pins_and_links(canvas, upper, at, clock_metal):
 
     # CLK pin on its track beside the first delay inverter, and the CLK Metal2 from the arbiter to it
     left, right = draw.covering_track(canvas, at.pin_track, at.lower_supply, at.dynamic_left)
-    draw.pin(canvas, "CLK", left, rail + space, right, clock_metal[3])
+    draw.pin(canvas, "CLK", left, rail + space, right, at.level_input + rules["M1.a"] / 2)
     _via(canvas, "CLK", at.pin_track, at.clock_lane)
     _jog2(canvas, "CLK", at.arbiter_clock_via, at.clock_lane, at.foot_level)
-    _lane(canvas, "CLK", at.arbiter_clock_via, at.pin_track, at.clock_lane)
+    _lane(canvas, "CLK", at.arbiter_clock_via, at.clock, at.clock_lane)
+    _jog2(canvas, "CLK", at.clock, at.clock_lane, at.clock_via)
 
     # RESET_BI, CLK_B and DELAY3 Metal2
-    _lane(canvas, "RESET_BI", at.r_bi, at.stub, at.stub_lane)
+    _lane(canvas, "RESET_BI", at.r_bi, at.bi_line, at.stub_lane)
     _lane(upper, "CLK_B", at.k_out, at.stub, at.stub_lane)
     _column(upper, "DELAY3", at.delay3, at.p_low, at.delay_lane + reach)
     _via(upper, "DELAY3", at.delay3, at.delay_lane)
 
-    # DELAY3 Metal2 over both slaves alike; in the lower row it is fed from the slave's line alone
+    # DELAY3 Metal2 over both slaves alike; in the lower row it is fed from the slave's line alone, and
+    # leaves out the end pad that would crowd the RESET_BI Via1
     side = draw.via1_pad(rules)
     for half in (canvas, upper):
         _lane(half, "DELAY3", at.m_delay, at.delay3, at.delay_lane)
-        for x in (at.m_delay, at.delay3):
-            draw.wire2(half, "DELAY3", x - side, at.delay_lane - side, x + side, at.delay_lane + side)
+        draw.wire2(half, "DELAY3", at.delay3 - side, at.delay_lane - side, at.delay3 + side, at.delay_lane + side)
 
     # SLAVE and SLAVE_N on Metal2 from the slave's output to the master's pMOS gate
     for half, net in ((canvas, "SLAVE"), (upper, "SLAVE_N")):
