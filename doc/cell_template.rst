@@ -137,7 +137,10 @@ generator refuses a cell whose pin has no such strip. The row height of 3.78 is 
 the Metal1 tracks stay on one grid across every row. Metal1 that is neither
 a pin nor a rail must be given an OBS in the LEF. Metal2 inside a cell is
 an OBS too, except where it belongs to a pin's own net, in which case it is
-part of that pin's port.
+part of that pin's port. Cell Metal2 stays at least V1.a/2 + V1.c1 + Mn.b
+(0.355) from the centre line of every rail, where the power grid drops its
+Via1 stacks, so a signal crosses a rail on GatPoly through a gap in the well
+tap.
 
 Layers over the cells
 ---------------------

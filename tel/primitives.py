@@ -240,7 +240,7 @@ def via1(canvas, x, y, net, along=None, narrow=False):
     across, least = via1_landing(rules)
     along = least if along is None else max(along, half + rules["V1.c1"])
     side = via1_pad(rules)
-    width, height = (half + rules["Mn.c"], half + rules["Mn.c1"]) if narrow else (side, side)
+    width, height = (half + rules["Mn.c"], half + canvas.template["via1.metal2_endcap"]) if narrow else (side, side)
     _clear_of_rails(canvas, y - height, y + height)
     canvas.rect("Via1", x - half, y - half, x + half, y + half)
     lower = canvas.rect("Metal1", x - across, y - along, x + across, y + along, net)

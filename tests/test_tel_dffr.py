@@ -78,7 +78,7 @@ def test_lef_hides_internal_metal2_and_ports_carry_their_own(drawn, table):
             assert block[block.index("LAYER Metal2"):].count("RECT") == len(own)
         else:
             assert "Metal2" not in block
-    assert {"CLK", "RESET_B"} == {pin for pin in cell.pin_names if canvas.boxes("Metal2", pin)}
+    assert {"CLK", "VSS"} == {pin for pin in cell.pin_names if canvas.boxes("Metal2", pin)}
 
 
 @pytest.mark.parametrize("name", ["cross", "clock"])
@@ -140,11 +140,11 @@ def test_arbiter_halves_are_turned_images(drawn, table, at, layer, low_net, high
     canvas, _ = drawn
     rules_table = table[0]
     row = table[1]["row_height"]
-    # from the ARB column to the far side of the cross line's pad, each half in its own row; the
-    # band of the CLK pad, which only the lower half has, is left out
+    # from the ARB column, where it steps round the ARB_FOOT pad, to the other half's cross line, each
+    # half in its own row; the band of the CLK pad, which only the lower half has, and the cross line,
+    # which the lower half also takes down to the master's bus, are left out
     margin = at.edge_to_contact if layer == "Activ" else rules_table["Cnt.a"] / 2
-    reach = rules_table["Cnt.a"] / 2 + rules_table["M1.c1"]
-    x0, x1 = at.a["column"] - margin, at.cross_n + reach
+    x0, x1 = at.arb_jog - margin, at.cross_n - launch.L / 2
     band = rules_table["Cnt.a"] / 2 + rules_table["Cnt.d"] + rules_table["Gat.b"] / 2
     compared = 0
     for y0, y1 in ((-1, at.level_input - band), (at.level_input + band, row)):

@@ -1,8 +1,9 @@
 import gdstk
 import pytest
 
-from tel import rules
-from tel.primitives import Canvas
+from tel import primitives, rules
+from tel.cells import CELLS
+from tel.primitives import Canvas, rail_keepout
 from tel.template import frame
 
 FRAME_LAYERS = ("Metal1", "NWell", "pSD", "Activ", "Cont", "prBoundary")
@@ -121,3 +122,35 @@ def test_frame_is_inv_and_its_mirror(inv_frame, drawn_frame, template, layer):
     row = template["row_height"]
     expected = inv_frame[layer] | {mirror(rectangle, row) for rectangle in inv_frame[layer]}
     assert xor(drawn_frame[layer], expected) == []
+
+
+# cell Metal2 against the power grid's Via1 stacks on the rails
+
+def test_rail_keepout_by_hand():
+    # V1.a / 2 + V1.c1 + Mn.b = 0.095 + 0.05 + 0.21
+    assert rail_keepout(rules.load()) == pytest.approx(0.355)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_metal2_keeps_off_the_rails(name, template):
+    table = rules.load()
+    canvas, _ = CELLS[name].draw_cell(table, template)
+    keepout = rail_keepout(table)
+    row = template["row_height"]
+    for x0, y0, x1, y1 in canvas.boxes("Metal2"):
+        for rail in (0.0, row, 2 * row):
+            assert y1 <= rail - keepout + 1e-9 or y0 >= rail + keepout - 1e-9, \
+                f"{name}: Metal2 ({x0}, {y0}; {x1}, {y1}) within {keepout} um of the rail at {rail}"
+
+
+@pytest.mark.parametrize("rail", [0.0, 3.78, 7.56])
+def test_metal2_just_inside_the_keepout_is_refused(template, rail):
+    table = rules.load()
+    canvas = Canvas(table, template, "KEEPOUT")
+    edge = rail + rail_keepout(table)
+    primitives.wire2(canvas, "A", 0.0, edge, 1.0, edge + 0.2)
+    primitives.wire2(canvas, "A", 0.0, rail - rail_keepout(table) - 0.2, 1.0, rail - rail_keepout(table))
+    with pytest.raises(ValueError, match="within"):
+        primitives.wire2(canvas, "A", 0.0, edge - 0.005, 1.0, edge + 0.2)
+    with pytest.raises(ValueError, match="within"):
+        primitives.via1(canvas, 0.5, edge + primitives.via1_pad(table) - 0.005, "A")

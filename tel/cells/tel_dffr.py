@@ -58,7 +58,7 @@ def draw_cell(rules, template):
 
     # arbiter halves, the upper one turned about the middle of the pair
     _arbiter(canvas, at, ARBITER, lambda x: x, at.arb_pad, at.arb_jog)
-    _arbiter(upper, at, ARBITER_N, lambda x: at.turn - x, at.arb_n_pad, at.turn - at.a["column"])
+    _arbiter(upper, at, ARBITER_N, lambda x: at.turn - x, at.arb_n_pad, at.turn - at.arb_jog)
     _arbiter_links(canvas, upper, at)
     _clock_inverter(upper, at)
     _reset_pair(canvas, at)
@@ -180,10 +180,15 @@ def _plan(rules, template):
     at.r_bi_jog = at.r_bi + min(0.0, _snap_down(rules, at.r_bi_pad - half - rules["M1.c1"] - space - half - at.r_bi))
     at.reset_b_pad = rules.snap_up(at.r_gate_bi + L / 2 + rules["Gat.b"] + pad)
 
-    # the ARB pad on the upper half's cross line moves left, clear of the RESET_BI column
-    at.arb_pad = min(at.cross_n, _snap_down(rules, at.r_bi_jog - half - space - half - rules["M1.c1"]))
-    # the ARB_N pad on the lower half's cross line moves right, clear of the clock inverter's output
-    at.arb_n_pad = max(at.a["cross"], _snap_down(rules, at.clock_n - L / 2 - rules["Gat.b"] - pad))
+    # The pad of each half's output on the other half's cross line moves off the line, in the lower row
+    # clear of the RESET_BI column and in the upper one clear of the clock inverter's output; both move
+    # alike, so the halves stay turned images.
+    shift = max(at.cross_n - _snap_down(rules, at.r_bi_jog - half - space - half - rules["M1.c1"]),
+                rules.snap_up(at.k_out + half + space + half + rules["M1.c1"] - at.a["cross"]), 0.0)
+    at.arb_pad = at.cross_n - shift
+    at.arb_n_pad = at.a["cross"] + shift
+    if at.arb_n_pad + pad > at.clock_n - L / 2 - rules["Gat.b"] + 1e-9:
+        raise ValueError(f"{NAME}: ARB_N pad runs into the upper clock line")
     # The ARB column steps right between the rows, clear of the ARB_FOOT pad: it leaves its contact column
     # below the pad and the step starts clear of the D pin strip.
     pad_metal = half + rules["M1.c1"]
@@ -483,11 +488,8 @@ def _arbiter(canvas, at, nets, place, cross_pad, column_jog):
     # output node: nMOS and pMOS drains at the output level
     column = a["column"]
     wire_width = rules["M1.a"]
-    if column_jog == column:
-        _column(canvas, nets["ARB"], column, n[column][1], p[column][3])
-    else:
-        _column(canvas, nets["ARB"], column, n[column][1], at.arb_jog_high)
-        _column(canvas, nets["ARB"], column_jog, at.arb_jog_low, p[column][1] + wire_width)
+    _column(canvas, nets["ARB"], column, n[column][1], at.arb_jog_high)
+    _column(canvas, nets["ARB"], column_jog, at.arb_jog_low, p[column][1] + wire_width)
     out = p[a["foot"]]
     _column(canvas, nets["ARB"], a["foot"], at.level_output - wire_width / 2, out[3])
     half = rules["Cnt.a"] / 2
