@@ -91,10 +91,10 @@ MP33 Q_N DYN_N VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1
 
 * delay stage, as in SR2TEL_X1 with shorter channels in its first two inverters, since DELAY3 also
 * drives the master's and the slave's clearing devices
-MN39 DELAY1 CLK VSS VSS sg13_lv_nmos m=1 w=150.00n l=330.00n ng=1
-MP34 DELAY1 CLK VDD VDD sg13_lv_pmos m=1 w=150.00n l=330.00n ng=1
-MN40 DELAY2 DELAY1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=330.00n ng=1
-MP35 DELAY2 DELAY1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=330.00n ng=1
+MN39 DELAY1 CLK VSS VSS sg13_lv_nmos m=1 w=150.00n l=320.00n ng=1
+MP34 DELAY1 CLK VDD VDD sg13_lv_pmos m=1 w=150.00n l=320.00n ng=1
+MN40 DELAY2 DELAY1 VSS VSS sg13_lv_nmos m=1 w=150.00n l=320.00n ng=1
+MP35 DELAY2 DELAY1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=320.00n ng=1
 MN41 DELAY3 DELAY2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP36 DELAY3 DELAY2 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN42 CLKD DELAY3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
