@@ -37,16 +37,12 @@ L_DELAY = 0.32
 
 RAIL_NETS = {"Y": "Q", "DYN": "DYN"}
 FALSE_RAIL = {"Y": "Q_N", "DYN": "DYN_N"}
-ARBITER = {"D": "D", "ARB": "ARB", "ARB_N": "ARB_N", "ARB_S": "ARB_S"}
-ARBITER_N = {"D": "D_N", "ARB": "ARB_N", "ARB_N": "ARB", "ARB_S": "ARB_N_S"}
-MASTER = {"M": "MASTER", "M_OTHER": "MASTER_N", "ARB": "ARB", "SLAVE": "SLAVE", "P1": "MASTER_P1",
-          "P2": "MASTER_P2", "C1": "MASTER_C1", "C2": "MASTER_C2", "RESET": "RESET", "TWIN": "VDD"}
-MASTER_N = {"M": "MASTER_N", "M_OTHER": "MASTER", "ARB": "ARB_N", "SLAVE": "SLAVE_N", "P1": "MASTER_N_P1",
-            "P2": "MASTER_N_P2", "C1": "MASTER_N_C1", "C2": "MASTER_N_C2", "RESET": "VSS", "TWIN": "RESET_BI"}
-SLAVE = {"B": "SLAVE_B", "S": "SLAVE", "M": "MASTER", "F": "SLAVE_B_F", "K": "SLAVE_B_K", "P": "SLAVE_B_P",
-         "RESET": "RESET_BI"}
-SLAVE_N = {"B": "SLAVE_N_B", "S": "SLAVE_N", "M": "MASTER_N", "F": "SLAVE_N_B_F", "K": "SLAVE_N_B_K",
-           "P": "SLAVE_N_B_P", "RESET": "VDD"}
+ARBITER = {"D": "D", "ARB": "ARB"}
+ARBITER_N = {"D": "D_N", "ARB": "ARB_N"}
+MASTER = {"M": "MASTER", "SLAVE": "SLAVE", "C2": "MASTER_C2"}
+MASTER_N = {"M": "MASTER_N", "SLAVE": "SLAVE_N", "C2": "MASTER_N_C2"}
+SLAVE = {"B": "SLAVE_B", "S": "SLAVE", "RESET": "RESET_BI"}
+SLAVE_N = {"B": "SLAVE_N_B", "S": "SLAVE_N", "RESET": "VDD"}
 
 
 def draw_cell(rules, template):
