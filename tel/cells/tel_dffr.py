@@ -792,8 +792,9 @@ def _clock_feed(canvas, upper, at, clock_metal):
     width = rules.snap_up(rules["M1.d"] / (2 * along))
 
     # first delay inverter's pad down to the pin's level
-    _column(canvas, "CLK", at.clock_gate, at.level_input, clock_metal[3])
-    _level(canvas, "CLK", at.clock_gate, at.pin_track, at.level_input)
+    pad_x = (clock_metal[0] + clock_metal[2]) / 2
+    _column(canvas, "CLK", pad_x, at.level_input, clock_metal[3])
+    _level(canvas, "CLK", pad_x, at.pin_track, at.level_input)
 
     # a pad on the launch's CLK line in each row, the lower one on its Via1
     for half in (canvas, upper):
