@@ -140,31 +140,79 @@ The cell has 59 devices, 31 nMOS and 28 pMOS.
 Layout
 ------
 
-The cell is 32 sites wide, 15.36 by 7.56 um (116.12 um2 in the sign-off
-figure TEL_DFFR.area_um2), 2.21 times sg13g2_dfrbp_1 (52.62 um2) against a
-budget of 2.5 times. From left to right it holds the arbiter, the master,
-the slave with the clock inverter and the bit buffer, and then the launch
-and delay stage of SR2TEL_X1, drawn by the same functions
-(``tel/cells/launch.py``). The true rail of the launch stage is in the lower
-row and the false rail in the upper row, mirrored about y = 3.78 um. The
-upper half of the arbiter is the lower half turned by 180 degrees about a
-point on y = 3.78 um, with D on the lower side and D_N on the upper, so the
-two sides of the arbiter are drawn alike. BIT reaches the true rail on the
-GatPoly bus of the lower row and SLAVE_B the false rail on that of the upper
-row.
+The cell is 36 sites wide, 17.28 by 7.56 um (130.64 um2 in the sign-off
+figure TEL_DFFR.area_um2), 2.48 times sg13g2_dfrbp_1 (52.62 um2) against a
+budget of 2.5 times. Every stage has its true rail in the lower row and its
+false rail in the upper row, mirrored about y = 3.78 um. From left to right
+the cell holds the arbiter, the RESET and RESET_BI inverters in the lower
+row with the CLK_B inverter at the left of the upper row, the master, the
+lines that change rows between master and slave, the slave, and the delay
+and launch stage of SR2TEL_X1. The last is drawn by the same functions
+(``tel/cells/launch.py``), but the first two delay inverters take their
+channel length from the cell, 0.32 um here against 0.45 um in SR2TEL_X1.
+The upper half of the arbiter is the lower half turned by 180 degrees about
+a point on y = 3.78 um, with D on the lower side and D_N on the upper.
 
-Four internal connections run on Metal2: ARB_FOOT between the two halves of
-the footer, CLK along the lower row to the launch stage, MASTER to the pass
-gate, and RESET_B from the master's pad to its pin strip. The LEF carries
-Metal2 and Via1 that belong to no pin as OBS. The Metal2 of CLK and RESET_B
-is part of those pins' ports, since RESET_B's Metal1 lies wholly under its
-own Metal2 and the router could otherwise not reach it. The Metal2 of CLK
-blocks about 9 um of one Metal2 track over the lower row.
+Signals change rows only on GatPoly, through gaps in the well tap, since no
+cell Metal2 comes near a rail (see the Cell template, Pins and tracks). The
+lines that cross are the arbiter's cross and clock lines, ARB_FOOT at the
+left edge of the cell, the slave's CLK_B and DELAY3 lines, and between
+master and slave the master's DELAY3 line, RESET_BI and the two lines that
+take each master rail to the cross gate of the other (MN9, MN14). RESET_BI
+runs between DELAY3 and those two, so no master rail runs beside DELAY3.
+ARB, MASTER and SLAVE reach the gates they drive in the nMOS row on the
+GatPoly bus below it, as do their twins in the upper row.
 
-The extracted cell has 22.9 fF of wiring (TEL_DFFR.wiring_fF). ARB carries
-1.45 fF and ARB_N 1.61 fF: the halves of the arbiter are alike, but ARB
-reaches the master's gate on GatPoly and ARB_N by Metal1 and a pad. DYN
-carries 1.50 fF and DYN_N 1.38 fF, as in SR2TEL_X1.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Metal2
+     - Route
+   * - ARB_FOOT
+     - from each footer half to its line at the left edge of the cell
+   * - CLK
+     - lower row, from the arbiter's clock pad to the CLK pin and on to a
+       pad on the launch stage's CLK line
+   * - RESET_BI, CLK_B
+     - RESET_BI from its inverter along the rail side of the lower row to
+       its line; CLK_B from the clock inverter to a pad on the slave's clear
+       line in the upper row, with a twin of that route in the lower row
+   * - DELAY3
+     - from the delay stage over the upper slave to the slave's and the
+       master's DELAY3 lines, with a twin over the lower slave
+   * - SLAVE, SLAVE_N
+     - from the slave's output to the master's pMOS gate, over a VSS shield
+       that keeps the CLK Metal2 of the lower row off SLAVE
+   * - SLAVE_B, SLAVE_N_B
+     - between the two drains of the slave's pMOS row
+
+The LEF carries Metal2 and Via1 that belong to no pin as OBS. The Metal2
+of CLK and the VSS shields are part of those pins' ports.
+
+The two rails must draw the same charge whichever bit they store, so each
+twin net couples to the same nets in both rows. Where one row needs a wire
+that the other does not, the other row carries its twin on the same
+tracks, as listed above, and the lower row has the upper row's CLKD pad
+and wire on the late line and the upper row the lower row's pad on the
+launch stage's CLK line. The CLK feed of the launch stage stays below the
+level of the dynamic nodes, and the drains of the second delay inverter
+join over its gate, away from SLAVE_N. The tied-off twin gates sit where
+their live twins sit: the slave's reset pMOS takes RESET_BI in the lower
+row and VDD in the upper one on a pad on the rail side, and the master's
+twin gate takes VDD in the lower row and RESET_BI in the upper one on the
+top wiring level. In the order bench the four (launched, captured) classes
+then draw 95.99 to 96.21 fC at typ and 85.72 to 86.02 fC at slow, a
+spread of 0.216 fC at typ_1p20V_25C and 0.298 fC at slow_1p08V_125C (row
+``order_charge_classes_tel_dffr``, ``signoff sim signoff/tel.toml order``
+of 2026-12-21).
+
+The channel length of the first two delay inverters sets both delta and
+the time at which DELAY3 clears the master after the CLK fall. At slow that
+clear is still under way when the order bench opens its window, so any
+difference between the rails then splits their charge between cycles, and
+a longer channel widens the spread. At 0.32 um delta is 97.7% (typ) to
+98.7% (slow) of the estimate in the same run.
 
 Capture and launch
 ------------------
