@@ -175,9 +175,10 @@ GatPoly bus below it, as do their twins in the upper row.
      - lower row, from the arbiter's clock pad to the CLK pin and on to a
        pad on the launch stage's CLK line
    * - RESET_BI, CLK_B
-     - RESET_BI from its inverter along the rail side of the lower row to
-       its line; CLK_B from the clock inverter to a pad on the slave's clear
-       line in the upper row, with a twin of that route in the lower row
+     - on one track, RESET_BI from its inverter to its line in the lower row
+       and CLK_B from the clock inverter towards the slave's clear line in
+       the upper row; CLK_B's last stretch on Metal1 to its pad has a twin
+       in the lower row
    * - DELAY3
      - from the delay stage over the upper slave to the slave's and the
        master's DELAY3 lines, with a twin over the lower slave

@@ -179,10 +179,10 @@ def _plan(rules, template):
     # The pad of each half's output on the other half's cross line moves off the line, in the lower row
     # clear of the RESET_BI column and in the upper one clear of the clock inverter's output; both move
     # alike, so the halves stay turned images.
-    shift = max(at.cross_n - _snap_down(rules, at.r_bi_jog - half - space - half - rules["M1.c1"]),
-                rules.snap_up(at.k_out + half + space + half + rules["M1.c1"] - at.a["cross"]), 0.0)
-    at.arb_pad = at.cross_n - shift
-    at.arb_n_pad = at.a["cross"] + shift
+    offset = max(at.cross_n - _snap_down(rules, at.r_bi_jog - half - space - half - rules["M1.c1"]),
+                 rules.snap_up(at.k_out + half + space + half + rules["M1.c1"] - at.a["cross"]), 0.0)
+    at.arb_pad = at.cross_n - offset
+    at.arb_n_pad = at.a["cross"] + offset
     if at.arb_n_pad + pad > at.clock_n - L / 2 - rules["Gat.b"] + 1e-9:
         raise ValueError(f"{NAME}: ARB_N pad runs into the upper clock line")
     # The ARB column steps right between the rows, clear of the ARB_FOOT pad: it leaves its contact column
@@ -269,7 +269,6 @@ def _plan(rules, template):
     at.riser_pad = rules.snap_up(at.s_inv + L / 2 + rules["Gat.b"] + pad)
 
     # Metal2 lanes: a pad on one lane keeps Mn.b from a wire on the next, and two pads side by side Mn.b
-    across, _ = draw.via1_landing(rules)
     wire2 = rules["Mn.a"] / 2
     lane_pitch = via_pad + rules["Mn.b"] + wire2
     pad_pitch = 2 * via_pad + rules["Mn.b"]
@@ -279,8 +278,8 @@ def _plan(rules, template):
     at.delay_lane = _snap_down(rules, template["row_height"] - draw.rail_keepout(rules) - via_pad)
     at.b_lane = at.delay_lane - lane_pitch
     at.b_lane_low = at.delay_lane - pad_pitch
-    # RESET_BI in the lower row and CLK_B in the upper one run one lane lower, and drop to the top level on
-    # a Metal1 stub clear of the DELAY3 pad and of the RESET_BI pad
+    # CLK_B runs one lane lower in both rows and drops to the top level on a Metal1 stub clear of the
+    # upper row's DELAY3 and RESET_BI pads
     at.stub_lane = at.delay_lane - lane_pitch
     at.stub = rules.snap_up(max(at.m_delay + 2 * via_pad + _rise(rules["Mn.b"], lane_pitch - 2 * via_pad),
                                 at.bi_line + half + rules["M1.c1"] + space + across))
@@ -446,7 +445,7 @@ def _landing(canvas, net, x, y):
 
 
 def _inverter(canvas, at, supply, gate, out, w_n, w_p, p_low, nets):
-    """An inverter on its own strips, supply column on either side; nets holds VSS, VDD, input and output."""
+    """An inverter on its own strips; nets names its output."""
     rules = canvas.rules
     endcap = rules["Gat.c"]
     n = _row(canvas, at, at.n_low, {supply: "VSS", out: nets["out"]}, [(gate, w_n)])
@@ -571,7 +570,7 @@ def _reset_pair(canvas, at):
     draw.gate(canvas, at.r_gate_bi, L, at.n_low - endcap, at.ms_p_low + W_RESET_BI_P + endcap)
     draw.gate(canvas, at.r_gate, L, at.n_low - endcap, at.ms_p_low + W_RESET_P + endcap)
 
-    # RESET_BI: drains joined left of the RESET pad, up to its Via1 on the rail side
+    # RESET_BI: drains joined left of the RESET pad, its Via1 on the pMOS drain
     _column(canvas, "RESET_BI", at.r_bi_jog, n[at.r_bi][3] - wire_width, p[at.r_bi][1] + wire_width)
     _via(canvas, "RESET_BI", at.r_bi, at.stub_lane)
 
