@@ -35,6 +35,7 @@ def rows(rules, template, at, name):
     at.level_output = at.level_dynamic + step
     at.p_low = rules.snap_up(max(template["nwell.bottom"] + rules["NW.c"], at.level_output + clear))
     at.p_high = at.p_low + W_P
+    at.slow_length = L_SLOW
     if at.p_high + rules["Gat.c"] + rules["Gat.d"] > template["tap.ntap_bottom"]:
         raise ValueError(f"{name}: pMOS row runs into the well tap")
 
@@ -61,14 +62,14 @@ def place(rules, template, at, name, left):
 
     # lower stage: DELAY1 line, first delay inverter
     at.delay1 = at.slow_in + beside
-    at.clock_gate = at.delay1 + to_gate(rules, L_SLOW, True)
-    at.lower_supply = at.clock_gate + to_gate(rules, L_SLOW, True)
+    at.clock_gate = at.delay1 + to_gate(rules, at.slow_length, True)
+    at.lower_supply = at.clock_gate + to_gate(rules, at.slow_length, True)
 
     # upper stage: second delay inverter and first buffer on one supply column, then the second buffer
-    at.delay2 = at.slow_in - to_gate(rules, L_SLOW, True)
+    at.delay2 = at.slow_in - to_gate(rules, at.slow_length, True)
     if at.delay2 - edge < left - 1e-9:
         raise ValueError(f"{name}: second delay inverter runs into the D_N line")
-    at.upper_supply = at.slow_in + to_gate(rules, L_SLOW, True)
+    at.upper_supply = at.slow_in + to_gate(rules, at.slow_length, True)
     at.buffer1 = at.upper_supply + to_gate(rules, L)
     at.delay3 = at.buffer1 + to_gate(rules, L)
     at.buffer_supply = at.delay3 + split
@@ -78,7 +79,7 @@ def place(rules, template, at, name, left):
     # pads beside an output column keep the column's Metal1 clear
     at.buffer1_pad = at.delay3 - half - space - pad_metal
     at.buffer2_pad = at.late_out - half - space - pad_metal
-    if at.buffer1_pad - pad < at.slow_in + L_SLOW / 2 + rules["Gat.b"] - 1e-9:
+    if at.buffer1_pad - pad < at.slow_in + at.slow_length / 2 + rules["Gat.b"] - 1e-9:
         raise ValueError(f"{name}: DELAY2 pad runs into the second delay inverter")
 
     # The D and CLK pins share the first Metal2 track after the first delay inverter, and the rail
@@ -158,17 +159,26 @@ def strip(canvas, at, y0, columns, gates):
     return metals
 
 
-def inverters(canvas, at, n_columns, p_columns, gates):
-    """nMOS and pMOS rows of inverters that share their gate lines; gates holds (x, length, w_n, w_p)."""
+def inverters(canvas, at, n_columns, p_columns, gates, channel=None):
+    """nMOS and pMOS rows of inverters that share their gate lines; gates holds (x, length, w_n, w_p).
+
+    channel moves the link between a drain's nMOS and pMOS contacts to another x between the rows."""
     rules = canvas.rules
     row = canvas.template["row_height"]
     rail = canvas.template["rail.half_width"]
     half = rules["Cnt.a"] / 2
     n_metal = strip(canvas, at, at.n_low, n_columns, [(x, length, w_n) for x, length, w_n, _ in gates])
     p_metal = strip(canvas, at, at.p_low, p_columns, [(x, length, w_p) for x, length, _, w_p in gates])
+    width = rules["M1.a"]
     for x, net in n_columns.items():
         if net == "VSS":
             draw.wire(canvas, "VSS", x - half, -rail, x + half, n_metal[x][3])
+        elif channel and x in channel:
+            link = channel[x]
+            low, high = n_metal[x][3] - width, p_metal[x][1] + width
+            draw.wire(canvas, net, min(x, link) - half, low, max(x, link) + half, n_metal[x][3])
+            draw.wire(canvas, net, link - half, low, link + half, high)
+            draw.wire(canvas, net, min(x, link) - half, p_metal[x][1], max(x, link) + half, high)
         else:
             draw.wire(canvas, net, x - half, n_metal[x][1], x + half, p_metal[x][3])
     for x, net in p_columns.items():
@@ -189,10 +199,16 @@ def first_delay(canvas, at):
     endcap = rules["Gat.c"]
     n_columns = {at.delay1: "DELAY1", at.lower_supply: "VSS"}
     p_columns = {at.delay1: "DELAY1", at.lower_supply: "VDD"}
-    inverters(canvas, at, n_columns, p_columns, [(at.clock_gate, L_SLOW, W_SLOW_N, W_FIRST_P)])
-    draw.gate(canvas, at.clock_gate, L_SLOW, at.n_low - endcap, at.p_low + W_FIRST_P + endcap)
+    inverters(canvas, at, n_columns, p_columns, [(at.clock_gate, at.slow_length, W_SLOW_N, W_FIRST_P)])
+    draw.gate(canvas, at.clock_gate, at.slow_length, at.n_low - endcap, at.p_low + W_FIRST_P + endcap)
     pad_wire(canvas, "DELAY1", at.slow_in, at.level_dynamic, at.delay1)
-    _, metal = draw.poly_contact(canvas, at.clock_gate, at.level_output, "CLK")
+
+    # a short channel brings the gate close to the DELAY1 column, and the CLK pad then sits right of it
+    half = rules["Cnt.a"] / 2
+    pad_x = max(at.clock_gate, rules.snap_up(at.delay1 + 2 * half + rules["M1.b"] + rules["M1.c1"]))
+    pad, metal = draw.poly_contact(canvas, pad_x, at.level_output, "CLK")
+    if pad_x > at.clock_gate:
+        canvas.rect("GatPoly", at.clock_gate, pad[1], pad_x, pad[3])
     return metal
 
 
@@ -204,7 +220,8 @@ def clock_feed(canvas, at, metal):
     canvas.rect("GatPoly", at.clock_pad, at.level_output - pad, at.clock, at.level_output + pad)
 
 
-def upper_stage(canvas, at):
+def upper_stage(canvas, at, channel=None):
+    """Second delay inverter and both buffers; channel is as for inverters."""
     rules = canvas.rules
     endcap = rules["Gat.c"]
     pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
@@ -214,15 +231,15 @@ def upper_stage(canvas, at):
                  at.buffer_supply: "VSS", at.late_out: "CLKD"}
     p_columns = {at.delay2: "DELAY2", at.upper_supply: "VDD", at.delay3: "DELAY3",
                  at.buffer_supply: "VDD", at.late_out: "CLKD"}
-    gates = [(at.slow_in, L_SLOW, W_SLOW_N, W_SECOND_P), (at.buffer1, L, W_BUFFER_N, W_BUFFER_P),
+    gates = [(at.slow_in, at.slow_length, W_SLOW_N, W_SECOND_P), (at.buffer1, L, W_BUFFER_N, W_BUFFER_P),
              (at.buffer2, L, W_BUFFER_N, W_BUFFER_P)]
-    inverters(canvas, at, n_columns, p_columns, gates)
-    draw.gate(canvas, at.slow_in, L_SLOW, at.n_low - endcap, at.p_low + W_SECOND_P + endcap)
+    inverters(canvas, at, n_columns, p_columns, gates, channel)
+    draw.gate(canvas, at.slow_in, at.slow_length, at.n_low - endcap, at.p_low + W_SECOND_P + endcap)
     for x in (at.buffer1, at.buffer2):
         draw.gate(canvas, x, L, at.n_low - endcap, at.p_low + W_BUFFER_P + endcap)
 
     # DELAY2 and DELAY3 on pads beside their gates, CLKD out to the CLKD line
-    pad_wire(canvas, "DELAY2", at.buffer1_pad, at.level_dynamic, at.delay2)
+    pad_wire(canvas, "DELAY2", at.buffer1_pad, at.level_dynamic, (channel or {}).get(at.delay2, at.delay2))
     canvas.rect("GatPoly", at.buffer1_pad, at.level_dynamic - pad, at.buffer1, at.level_dynamic + pad)
     pad_wire(canvas, "DELAY3", at.buffer2_pad, at.level_input, at.delay3)
     canvas.rect("GatPoly", at.buffer2_pad, at.level_input - pad, at.buffer2, at.level_input + pad)
