@@ -175,9 +175,9 @@ MODEL_EXPECTED = {
     "d_first": "100",
     "d_n_first": "000",
     "d_alone": "100",
-    "no_rail_after_1": "100",
+    "no_rail_after_1": "x00",
     "d_n_alone": "000",
-    "no_rail_after_0": "000",
+    "no_rail_after_0": "x00",
     "both_at_once": "x00",
     "high_before_rails": "111",
     "high_after_decision": "111",
@@ -188,6 +188,7 @@ MODEL_EXPECTED = {
     "before_reset_high": "100",
     "reset_in_high_phase": "011",
     "fall_after_reset": "000",
+    "released_in_high_phase": "000",
     "reset_after_decision": "011",
     "fall_after_decided_reset": "100",
     "reset_through_cycle": "000",
@@ -247,6 +248,8 @@ def test_committed_dffr_model_with_its_delays(tmp_path):
 @pytest.mark.parametrize("change, broken", [
     (("!decided && ", ""), "d_first"),
     (("      master = 1'b0;", "      master = master;"), "released_in_low_phase"),
+    (("      master = 1'bx;", "      master = master;"), "no_rail_after_1"),
+    (("    if (RESET_B && !decided)", "    if (!decided)"), "released_in_high_phase"),
     (("      stored = 1'b0;", "      stored = stored;"), "reset_in_high_phase"),
     (("    else if (!CLK)\n      stored = master;", "    else if (CLK)\n      stored = master;"), "high_after_decision"),
 ])

@@ -23,8 +23,11 @@ module TEL_DFFR (D, D_N, CLK, RESET_B, Q, Q_N);
       decision = D && D_N ? 1'bx : D;
     end
 
-  // master
+  // master, emptied at every CLK rise, so a high phase with no rail leaves x
   reg master;
+  always @(posedge CLK)
+    if (RESET_B && !decided)
+      master = 1'bx;
   always @(decided or decision or RESET_B)
     if (!RESET_B)
       master = 1'b0;

@@ -77,6 +77,14 @@ module dffr_model_tb;
     #1 clk = 1'b0;
     #1 show("fall_after_reset");
 
+    // reset held over the rise and released in the high phase, with no decision
+    evaluate(RAIL_D, NONE);
+    reset_b = 1'b0;
+    #1 clk = 1'b1;
+    #1 reset_b = 1'b1;
+    #1 clk = 1'b0;
+    #1 show("released_in_high_phase");
+
     // reset while clk is high after a decision, which the fall still takes
     evaluate(RAIL_D_N, NONE);
     clk = 1'b1;
