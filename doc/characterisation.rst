@@ -137,16 +137,18 @@ included, is averaged over the last 0.3 ns of a 3 ns hold.
 ``cell_leakage_power`` is the mean over the states.
 
 TEL_DFFR holds every input at its state from the operating point instead.
-Its arbiter with both rails and CLK high, its master with no decision and its
-slave while CLK is high are loops with two stable states, and the operating
-point of such a loop is often its balance point, where it drew over 10 nA at
-typ in the first characterisation. The nodes of each loop that a state leaves
-bistable (ARB and ARB_N, MASTER and MASTER_B, SLAVE and SLAVE_B) are therefore
-held while the operating point is found, at the levels of D taken first and
-0 stored, and released for the hold. A state reached by edges is no
-substitute: after D_N rose with CLK low, a stacked node of the arbiter was
-still charging through subthreshold current 3 ns later, and the supply drew
-28 nA against 0.5 nA at the operating point.
+Its arbiter with both rails and CLK high and each rail of its slave while
+CLK is low are loops with two stable states, and the operating point of such
+a loop is often its balance point, where it drew over 10 nA at typ in the
+first characterisation. Its master rails with CLK high, no decision and no
+reset are driven by nothing. The nodes that a state leaves bistable or
+undriven are therefore held while the operating point is found, and released
+for the hold. The arbiter is held as after D rose first (ARB low, ARB_N
+high), the master empty (MASTER and MASTER_N low), and the slave with 0
+stored (SLAVE and SLAVE_N_B low, SLAVE_B and SLAVE_N high). A state reached
+by edges is no substitute: after D_N rose with CLK low, a stacked node of
+the arbiter was still charging through subthreshold current 3 ns later, and
+the supply drew 28 nA against 0.5 nA at the operating point.
 
 Verilog delays
 --------------
@@ -307,10 +309,10 @@ The checks are written against the CLK fall, which is the capture edge:
 The constraint tables are 3 by 3 on the same index as SR2TEL_X1's, and the
 pulse width is a single row over the CLK transition.
 
-Every search run stores the other bit first (0 by RESET_B, 1 by a settled
-capture) so that a failed capture shows. In the capture the rail under test
-rises at its offset and the other rail follows it by the cell's own nominal
-delta. Both rails fall before a readout edge of 0.05 ns on CLK, which
+Every search run but the repeating pulse stores the other bit first (0 by
+RESET_B, 1 by a settled capture), so a capture that leaves the old bit
+fails. In the capture the rail under test rises at its offset and the other
+rail follows it by the cell's own nominal delta. Both rails fall before a readout edge of 0.05 ns on CLK, which
 launches the stored bit. A capture passes when the launch raises the rail of
 the expected bit first and the other one at least 80% of the cell's delta
 later, as for SR2TEL_X1. Delta is taken from settled captures read out by
@@ -322,10 +324,15 @@ falls, which is the case that can turn the arbiter. In the reset runs D
 rises as early as in the hold runs and RESET_B is low from the start of the
 run until its release.
 
-The pulse width run starts from 0 stored. D rises after the CLK rise by
-the cell's own asserted-rail delay at 0.05 ns (its earliest arrival from a
-like cell) with a 0.05 ns edge. The pulse passes when 1 is stored and both
-Q and Q_N have reached 90% of VDD before the 50% crossing of the CLK fall.
+The pulse width is searched twice, once from 0 stored and once from 1
+stored by a settled capture, and the Liberty takes the longer of the two at
+each CLK transition. A master rail of TEL_DFFR rises only once its own slave
+rail has cleared in the high phase, so a capture that repeats the stored bit
+waits for the delay stage where one that changes it does not. D rises after
+the CLK rise by the cell's own asserted-rail delay at 0.05 ns (its earliest
+arrival from a like cell) with a 0.05 ns edge. The pulse passes when 1 is
+stored and both Q and Q_N have reached 90% of VDD before the 50% crossing
+of the CLK fall.
 A pulse cannot be shorter than its own two edges, so a pulse whose edges
 meet (with 1 ps at VDD) and that passes is written at that length, which is
 what the kit's libraries give for their slow clock edges.

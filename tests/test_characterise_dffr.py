@@ -65,11 +65,21 @@ def test_the_data_and_judged_values_of_each_kind():
              for kind, role in register.KINDS}
     assert table == {("setup", "true"): (1, 1), ("setup", "false"): (0, 0), ("hold", "true"): (1, 1),
                      ("hold", "false"): (0, 0), ("recovery", "reset"): (1, 1), ("removal", "reset"): (1, 0),
-                     ("pulse", "clock"): (1, 1)}
+                     ("pulse", "change"): (1, 1), ("pulse", "repeat"): (1, 1)}
     with pytest.raises(CharacteriseError):
-        register.judged_value("width", "clock")
+        register.judged_value("width", "change")
     with pytest.raises(CharacteriseError):
         register.data_value("setup", "reset")
+    for kind_function in (register.data_value, register.judged_value, register.stored_before):
+        with pytest.raises(CharacteriseError, match="pulse of a clock capture"):
+            kind_function("pulse", "clock")
+
+
+def test_the_bit_stored_before_each_kind():
+    before = {(kind, role): register.stored_before(kind, role) for kind, role in register.KINDS}
+    assert before == {("setup", "true"): 0, ("setup", "false"): 1, ("hold", "true"): 0, ("hold", "false"): 1,
+                      ("recovery", "reset"): 0, ("removal", "reset"): 0, ("pulse", "change"): 0,
+                      ("pulse", "repeat"): 1}
 
 
 def test_the_brackets_of_each_kind():
@@ -124,8 +134,9 @@ def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
 
 @pytest.mark.parametrize("kind, role, stores_one", [("setup", "false", True), ("hold", "false", True),
                                                      ("setup", "true", False), ("recovery", "reset", False),
-                                                     ("removal", "reset", False), ("pulse", "clock", False)])
-def test_the_bit_before_the_capture_is_the_other_one(dffr, kind, role, stores_one):
+                                                     ("removal", "reset", False), ("pulse", "change", False),
+                                                     ("pulse", "repeat", True)])
+def test_the_bit_before_the_capture_is_stored_by_a_capture_or_the_reset(dffr, kind, role, stores_one):
     point = (kind, role, 0.15, 0.02)
     offset = 300e-12 if kind == "pulse" else 0.0
     run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
@@ -138,15 +149,16 @@ def test_the_bit_before_the_capture_is_the_other_one(dffr, kind, role, stores_on
         assert resets[0].start == register.START
 
 
-def test_a_pulse_run_has_its_width_between_the_clock_crossings(dffr):
-    point = ("pulse", "clock", None, 0.15)
+@pytest.mark.parametrize("role", register.PULSE_ROLES)
+def test_a_pulse_run_has_its_width_between_the_clock_crossings(dffr, role):
+    point = ("pulse", role, None, 0.15)
     run = register.capture_run(dffr, point, 400e-12, TIMING, flow.ramp, 0, ("step", *point))
     assert _capture_fall(run) - _middle(run, "CLK", "rise", -2) == pytest.approx(400e-12)
     assert _middle(run, "D", "rise") - _middle(run, "CLK", "rise", -2) == pytest.approx(TIMING.asserted)
 
 
 def test_a_pulse_no_longer_than_its_edges_is_an_error(dffr):
-    point = ("pulse", "clock", None, 0.15)
+    point = ("pulse", "repeat", None, 0.15)
     with pytest.raises(CharacteriseError, match="no longer than"):
         register.capture_run(dffr, point, flow.ramp(0.15), TIMING, flow.ramp, 0, ("step", *point))
 
@@ -188,7 +200,7 @@ def test_a_capture_of_the_wrong_bit_fails(dffr):
 @pytest.mark.parametrize("complete", [(None, 1e-9), (1e-9, None)])
 def test_a_pulse_fails_while_either_rail_has_not_completed(dffr, complete):
     search_plan = _plan(dffr)
-    point = ("pulse", "clock", None, 0.02)
+    point = ("pulse", "change", None, 0.02)
     assert search_plan.judge(point, _found("Q", "Q_N", 300e-12))[0]
     assert not search_plan.judge(point, _found("Q", "Q_N", 300e-12, complete))[0]
 
@@ -218,10 +230,12 @@ def test_a_floored_pulse_that_fails_when_long_is_an_error(dffr):
 
 # a behavioural stand-in: the bisection of every point against known edges
 
-SETUP, HOLD, RECOVERY, REMOVAL, WIDTH = 85e-12, -12e-12, 40e-12, 30e-12, 380e-12
+SETUP, HOLD, RECOVERY, REMOVAL = 85e-12, -12e-12, 40e-12, 30e-12
+# least high pulse after a change of the stored bit and repeating it
+WIDTHS = {"change": 380e-12, "repeat": 380e-12}
 
 
-def _stand_in(run):
+def _stand_in(run, widths=WIDTHS):
     """Stored bit of an ideal register with the edges above, read from the run's own inputs."""
     kind = run.windows[0].key[1]
     role = run.windows[0].key[2]
@@ -238,18 +252,21 @@ def _stand_in(run):
         release = _middle(run, "RESET_B", "rise") - fall
         stored = 1 if release <= -RECOVERY else 0 if release >= REMOVAL else None
     elif kind == "pulse":
-        stored = 1 if fall - _middle(run, "CLK", "rise", -2) >= WIDTH else None
+        rises = sum(edge.pin == "CLK" and edge.direction == "rise" for edge in run.edges)
+        width = widths["repeat" if rises == 3 else "change"]
+        stored = 1 if fall - _middle(run, "CLK", "rise", -2) >= width else None
     gap = {1: 300e-12, 0: -300e-12, None: 0.0}[stored]
     return {"clock": 0.0, "Q": 1e-10, "Q_N": 1e-10 + gap, "fall": fall, "complete": {"Q": 1e-9, "Q_N": 1e-9}}
 
 
-def _behave(deck):
-    return {run.windows[0].key: _stand_in(run) for run in deck.runs}
+def _behave(deck, widths=WIDTHS):
+    return {run.windows[0].key: _stand_in(run, widths) for run in deck.runs}
 
 
-def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr):
+@pytest.mark.parametrize("pulses", [{"change": 380e-12, "repeat": 410e-12}, {"change": 410e-12, "repeat": 380e-12}])
+def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr, pulses):
     search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
-    register.drive(search_plan, _behave)
+    register.drive(search_plan, lambda deck: _behave(deck, pulses))
     tables = search_plan.tables()
     for (kind, pin), edge in [(("setup", "D"), SETUP), (("setup", "D_N"), SETUP), (("hold", "D"), HOLD),
                               (("hold", "D_N"), HOLD), (("recovery", "RESET_B"), RECOVERY),
@@ -262,9 +279,10 @@ def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dff
                 assert edge <= found <= edge + abs(high - low) / 2 ** 10 + 1e-18, (kind, pin, data_slew, clock_slew)
     widths = tables[("pulse", "CLK")][0]
     assert widths[-1] == pytest.approx(flow.ramp(1.0) + register.FLOOR)
+    # the longer of the two pulses
     for column, clock_slew in enumerate(search_plan.slews[:2]):
         low, high = register.bracket("pulse", 0, flow.ramp(clock_slew), search_plan.late(clock_slew))
-        assert WIDTH <= widths[column] <= WIDTH + (high - low) / 2 ** 10
+        assert 410e-12 <= widths[column] <= 410e-12 + (high - low) / 2 ** 10
 
 
 # measuring the launch
@@ -382,22 +400,26 @@ def test_specify_refuses_a_pulse_width_of_two_rows(dffr):
 
 # leakage
 
+ARBITER = {"ARB": 0, "ARB_N": 1}
+EMPTY_MASTER = {"MASTER": 0, "MASTER_N": 0}
+ZERO_STORED = {"SLAVE": 0, "SLAVE_B": 1, "SLAVE_N": 1, "SLAVE_N_B": 0}
+
+
 @pytest.mark.parametrize("values, held", [
-    ((0, 0, 0, 0), ()),
-    ((0, 0, 0, 1), ("MASTER", "MASTER_B")),
-    ((0, 0, 1, 1), ("MASTER", "MASTER_B", "SLAVE", "SLAVE_B")),
-    ((1, 0, 1, 1), ("SLAVE", "SLAVE_B")),
-    ((0, 1, 1, 1), ("SLAVE", "SLAVE_B")),
-    ((1, 1, 1, 0), ("ARB", "ARB_N")),
-    ((1, 1, 1, 1), ("ARB", "ARB_N", "SLAVE", "SLAVE_B")),
-    ((1, 1, 0, 1), ("MASTER", "MASTER_B")),
-    ((1, 0, 1, 0), ()),
+    ((0, 0, 0, 0), {}),
+    ((0, 0, 0, 1), ZERO_STORED),
+    ((1, 1, 0, 1), ZERO_STORED),
+    ((0, 0, 1, 1), EMPTY_MASTER),
+    ((0, 0, 1, 0), {}),
+    ((1, 0, 1, 1), {}),
+    ((0, 1, 1, 1), {}),
+    ((1, 1, 1, 0), ARBITER),
+    ((1, 1, 1, 1), ARBITER),
+    ((1, 0, 1, 0), {}),
 ])
-def test_only_the_loops_that_a_state_leaves_bistable_are_held(dffr, values, held):
+def test_only_the_loops_and_nodes_that_a_state_leaves_undriven_are_held(dffr, values, held):
     state = dict(zip(("D", "D_N", "CLK", "RESET_B"), values))
-    start = dffr.register.start(state, "CLK")
-    assert sorted(start) == sorted(held)
-    assert all(start[node] == (0 if node in ("ARB", "MASTER", "SLAVE") else 1) for node in start)
+    assert dffr.register.start(state, "CLK") == held
 
 
 def test_every_state_has_one_leakage_run_and_no_edges(dffr):

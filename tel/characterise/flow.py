@@ -128,12 +128,12 @@ def shared_groups(arcs):
 def register_decks(cell, corner, loads):
     """Leakage of a register in every input state, from its operating point.
 
-    A latch with no decision, or an arbiter with both rails high, has its balance point as an
-    operating point too, and the solver often finds it. Where an input state leaves a loop
-    bistable, its nodes are therefore held at a resolved state while the operating point is
-    found, one deck for each set of held nodes. Every input is held from the start, because a
-    state reached by edges leaves stacked nodes charging through subthreshold current for
-    nanoseconds after it."""
+    A latch that holds a bit, or an arbiter with both rails high, has its balance point as an
+    operating point too, and the solver often finds it, and a master rail with no decision is
+    driven by nothing. Where an input state leaves a loop bistable or a node undriven, those
+    nodes are therefore held at a resolved level while the operating point is found, one deck
+    for each set of held nodes. Every input is held from the start, because a state reached by
+    edges leaves stacked nodes charging through subthreshold current for nanoseconds after it."""
     stop = START + CLOCK_RAMP + LEAKAGE_HOLD
     groups = {}
     for values in itertools.product((0, 1), repeat=len(cell.inputs)):

@@ -20,28 +20,28 @@ class Register:
     true_rail: str
     false_rail: str
     reset: str
-    # inner nodes of the arbiter, the master and the slave, each as the pair (low, high) that it
-    # takes when D rose first and 0 is stored
+    # inner nodes of the arbiter, the master and the slave, each as (node, level): the arbiter as
+    # after D rose first, the master with nothing decided and the slave with 0 stored
     arbiter: tuple = ()
     master: tuple = ()
     slave: tuple = ()
 
     def start(self, state, clock):
-        """Inner nodes that the input state leaves bistable, each with the level (0 or 1) it starts from."""
-        high, reset = state[clock], state[self.reset]
+        """Inner nodes that the input state leaves bistable or floating, each with the level (0 or 1) it starts from."""
+        high, released = state[clock], state[self.reset]
         decided = high and (state[self.true_rail] or state[self.false_rail])
-        pairs = []
+        held = []
         if high and state[self.true_rail] and state[self.false_rail]:
-            pairs.append(self.arbiter)
-        if reset and not decided:
-            pairs.append(self.master)
-        if high and reset:
-            pairs.append(self.slave)
-        return {node: level for low, high_node in pairs for node, level in ((low, 0), (high_node, 1))}
+            held += self.arbiter
+        if high and released and not decided:
+            held += self.master
+        if not high and released:
+            held += self.slave
+        return dict(held)
 
 
-REGISTERS = {"TEL_DFFR": Register("D", "D_N", "RESET_B", ("ARB", "ARB_N"), ("MASTER", "MASTER_B"),
-                                  ("SLAVE", "SLAVE_B"))}
+REGISTERS = {"TEL_DFFR": Register("D", "D_N", "RESET_B", (("ARB", 0), ("ARB_N", 1)), (("MASTER", 0), ("MASTER_N", 0)),
+                                  (("SLAVE", 0), ("SLAVE_B", 1), ("SLAVE_N", 1), ("SLAVE_N_B", 0)))}
 
 
 class CharacteriseError(Exception):

@@ -5,9 +5,11 @@ from . import constraints, decks
 from .decks import Deck, Edge, Run, Window
 from .plan import CharacteriseError
 
-# (kind, constrained pin role): the rail pair's two pins, the reset against the CLK fall, and the high pulse
+# (kind, constrained pin role): the rail pair's two pins, the reset against the CLK fall, and the
+# high pulse of CLK, once after a change of the stored bit and once repeating it
 KINDS = (("setup", "true"), ("setup", "false"), ("hold", "true"), ("hold", "false"),
-         ("recovery", "reset"), ("removal", "reset"), ("pulse", "clock"))
+         ("recovery", "reset"), ("removal", "reset"), ("pulse", "change"), ("pulse", "repeat"))
+PULSE_ROLES = ("change", "repeat")
 
 START = 0.2e-9
 PREP_RAMP = 50e-12
@@ -42,9 +44,25 @@ def data_value(kind, role):
         if role not in ("true", "false"):
             raise CharacteriseError(f"{kind} of a {role} pin")
         return 1 if role == "true" else 0
+    if kind == "pulse" and role not in PULSE_ROLES:
+        raise CharacteriseError(f"pulse of a {role} capture")
     if kind in ("recovery", "removal", "pulse"):
         return 1
     raise CharacteriseError(f"constraint kind {kind!r} is not one of a register's")
+
+
+def stored_before(kind, role):
+    """The bit stored ahead of the capture: the other one, 0 by the reset, or the same one where a pulse repeats it.
+
+    A master rail of TEL_DFFR rises only once its own slave rail has cleared in the high phase,
+    so a capture that repeats the stored bit can need a longer pulse than one that changes it.
+    """
+    value = data_value(kind, role)
+    if kind in ("recovery", "removal"):
+        return 0
+    if kind == "pulse" and role == "repeat":
+        return value
+    return 1 - value
 
 
 def judged_value(kind, role):
@@ -53,6 +71,8 @@ def judged_value(kind, role):
         if role not in ("true", "false"):
             raise CharacteriseError(f"{kind} of a {role} pin")
         return 1 if role == "true" else 0
+    if kind == "pulse" and role not in PULSE_ROLES:
+        raise CharacteriseError(f"pulse of a {role} capture")
     if kind in ("recovery", "pulse"):
         return 1
     if kind == "removal":
@@ -97,10 +117,10 @@ def store_edges(cell, value, start):
 
 
 def capture_run(cell, point, offset, timing, ramp, number, key):
-    """One run: the opposite bit stored, one capture with the constrained edge at offset, and a launch that shows it.
+    """One run: a bit stored, one capture with the constrained edge at offset, and a launch that shows it.
 
-    The reset stores 0 before the capture, or 1 is stored by a settled capture first. The reset
-    runs hold the reset from the start and release it at the offset.
+    The reset stores 0 before the capture, or 1 is stored by a settled capture first (see
+    stored_before). The reset runs hold the reset from the start and release it at the offset.
     """
     kind, role, data_slew, clock_slew = point
     register = cell.register
@@ -112,11 +132,11 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     late = register.false_rail if value else register.true_rail
 
     resets = kind in ("recovery", "removal")
-    if value:
+    if stored_before(kind, role):
+        edges, end = store_edges(cell, 1, START)
+    else:
         edges = [] if resets else [Edge(register.reset, "rise", START, PREP_RAMP)]
         end = START + PREP_RAMP
-    else:
-        edges, end = store_edges(cell, 1, START)
     capture = end + SETTLE
     rise = capture + clock_ramp / 2
     early = rise + clock_ramp / 2 + data_ramp / 2 + GUARD
@@ -226,7 +246,7 @@ class Plan:
     def pin(self, role):
         register = self.cell.register
         return {"true": register.true_rail, "false": register.false_rail, "reset": register.reset,
-                "clock": self.cell.clock}[role]
+                "change": self.cell.clock, "repeat": self.cell.clock}[role]
 
     def points(self):
         points = []
@@ -378,7 +398,8 @@ class Plan:
         kind, role, data_slew, clock_slew = point
         pin = self.pin(role)
         if kind == "pulse":
-            return f"{self.cell.name} {self.corner.name} high pulse width of {pin}, {clock_slew} ns"
+            return (f"{self.cell.name} {self.corner.name} high pulse width of {pin} with "
+                    f"{stored_before(kind, role)} stored, {clock_slew} ns")
         return (f"{self.cell.name} {self.corner.name} {kind} of {pin}, {data_slew} ns on {pin} "
                 f"and {clock_slew} ns on {self.cell.clock}")
 
@@ -388,8 +409,10 @@ class Plan:
             pin = self.pin(role)
             if kind == "pulse":
                 point = lambda clock_slew: (kind, role, None, clock_slew)
-                out[(kind, pin)] = [[self.searches[point(clock_slew)].result(self.where(point(clock_slew)))
-                                     for clock_slew in self.slews]]
+                row = [self.searches[point(clock_slew)].result(self.where(point(clock_slew)))
+                       for clock_slew in self.slews]
+                kept = out.get((kind, pin), [row])[0]
+                out[(kind, pin)] = [[max(pair) for pair in zip(kept, row)]]
                 continue
             out[(kind, pin)] = [[self.searches[(kind, role, data_slew, clock_slew)]
                                  .result(self.where((kind, role, data_slew, clock_slew)))
