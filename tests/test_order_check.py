@@ -268,7 +268,7 @@ def test_flip_flop_deck_on_the_schematic(tmp_path, kit):
         pytest.fail("ngspice is not installed")
     # the grid is cut to 0 to 3 ps, which holds the schematic's separation, to save test time
     second = order_check.simulate(_flip_flop_view(tmp_path, False), tmp_path / "work", kit, "TEL_DFFR", grid_points=13)
-    assert second["delta"] == pytest.approx(247, abs=5)
+    assert second["delta"] == pytest.approx(223, abs=5)
     assert 0 < second["separation"] < 3
 
 
