@@ -7,8 +7,8 @@ that rail's value (1 for D, 0 for D_N). At the next CLK rise it launches the
 stored bit as a TEL pair: the rail of the bit (Q for 1, Q_N for 0) rises
 after the clock-to-rail delay, and the other rail follows after the cell's
 own delay stage. Delta at the outputs is therefore made anew in every
-flip-flop, whatever was left of it at D and D_N. RESET_B low stores 0 at
-once, in either phase of CLK.
+flip-flop, whatever was left of it at D and D_N. RESET_B low stores 0 in
+either phase of CLK.
 
 Both outputs are high at the end of every evaluation and low while CLK is
 low, so their settled value is CLK whatever the stored bit is, as for
@@ -19,10 +19,15 @@ SR2TEL_X1. The bit lies only in the order of the two rises.
 Circuit
 -------
 
-The cell has four stages: an arbiter that keeps the first rail, a master
-latch written by the arbiter while CLK is high, a slave latch open while
-CLK is low, and the launch stage of SR2TEL_X1, whose data input is the
-slave's output.
+The cell has five stages: an arbiter that keeps the first rail, a
+dual-rail master that the arbiter sets while CLK is high, a dual-rail slave
+that takes the master while CLK is low, the launch stage of SR2TEL_X1 with
+the slave's rails as its data inputs, and the delay stage of SR2TEL_X1.
+Two inverters make RESET and RESET_BI from RESET_B, and one makes CLK_B.
+
+Both master rails and both slave rails are cleared in every cycle, and the
+decision of the arbiter sets one rail of each, so the charge that the cell
+draws in a cycle depends little on whether the stored bit changes.
 
 .. list-table::
    :header-rows: 1
@@ -35,44 +40,86 @@ slave's output.
        rail to rise pulls its side low and holds the other side high, so the
        second rail is ignored. CLK low forces both sides high.
    * - master
-     - MASTER = NAND(ARB, MASTER_B), MASTER_B = NAND(ARB_N, MASTER,
-       RESET_B), a set-reset latch. ARB low sets it and ARB_N low clears it.
-       With neither low it holds, which it does through the whole low phase.
+     - MASTER rises through three pMOS in series while RESET, SLAVE and
+       ARB are all low. It falls while ARB is high and either DELAY3 or
+       MASTER_N is high, and while RESET is high. MASTER_N rises through its
+       own three pMOS while SLAVE_N and ARB_N are low, and falls while ARB_N
+       and RESET_BI are high and either DELAY3 or MASTER is high. RESET_BI low raises it. Between
+       these a rail keeps its level on its own capacitance.
    * - slave
-     - a pass gate from MASTER to SLAVE, open while CLK is low, then
-       SLAVE_B = NAND(SLAVE, RESET_B) and a clocked inverter from SLAVE_B
-       back to SLAVE that holds SLAVE while CLK is high
-   * - bit buffer
-     - BIT = NOT(SLAVE_B)
+     - SLAVE_B falls through MASTER while CLK is low and is then kept low
+       by a keeper on SLAVE, which has a CLK_B footer of its own. It rises
+       while CLK is high and DELAY3 is low, and a weak pMOS on SLAVE keeps
+       it high. RESET_BI low raises it. SLAVE = NOT(SLAVE_B). SLAVE_N_B and
+       SLAVE_N are the same stage on MASTER_N, without the reset.
    * - launch
-     - DYN and Q evaluate on CLK & (BIT | CLKD), DYN_N and Q_N on
-       CLK & (SLAVE_B | CLKD), with CLKD from the delay stage of SR2TEL_X1
+     - DYN and Q evaluate on CLK & (SLAVE | CLKD), DYN_N and Q_N on
+       CLK & (SLAVE_N | CLKD)
+   * - delay stage
+     - DELAY1 to DELAY3 and CLKD, four inverters from CLK, so DELAY3 is CLK
+       inverted and delayed by three stages
 
-The master is written only by a decision of the arbiter, and the arbiter
-decides only while CLK is high. The master is therefore open while CLK is
-high and closed while it is low without a clock of its own, and it does not
-change at the CLK rise, when the slave closes. A rail that reaches D only
-after the first rail has set the master, or after CLK has fallen, changes
-nothing. The CLK input of the arbiter also makes the hold of D and D_N
-against the CLK fall short: the discharge of the input pair may come in
-either order once CLK is low.
+While CLK is low both sides of the arbiter are high and DELAY3 is high,
+so both master rails are held low, and the slave keeps the bit of the last
+capture. When CLK rises, the launch stage reads the slave (see below), and
+a capture of 1 then takes four steps. First, D rises and pulls ARB low.
+Second, ARB low raises MASTER as soon as SLAVE is low, and MASTER holds the
+clearing path of MASTER_N on. Third, when CLK falls, the arbiter returns
+high and closes the set path, and MASTER stays high on its own capacitance.
+CLK_B rises at the same time and opens the slave's inputs, so MASTER pulls
+SLAVE_B low, SLAVE rises and its keeper holds it. Fourth, DELAY3 rises
+three stages after the CLK fall and clears MASTER, and the slave holds the
+bit through the rest of the low phase. A capture of 0 takes the same steps
+on ARB_N, MASTER_N and SLAVE_N. The master thus offers the bit to the slave
+only from the CLK fall until DELAY3 rises, and nothing but the reset clears
+the slave in the low phase.
 
-RESET_B acts in both latches. It forces MASTER_B high, so the slave, open
-while CLK is low, takes 0. It forces SLAVE_B high, so while CLK is high the
-hold inverter drives SLAVE low and BIT falls. A decision of the arbiter that
-is still present while CLK is high sets MASTER during a reset, and it is
-stored at the CLK fall if RESET_B rises before it (the recovery).
+A rail that reaches D only after the first rail has pulled its side of the
+arbiter low, or after CLK has fallen, changes nothing. The CLK input of the
+arbiter also makes the hold of D and D_N against the CLK fall short: the
+discharge of the input pair may come in either order once CLK is low. When
+no rail of (D, D_N) rises in a high phase, both master rails stay low, the
+slave takes neither rail, and at the next CLK rise both launch rails wait
+for CLKD and rise together.
 
-Each launch rail is a footed domino stage as in SR2TEL_X1, with its dynamic
-node, a pMOS precharge on CLK, a keeper pMOS gated by the rail's output and
-an output inverter. The data branches take BIT and SLAVE_B, which are
-static gate outputs. A first version took SLAVE, the node that the hold
-inverter keeps, and SLAVE dipped when CLK rose and the data branch began to
-discharge, by more when the bit had just changed. The asserted rail then
-came 6 ps later at typ and 12 ps later at slow after a change of the bit
-than after a repeated bit, in a schematic trial run during the design (its
-deck was not kept). With the bit buffer the difference in the same trial
-was below 0.3 ps.
+The launch stage is that of SR2TEL_X1. Each launch rail is a footed domino
+stage with its dynamic node, a pMOS precharge on CLK, a keeper pMOS gated
+by the rail's output and an output inverter. The data branches take SLAVE
+and SLAVE_N, which are inverter outputs. At the CLK rise the rail of the
+stored bit discharges through its data branch, and the other rail waits for
+CLKD. When DELAY3 falls, the slave's clearing pMOS pairs raise SLAVE_B and
+SLAVE_N_B, so SLAVE and SLAVE_N fall, while CLKD rises one inverter later
+and discharges the late rail and holds the asserted one low through the
+late branches. A rail of (D, D_N) that arrives before the slave has
+cleared finds its master rail's set path closed where the same bit is
+stored, and the master rail rises only once its own slave rail has fallen.
+A capture that repeats the stored bit therefore needs a longer high phase
+than one that changes it (Characterisation, Flip-flop).
+
+RESET_B low raises RESET and lowers RESET_BI. RESET pulls MASTER low and
+cuts MASTER's set path, and RESET_BI raises MASTER_N and cuts MASTER_N's
+clearing path, so no pull-up fights a pull-down. RESET_BI also raises
+SLAVE_B over the slave's keeper, so SLAVE falls. While CLK is low, MASTER_N
+sets SLAVE_N through the slave's input, so 0 is stored in that low phase.
+The reset thus passes five stages (the two reset inverters, MP14, the
+slave's input and its inverter) before SLAVE_N is set, and it must fall that
+long before a CLK rise for the launch to be 0. While CLK is high the slave
+is empty after the launch, and it takes the 0 from MASTER_N at the CLK fall.
+When RESET_B rises in the low phase, DELAY3 clears MASTER_N and the slave
+keeps the 0. When it rises in a high phase with no decision, MASTER_N keeps
+its high level on its own capacitance until the CLK fall, and 0 is stored.
+When it rises in a high phase while ARB is low, MASTER rises and clears
+MASTER_N, and 1 is stored at the CLK fall if RESET_B rises early enough
+before it (the recovery).
+
+Each master rail carries its twin's devices, with their gates tied so that
+they are held on or off. MASTER has the off pMOS MP10 beside MASTER_N's
+reset pMOS MP14 and the on nMOS MN7 in the place of MASTER_N's RESET_BI
+nMOS MN12. MASTER_N has the on pMOS MP11 in the place of MASTER's RESET pMOS
+MP7 and the off nMOS MN15 beside MASTER's reset nMOS MN10. SLAVE_N_B has
+the off pMOS MP26 beside SLAVE_B's reset pMOS MP21. Both rails of each stage
+thus have the same stacks and the same load, so the set rail draws the same
+charge whichever it is.
 
 .. list-table::
    :header-rows: 1
@@ -91,51 +138,91 @@ was below 0.3 ps.
      - arbiter cross inputs, shared CLK footer
      - 0.55 / 0.13
      - as MN1; one footer serves both sides, since only one side conducts
-       once the decision is made. MN5 is drawn as two halves of 0.275 um,
-       one in each row, which lvs merges
+       once the decision is made
    * - MP1 to MP6
      - arbiter pull-ups
      - 0.30 / 0.13
      - they only hold a side high, and the inputs D and D_N see 0.85 um of
        gate each
-   * - MN6, MN7, MP7, MP8
-     - master NAND on ARB
-     - 0.40 / 0.13, 0.50 / 0.13
-     - MASTER rises through one pMOS when ARB falls, which is the second
-       step of a capture
-   * - MN8, MN9, MN10, MP9 to MP11
-     - master NAND on ARB_N, MASTER and RESET_B
-     - 0.55 / 0.13, 0.30 / 0.13
-     - three nMOS in series pull MASTER_B down in the third step of a
-       capture; at 0.30 um the latch was still balanced after the CLK fall
-       in a schematic trial with the rail 100 ps before it at typ
-   * - MN11, MP12
+   * - MP7 to MP9, MP11 to MP13
+     - master set paths on RESET (on for MASTER_N), SLAVE or SLAVE_N, and
+       ARB or ARB_N
+     - 0.80 / 0.13
+     - three pMOS in series raise the master rail in the second step of a
+       capture, which is part of the setup against the CLK fall
+   * - MN6, MN7, MN9, MN11, MN12, MN14
+     - master clearing paths on ARB or ARB_N, on RESET_BI (on for
+       MASTER), and on the other master rail
+     - 0.30 / 0.13
+     - a clearing path conducts only while its arbiter side is high, when
+       the set path of the same rail is off, so it meets no pull-up. MN14
+       clears MASTER_N where a reset has left it high and the recovery sets
+       MASTER, and MN9 is its twin
+   * - MN8, MN13
+     - master clearing on DELAY3
+     - 0.15 / 0.13
+     - clears the master in the low phase, where nothing is timed, and
+       keeps the load on DELAY3 small
+   * - MN10, MP14, MN15, MP10
+     - master reset, and its twins held off
+     - 0.30 / 0.13
+     - hold the master rails while the opposite paths are cut
+   * - MN16, MP15
+     - reset inverter, RESET
+     - 0.30 / 0.13, 0.50 / 0.13
+     - drives MP7's 0.80 um gate, MN10 and the second inverter
+   * - MN17, MP16
+     - reset inverter, RESET_BI
+     - 0.15 / 0.13, 0.30 / 0.13
+     - drives MN12, MP14 and MP21
+   * - MN18, MP17
      - clock inverter
      - 0.30 / 0.13, 0.50 / 0.13
-     - drives the slave's pass gate and hold inverter only
-   * - MN12, MP13
-     - slave pass gate
+     - drives the slave's four footers and two clearing pMOS
+   * - MN19, MN20, MN24, MN25
+     - slave input on MASTER or MASTER_N, CLK_B footer
      - 0.30 / 0.13
-     - the master does not change while the pass gate opens or closes
-   * - MN13, MN14, MP14, MP15
-     - slave NAND
-     - 0.30 / 0.13
-     - drives BIT, the false launch rail's data branch and the hold
-       inverter
-   * - MN15, MN16, MP16, MP17
-     - slave hold inverter
+     - pull the slave node down against its weak pMOS in the short time
+       before DELAY3 clears the master
+   * - MN21, MN22, MN26, MN27
+     - slave keeper on SLAVE or SLAVE_N, CLK_B footer
      - 0.15 / 0.13
-     - only keeps SLAVE through the high phase
-   * - MN17, MP18
-     - bit buffer
+     - hold the slave node low through the low phase, and give way to the
+       reset pMOS MP21
+   * - MP18, MP19, MP23, MP24
+     - slave clearing on CLK_B and DELAY3
+     - 0.30 / 0.13, 0.15 / 0.13
+     - raise the slave node in the high phase, where the keeper's footer
+       is off, so nothing fights them
+   * - MP20, MP25
+     - weak pMOS on SLAVE or SLAVE_N
+     - 0.15 / 0.26
+     - keep an empty slave rail high through the low phase, and give way to
+       the slave's input
+   * - MP21, MP26
+     - slave reset on RESET_BI, and its twin held off
+     - 0.50 / 0.13
+     - raises SLAVE_B over the keeper
+   * - MN23, MP22, MN28, MP27
+     - slave output inverters, SLAVE and SLAVE_N
      - 0.30 / 0.13, 0.50 / 0.13
-     - a static driver for the true rail's data branch
-   * - MN18 to MN31, MP19 to MP28
-     - launch stage and delay stage
+     - drive a data branch of the launch stage, a master set pMOS, the
+       keeper and the weak pMOS
+   * - MN29 to MN38, MP28 to MP33
+     - launch stage
      - as SR2TEL_X1
-     - the two cells then make the same delta; see SR2TEL_X1
+     - the two cells launch alike; see SR2TEL_X1
+   * - MN39, MP34, MN40, MP35
+     - delay stage, first two inverters
+     - 0.15 / 0.38, MP35 0.30 / 0.38
+     - as SR2TEL_X1, with channels of 0.38 um against its 0.45 um, since
+       DELAY3 also drives the clearing devices of the master and the slave
+   * - MN41, MP36, MN42, MP37
+     - delay stage, buffers
+     - as SR2TEL_X1
+     - give CLKD a sharp edge into both CLKD branches
 
-The cell has 59 devices, 31 nMOS and 28 pMOS.
+The cell has 79 devices, 42 nMOS and 37 pMOS.
 
 Layout
 ------
