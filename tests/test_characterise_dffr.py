@@ -127,6 +127,18 @@ def test_a_capture_run_puts_its_edge_at_the_offset_from_the_clock_fall(dffr, kin
     assert [edge.direction for edge in clock][-1] == "rise" and clock[-1].start == launch
 
 
+def test_the_launch_waits_for_the_delay_stage_after_the_clock_fall(dffr):
+    point = ("setup", "true", 0.15, 0.02)
+    launches = {}
+    for late in (400e-12, 1.2e-9):
+        timing = register.Timing(300e-12, 100e-12, late)
+        run = register.capture_run(dffr, point, 50e-12, timing, flow.ramp, 0, ("step", *point))
+        fall = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "fall"][-1]
+        launches[late] = run.windows[0].launch - (fall.start + fall.ramp)
+    assert launches[1.2e-9] == pytest.approx(register.LATE_ALLOWANCE * 1.2e-9 + register.SETTLE)
+    assert launches[400e-12] < launches[1.2e-9]
+
+
 def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
     point = ("setup", "true", 0.15, 0.02)
     run = register.capture_run(dffr, point, 50e-12, TIMING, flow.ramp, 0, ("step", *point))

@@ -168,7 +168,10 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
         release = fall - offset if kind == "recovery" else fall + offset
         edges.append(Edge(register.reset, "rise", release - data_ramp / 2, data_ramp))
 
-    launch = low + data_ramp + SETTLE
+    # TEL_DFFR's master rail floats from the CLK fall until DELAY3 clears it, and a slave that took
+    # it only in part can still fall back then, so the launch waits for the delay stage as well
+    cleared = fall + clock_ramp / 2 + LATE_ALLOWANCE * timing.late
+    launch = max(low + data_ramp, cleared) + SETTLE
     edges.append(Edge(cell.clock, "rise", launch, launch_ramp))
     stop = launch + launch_ramp / 2 + LATE_ALLOWANCE * timing.late + GUARD
     latest = max(edge.start + edge.ramp for edge in edges if edge.pin != cell.clock or edge.start < launch)
