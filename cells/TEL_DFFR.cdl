@@ -47,9 +47,11 @@ MN18 CLK_B CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP17 CLK_B CLK VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 
 * slave, dual rail: a rail's master sets it while CLK is low and its own keeper holds it;
-* both rails clear once DELAY3 falls in the high phase, after the launch has read them
-MN19 SLAVE_B MASTER SLAVE_B_F VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MN20 SLAVE_B_F CLK_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+* both rails clear once DELAY3 falls in the high phase, after the launch has read them. The master's
+* device is the footer of each input stack, under the CLK_B device, because the master rail floats
+* while the slave takes it and a series node under its gate would pull it down as CLK_B rises
+MN19 SLAVE_B CLK_B SLAVE_B_F VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN20 SLAVE_B_F MASTER VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN21 SLAVE_B SLAVE SLAVE_B_K VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN22 SLAVE_B_K CLK_B VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP18 SLAVE_B_P CLK_B VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -58,8 +60,8 @@ MP20 SLAVE_B SLAVE VDD VDD sg13_lv_pmos m=1 w=150.00n l=260.00n ng=1
 MP21 SLAVE_B RESET_BI VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN23 SLAVE SLAVE_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP22 SLAVE SLAVE_B VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MN24 SLAVE_N_B MASTER_N SLAVE_N_B_F VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MN25 SLAVE_N_B_F CLK_B VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN24 SLAVE_N_B CLK_B SLAVE_N_B_F VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN25 SLAVE_N_B_F MASTER_N VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN26 SLAVE_N_B SLAVE_N SLAVE_N_B_K VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MN27 SLAVE_N_B_K CLK_B VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MP23 SLAVE_N_B_P CLK_B VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1

@@ -236,10 +236,10 @@ def _plan(rules, template):
     offsets["s_delay"] = offsets["s_clear"] + series
     offsets["s_b"] = offsets["s_delay"] + contacted
     offsets["s_weak"] = offsets["s_b"] + weak
-    # nMOS: VSS | CLK_B | F | MASTER | SB | SLAVE | K | CLK_B | VSS | SB | SLAVE
-    n_chain = {"n_set_clock": contacted}
-    n_chain["n_set"] = n_chain["n_set_clock"] + series
-    n_chain["n_b"] = n_chain["n_set"] + contacted
+    # nMOS: VSS | MASTER | F | CLK_B | SB | SLAVE | K | CLK_B | VSS | SB | SLAVE
+    n_chain = {"n_set": contacted}
+    n_chain["n_set_clock"] = n_chain["n_set"] + series
+    n_chain["n_b"] = n_chain["n_set_clock"] + contacted
     n_chain["n_keep"] = n_chain["n_b"] + notched
     n_chain["n_keep_clock"] = n_chain["n_keep"] + series
     n_chain["n_vss2"] = n_chain["n_keep_clock"] + notched
@@ -256,7 +256,7 @@ def _plan(rules, template):
     at.s_inv = at.s_vdd2 + contacted
     at.s_out = at.s_inv + contacted
     at.s_right = at.s_out + edge
-    # CLK_B joins the two footers and the clear pMOS on one GatPoly bar above the slave's nMOS
+    # CLK_B joins the two gates next to SB and K and the clear pMOS on one GatPoly bar above the slave's nMOS
     at.clock_bar = (at.ms_n_high + rules["Gat.c"] + rules["Gat.b"],
                     at.ms_n_high + rules["Gat.c"] + rules["Gat.b"] + rules["Gat.a"])
     # pads on the slave's gates, offset from their lines to clear the neighbouring columns
@@ -681,7 +681,7 @@ def _slave(half, at, nets):
     lower = nets is SLAVE
     lane = at.lane
     p_mid = (at.s_clear + at.s_delay) / 2
-    f_mid = (at.n_set_clock + at.n_set) / 2
+    f_mid = (at.n_set + at.n_set_clock) / 2
     k_mid = (at.n_keep + at.n_keep_clock) / 2
     p = _row(half, at, at.ms_p_low, {at.s0: nets["B"], at.s_vdd: "VDD", p_mid: None, at.s_b: nets["B"],
                                      at.s_vdd2: "VDD", at.s_out: nets["S"]},
@@ -689,7 +689,7 @@ def _slave(half, at, nets):
               (at.s_weak, W_WEAK_P), (at.s_inv, W_SLAVE_INV_P)])
     n = _row(half, at, at.n_low, {at.n_vss: "VSS", f_mid: None, at.n_b: nets["B"], k_mid: None, at.n_vss2: "VSS",
                                   at.s_out: nets["S"]},
-             [(at.n_set_clock, W_SET_N), (at.n_set, W_SET_N), (at.n_keep, W_KEEP_N), (at.n_keep_clock, W_KEEP_N),
+             [(at.n_set, W_SET_N), (at.n_set_clock, W_SET_N), (at.n_keep, W_KEEP_N), (at.n_keep_clock, W_KEEP_N),
               (at.s_inv, W_SLAVE_INV_N)])
     for x in (at.s_vdd, at.s_vdd2):
         _strap(half, "VDD", x, p[x])
@@ -726,12 +726,13 @@ def _slave(half, at, nets):
     _lane(half, nets["B"], at.s0, at.s_b, at.b_lane)
     _jog2(half, nets["B"], at.s_b, at.b_lane_low, at.b_lane)
 
-    # gate lines; both CLK_B footers hang from one bar above the nMOS
+    # gate lines; both CLK_B gates hang from one bar above the nMOS, which reaches left to the clear line
     draw.gate(half, at.s_inv, L, at.n_low - endcap, at.ms_p_low + W_SLAVE_INV_P + endcap)
     _pad(half, nets["B"], at.b_pad, lane[1], at.s_inv)
     for x in (at.n_set_clock, at.n_keep_clock):
         draw.gate(half, x, L, at.n_low - endcap, at.clock_bar[1])
-    half.rect("GatPoly", at.n_set_clock - L / 2, at.clock_bar[0], at.n_keep_clock + L / 2, at.clock_bar[1])
+    half.rect("GatPoly", min(at.n_set_clock, at.s_clear) - L / 2, at.clock_bar[0], at.n_keep_clock + L / 2,
+              at.clock_bar[1])
     draw.gate(half, at.n_set, L, at.bus[0], at.n_low + W_SET_N + endcap)
     draw.gate(half, at.n_keep, L, at.bus[0], at.n_low + W_KEEP_N + endcap)
     draw.gate(half, at.s_weak, L_WEAK, lane[3], at.ms_p_low + W_WEAK_P + endcap)
