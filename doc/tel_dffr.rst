@@ -290,8 +290,8 @@ their live twins sit: the slave's reset pMOS takes RESET_BI in the lower
 row and VDD in the upper one on a pad on the rail side, and the master's
 twin gate takes VDD in the lower row and RESET_BI in the upper one on the
 top wiring level. In the order bench the four (launched, captured) classes
-then draw 95.98 to 96.20 fC at typ and 85.71 to 86.01 fC at slow, a
-spread of 0.216 fC at typ_1p20V_25C and 0.296 fC at slow_1p08V_125C (row
+then draw 96.33 to 96.54 fC at typ and 85.99 to 86.28 fC at slow, a
+spread of 0.218 fC at typ_1p20V_25C and 0.295 fC at slow_1p08V_125C (row
 ``order_charge_classes_tel_dffr``, ``signoff sim signoff/tel.toml order``
 of 2026-12-21).
 
@@ -299,9 +299,9 @@ The channel length of the first two delay inverters sets both delta and
 the time at which DELAY3 clears the master after the CLK fall. At slow that
 clear is still under way when the order bench opens its window, so any
 difference between the rails then splits their charge between cycles, and
-a longer channel widens the spread. At 0.32 um delta is 97.6% (typ) to
-98.6% (slow) of the estimate in the same run. The extracted cell has
-36.8 fF of wiring (TEL_DFFR.wiring_fF).
+a longer channel widens the spread. At 0.32 um delta is 97.5% (typ) to
+98.5% (slow) of the estimate in the same run. The extracted cell has
+36.7 fF of wiring (TEL_DFFR.wiring_fF).
 
 Capture and launch
 ------------------
