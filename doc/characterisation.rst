@@ -319,8 +319,11 @@ rail follows it by the cell's own nominal delta. Both rails fall before a readou
 launches the stored bit. A capture passes when the launch raises the rail of
 the expected bit first and the other one at least 80% of the cell's delta
 later, as for SR2TEL_X1. Delta is taken from settled captures read out by
-the same edge. The readout follows the capture fall by at least 0.9 ns, so a
-capture that leaves the master undecided for longer than that fails. The
+the same edge. The readout follows the capture fall by at least 0.9 ns, and
+by at least 1.5 times the nominal late-rail delay plus 0.25 ns. The master
+rail of TEL_DFFR floats from the CLK fall until DELAY3 clears it, and a
+slave that took it only in part can still fall back then, so the capture
+is judged once the slave holds the bit alone. The
 expected bit is that of the rising rail, except for removal, where it is 0.
 In the hold runs the other rail is already high when the pin under test
 falls, which is the case that can turn the arbiter. In the reset runs D

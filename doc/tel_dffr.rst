@@ -47,8 +47,9 @@ draws in a cycle depends little on whether the stored bit changes.
        and RESET_BI are high and either DELAY3 or MASTER is high. RESET_BI low raises it. Between
        these a rail keeps its level on its own capacitance.
    * - slave
-     - SLAVE_B falls through MASTER while CLK is low and is then kept low
-       by a keeper on SLAVE, which has a CLK_B footer of its own. It rises
+     - SLAVE_B falls through a CLK_B nMOS over an nMOS on MASTER while CLK
+       is low and is then kept low by a keeper on SLAVE, which has a CLK_B
+       footer of its own. It rises
        while CLK is high and DELAY3 is low, and a weak pMOS on SLAVE keeps
        it high. RESET_BI low raises it. SLAVE = NOT(SLAVE_B). SLAVE_N_B and
        SLAVE_N are the same stage on MASTER_N, without the reset.
@@ -67,7 +68,11 @@ Second, ARB low raises MASTER as soon as SLAVE is low, and MASTER holds the
 clearing path of MASTER_N on. Third, when CLK falls, the arbiter returns
 high and closes the set path, and MASTER stays high on its own capacitance.
 CLK_B rises at the same time and opens the slave's inputs, so MASTER pulls
-SLAVE_B low, SLAVE rises and its keeper holds it. Fourth, DELAY3 rises
+SLAVE_B low, SLAVE rises and its keeper holds it. MASTER's nMOS is the
+lower one of the slave's input stack, at VSS. With it on top, the node
+under it would fall as CLK_B rises and pull the floating MASTER down
+through the gate capacitance, at slow by enough to lose a reset pulsed in
+the low phase. Fourth, DELAY3 rises
 three stages after the CLK fall and clears MASTER, and the slave holds the
 bit through the rest of the low phase. A capture of 0 takes the same steps
 on ARB_N, MASTER_N and SLAVE_N. The master thus offers the bit to the slave
@@ -165,7 +170,7 @@ charge whichever it is.
        keeps the load on DELAY3 small
    * - MN10, MP14, MN15, MP10
      - master reset, and its twins held off
-     - 0.30 / 0.13
+     - MN10, MN15 0.30 / 0.13, MP14, MP10 0.50 / 0.13
      - hold the master rails while the opposite paths are cut
    * - MN16, MP15
      - reset inverter, RESET
@@ -173,14 +178,16 @@ charge whichever it is.
      - drives MP7's 0.80 um gate, MN10 and the second inverter
    * - MN17, MP16
      - reset inverter, RESET_BI
-     - 0.15 / 0.13, 0.30 / 0.13
+     - 0.30 / 0.13, 0.50 / 0.13
      - drives MN12, MP14 and MP21
    * - MN18, MP17
      - clock inverter
      - 0.30 / 0.13, 0.50 / 0.13
-     - drives the slave's four footers and two clearing pMOS
+     - drives the slave's two input nMOS, two keeper footers and two
+       clearing pMOS
    * - MN19, MN20, MN24, MN25
-     - slave input on MASTER or MASTER_N, CLK_B footer
+     - slave input, CLK_B (MN19, MN24) over MASTER or MASTER_N (MN20,
+       MN25)
      - 0.30 / 0.13
      - pull the slave node down against its weak pMOS in the short time
        before DELAY3 clears the master
@@ -191,7 +198,7 @@ charge whichever it is.
        reset pMOS MP21
    * - MP18, MP19, MP23, MP24
      - slave clearing on CLK_B and DELAY3
-     - 0.30 / 0.13, 0.15 / 0.13
+     - 0.30 / 0.13
      - raise the slave node in the high phase, where the keeper's footer
        is off, so nothing fights them
    * - MP20, MP25
@@ -214,8 +221,8 @@ charge whichever it is.
      - the two cells launch alike; see SR2TEL_X1
    * - MN39, MP34, MN40, MP35
      - delay stage, first two inverters
-     - 0.15 / 0.38, MP35 0.30 / 0.38
-     - as SR2TEL_X1, with channels of 0.38 um against its 0.45 um, since
+     - 0.15 / 0.32, MP35 0.30 / 0.32
+     - as SR2TEL_X1, with channels of 0.32 um against its 0.45 um, since
        DELAY3 also drives the clearing devices of the master and the slave
    * - MN41, MP36, MN42, MP37
      - delay stage, buffers
