@@ -9,11 +9,11 @@
 * the value less 30% of its size.
 .param typical = {vdd > 1.14 ? 1 : 0}
 .param delta = {typical ? 300p : 500p}
-.param high = {typical ? 465.452p : 766.954p}
-.param setup_1 = {typical ? 99.570p : 161.907p}
-.param setup_0 = {typical ? 112.773p : 184.080p}
-.param recovery = {typical ? -75.010p : -119.544p}
-.param removal = {typical ? 77.481p : 122.015p}
+.param high = {typical ? 526.031p : 743.568p}
+.param setup_1 = {typical ? 118.474p : 192.901p}
+.param setup_0 = {typical ? 117.110p : 198.300p}
+.param recovery = {typical ? 116.834p : 190.167p}
+.param removal = {typical ? -89.476p : -148.943p}
 .param short = 0.3
 
 .param edge = 50p

@@ -46,17 +46,17 @@ module TEL_DFFR (D, D_N, CLK, RESET_B, Q, Q_N);
   wire IQ = stored;
 
   specify
-    if (IQ) (CLK => Q) = (0.122, 0.100);
-    if (!IQ) (CLK => Q) = (0.430, 0.095);
-    if (IQ) (CLK => Q_N) = (0.432, 0.092);
-    if (!IQ) (CLK => Q_N) = (0.119, 0.098);
-    ifnone (CLK => Q) = (0.430, 0.100);
-    ifnone (CLK => Q_N) = (0.432, 0.098);
-    $setup(posedge D, negedge CLK, 0.095);
-    $hold(negedge CLK, negedge D, -0.182);
-    $setup(posedge D_N, negedge CLK, 0.109);
-    $hold(negedge CLK, negedge D_N, -0.163);
-    $recrem(posedge RESET_B, negedge CLK, -0.073, 0.075);
-    $width(posedge CLK, 0.462);
+    if (IQ) (CLK => Q) = (0.121, 0.094);
+    if (!IQ) (CLK => Q) = (0.413, 0.094);
+    if (IQ) (CLK => Q_N) = (0.415, 0.094);
+    if (!IQ) (CLK => Q_N) = (0.121, 0.094);
+    ifnone (CLK => Q) = (0.413, 0.094);
+    ifnone (CLK => Q_N) = (0.415, 0.094);
+    $setup(posedge D, negedge CLK, 0.115);
+    $hold(negedge CLK, negedge D, -0.207);
+    $setup(posedge D_N, negedge CLK, 0.113);
+    $hold(negedge CLK, negedge D_N, -0.206);
+    $recrem(posedge RESET_B, negedge CLK, 0.116, -0.089);
+    $width(posedge CLK, 0.526);
   endspecify
 endmodule
