@@ -141,8 +141,33 @@ def test_the_launch_waits_for_the_delay_stage_after_the_clock_fall(dffr):
 
 def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
     point = ("setup", "true", 0.15, 0.02)
-    run = register.capture_run(dffr, point, 50e-12, TIMING, flow.ramp, 0, ("step", *point))
+    run = register.capture_run(dffr, point, 400e-12, TIMING, flow.ramp, 0, ("step", *point))
     assert _middle(run, "D_N", "rise") - _middle(run, "D", "rise") == pytest.approx(TIMING.delta)
+
+
+@pytest.mark.parametrize("kind, role, offset", [("setup", "true", 400e-12), ("recovery", "reset", 120e-12),
+                                                ("removal", "reset", -80e-12), ("pulse", "change", 900e-12)])
+def test_the_pair_discharges_after_the_clock_starts_to_fall(dffr, kind, role, offset):
+    point = (kind, role, 0.15, 0.02) if kind != "pulse" else (kind, role, None, 0.15)
+    run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
+    fall = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "fall"][-1]
+    falls = [edge.start for edge in run.edges if edge.pin in ("D", "D_N") and edge.direction == "fall"]
+    assert falls[-2:] == pytest.approx([fall.start + register.DISCHARGE] * 2)
+
+
+def test_a_late_rail_that_would_rise_after_the_discharge_stays_low(dffr):
+    point = ("setup", "true", 0.15, 0.02)
+    run = register.capture_run(dffr, point, 50e-12, TIMING, flow.ramp, 0, ("step", *point))
+    fall = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "fall"][-1]
+    assert [edge for edge in run.edges if edge.pin == "D_N" and edge.start > fall.start - 1e-9] == []
+
+
+def test_a_hold_run_keeps_the_other_rail_high_past_the_discharge(dffr):
+    point = ("hold", "true", 0.15, 0.02)
+    run = register.capture_run(dffr, point, -150e-12, TIMING, flow.ramp, 0, ("step", *point))
+    fall = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "fall"][-1]
+    late_fall = [edge for edge in run.edges if edge.pin == "D_N" and edge.direction == "fall"][-1]
+    assert late_fall.start > fall.start + fall.ramp + register.DISCHARGE
 
 
 @pytest.mark.parametrize("kind, role, stores_one", [("setup", "false", True), ("hold", "false", True),

@@ -31,6 +31,11 @@ LAUNCH_SLEW = 0.05
 # the shortest high pulse is its two edges and this flat top, as in the kit's libraries
 FLOOR = 1e-12
 
+# The pair falls this long after CLK starts to fall, as a TEL cell's outputs do in a block. A pair
+# that stays high longer holds the arbiter's side low after the CLK fall and widens the window in
+# which the master can still be set, so the reset checks come out optimistic.
+DISCHARGE = 100e-12
+
 # A point next to finished ones is searched in a narrow bracket around the figure they predict,
 # this far to either side, and in the full bracket when a narrow end does not fail or pass as it
 # must. A point with a single finished neighbour on its line gets a sixteenth of its full bracket.
@@ -158,12 +163,17 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     edges += [Edge(cell.clock, "rise", capture, clock_ramp),
               Edge(asserted, "rise", arrival - data_ramp / 2, data_ramp),
               Edge(cell.clock, "fall", fall - clock_ramp / 2, clock_ramp)]
-    if kind != "nominal":
-        edges += [Edge(late, "rise", arrival + timing.delta - data_ramp / 2, data_ramp), Edge(late, "fall", low, data_ramp)]
+
+    # the hold runs keep the other rail high until well after the CLK fall; elsewhere the pair
+    # discharges after it, and a late rail that would rise only then stays low
+    discharge = low if kind == "hold" else fall - clock_ramp / 2 + DISCHARGE
+    late_start = arrival + timing.delta - data_ramp / 2
+    if kind != "nominal" and late_start + data_ramp <= discharge:
+        edges += [Edge(late, "rise", late_start, data_ramp), Edge(late, "fall", discharge, data_ramp)]
     if kind == "hold":
         edges.append(Edge(asserted, "fall", fall + offset - data_ramp / 2, data_ramp))
     else:
-        edges.append(Edge(asserted, "fall", low, data_ramp))
+        edges.append(Edge(asserted, "fall", max(discharge, arrival + data_ramp / 2), data_ramp))
     if resets:
         release = fall - offset if kind == "recovery" else fall + offset
         edges.append(Edge(register.reset, "rise", release - data_ramp / 2, data_ramp))
