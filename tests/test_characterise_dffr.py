@@ -162,6 +162,16 @@ def test_a_late_rail_that_would_rise_after_the_discharge_stays_low(dffr):
     assert [edge for edge in run.edges if edge.pin == "D_N" and edge.start > fall.start - 1e-9] == []
 
 
+@pytest.mark.parametrize("kind, role, offset", [("setup", "true", -200e-12), ("pulse", "change", 60e-12)])
+def test_a_rail_that_rises_after_the_clock_fall_stays_up_before_it_falls(dffr, kind, role, offset):
+    point = (kind, role, 0.15, 0.02) if kind != "pulse" else (kind, role, None, 0.02)
+    run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
+    rail = [edge for edge in run.edges if edge.pin == "D"]
+    assert rail[-1].start - (rail[-2].start + rail[-2].ramp) == pytest.approx(register.GUARD)
+    for pin in dffr.inputs:
+        decks._points(pin, run, 1.2)
+
+
 def test_a_hold_run_keeps_the_other_rail_high_past_the_discharge(dffr):
     point = ("hold", "true", 0.15, 0.02)
     run = register.capture_run(dffr, point, -150e-12, TIMING, flow.ramp, 0, ("step", *point))

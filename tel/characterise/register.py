@@ -168,12 +168,12 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     # discharges after it, and a late rail that would rise only then stays low
     discharge = low if kind == "hold" else fall - clock_ramp / 2 + DISCHARGE
     late_start = arrival + timing.delta - data_ramp / 2
-    if kind != "nominal" and late_start + data_ramp <= discharge:
+    if kind != "nominal" and late_start + data_ramp < discharge:
         edges += [Edge(late, "rise", late_start, data_ramp), Edge(late, "fall", discharge, data_ramp)]
     if kind == "hold":
         edges.append(Edge(asserted, "fall", fall + offset - data_ramp / 2, data_ramp))
     else:
-        edges.append(Edge(asserted, "fall", max(discharge, arrival + data_ramp / 2), data_ramp))
+        edges.append(Edge(asserted, "fall", max(discharge, arrival + data_ramp / 2 + GUARD), data_ramp))
     if resets:
         release = fall - offset if kind == "recovery" else fall + offset
         edges.append(Edge(register.reset, "rise", release - data_ramp / 2, data_ramp))
