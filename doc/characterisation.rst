@@ -316,8 +316,8 @@ Every search run but the repeating pulse stores the other bit first (0 by
 RESET_B, 1 by a settled capture), so a capture that leaves the old bit
 fails. In the capture the rail under test rises at its offset and the other
 rail follows it by the cell's own nominal delta. Both rails fall 100 ps
-after CLK starts to fall, as the outputs of a TEL cell do in a block, and a
-late rail that would rise only after that stays low. A pair that stayed
+after the CLK fall (50% to 50%), as the outputs of a TEL cell do in a
+block, and a late rail that would rise only after that stays low. A pair that stayed
 high longer would keep its side of the arbiter low past the CLK fall, and
 the reset checks would come out optimistic. The hold runs keep the other
 rail high until well after the CLK fall. A readout edge of 0.05 ns on CLK

@@ -140,19 +140,18 @@ def test_the_launch_waits_for_the_delay_stage_after_the_clock_fall(dffr):
 
 
 def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
-    point = ("setup", "true", 0.15, 0.02)
+    point = ("setup", "true", 0.02, 0.02)
     run = register.capture_run(dffr, point, 400e-12, TIMING, flow.ramp, 0, ("step", *point))
     assert _middle(run, "D_N", "rise") - _middle(run, "D", "rise") == pytest.approx(TIMING.delta)
 
 
 @pytest.mark.parametrize("kind, role, offset", [("setup", "true", 400e-12), ("recovery", "reset", 120e-12),
                                                 ("removal", "reset", -80e-12), ("pulse", "change", 900e-12)])
-def test_the_pair_discharges_after_the_clock_starts_to_fall(dffr, kind, role, offset):
-    point = (kind, role, 0.15, 0.02) if kind != "pulse" else (kind, role, None, 0.15)
+def test_the_pair_discharges_after_the_clock_fall(dffr, kind, role, offset):
+    point = (kind, role, 0.02, 0.15) if kind != "pulse" else (kind, role, None, 0.15)
     run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
-    fall = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "fall"][-1]
-    falls = [edge.start for edge in run.edges if edge.pin in ("D", "D_N") and edge.direction == "fall"]
-    assert falls[-2:] == pytest.approx([fall.start + register.DISCHARGE] * 2)
+    falls = [_middle(run, pin, "fall") for pin in ("D", "D_N")]
+    assert falls == pytest.approx([_capture_fall(run) + register.DISCHARGE] * 2)
 
 
 def test_a_late_rail_that_would_rise_after_the_discharge_stays_low(dffr):

@@ -31,9 +31,9 @@ LAUNCH_SLEW = 0.05
 # the shortest high pulse is its two edges and this flat top, as in the kit's libraries
 FLOOR = 1e-12
 
-# The pair falls this long after CLK starts to fall, as a TEL cell's outputs do in a block. A pair
-# that stays high longer holds the arbiter's side low after the CLK fall and widens the window in
-# which the master can still be set, so the reset checks come out optimistic.
+# The pair's 50% crossing follows that of the CLK fall by this much, as a TEL cell's outputs do in
+# a block. A pair that stays high longer holds the arbiter's side low after the CLK fall and widens
+# the window in which the master can still be set, so the reset checks come out optimistic.
 DISCHARGE = 100e-12
 
 # A point next to finished ones is searched in a narrow bracket around the figure they predict,
@@ -166,7 +166,7 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
 
     # the hold runs keep the other rail high until well after the CLK fall; elsewhere the pair
     # discharges after it, and a late rail that would rise only then stays low
-    discharge = low if kind == "hold" else fall - clock_ramp / 2 + DISCHARGE
+    discharge = low if kind == "hold" else fall + DISCHARGE - data_ramp / 2
     late_start = arrival + timing.delta - data_ramp / 2
     if kind != "nominal" and late_start + data_ramp < discharge:
         edges += [Edge(late, "rise", late_start, data_ramp), Edge(late, "fall", discharge, data_ramp)]
