@@ -323,13 +323,26 @@ def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dff
                 low, high = next(register.bracket(kind, flow.ramp(data_slew), flow.ramp(clock_slew),
                                                   search_plan.late(clock_slew)) for _ in (0,))
                 found = tables[(kind, pin)][row][column]
-                assert edge <= found <= edge + abs(high - low) / 2 ** 10 + 1e-18, (kind, pin, data_slew, clock_slew)
-    widths = tables[("pulse", "CLK")][0]
+                found -= register.ALLOWANCE
+                assert edge <= found + 1e-18 and found <= edge + abs(high - low) / 2 ** 10 + 1e-18, (kind, pin, data_slew, clock_slew)
+    widths = [width - register.ALLOWANCE for width in tables[("pulse", "CLK")][0]]
     assert widths[-1] == pytest.approx(flow.ramp(1.0) + register.FLOOR)
     # the longer of the two pulses
     for column, clock_slew in enumerate(search_plan.slews[:2]):
         low, high = register.bracket("pulse", 0, flow.ramp(clock_slew), search_plan.late(clock_slew))
         assert 410e-12 <= widths[column] <= 410e-12 + (high - low) / 2 ** 10
+
+
+def test_each_table_figure_lies_the_allowance_past_its_search(dffr):
+    search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=3)
+    register.drive(search_plan, _behave)
+    tables = search_plan.tables()
+    slew = search_plan.slews[0]
+    for kind, role, pin in (("setup", "true", "D"), ("removal", "reset", "RESET_B")):
+        found = search_plan.searches[(kind, role, slew, slew)].result("test")
+        assert tables[(kind, pin)][0][0] - found == pytest.approx(register.ALLOWANCE)
+    found = search_plan.searches[("pulse", "change", None, slew)].result("test")
+    assert tables[("pulse", "CLK")][0][0] >= found + register.ALLOWANCE - 1e-18
 
 
 # measuring the launch

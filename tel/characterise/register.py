@@ -36,6 +36,11 @@ FLOOR = 1e-12
 # the window in which the master can still be set, so the reset checks come out optimistic.
 DISCHARGE = 100e-12
 
+# Every figure in the tables lies this far past the passing end of its search, for the searches'
+# own accuracy (see constraints.OPTIONS). The capture bench applies the figures between index
+# points, where a reset check decided within a picosecond would otherwise miss.
+ALLOWANCE = 2e-12
+
 # A point next to finished ones is searched in a narrow bracket around the figure they predict,
 # this far to either side, and in the full bracket when a narrow end does not fail or pass as it
 # must. A point with a single finished neighbour on its line gets a sixteenth of its full bracket.
@@ -422,13 +427,13 @@ class Plan:
             pin = self.pin(role)
             if kind == "pulse":
                 point = lambda clock_slew: (kind, role, None, clock_slew)
-                row = [self.searches[point(clock_slew)].result(self.where(point(clock_slew)))
+                row = [self.searches[point(clock_slew)].result(self.where(point(clock_slew))) + ALLOWANCE
                        for clock_slew in self.slews]
                 kept = out.get((kind, pin), [row])[0]
                 out[(kind, pin)] = [[max(pair) for pair in zip(kept, row)]]
                 continue
             out[(kind, pin)] = [[self.searches[(kind, role, data_slew, clock_slew)]
-                                 .result(self.where((kind, role, data_slew, clock_slew)))
+                                 .result(self.where((kind, role, data_slew, clock_slew))) + ALLOWANCE
                                  for clock_slew in self.slews] for data_slew in self.slews]
         return out
 
