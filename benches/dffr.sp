@@ -9,11 +9,11 @@
 * the value less 30% of its size.
 .param typical = {vdd > 1.14 ? 1 : 0}
 .param delta = {typical ? 300p : 500p}
-.param high = {typical ? 526.031p : 743.568p}
-.param setup_1 = {typical ? 118.474p : 192.901p}
-.param setup_0 = {typical ? 117.110p : 198.300p}
-.param recovery = {typical ? 116.834p : 190.167p}
-.param removal = {typical ? -89.476p : -148.943p}
+.param high = {typical ? 528.142p : 748.519p}
+.param setup_1 = {typical ? 120.467p : 196.392p}
+.param setup_0 = {typical ? 120.319p : 201.790p}
+.param recovery = {typical ? 120.230p : 211.970p}
+.param removal = {typical ? -87.877p : -154.551p}
 .param short = 0.3
 
 .param edge = 50p

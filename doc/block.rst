@@ -315,7 +315,7 @@ The row cells (TEL_AND2, TEL_INV, SR2TEL_X1, TEL_DFFR) are double-height and are
 placed in TelSite rows. The kit latches and the tie cell are single-height
 and are placed in CoreSite rows among them. The script needs nothing
 particular for either, because the kit cells come from the kit's LEF and
-only the macros of LEF_DIR count as row cells. TEL_DFFR (32 sites) is the
+only the macros of LEF_DIR count as row cells. TEL_DFFR (36 sites) is the
 only row cell with Metal2 inside. Its LEF carries the Metal2 of CLK and
 RESET_B in those pins' ports and the rest as OBS, which the router keeps
 clear of. The Metal1 of RESET_B lies wholly under its own Metal2, so with

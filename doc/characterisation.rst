@@ -330,6 +330,8 @@ rail of TEL_DFFR floats from the CLK fall until DELAY3 clears it, and a
 slave that took it only in part can still fall back then, so the capture
 is judged once the slave holds the bit alone. The
 expected bit is that of the rising rail, except for removal, where it is 0.
+Each figure of the tables lies 2 ps past the passing end of its search, for
+the searches' own accuracy.
 In the hold runs the other rail is already high when the pin under test
 falls, which is the case that can turn the arbiter. In the reset runs D
 rises as early as in the hold runs and RESET_B is low from the start of the

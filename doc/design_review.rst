@@ -481,9 +481,10 @@ calculations and the kit's rule decks. Five more cases came out of it.
        area.
      - not built yet: no filter cells and no fill
      - ``release1:block:density``
-   * - U6. TEL_DFFR draws 14 fC more in a cycle that changes its bit
+   * - U6. TEL_DFFR drew 14 fC more in a cycle that changed its bit
        (found by the order bench)
-     - A dual-rail master and slave; drawn three times, each missed the
-       area, the bound or the capture rows
-     - ``order_charge_classes_tel_dffr``
-     - ``tel:spec:order_charge_classes_tel_dffr``
+     - A dual-rail master and slave that clear both rails in every cycle
+       and set one
+     - ``order_charge_classes_tel_dffr``, and the capture bench at both
+       corners
+     - none

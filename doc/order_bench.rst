@@ -839,10 +839,9 @@ deltas, the clock-to-rail delays and the charges of the four classes are
 recorded rows.
 
 On the extracted cell (``signoff sim signoff/tel.toml order --samples 0``,
-2026-12-21) a change of the stored bit costs 12 to 14 fC more than a
-repeated bit, so order_charge_classes_tel_dffr misses at both corners. The
-master, the slave and the bit buffer are static single-rail stages, and
-they switch only when the stored bit changes.
+2026-12-21) the four classes lie within 0.22 fC at typ and 0.29 fC at slow,
+so order_charge_classes_tel_dffr holds at both corners. The master and the
+slave clear both rails in every cycle and set one, whichever bit is stored.
 
 .. list-table::
    :header-rows: 1
@@ -852,17 +851,18 @@ they switch only when the stored bit changes.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - (launched, captured) = (0, 0) / (1, 1)
-     - 63.64 / 64.03
-     - 56.78 / 56.77
+     - 96.49 / 96.47
+     - 86.00 / 86.03
    * - (launched, captured) = (0, 1) / (1, 0)
-     - 77.88 / 78.04
-     - 69.96 / 68.93
+     - 96.33 / 96.54
+     - 86.28 / 85.99
    * - greatest less least over the four classes
-     - 14.41
-     - 13.19
+     - 0.22
+     - 0.29
 
-In the same run the deltas of dffr_0_1 and dffr_1_0 were within 0.06 ps of
-those of dffr_0 and dffr_1, and no case had a wrong order.
+In the same run the deltas of dffr_0_1 and dffr_1_0 were 0.4 to 1.4 ps
+longer than those of dffr_0 and dffr_1 (read from the run's measures), and
+no case had a wrong order.
 
 A copy of the schematic whose arbiter inputs are crossed (D on MN1 and MP1
 replaced by D_N, and D_N on MN3 and MP4 by D, as the ``dffr_arbiter_swapped``

@@ -317,10 +317,10 @@ The order bench (``benches/order.sp``, see the Order bench) stores each
 value in TEL order, with the asserted rail 100 ps after the CLK rise and the
 late rail 300 ps (typ) or 500 ps (slow) after it, and times the launch at
 the next CLK rise with 5 fF on each output and 50 ps edges. The figures
-below are from the full sign-off run (``signoff run signoff/tel.toml``) of
-2026-12-20 on the extracted cell. Delta is 103% to 105% of the plan's
-estimate of 300 ps at typ and 500 ps at slow, close to SR2TEL_X1's, since
-the two cells share their launch and delay stage.
+below are from ``signoff sim signoff/tel.toml order`` of 2026-12-21 on the
+extracted cell. Delta is 97% to 99% of the plan's estimate of 300 ps at typ
+and 500 ps at slow, a little below SR2TEL_X1's, since the first two delay
+inverters have shorter channels.
 
 .. list-table::
    :header-rows: 1
@@ -330,32 +330,29 @@ the two cells share their launch and delay stage.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to asserted rail, 1 stored (Q) / 0 stored (Q_N) (ps)
-     - 115.2 / 111.1
-     - 182.4 / 175.2
+     - 113.3 / 113.9
+     - 179.0 / 179.9
    * - CLK to late rail, 1 stored (Q_N) / 0 stored (Q) (ps)
-     - 425.0 / 423.0
-     - 703.9 / 700.7
+     - 408.1 / 406.3
+     - 671.6 / 668.6
    * - delta, 1 / 0 stored (ps)
-     - 309.9 / 311.9
-     - 521.5 / 525.5
+     - 294.8 / 292.4
+     - 492.7 / 488.7
    * - charge from VDD per cycle, bit repeated, 1 / 0 (fC)
-     - 64.03 / 63.64
-     - 56.77 / 56.78
+     - 96.47 / 96.49
+     - 86.03 / 86.00
    * - charge, bit repeated, 1 less 0 in size (fC)
-     - 0.40
-     - 0.01
-   * - wrong orders over both values, and with mismatch (30 samples, typ)
+     - 0.02
+     - 0.03
+   * - wrong orders over both values
      - 0
      - 0
 
-The charge in the table above is that of a cycle that launches the bit it
-captures again. A cycle that launches one bit and captures the other draws
-about 14 fC more, because the master, the slave and the bit buffer are
-static single-rail stages that switch only when the stored bit changes. The
-order bench's four (launched, captured) classes give the figures below
-(``signoff sim signoff/tel.toml order``, 2026-12-21, on the extracted cell,
-with the stimulus above and the pair carrying the captured bit in the
-second high phase).
+The charge above is that of a cycle that launches the bit it captures
+again. The order bench's four (launched, captured) classes, with the pair
+carrying the captured bit in the second high phase, give the figures below
+from the same run. The spread over the four classes stays under the bound
+of 0.40 fC of the row ``order_charge_classes_tel_dffr`` at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -365,29 +362,17 @@ second high phase).
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - launched 0, captured 0 / launched 1, captured 1
-     - 63.64 / 64.03
-     - 56.78 / 56.77
+     - 96.49 / 96.47
+     - 86.00 / 86.03
    * - launched 0, captured 1 / launched 1, captured 0
-     - 77.88 / 78.04
-     - 69.96 / 68.93
+     - 96.33 / 96.54
+     - 86.28 / 85.99
    * - greatest less least over the four classes
-     - 14.41
-     - 13.19
+     - 0.22
+     - 0.29
 
-The cell therefore misses the row ``order_charge_classes_tel_dffr`` (at
-most 0.40 fC over the four classes), which stands on the pending list as a
-miss. A dual-rail master and slave that clear both rails in every cycle and
-set one was drawn in place of them and not taken. It met the bound after
-extraction, but only in a layout wider than the area budget, and its master
-holds the captured rail on its own capacitance through the CLK fall, where
-the rail sags below what the slave can take, so the capture and reset rows
-failed. The pending row gives the figures of those layouts.
-
-The asserted rail is 4.0 ps (typ) and 7.2 ps (slow) slower with 1 stored.
-DYN carries 0.12 fF more wiring than DYN_N, but SR2TEL_X1 with the same
-difference shows only 1.4 and 2.9 ps, and the rest was not traced. Both
-data branches are driven by static gates, BIT and SLAVE_B, settled long
-before the CLK rise.
+Both data branches of the launch stage are driven by SLAVE and SLAVE_N,
+outputs of static inverters settled long before the CLK rise.
 
 Liberty
 -------
@@ -399,20 +384,19 @@ Liberty names it as the internal node IQ of a state table (0 while RESET_B
 is low, the value of D at a CLK fall with D and D_N apart) and gives each
 output one timing group when IQ and one when !IQ. Each output thus carries
 its asserted-rail delay in one group and its late-rail delay in the other,
-and its fall in both stored bits. A rail falls later with its own bit
-stored (Q with 1, Q_N with 0), because its data branch then conducts and
-the precharge also lifts the node under the data device. The model's
-specify block takes the same tables as path delays on ``IQ`` (a wire on the
-stored bit), with an ``ifnone`` path at the slower figure of the two for an
-unknown bit.
+and its fall in both stored bits. Both slave rails have cleared by the CLK
+fall, so the fall of a rail differs by at most 0.1 ps between the two bits.
+The model's specify block takes the same tables as path delays on ``IQ`` (a
+wire on the stored bit), with an ``ifnone`` path at the slower figure of the
+two for an unknown bit.
 
 D and D_N have a setup and a hold against the CLK fall, RESET_B a recovery
 and a removal against it, and CLK a minimum high pulse width, the shortest
 high phase at which a rail that arrives with the cell's own asserted delay
 after the CLK rise is stored and both output rails complete. The figures
-below are read from the committed Liberty (``make characterise``,
-2026-12-20 for the checks and 2026-12-21 for the CLK arcs), constraints at
-0.02 ns on both pins and delays at 0.05 ns and 5 fF.
+below are read from the committed Liberty (``make characterise`` of
+2026-12-21), constraints at 0.02 ns on both pins and delays at 0.05 ns and
+5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -422,59 +406,55 @@ below are read from the committed Liberty (``make characterise``,
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q when IQ / CLK to Q_N when !IQ, rise (asserted rail) (ps)
-     - 122.3 / 119.0
-     - 190.4 / 184.3
+     - @Q1R / @QN0R
+     - @sQ1R / @sQN0R
    * - CLK to Q_N when IQ / CLK to Q when !IQ, rise (late rail) (ps)
-     - 431.7 / 429.7
-     - 712.0 / 708.8
+     - @QN1R / @Q0R
+     - @sQN1R / @sQ0R
    * - CLK to Q when IQ / CLK to Q_N when !IQ, fall (own bit stored) (ps)
-     - 100.2 / 97.5
-     - 149.7 / 145.2
+     - @Q1F / @QN0F
+     - @sQ1F / @sQN0F
    * - CLK to Q when !IQ / CLK to Q_N when IQ, fall (ps)
-     - 95.4 / 92.5
-     - 142.6 / 137.7
+     - @Q0F / @QN1F
+     - @sQ0F / @sQN1F
    * - setup of D / D_N against the CLK fall (ps)
-     - 95.2 / 108.7
-     - 158.1 / 180.5
+     - @SD / @SDN
+     - @sSD / @sSDN
    * - hold of D / D_N against the CLK fall (ps)
-     - -182.0 / -162.6
-     - -298.8 / -267.4
+     - @HD / @HDN
+     - @sHD / @sHDN
    * - recovery / removal of RESET_B against the CLK fall (ps)
-     - -72.9 / 75.2
-     - -118.5 / 120.8
+     - @REC / @REM
+     - @sREC / @sREM
    * - minimum high pulse of CLK (ps)
-     - 461.7
-     - 763.4
+     - @PW
+     - @sPW
    * - capacitance of D, D_N, CLK, RESET_B (fF)
-     - 1.53, 1.54, 14.6, 2.65
-     - 1.49, 1.50, 14.1, 2.56
+     - @CAPS
+     - @sCAPS
 
 The hold is negative because CLK low resets the arbiter before a falling
-rail can turn it. The setup of D_N is 13 ps longer than that of D at typ
-(22 ps at slow). A decision for 0 raises MASTER_B through a 0.30 um pMOS,
-where a decision for 1 raises MASTER through a 0.50 um one; the two were
-not simulated apart.
+rail can turn it. A setup or a recovery is positive and a removal negative,
+so a rail must reach the arbiter, and RESET_B must rise, before the CLK
+fall: the master rail is set in the high phase and only offered to the
+slave from the CLK fall on. Between the recovery and the removal the cell
+may store 1, 0 or neither bit, and the launch then has both rails together.
+
 The arcs check of signoff does not simulate the setup and hold of D and
 D_N ("no allowed input sequence shows them", since the settled outputs
 equal CLK), so the capture bench stands in. It runs with the high phase at
 the minimum pulse width and the asserted rail at the setup before the CLK
-fall (interpolated at the bench's 30 ps transitions: 99.5 and 112.7 ps at
-typ, 161.9 and 184.1 ps at slow). Both bits are stored with the full delta
-at the next launch (rows ``dffr_setup_1`` and ``dffr_setup_0``, 99.99% to
-100.09% of the nominal delta at both corners), and 30% short of the setup
-the old bit is launched instead (``dffr_setup_1_short``,
-``dffr_setup_0_short``).
-
-The same bench releases RESET_B at the Liberty's recovery and removal. At
-the removal (75.2 ps after the CLK fall at typ at 0.02 ns) the reset wins,
-and 30% short of it the 1 is stored, as they should. At the recovery, read
-at the bench's transitions as 75.0 ps after the CLK fall at typ and
-119.5 ps at slow, the reset still wins at both corners, where the 1 should
-be stored (row ``dffr_recovery``, a listed miss). The cell decides between
-54 and 75 ps after the CLK fall at typ, so the recovery table is
-optimistic by up to about 20 ps. Its search finds the passing end at
-0.02 ns on both pins, and the bench reads it between the 0.02 and 0.15 ns
-points of the index, as SR2TEL_X1's setup bench found for its setup.
+fall (interpolated at the bench's 30 ps transitions: @BS1 and @BS0 ps at
+typ, @sBS1 and @sBS0 ps at slow), and with both rails falling 100 ps after
+the CLK fall. Both bits are stored with the full delta at the next launch
+(rows ``dffr_setup_1`` and ``dffr_setup_0``), and 30% short of the setup the
+old bit is launched or both rails rise together (``dffr_setup_1_short``,
+``dffr_setup_0_short``). The same bench releases RESET_B at the Liberty's
+recovery (@BREC ps before the CLK fall at typ, @sBREC ps at slow, read at
+its transitions), where the 1 is stored, and at its removal (@BREM ps and
+@sBREM ps before the fall), where the reset wins, and 30% short of each the
+other way does not hold (rows ``dffr_recovery`` to ``dffr_removal_short``,
+``signoff run signoff/tel.toml`` of 2026-12-21).
 
 Views against the stored bit
 ----------------------------
@@ -638,7 +618,7 @@ every one of them was caught by the check named.
        at its minimum (``rule_spacing.patch``, shared with the other cells);
        drc of TEL_DFFR
    * - ``keeper_contact_tel_dffr``
-     - the poly contact of the true rail's keeper (MP20, gate on Q)
+     - the poly contact of the true rail's keeper (MP29, gate on Q)
        removed; lvs of TEL_DFFR
    * - ``dffr_arbiter_swapped``
      - D and D_N crossed at the arbiter's inputs (MN1 and MP1 take D_N,

@@ -14,10 +14,10 @@ INPUTS = {1: "D", 0: "D_N"}
 # against the CLK fall, in seconds, as the capture deck applies them. A test holds them to the
 # Liberty's at the deck's 30 ps transitions.
 STATED = {
-    "typ_1p20V_25C": {"high": 526.031e-12, "setup_1": 118.474e-12, "setup_0": 117.110e-12,
-                      "recovery": 116.834e-12, "removal": -89.476e-12},
-    "slow_1p08V_125C": {"high": 743.568e-12, "setup_1": 192.901e-12, "setup_0": 198.300e-12,
-                        "recovery": 190.167e-12, "removal": -148.943e-12},
+    "typ_1p20V_25C": {"high": 528.142e-12, "setup_1": 120.467e-12, "setup_0": 120.319e-12,
+                      "recovery": 120.230e-12, "removal": -87.877e-12},
+    "slow_1p08V_125C": {"high": 748.519e-12, "setup_1": 196.392e-12, "setup_0": 201.790e-12,
+                        "recovery": 211.970e-12, "removal": -154.551e-12},
 }
 SHORT_FRACTION = order.SHORT_FRACTION
 MARGIN_SHARE = order.MARGIN_SHARE

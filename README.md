@@ -59,7 +59,7 @@ is not signed off yet.
 | TEL_INV | Y = CLK & A_N, Y_N = CLK & A | 7 sites, 3.36 by 7.56 um | 25.40 um2 | 4.67 times sg13g2_inv_1 (5.44 um2), budget 6 times |
 | TEL_AND2 | Y = CLK & A & B, Y_N = CLK & (A_N \| B_N) | 8 sites, 3.84 by 7.56 um | 29.03 um2 | 1.60 times sg13g2_and2_1 plus sg13g2_or2_1 (18.14 um2), budget 2.5 times |
 | SR2TEL_X1 | Y = Y_N = CLK; the rail that D selects rises first, the other after the cell's delay stage | 15 sites, 7.20 by 7.56 um | 54.43 um2 | no kit counterpart |
-| TEL_DFFR | Q = Q_N = CLK; the rail of the stored bit rises first, the other after the cell's delay stage. The first rail of (D, D_N) to rise while CLK is high is stored when CLK falls, and RESET_B low stores 0 | 32 sites, 15.36 by 7.56 um | 116.12 um2 | 2.21 times sg13g2_dfrbp_1 (52.62 um2), budget 2.5 times |
+| TEL_DFFR | Q = Q_N = CLK; the rail of the stored bit rises first, the other after the cell's delay stage. The first rail of (D, D_N) to rise while CLK is high is stored when CLK falls, and RESET_B low stores 0 | 36 sites, 17.28 by 7.56 um | 130.64 um2 | 2.48 times sg13g2_dfrbp_1 (52.62 um2), budget 2.5 times |
 
 The areas are the figures TEL_INV.area_um2, TEL_AND2.area_um2,
 SR2TEL_X1.area_um2 and TEL_DFFR.area_um2 of `signoff run signoff/tel.toml`
@@ -99,8 +99,7 @@ rail of each launch with the stored bit (row `dffr_model_first_rail`).
 ## Timing and charge
 
 The delays below are read from the committed Liberty (`make characterise`,
-`python -m tel.characterise`, on 2026-12-20, and for TEL_DFFR's CLK arcs on
-2026-12-21) and from the kit's typical
+`python -m tel.characterise`, on 2026-12-21) and from the kit's typical
 Liberty, both at a 50 ps input transition (20 to 80%) and 5 fF, where the
 kit's figures are interpolated between its table points
 (`tel.specify.kit_delays`). The method is in `doc/characterisation.rst`.
@@ -123,10 +122,10 @@ of the output (`tel.specify.kit_cycle_charge`).
 | sg13g2_and2_1 | A to X, B to X, fall | 80.0, 86.1 | | |
 | SR2TEL_X1 | CLK to asserted rail (Y when D, Y_N when !D), rise | 119.7, 118.3 | 185.4, 182.8 | 53.0 (D = 1), 52.5 (D = 0) |
 | SR2TEL_X1 | CLK to late rail (Y_N when D, Y when !D), rise | 425.3, 423.5 | 700.9, 697.9 | |
-| TEL_DFFR | CLK to asserted rail (Q when IQ, Q_N when !IQ), rise | 122.3, 119.0 | 190.4, 184.3 | 64.03 (1 repeated), 63.64 (0 repeated), 78.04 (1 then 0), 77.88 (0 then 1) |
-| TEL_DFFR | CLK to late rail (Q_N when IQ, Q when !IQ), rise | 431.7, 429.7 | 712.0, 708.8 | |
-| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the rail's own bit stored (the slower) | 100.2, 97.5 | 149.7, 145.2 | |
-| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the other bit stored | 95.4, 92.5 | 142.6, 137.7 | |
+| TEL_DFFR | CLK to asserted rail (Q when IQ, Q_N when !IQ), rise | 120.8, 121.3 | 187.4, 188.3 | 96.47 (1 repeated), 96.49 (0 repeated), 96.54 (1 then 0), 96.33 (0 then 1) |
+| TEL_DFFR | CLK to late rail (Q_N when IQ, Q when !IQ), rise | 415.0, 413.2 | 679.5, 676.4 | |
+| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the rail's own bit stored | 94.3, 93.7 | 140.6, 139.8 | |
+| TEL_DFFR | CLK to Q, CLK to Q_N, fall, with the other bit stored | 94.2, 93.7 | 140.6, 139.8 | |
 | sg13g2_dfrbp_1 | CLK to Q, rise / fall | 215.6 / 196.7 | | 61.48 |
 
 SR2TEL_X1's delta, the late rail less the asserted one, is 307.3 ps at typ
@@ -136,30 +135,30 @@ Liberty gives D a setup of -41.4 ps (rising) and -39.9 ps (falling) and a
 hold of 257.1 and 230.1 ps at typ, at 0.02 ns on D and CLK, so D may change
 just after the CLK rise and must then stay for most of delta.
 
-TEL_DFFR's delta is 309.9 ps (1 stored) and 311.9 ps (0 stored) at typ and
-521.5 and 525.5 ps at slow in the order bench, 103 to 105% of the estimate.
+TEL_DFFR's delta is 294.8 ps (1 stored) and 292.4 ps (0 stored) at typ and
+492.7 and 488.7 ps at slow in the order bench, 97 to 99% of the estimate.
 Its Liberty names the stored bit as the internal node IQ of a state table
 and gives each CLK arc twice, when IQ and when !IQ, so each output has its
 asserted-rail and its late-rail delay, and the Verilog model takes them as
 state-dependent path delays (see `doc/tel_dffr.rst`). The order bench, with
-50 ps full-swing edges, times the asserted rail at 115.2 and 111.1 ps at
+50 ps full-swing edges, times the asserted rail at 113.3 and 113.9 ps at
 typ. The Liberty gives D and D_N a setup against the CLK
-fall of 95.2 and 108.7 ps at typ (158.1 and 180.5 ps at slow), a hold of
--182.0 and -162.6 ps (-298.8 and -267.4 ps), RESET_B a recovery of -72.9 ps
-and a removal of 75.2 ps (-118.5 and 120.8 ps), all at 0.02 ns on both
-pins, and CLK a minimum high pulse of 461.7 ps (763.4 ps) at 0.02 ns. The
-arbiter stores the first rail from a separation of 1.87 ps at typ and
-2.34 ps at slow (D_N first, the wider direction), and at most 5.2 ps over
+fall of @SD and @SDN ps at typ (@sSD and @sSDN ps at slow), a hold of
+@HD and @HDN ps (@sHD and @sHDN ps), RESET_B a recovery of @REC ps
+and a removal of @REM ps (@sREC and @sREM ps), all at 0.02 ns on both
+pins, and CLK a minimum high pulse of @PW ps (@sPW ps) at 0.02 ns. The
+arbiter stores the first rail from a separation of @SEP ps at typ and
+@sSEP ps at slow (@SEPDIR, the wider direction), and at most @SEPMM ps over
 30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
 its clock-to-output delay and its charge for one rise and one fall of Q.
-A TEL_DFFR draws charge in every cycle, but not the same charge: in the
-order bench's cycle at typ it draws 63.64 and 64.03 fC when the bit it
-captures repeats the one it launches (0 and 1) and 77.88 and 78.04 fC when
-the bit changes (0 then 1, 1 then 0), 14.41 fC apart, against the bound of
-0.40 fC that the row `order_charge_classes_tel_dffr` sets (56.77 to
-69.96 fC, 13.19 fC apart, at slow; `signoff sim signoff/tel.toml order`,
-2026-12-21). The row is a listed miss (see `doc/tel_dffr.rst`). The cell
-loads CLK with 14.6 fF against the kit flip-flop's 2.8 fF.
+A TEL_DFFR draws nearly the same charge in every cycle, whether the bit it
+captures repeats the one it launches or not. In the order bench's cycle at
+typ it draws 96.49 and 96.47 fC when the bit repeats (0 and 1) and 96.33
+and 96.54 fC when it changes (0 then 1, 1 then 0), 0.22 fC apart, within
+the bound of 0.40 fC that the row `order_charge_classes_tel_dffr` sets
+(85.99 to 86.28 fC, 0.29 fC apart, at slow; `signoff sim signoff/tel.toml
+order`, 2026-12-21). That is 1.57 times the kit flip-flop's charge. The
+cell loads CLK with @CLKCAP fF against the kit flip-flop's 2.8 fF.
 
 The rails testbench of TEL_AND2 above drives 50 ps full-swing edges, which
 are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
