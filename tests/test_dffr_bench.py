@@ -56,6 +56,10 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
     return "\n".join(lines) + "\n"
 
 
+def _short(value):
+    return value - dffr.SHORT_FRACTION * abs(value)
+
+
 def capture(text, period=PERIOD):
     return dffr.capture_figures(order.read_measures(text), STATED, period)
 
@@ -200,9 +204,9 @@ def test_recovery_and_removal_at_the_stated_values():
     printed = reset_timing(capture_log({("recovery", 3): 0.8 * STEADY[1], ("removal", 3): 0.5 * STEADY[0]}))
     assert printed["recovery_margin_pct"] == pytest.approx(80)
     assert printed["recovery_applied_ps"] == pytest.approx(STATED["recovery"] * 1e12, abs=0.01)
-    assert printed["recovery_short_applied_ps"] == pytest.approx(STATED["recovery"] * 1.3e12, abs=0.01)
+    assert printed["recovery_short_applied_ps"] == pytest.approx(_short(STATED["recovery"]) * 1e12, abs=0.01)
     assert printed["removal_margin_pct"] == pytest.approx(50)
-    assert printed["removal_short_applied_ps"] == pytest.approx(STATED["removal"] * 0.7e12, abs=0.01)
+    assert printed["removal_short_applied_ps"] == pytest.approx(_short(STATED["removal"]) * 1e12, abs=0.01)
     assert printed["recovery_short_kept"] == printed["removal_wrong"] == printed["removal_short_kept"] == 0
 
 
@@ -236,7 +240,7 @@ def test_recovery_judges_the_launch_after_the_capture_only():
 def test_reset_b_off_the_stated_value(case, shift, fails):
     name = case.split("_")[0]
     sign = -1 if name == "recovery" else 1
-    value = STATED[name] * (1 - dffr.SHORT_FRACTION if case.endswith("short") else 1)
+    value = _short(STATED[name]) if case.endswith("short") else STATED[name]
     fall = RISE + STATED["high"]
     text = capture_log(replace=[(f"{case}_reset_b", f"{case}_reset_b = {fall + sign * value + shift:.6e}")])
     if fails:
@@ -463,7 +467,7 @@ def test_capture_deck_catches_an_arbiter_that_decides_off_the_reset_window(tmp_p
 
 def test_capture_deck_catches_a_reset_that_spares_the_master(tmp_path):
     cells = CELLS.read_text()
-    spared = cells.replace("min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(RESET_B) / v(VDD) - 0.5, 0), 1))", "min(max(2 * v(master) / v(VDD) - 0.5, 0), 1))")
+    spared = cells.replace("min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(reset_late) / v(VDD) - 0.5, 0), 1))", "min(max(2 * v(master) / v(VDD) - 0.5, 0), 1))")
     assert spared != cells
     printed = dffr.reset_figures(_run(tmp_path, CAPTURE_DECK, spared))
     # the slave is cleared, but it takes the master's 1 again at its next transfer in every case

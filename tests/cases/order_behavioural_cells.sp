@@ -36,11 +36,14 @@ cy_n Y_N VSS 10f
 * TEL_DFFR with its arbiter, master and reset as smooth gates behind 1 ps RC stages, a slave that
 * follows the master while CLK is low, and its delay stage as a 300 ps line, so delta is exactly
 * 300 ps and the arbiter resolves a separation of a few picoseconds. The arbiter's clock stays high
-* for 76 ps after the CLK fall, which puts the point where RESET_B rising decides the capture between
-* the typical Liberty's recovery and removal at the capture deck's edges.
+* for 76 ps after the CLK fall and RESET_B reaches the master 180 ps late, which puts the point where
+* RESET_B rising decides the capture 104 ps before the CLK fall, between the typical Liberty's
+* recovery and removal at the capture deck's edges.
 .subckt TEL_DFFR D D_N CLK RESET_B Q Q_N VDD VSS
 tarbiter CLK VSS clk_late VSS z0=50 td=76p
 rarbiter clk_late VSS 50
+treset RESET_B VSS reset_late VSS z0=50 td=180p
+rreset reset_late VSS 50
 barbiter_clock arbiter_clock VSS v = max(min(max(2 * v(CLK) / v(VDD) - 0.5, 0), 1), min(max(2 * v(clk_late) / v(VDD) - 0.5, 0), 1))
 barb arb_drive VSS v = v(VDD) * (1 - min(max(2 * v(D) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * v(arbiter_clock))
 barb_n arb_n_drive VSS v = v(VDD) * (1 - min(max(2 * v(D_N) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * v(arbiter_clock))
@@ -49,7 +52,7 @@ rarb_n arb_n_drive arb_n 1k
 carb arb VSS 1f
 carb_n arb_n VSS 1f
 bmaster master_drive VSS v = v(VDD) * (1 - min(max(2 * v(arb) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(master_b) / v(VDD) - 0.5, 0), 1))
-bmaster_b master_b_drive VSS v = v(VDD) * (1 - min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(RESET_B) / v(VDD) - 0.5, 0), 1))
+bmaster_b master_b_drive VSS v = v(VDD) * (1 - min(max(2 * v(arb_n) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(reset_late) / v(VDD) - 0.5, 0), 1))
 rmaster master_drive master 1k
 rmaster_b master_b_drive master_b 1k
 cmaster master VSS 1f
