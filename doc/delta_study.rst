@@ -28,6 +28,13 @@ changed to its present value, block routed with its clock tree on the same
 day), and ``python3 -m tel.railtime report`` over those runs. The signoff
 run of ``bash .ci/run`` in a clean clone of commit 8dfe934, later the same day,
 printed the same value for every ``railtime`` row at both corners.
+The tables below are from that run, on the block with the 32-site TEL_DFFR.
+With the 36-site cell the block was placed again, and the ``railtime``
+bench of ``signoff run signoff/tel.toml`` (2026-12-21) gave a least delta
+at a TEL_DFFR input of -133.4 ps (typ) and -184.7 ps (slow), a loss of 433
+and 690 ps, 22.7 and 22.0 ps of skew, and 3552 and 2599 wrong orders at
+the flip-flops. The worst vector is then 2987, through the same gate
+core/and_149.
 
 .. list-table::
    :header-rows: 1

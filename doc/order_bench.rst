@@ -1149,32 +1149,28 @@ three rows at typ. The cell stores 1 in every cycle of a 5 ns clock with the
 pair's timing of the TEL_AND2 deck, and delta (Q to Q_N in the third cycle)
 and the charge per period are compared with order_delta_tel_dffr_1 and
 order_charge_tel_dffr_1 within 2%. Beside it, 21 cells in the same run
-store 1 in the first cycle and take D_N first by 0 to 5 ps in 0.25 ps steps
-in the second, and the least separation from which every point launches a 0
-at the third CLK rise is compared with dffr_separation_d_n_first_ps. D_N
-first is the direction that needs the wider separation on the extracted
-cell (1.87 ps at typ, against 0.47 ps with D first), so a factor of 2 stays
-clear of the grid's step there. Both
-searches bracket the true separation from above, the bench to within its
-resolution (0.47 ps at typ) and the grid to within its step, so the grid's
-figure must lie less than 0.25 ps above and less than 0.47 ps below the
-bench's. A factor of 2 on 1.87 ps, or a swapped edge, falls
-outside. A cell with its arbiter inputs crossed stores no 0 at any point of
-the grid, which stops the check.
+store 0 in the first cycle and take D first by 0 to 5 ps in 0.25 ps steps
+in the second, and the least separation from which every point launches a 1
+at the third CLK rise is compared with dffr_separation_d_first_ps. D first
+is the direction that needs the wider separation on the extracted cell
+(1.41 ps at typ). With D_N first a tie already stores 0, below what either
+search resolves. Both searches bracket the true separation from above, the
+bench to within its resolution (0.47 ps at typ) and the grid to within its
+step, so the grid's figure must lie less than 0.25 ps above and less than
+0.47 ps below the bench's. A factor of 2 on 1.41 ps, or a swapped edge,
+falls outside. A cell with its arbiter inputs crossed stores no 1 at any
+point of the grid, which stops the check.
 
 On the extracted cell (``make order-check`` after the full sign-off run of
-2026-12-20) the deck gave a delta of 309.654 ps against the bench's
-309.862 ps, a charge of 64.355 fC against 64.032 fC, and a separation with
-D_N first of 1.75 ps against 1.87 ps.
+2026-12-21) the deck gave a delta of 294.695 ps against the bench's
+294.808 ps, a charge of 96.837 fC against 96.470 fC, and a separation with
+D first of 1.25 ps against 1.41 ps.
 
-On the schematic of the CDL (X devices), the deck with D first gave a
-delta of 247.01 ps, a charge of 56.548 fC and a separation of 1.75 ps,
-against 247.25 ps, 56.280 fC and 1.87 ps from the order and separation
-benches in the schematic run above. A test runs the D_N-first deck on the
-schematic with the grid cut to 0 to 3 ps, and on a copy with the arbiter's
-inputs crossed, which stores no 0. With the inputs falling together with CLK instead
-of 100 ps after it, the charge read 54.840 fC, 2.6% lower, so the input
-release is part of the definition of the charge.
+A test runs the deck on the schematic of the CDL (X devices) with the grid
+cut to 0 to 3 ps, where the schematic's separation with D first must lie,
+and on a copy with the arbiter's inputs crossed, which stores no 1. The
+charge depends on when the inputs fall, so the input release 100 ps after
+CLK is part of the definition of the charge.
 
 Run time
 --------

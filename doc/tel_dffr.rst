@@ -406,32 +406,32 @@ below are read from the committed Liberty (``make characterise`` of
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q when IQ / CLK to Q_N when !IQ, rise (asserted rail) (ps)
-     - @Q1R / @QN0R
-     - @sQ1R / @sQN0R
+     - 120.8 / 121.3
+     - 187.4 / 188.3
    * - CLK to Q_N when IQ / CLK to Q when !IQ, rise (late rail) (ps)
-     - @QN1R / @Q0R
-     - @sQN1R / @sQ0R
+     - 415.0 / 413.2
+     - 679.5 / 676.4
    * - CLK to Q when IQ / CLK to Q_N when !IQ, fall (own bit stored) (ps)
-     - @Q1F / @QN0F
-     - @sQ1F / @sQN0F
+     - 94.3 / 93.7
+     - 140.6 / 139.8
    * - CLK to Q when !IQ / CLK to Q_N when IQ, fall (ps)
-     - @Q0F / @QN1F
-     - @sQ0F / @sQN1F
+     - 94.2 / 93.7
+     - 140.6 / 139.8
    * - setup of D / D_N against the CLK fall (ps)
-     - @SD / @SDN
-     - @sSD / @sSDN
+     - 116.6 / 116.6
+     - 193.0 / 199.0
    * - hold of D / D_N against the CLK fall (ps)
-     - @HD / @HDN
-     - @sHD / @sHDN
+     - -205.5 / -204.0
+     - -341.8 / -338.8
    * - recovery / removal of RESET_B against the CLK fall (ps)
-     - @REC / @REM
-     - @sREC / @sREM
+     - 118.2 / -86.9
+     - 209.4 / -152.9
    * - minimum high pulse of CLK (ps)
-     - @PW
-     - @sPW
+     - 528.4
+     - 739.3
    * - capacitance of D, D_N, CLK, RESET_B (fF)
-     - @CAPS
-     - @sCAPS
+     - 1.54, 1.56, 14.3, 1.95
+     - 1.49, 1.52, 13.8, 1.90
 
 The hold is negative because CLK low resets the arbiter before a falling
 rail can turn it. A setup or a recovery is positive and a removal negative,
@@ -444,15 +444,15 @@ The arcs check of signoff does not simulate the setup and hold of D and
 D_N ("no allowed input sequence shows them", since the settled outputs
 equal CLK), so the capture bench stands in. It runs with the high phase at
 the minimum pulse width and the asserted rail at the setup before the CLK
-fall (interpolated at the bench's 30 ps transitions: @BS1 and @BS0 ps at
-typ, @sBS1 and @sBS0 ps at slow), and with both rails falling 100 ps after
+fall (interpolated at the bench's 30 ps transitions: 120.5 and 120.3 ps at
+typ, 196.4 and 201.8 ps at slow), and with both rails falling 100 ps after
 the CLK fall. Both bits are stored with the full delta at the next launch
 (rows ``dffr_setup_1`` and ``dffr_setup_0``), and 30% short of the setup the
 old bit is launched or both rails rise together (``dffr_setup_1_short``,
 ``dffr_setup_0_short``). The same bench releases RESET_B at the Liberty's
-recovery (@BREC ps before the CLK fall at typ, @sBREC ps at slow, read at
-its transitions), where the 1 is stored, and at its removal (@BREM ps and
-@sBREM ps before the fall), where the reset wins, and 30% short of each the
+recovery (120.2 ps before the CLK fall at typ, 212.0 ps at slow, read at
+its transitions), where the 1 is stored, and at its removal (87.9 ps and
+154.6 ps before the fall), where the reset wins, and 30% short of each the
 other way does not hold (rows ``dffr_recovery`` to ``dffr_removal_short``,
 ``signoff run signoff/tel.toml`` of 2026-12-21).
 
@@ -513,24 +513,24 @@ sign-off run (``signoff run signoff/tel.toml``) of 2026-12-21.
      - 0
      - 0
    * - Q_N cell_fall, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 273.52 / 273.31
-     - 378.56 / 378.22
+     - 240.42 / 240.15
+     - 350.94 / 350.57
    * - Q cell_fall, 1 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 277.73 / 277.53
-     - 385.33 / 385.00
+     - 240.92 / 240.64
+     - 351.89 / 351.51
    * - Q_N fall_transition, 0 stored, 1 ns, 1 fF, simulated / Liberty (ps)
-     - 46.16 / 46.29
-     - 61.91 / 62.06
+     - 49.87 / 50.04
+     - 65.62 / 65.82
    * - greatest error, in % of the simulated figure
-     - 0.68
-     - 0.62
+     - 0.61
+     - 0.54
 
 ``make dffr-fall-check`` (``tel/dffr_fall_check.py``) simulates the Q_N
 point with 0 stored at 1 ns and 1 fF again in a deck of its own, with 0
 stored by a reset, pulse sources and trigger-to-target measures, and holds
 the rows ``dffr_fall_q_n_0_delay`` and ``dffr_fall_q_n_0_transition`` of
-the last signoff run to it within 2%. On the bench run above it read 273.51
-and 46.16 ps at typ.
+the last signoff run to it within 2%. On the bench run above it read 240.40
+and 49.92 ps at typ.
 
 The model bench (``benches/dffr_first_rail_tb.v`` with its reader
 ``tel/dffr_model.py``, bench ``dffr_first_rail``) compiles the committed
@@ -548,8 +548,8 @@ ports with the extracted netlist that signoff hands it. The model has no
 corner (its delays are the typical Liberty's), so signoff runs it at each
 corner with the same figure.
 
-In the full sign-off run of 2026-12-21 the model raised Q 0.122 ns and Q_N
-0.432 ns after the CLK rise with 1 stored, and Q_N 0.119 ns and Q 0.430 ns
+In the full sign-off run of 2026-12-21 the model raised Q 0.121 ns and Q_N
+0.415 ns after the CLK rise with 1 stored, and Q_N 0.121 ns and Q 0.413 ns
 with 0 stored, so every one of the 7 launches had the stored bit's rail
 first (row ``dffr_model_first_rail``, 0 at both corners). A test compiles
 the committed model in the same bench and expects the same.
@@ -562,7 +562,8 @@ time between the 50% crossings of D and D_N that still stores the first
 rail, for D first and for D_N first, by halving from 10% of the delta
 estimate six times, and reports the worse of the two. A smaller figure is a
 better arbiter. The block study reads the row's bound, 5% of the delta
-estimate (15 ps at typ, 25 ps at slow).
+estimate (15 ps at typ, 25 ps at slow). The figures below are from
+``signoff run signoff/tel.toml`` of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -571,24 +572,26 @@ estimate (15 ps at typ, 25 ps at slow).
    * - Least separation that stores the first rail
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - D first (ps)
+   * - D_N first (ps)
      - 0.47
      - 0.78
    * - worse of D first and D_N first (ps)
-     - 1.87
+     - 1.41
      - 2.34
    * - worse, in % of the delta estimate
-     - 0.62
+     - 0.47
      - 0.47
    * - worse over 30 mismatch samples at typ, in % of 300 ps
-     - 1.72 (5.2 ps)
+     - 2.03 (6.1 ps)
      -
 
 The search resolves 0.47 ps at typ and 0.78 ps at slow, so the figures
 carry that much error upwards. A second simulation written apart
-(``make order-check``, a grid of 21 cells in 0.25 ps steps) found 1.75 ps
-with D_N first at typ, and agreed on delta (309.65 against 309.86 ps) and
-charge (64.36 against 64.03 fC) with 1 stored.
+(``make order-check``, a grid of 21 cells in 0.25 ps steps) found 1.25 ps
+with D first at typ against the bench's 1.41 ps, and agreed on delta
+(294.70 against 294.81 ps) and charge (96.84 against 96.47 fC) with 1
+stored. With D_N first a tie already stores 0, below what either search
+resolves, so the comparison takes D first.
 
 Reset
 -----
@@ -604,7 +607,7 @@ Faults
 ------
 
 Each fault is a patch in ``tests/faults/`` that the faults check of signoff
-plants in a copy of the project. In the full sign-off run of 2026-12-20
+plants in a copy of the project. In the full sign-off run of 2026-12-21
 every one of them was caught by the check named.
 
 .. list-table::

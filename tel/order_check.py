@@ -65,11 +65,12 @@ echo second_delta = $&delta_ps
 """
 
 # TEL_DFFR with 1 stored in every cycle, same clock and load as above, and beside it a grid of
-# cells that store 1 in the first cycle and take D_N first by 0.25 ps steps in the second. Each
-# cell of the grid has its own sources, and the third CLK rise launches what it stored. Delta is
-# read from Q to Q_N and the launch of each grid cell from Q_N to Q, so a swapped edge reads
-# negative. D_N first is the direction that needs the wider separation on the extracted cell.
-FLIP_FLOP_ROWS = {"delta": "order_delta_tel_dffr_1", "charge": "order_charge_tel_dffr_1", "separation": "dffr_separation_d_n_first_ps"}
+# cells that store 0 in the first cycle and take D first by 0.25 ps steps in the second. Each
+# cell of the grid has its own sources, and the third CLK rise launches what it stored. Delta and
+# the launch of each grid cell are read from Q to Q_N, so a swapped edge reads negative. D first
+# is the direction that needs the wider separation on the extracted cell; with D_N first a tie
+# already stores 0, below what either search resolves.
+FLIP_FLOP_ROWS = {"delta": "order_delta_tel_dffr_1", "charge": "order_charge_tel_dffr_1", "separation": "dffr_separation_d_first_ps"}
 GRID_STEP = 0.25
 GRID_POINTS = 21
 FLIP_FLOP_DECK = """* second opinion on TEL_DFFR's benches at the typical corner
@@ -106,12 +107,12 @@ def grid_lines(points=GRID_POINTS):
     measures = []
     for point in range(points):
         late = 6.1 + point * GRID_STEP * 1e-3
-        lines.append(f"vd_{point} d_{point} 0 pwl(0 0 1.1n 0 1.15n 1.2 3.6n 1.2 3.65n 0 {late:.7f}n 0 {late + 0.05:.7f}n 1.2 8.6n 1.2 8.65n 0)")
-        lines.append(f"vd_n_{point} d_n_{point} 0 pwl(0 0 1.4n 0 1.45n 1.2 3.6n 1.2 3.65n 0 6.1n 0 6.15n 1.2 8.6n 1.2 8.65n 0)")
+        lines.append(f"vd_{point} d_{point} 0 pwl(0 0 1.4n 0 1.45n 1.2 3.6n 1.2 3.65n 0 6.1n 0 6.15n 1.2 8.6n 1.2 8.65n 0)")
+        lines.append(f"vd_n_{point} d_n_{point} 0 pwl(0 0 1.1n 0 1.15n 1.2 3.6n 1.2 3.65n 0 {late:.7f}n 0 {late + 0.05:.7f}n 1.2 8.6n 1.2 8.65n 0)")
         lines.append(f"xgrid_{point} d_{point} d_n_{point} clk high q_{point} q_n_{point} grid_vdd 0 TEL_DFFR")
         lines.append(f"cq_{point} q_{point} 0 5f")
         lines.append(f"cq_n_{point} q_n_{point} 0 5f")
-        measures.append(f"meas tran grid_{point} trig v(q_n_{point}) val=0.6 rise=3 targ v(q_{point}) val=0.6 rise=3")
+        measures.append(f"meas tran grid_{point} trig v(q_{point}) val=0.6 rise=3 targ v(q_n_{point}) val=0.6 rise=3")
         measures.append(f"echo grid_{point} = $&grid_{point}")
     return "\n".join(lines), "\n".join(measures)
 
@@ -167,7 +168,7 @@ def run_deck(netlist, work, kit, cell, name, write):
 
 
 def grid_separation(log, points=GRID_POINTS):
-    """Least separation of the grid from which every point up stores the 0, in ps."""
+    """Least separation of the grid from which every point up stores the 1, in ps."""
     launches = {}
     for line in log.splitlines():
         match = GRID.match(line)
@@ -180,7 +181,7 @@ def grid_separation(log, points=GRID_POINTS):
     if missing:
         raise CheckError(f"the second simulation printed no launch for grid points {missing}")
     if launches[points - 1] <= 0:
-        raise CheckError(f"the grid's widest separation, {(points - 1) * GRID_STEP} ps, stores no 0")
+        raise CheckError(f"the grid's widest separation, {(points - 1) * GRID_STEP} ps, stores no 1")
     point = points - 1
     while point > 0 and launches[point - 1] > 0:
         point -= 1

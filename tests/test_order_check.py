@@ -206,7 +206,7 @@ def test_grid_point_that_stores_below_a_wrong_one_does_not_count():
 @pytest.mark.parametrize(
     "log, message",
     [
-        (grid_log(21), "stores no 0"),
+        (grid_log(21), "stores no 1"),
         (grid_log(7, drop=12), r"no launch for grid points \[12\]"),
         (grid_log(2, garble="2.4x5e-10"), "cannot read a number"),
     ],
@@ -242,7 +242,7 @@ def test_flip_flop_delta_and_charge_at_two_percent(name, value):
 
 def test_flip_flop_rows_are_read(tmp_path):
     rows = both() + [("order_delta_tel_dffr_1", "typ_1p20V_25C", "306.1", "ps"), ("order_charge_tel_dffr_1", "typ_1p20V_25C", "56.3", "fC"),
-                     ("dffr_separation_d_n_first_ps", "typ_1p20V_25C", "1.87", "ps"), ("dffr_separation_d_n_first_ps", "slow_1p08V_125C", "2.34", "ps")]
+                     ("dffr_separation_d_first_ps", "typ_1p20V_25C", "1.87", "ps"), ("dffr_separation_d_first_ps", "slow_1p08V_125C", "2.34", "ps")]
     assert order_check.read_bench(values_csv(tmp_path, rows), rows=order_check.FLIP_FLOP_ROWS) == {"delta": 306.1, "charge": 56.3, "separation": 1.87}
 
 
@@ -275,8 +275,8 @@ def test_flip_flop_deck_on_the_schematic(tmp_path, kit):
 def test_flip_flop_deck_on_the_arbiter_swapped(tmp_path, kit):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    # the crossed arbiter stores 1 where D_N rose first, so no point of the grid stores a 0
-    with pytest.raises(order_check.CheckError, match="stores no 0"):
+    # the crossed arbiter stores 0 where D rose first, so no point of the grid stores a 1
+    with pytest.raises(order_check.CheckError, match="stores no 1"):
         order_check.simulate(_flip_flop_view(tmp_path, True), tmp_path / "work", kit, "TEL_DFFR")
 
 

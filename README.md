@@ -143,12 +143,12 @@ asserted-rail and its late-rail delay, and the Verilog model takes them as
 state-dependent path delays (see `doc/tel_dffr.rst`). The order bench, with
 50 ps full-swing edges, times the asserted rail at 113.3 and 113.9 ps at
 typ. The Liberty gives D and D_N a setup against the CLK
-fall of @SD and @SDN ps at typ (@sSD and @sSDN ps at slow), a hold of
-@HD and @HDN ps (@sHD and @sHDN ps), RESET_B a recovery of @REC ps
-and a removal of @REM ps (@sREC and @sREM ps), all at 0.02 ns on both
-pins, and CLK a minimum high pulse of @PW ps (@sPW ps) at 0.02 ns. The
-arbiter stores the first rail from a separation of @SEP ps at typ and
-@sSEP ps at slow (@SEPDIR, the wider direction), and at most @SEPMM ps over
+fall of 116.6 and 116.6 ps at typ (193.0 and 199.0 ps at slow), a hold of
+-205.5 and -204.0 ps (-341.8 and -338.8 ps), RESET_B a recovery of 118.2 ps
+and a removal of -86.9 ps (209.4 and -152.9 ps), all at 0.02 ns on both
+pins, and CLK a minimum high pulse of 528.4 ps (739.3 ps) at 0.02 ns. The
+arbiter stores the first rail from a separation of 1.41 ps at typ and
+2.34 ps at slow (D first, the wider direction), and at most 6.1 ps over
 30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
 its clock-to-output delay and its charge for one rise and one fall of Q.
 A TEL_DFFR draws nearly the same charge in every cycle, whether the bit it
@@ -158,7 +158,7 @@ and 96.54 fC when it changes (0 then 1, 1 then 0), 0.22 fC apart, within
 the bound of 0.40 fC that the row `order_charge_classes_tel_dffr` sets
 (85.99 to 86.28 fC, 0.29 fC apart, at slow; `signoff sim signoff/tel.toml
 order`, 2026-12-21). That is 1.57 times the kit flip-flop's charge. The
-cell loads CLK with @CLKCAP fF against the kit flip-flop's 2.8 fF.
+cell loads CLK with 14.3 fF against the kit flip-flop's 2.8 fF.
 
 The rails testbench of TEL_AND2 above drives 50 ps full-swing edges, which
 are faster than a 50 ps transition from 20 to 80%, so its delays are 7 to
@@ -174,7 +174,8 @@ block is placed and routed by OpenROAD, with a clock tree of kit buffers,
 and judged by the routed check of `signoff`. Its design is in
 `doc/block.rst`. The figures come from `make block` on 2026-12-21
 (build/block/mapping.txt, build/block/6_final.txt and build/block/clock.txt)
-and from the delta study's runs of the same day (`doc/delta_study.rst`).
+and from the rail-timing pass of `signoff run signoff/tel.toml` on the same
+day, both with the 36-site TEL_DFFR.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -182,23 +183,24 @@ and from the delta study's runs of the same day (`doc/delta_study.rst`).
 | clock tree | 30 kit buffers (sg13g2_buf_16, sg13g2_buf_8) and 24 dummy loads on 289 sinks | |
 | depth | 12 levels of TEL_AND2 | |
 | largest fanout | 6, the mapper's limit | |
-| core | 132.00 by 136.08 um, 17963 um2 | |
-| utilisation | 0.549 (9859 um2 of cells, fill aside) | |
-| routed wire | 15273 um on Metal2 to Metal4 | |
+| core | 132.48 by 136.08 um, 18028 um2 | |
+| utilisation | 0.552 (9945 um2 of cells, fill aside) | |
+| routed wire | 15078 um on Metal2 to Metal4 | |
 | clock (block/sbox.sdc) | 6 ns, high for 4 ns | 6 ns, high for 4 ns |
-| CLK insertion delay at the TEL cells | 0.243 to 0.255 ns | 0.373 to 0.385 ns |
-| skew at the TEL cells | 12.1 ps | 11.9 ps |
-| delta launched by SR2TEL_X1 at its routed load, least | 294.5 ps | 496.9 ps |
-| least delta at a TEL_DFFR input, over all 4096 vectors | -113.6 ps (wrong order) | -152.6 ps (wrong order) |
-| wrong orders at the TEL_DFFR inputs, of 16384 | 3997 | 2662 |
-| completion slack, late rails / TEL_DFFR setup | 2209 / 1930 ps | 1079 / 694 ps |
+| CLK insertion delay at the TEL cells | 0.243 to 0.266 ns | 0.376 to 0.398 ns |
+| skew at the TEL cells | 22.7 ps | 22.0 ps |
+| delta launched by SR2TEL_X1 at its routed load, least | 299.5 ps | 505.0 ps |
+| least delta at a TEL_DFFR input, over all 4096 vectors | -133.4 ps (wrong order) | -184.7 ps (wrong order) |
+| wrong orders at the TEL_DFFR inputs, of 16384 | 3552 | 2599 |
+| completion slack, late rails / TEL_DFFR setup | 2214 / 1911 ps | 1094 / 662 ps |
 
 At today's delta the block does not keep its rail order: pairs of equal
 depth reach some gates several hundred picoseconds apart, and delta shrinks
-by 408 ps (typ) and 649 ps (slow) before it reaches the flip-flops. The
+by 433 ps (typ) and 690 ps (slow) before it reaches the flip-flops. The
 block's separation, loss and order rows fail and stand on the pending list,
-and delta is not set yet. The delta study gives the figures, the worst
-vector and path, and what delta the block needs.
+and delta is not set yet. The delta study gives the worst vector and path
+and what delta the block needs, from its runs on the block with the 32-site
+TEL_DFFR.
 
 ## Repository
 
