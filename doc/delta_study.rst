@@ -871,6 +871,13 @@ CLK pin and prints it beside ``clock_arrival.csv``, and prints both rails
 of every TEL_DFFR in the two measured cycles. It compares the worst input
 and the second one with the pass within the cone's tolerances.
 
+On the block with the 36-site TEL_DFFR the same command (2026-12-21, on the
+pass of ``signoff run signoff/tel.toml``) found the worst input within the
+tolerance at both corners and the second one (D of flop_s_0, vector 2671)
+14.8 ps (typ) and 29.5 ps (slow) worse than the pass, with clk up to 56 ps
+and 74 ps earlier at the TEL cells than ``clock_arrival.csv``. The tables
+below are from the earlier block.
+
 The run below is ``python3 -m tel.railtime.cone --block`` on 2026-12-21 on
 the pass's runs of ``make delta`` (``--railtime`` pointing at
 ``build/signoff/tel.sim.railtime/spec/railtime``), with the block routed
