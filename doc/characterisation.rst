@@ -398,10 +398,10 @@ points. The points at 0.02 ns on both indexes came out unchanged, and the
 others moved by at most 4.9 ps, inside the resolution of either search. All
 four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
 ngspice, with other ngspice jobs running on the machine. The committed
-libraries come from a run on four workers on 2026-12-21 (597 s), in which
-TEL_DFFR's CLK arcs were first timed in both stored bits; every table but
-those arcs came out as in the libraries of 2026-12-20. The characterisation
-line of 15 minutes on two workers is not met; signoff/pending lists it.
+libraries come from a run on six workers on 2026-12-21 (1041 s), on the
+dual-rail TEL_DFFR, whose searches wait for the delay stage after every
+capture, so TEL_DFFR took 2381 s of ngspice of the 2698 s in all. The
+characterisation line of 15 minutes on two workers is not met; signoff/pending lists it.
 
 In the full sign-off run against these libraries (``signoff run
 signoff/tel.toml``, 2026-12-21) the liberty, arcs and logic checks pass for
@@ -410,8 +410,8 @@ and when !IQ arcs among them. The
 arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
 pulse width, since the settled outputs equal CLK whatever is stored. The
 capture bench applies the setups, the pulse width, the recovery and the
-removal instead (see the Order bench). At the recovery it finds the reset
-winning at both corners, a listed miss (``tel:spec:dffr_recovery``).
+removal instead (see the Order bench), and every one of its rows holds at
+both corners.
 
 What is not characterised
 -------------------------

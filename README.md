@@ -63,7 +63,7 @@ is not signed off yet.
 
 The areas are the figures TEL_INV.area_um2, TEL_AND2.area_um2,
 SR2TEL_X1.area_um2 and TEL_DFFR.area_um2 of `signoff run signoff/tel.toml`
-on 2026-12-20 (build/signoff/tel/report.json). The circuits, sizes and
+on 2026-12-21 (build/signoff/tel/report.json). The circuits, sizes and
 layouts are in `doc/tel_inv.rst`, `doc/tel_and2.rst`, `doc/sr2tel_x1.rst`
 and `doc/tel_dffr.rst`, the double-height template in
 `doc/cell_template.rst`.
