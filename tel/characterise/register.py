@@ -421,20 +421,21 @@ class Plan:
         return (f"{self.cell.name} {self.corner.name} {kind} of {pin}, {data_slew} ns on {pin} "
                 f"and {clock_slew} ns on {self.cell.clock}")
 
+    def figure(self, point):
+        """The table figure of a finished search."""
+        return self.searches[point].result(self.where(point)) + ALLOWANCE
+
     def tables(self):
         out = {}
         for kind, role in KINDS:
             pin = self.pin(role)
             if kind == "pulse":
-                point = lambda clock_slew: (kind, role, None, clock_slew)
-                row = [self.searches[point(clock_slew)].result(self.where(point(clock_slew))) + ALLOWANCE
-                       for clock_slew in self.slews]
+                row = [self.figure((kind, role, None, clock_slew)) for clock_slew in self.slews]
                 kept = out.get((kind, pin), [row])[0]
                 out[(kind, pin)] = [[max(pair) for pair in zip(kept, row)]]
                 continue
-            out[(kind, pin)] = [[self.searches[(kind, role, data_slew, clock_slew)]
-                                 .result(self.where((kind, role, data_slew, clock_slew))) + ALLOWANCE
-                                 for clock_slew in self.slews] for data_slew in self.slews]
+            out[(kind, pin)] = [[self.figure((kind, role, data_slew, clock_slew)) for clock_slew in self.slews]
+                                for data_slew in self.slews]
         return out
 
 
