@@ -312,9 +312,17 @@ The checks are written against the CLK fall, which is the capture edge:
 The constraint tables are 3 by 3 on the same index as SR2TEL_X1's, and the
 pulse width is a single row over the CLK transition.
 
-Every search run but the repeating pulse stores the other bit first (0 by
-RESET_B, 1 by a settled capture), so a capture that leaves the old bit
-fails. In the capture the rail under test rises at its offset and the other
+Every search run but the repeating pulses and the reset checks stores the
+other bit first (0 by RESET_B, 1 by a settled capture), so a capture that
+leaves the old bit fails. The timed CLK rise comes 2 ns after the bit before
+it is stored (50% to 50%, from the CLK fall of the settled capture or from
+the release of RESET_B), the low phase of the block's clock (6 ns, 4 ns
+high); a test holds the two equal. The master rail that the old bit set
+floats high after the CLK fall until DELAY3 clears it, which takes longer
+than 0.5 ns at slow, and a capture that found it still high would keep the
+old bit. The figures therefore hold for a CLK low phase of at least 2 ns;
+the Liberty gives no minimum low pulse. The reset checks hold RESET_B low
+from the start of the run into the capture. In the capture the rail under test rises at its offset and the other
 rail follows it by the cell's own nominal delta. Both rails fall 100 ps
 after the CLK fall (50% to 50%), as the outputs of a TEL cell do in a
 block, and a late rail that would rise only after that stays low. A pair that stayed
@@ -337,15 +345,17 @@ falls, which is the case that can turn the arbiter. In the reset runs D
 rises as early as in the hold runs and RESET_B is low from the start of the
 run until its release.
 
-The pulse width is searched twice, once from 0 stored and once from 1
-stored by a settled capture, and the Liberty takes the longer of the two at
-each CLK transition. A master rail of TEL_DFFR rises only once its own slave
-rail has cleared in the high phase, so a capture that repeats the stored bit
-waits for the delay stage where one that changes it does not. D rises after
-the CLK rise by the cell's own asserted-rail delay at 0.05 ns (its earliest
-arrival from a like cell) with a 0.05 ns edge. The pulse passes when 1 is
-stored and both Q and Q_N have reached 90% of VDD before the 50% crossing
-of the CLK fall.
+The pulse width is searched four times, capturing 1 and capturing 0, each
+once after a change of the stored bit and once repeating it, and the Liberty
+takes the longest of the four at each CLK transition. The 0 before a change
+to 1 is stored by RESET_B, and every other bit before a pulse by a settled
+capture. A master rail of TEL_DFFR rises only once its own slave rail has
+cleared in the high phase, so a capture that repeats the stored bit waits
+for the delay stage where one that changes it does not. The rail of the
+captured bit rises after the CLK rise by the cell's own asserted-rail delay
+at 0.05 ns (its earliest arrival from a like cell) with a 0.05 ns edge. The
+pulse passes when that bit is stored and both Q and Q_N have reached 90% of
+VDD before the 50% crossing of the CLK fall.
 A pulse cannot be shorter than its own two edges, so a pulse whose edges
 meet (with 1 ps at VDD) and that passes is written at that length, which is
 what the kit's libraries give for their slow clock edges.
@@ -398,20 +408,24 @@ points. The points at 0.02 ns on both indexes came out unchanged, and the
 others moved by at most 4.9 ps, inside the resolution of either search. All
 four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
 ngspice, with other ngspice jobs running on the machine. The committed
-libraries come from a run on six workers on 2026-12-21 (1041 s), on the
+libraries come from a run on six workers on 2026-12-22 (623 s), on the
 dual-rail TEL_DFFR, whose searches wait for the delay stage after every
-capture, so TEL_DFFR took 2381 s of ngspice of the 2698 s in all. The
+capture and start 2 ns after the bit before the capture is stored, so
+TEL_DFFR took 1464 s of ngspice of the 1668 s in all. The
 characterisation line of 15 minutes on two workers is not met; signoff/pending lists it.
 
 In the full sign-off run against these libraries (``signoff run
-signoff/tel.toml``, 2026-12-21) the liberty, arcs and logic checks pass for
+signoff/tel.toml``, 2026-12-22) the liberty, arcs and logic checks pass for
 all four cells at both corners, TEL_DFFR's leakage states and its when IQ
 and when !IQ arcs among them. The
 arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
 pulse width, since the settled outputs equal CLK whatever is stored. The
 capture bench applies the setups, the pulse width, the recovery and the
-removal instead (see the Order bench), and every one of its rows holds at
-both corners.
+removal instead (see the Order bench). Its rows hold at both corners but
+two at slow: a RESET_B pulse of 200 ps in the low phase does not clear a
+stored 1, and with CLK high for the minimum pulse width the reset wins
+only from about 1.5 ps after the Liberty's removal, which is searched with
+a longer high phase. signoff/pending lists both.
 
 What is not characterised
 -------------------------

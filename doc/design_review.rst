@@ -488,3 +488,8 @@ calculations and the kit's rule decks. Five more cases came out of it.
      - ``order_charge_classes_tel_dffr``, and the capture bench at both
        corners
      - none
+   * - U7. The least CLK high pulse missed captures repeating the stored bit
+     - Searches start a 2 ns low phase after the old bit is stored; the
+       pulse is searched for both bits
+     - ``dffr_repeat_1``, ``dffr_repeat_0``, ``dffr_reset_control``
+     - none

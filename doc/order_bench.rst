@@ -875,21 +875,31 @@ Capture and reset
 
 The bench ``dffr`` (deck ``benches/dffr.sp``, post script ``python3 -m
 tel.dffr --bench capture``) runs every case with CLK high for the stated
-least high phase and a 2 ns period, over three cycles. The first high phase
-stores the value opposite to the one under test, the second applies the
-test, and the third CLK rise launches the result. A setup is the time by
-which the 50% crossing of the asserted rail leads the 50% crossing of the
-CLK fall. 30% short of it is the same time less 30%, so the rail arrives
-later. A late rail that would start after the pair's own discharge (100 ps
-after CLK starts to fall) stays low, as the rail of a driver whose CLK has
-fallen. The margin at the launch is taken in percent of the delta of a case
-that stores the same value in every cycle.
+least high phase and the block's period of 6 ns, over three cycles. The
+first high phase stores the value opposite to the one under test, the second
+applies the test, and the third CLK rise launches the result. A setup is the
+time by which the 50% crossing of the asserted rail leads the 50% crossing
+of the CLK fall. 30% short of it is the same time less 30%, so the rail
+arrives later. A late rail that would start after the pair's own discharge
+(100 ps after CLK starts to fall) stays low, as the rail of a driver whose
+CLK has fallen.
+
+Two repeat cases run on a second clock whose first cycle is the block's
+(4 ns high, then 2 ns low) and which then rises with the first. In the block's
+high phase a settled capture stores 1 (repeat_1) or 0 (repeat_0). After the
+block's low phase the same bit is captured again with CLK high for the
+stated least high phase, with its rail rising first 100 ps after the CLK
+rise. The launch after the settled capture gives the delta of each bit, and
+every margin of the bench is taken in percent of it.
 
 At the setup the margin must be at least 80%, the share that defines the
-setup in the characteriser. 30% short, the old value must be launched or
-the rails must cross within 10% of delta of each other. The post script
-stops the run if CLK is high for more than 0.5 ps off the stated time, or if
-the asserted rail crosses more than 0.5 ps off its stated setup.
+setup in the characteriser, and so must the margin of each repeat case.
+30% short, the old value must be launched or the rails must cross within
+10% of delta of each other. The post script stops the run if CLK is high
+for more than 0.5 ps off the stated time, if the second clock is low for
+more than 0.5 ps off the block's low phase or rises more than 0.5 ps apart
+from CLK, or if the asserted rail crosses more than 0.5 ps off its stated
+setup.
 
 .. list-table::
    :header-rows: 1
@@ -910,6 +920,15 @@ the asserted rail crosses more than 0.5 ps off its stated setup.
    * - dffr_setup_0_short
      - dffr.setup_0_short_kept
      - max 0
+   * - dffr_repeat_1
+     - dffr.repeat_1_margin_pct
+     - min 80
+   * - dffr_repeat_0
+     - dffr.repeat_0_margin_pct
+     - min 80
+   * - dffr_reset_control
+     - dffr.reset_control_wrong
+     - max 0
    * - dffr_reset_wrong
      - dffr.reset_wrong
      - max 0
@@ -927,7 +946,8 @@ the middle of the next while D rises first in the high phase between. A case
 counts as wrong if any launch after RESET_B falls is not 0: the next launch
 for a pulse in the low phase, the launch after the high phase for a pulse
 in it, and both for the held reset. A control case without reset must
-launch its 1 at both rises, or the run is void.
+launch its 1 at both rises with at least 80% of delta, and a launch that
+does not is counted in dffr_reset_control.
 
 Recovery and removal are applied with D rising first 100 ps after the CLK
 rise, which must lead the CLK fall by at least the setup of D and 100 ps.
@@ -961,12 +981,16 @@ more than 0.5 ps off its stated time.
      - dffr.removal_short_kept
      - max 0
 
-On the extracted cell the reset still wins with RESET_B rising at the
-Liberty's recovery (75.0 ps after the CLK fall at typ, 119.5 ps at slow),
-so dffr_recovery misses at both corners with a margin of -101%. RESET_B
-rising 30% short of the removal (54.2 ps and 85.4 ps after the fall) lets
-the 1 be captured, so the cell decides between the two, earlier than the
-recovery in the Liberty states.
+On the extracted cell (``signoff run signoff/tel.toml`` of 2026-12-22)
+every row of the bench holds at typ. At slow two miss, and both are on the
+pending list. RESET_B low for 200 ps in the middle of the low phase after a
+stored 1 leaves both bits set, and the next launch raises Q and Q_N together
+(dffr_reset_wrong). With CLK high for the stated 896.1 ps, RESET_B rising at
+the stated removal, 154.6 ps before the CLK fall, leaves both rails
+together at the launch; runs of the same deck with the removal moved store
+the reset's 0 from 153.0 ps before the fall and not at 153.5 ps
+(dffr_removal_wrong). With CLK high for 1.35 ns the case passes at the
+stated removal.
 
 Separation
 ----------

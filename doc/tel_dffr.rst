@@ -394,8 +394,8 @@ D and D_N have a setup and a hold against the CLK fall, RESET_B a recovery
 and a removal against it, and CLK a minimum high pulse width, the shortest
 high phase at which a rail that arrives with the cell's own asserted delay
 after the CLK rise is stored and both output rails complete. The figures
-below are read from the committed Liberty (``make characterise`` of
-2026-12-21), constraints at 0.02 ns on both pins and delays at 0.05 ns and
+below are read from the committed Liberty (``python -m tel.characterise``
+of 2026-12-22), constraints at 0.02 ns on both pins and delays at 0.05 ns and
 5 fF.
 
 .. list-table::
@@ -419,16 +419,16 @@ below are read from the committed Liberty (``make characterise`` of
      - 140.6 / 139.8
    * - setup of D / D_N against the CLK fall (ps)
      - 116.6 / 116.6
-     - 193.0 / 199.0
+     - 193.0 / 191.5
    * - hold of D / D_N against the CLK fall (ps)
-     - -205.5 / -204.0
+     - -207.0 / -204.0
      - -341.8 / -338.8
    * - recovery / removal of RESET_B against the CLK fall (ps)
      - 118.2 / -86.9
      - 209.4 / -152.9
    * - minimum high pulse of CLK (ps)
-     - 528.4
-     - 739.3
+     - 534.7
+     - 895.6
    * - capacitance of D, D_N, CLK, RESET_B (fF)
      - 1.54, 1.56, 14.3, 1.95
      - 1.49, 1.52, 13.8, 1.90
@@ -445,16 +445,27 @@ D_N ("no allowed input sequence shows them", since the settled outputs
 equal CLK), so the capture bench stands in. It runs with the high phase at
 the minimum pulse width and the asserted rail at the setup before the CLK
 fall (interpolated at the bench's 30 ps transitions: 120.5 and 120.3 ps at
-typ, 196.4 and 201.8 ps at slow), and with both rails falling 100 ps after
+typ, 196.4 and 194.8 ps at slow), and with both rails falling 100 ps after
 the CLK fall. Both bits are stored with the full delta at the next launch
 (rows ``dffr_setup_1`` and ``dffr_setup_0``), and 30% short of the setup the
 old bit is launched or both rails rise together (``dffr_setup_1_short``,
-``dffr_setup_0_short``). The same bench releases RESET_B at the Liberty's
+``dffr_setup_0_short``). A bit stored by a capture in a high phase of the
+block's clock is captured again after the block's 2 ns low phase, with CLK
+high for the minimum pulse width (534.5 ps at typ, 896.1 ps at slow, read
+at its transitions), and launched again with the full delta (``dffr_repeat_1``
+and ``dffr_repeat_0``). The same bench releases RESET_B at the Liberty's
 recovery (120.2 ps before the CLK fall at typ, 212.0 ps at slow, read at
 its transitions), where the 1 is stored, and at its removal (87.9 ps and
 154.6 ps before the fall), where the reset wins, and 30% short of each the
-other way does not hold (rows ``dffr_recovery`` to ``dffr_removal_short``,
-``signoff run signoff/tel.toml`` of 2026-12-21).
+other way does not hold (rows ``dffr_recovery`` to ``dffr_removal_short``).
+Two rows miss at slow. RESET_B low for 200 ps in the low phase after a
+stored 1 leaves both bits set, so the next launch raises both rails together
+(``dffr_reset_wrong``). With CLK high for the minimum pulse width, the reset
+wins only with RESET_B rising 153.0 ps or less before the CLK fall, and at
+the Liberty's removal of 154.6 ps both rails rise together
+(``dffr_removal_wrong``); the characteriser searches the removal with a
+longer high phase, where it holds. Both are on the pending list
+(``signoff run signoff/tel.toml`` of 2026-12-22).
 
 Views against the stored bit
 ----------------------------
@@ -599,7 +610,9 @@ Reset
 The capture bench (``benches/dffr.sp``) pulses RESET_B low for 200 ps
 after a 1 is stored, once while CLK is low and once while it is high, and
 holds it low through a high phase in which D rises first. The next launch
-is 0 in every case at both corners (row ``dffr_reset_wrong``). A decision
+is 0 in every case at typ. At slow the pulse in the low phase leaves both
+bits set and the next launch raises both rails together, so the row
+``dffr_reset_wrong`` misses there and is on the pending list. A decision
 of the arbiter that RESET_B leaves in place is still captured if RESET_B
 rises before the CLK fall less the recovery time of the Liberty.
 
@@ -607,7 +620,7 @@ Faults
 ------
 
 Each fault is a patch in ``tests/faults/`` that the faults check of signoff
-plants in a copy of the project. In the full sign-off run of 2026-12-21
+plants in a copy of the project. In the full sign-off run of 2026-12-22
 every one of them was caught by the check named.
 
 .. list-table::
@@ -630,3 +643,8 @@ every one of them was caught by the check named.
        first rail; the order row ``order_wrong_tel_dffr``
    * - ``dffr_arbiter_swapped_layout``
      - the same crossing in the generator alone; lvs of TEL_DFFR
+   * - ``dffr_repeat_high``
+     - the capture bench's slow high phase put back to 748.519 ps, the least
+       high pulse that the characteriser found while its runs left 0.49 ns
+       of CLK low after the capture that stores the old bit; the row
+       ``dffr_repeat_1``

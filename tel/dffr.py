@@ -14,9 +14,9 @@ INPUTS = {1: "D", 0: "D_N"}
 # against the CLK fall, in seconds, as the capture deck applies them. A test holds them to the
 # Liberty's at the deck's 30 ps transitions.
 STATED = {
-    "typ_1p20V_25C": {"high": 528.142e-12, "setup_1": 120.467e-12, "setup_0": 120.319e-12,
+    "typ_1p20V_25C": {"high": 534.498e-12, "setup_1": 120.467e-12, "setup_0": 120.327e-12,
                       "recovery": 120.230e-12, "removal": -87.877e-12},
-    "slow_1p08V_125C": {"high": 748.519e-12, "setup_1": 196.392e-12, "setup_0": 201.790e-12,
+    "slow_1p08V_125C": {"high": 896.064e-12, "setup_1": 196.392e-12, "setup_0": 194.754e-12,
                         "recovery": 211.970e-12, "removal": -154.551e-12},
 }
 SHORT_FRACTION = order.SHORT_FRACTION
@@ -24,7 +24,11 @@ MARGIN_SHARE = order.MARGIN_SHARE
 TOGETHER_SHARE = order.TOGETHER_SHARE
 # reset cases, and the launches after RESET_B falls that must be 0
 RESET_CASES = {"reset_low": (2,), "reset_high": (3,), "reset_held": (2, 3)}
+# the case that keeps its 1 without a reset, and its launches that must show it
 RESET_CONTROL = "reset_none"
+CONTROL_LAUNCHES = (2, 3)
+# the cases that store each bit by a settled capture and capture it again at the stated high phase
+REPEAT_CASES = {1: "repeat_1", 0: "repeat_0"}
 # a separation try stores the right bit when its launch keeps this share of the delta estimate
 STORED_SHARE = 0.5
 SEPARATION_CASES = {"d_first": 1, "d_n_first": 0}
@@ -43,26 +47,34 @@ def launch_margin(measures, case, bit, launch):
     return measure(measures, case, f"{late}_launch_{launch}") - measure(measures, case, f"{asserted}_launch_{launch}")
 
 
-def steady_deltas(measures):
-    """Delta of each bit stored in every cycle, the measure of every capture margin."""
+def settled_deltas(measures):
+    """Delta of each bit at the launch after its settled capture, the measure of every capture margin."""
     deltas = {}
-    for bit in (1, 0):
-        deltas[bit] = launch_margin(measures, f"steady_{bit}", bit, 3)
+    for bit, case in REPEAT_CASES.items():
+        deltas[bit] = launch_margin(measures, case, bit, 2)
         if deltas[bit] <= 0:
-            raise OrderError(f"with {bit} stored in every cycle the rails cross in the wrong order; no capture can be judged against it")
+            raise OrderError(f"case {case}: after a settled capture of {bit} the rails cross in the wrong order; "
+                             "no capture can be judged against it")
     return deltas
+
+
+def block_clock(path=SDC):
+    """Period and high phase of the block's clock in seconds."""
+    try:
+        found = read_sdc_clock(path)
+    except BlockError as error:
+        raise OrderError(str(error)) from None
+    return found.period_ns * 1e-9, found.high_ns * 1e-9
 
 
 def block_period(path=SDC):
     """Period of the block's clock in seconds."""
-    try:
-        return read_sdc_clock(path).period_ns * 1e-9
-    except BlockError as error:
-        raise OrderError(str(error)) from None
+    return block_clock(path)[0]
 
 
-def capture_figures(measures, stated, period):
-    """Margins at the stated setup and 30% short of it, at the stated high phase and the block's period."""
+def capture_figures(measures, stated, period, block_high):
+    """Margins at the stated setup and 30% short of it, and of a capture that repeats a settled bit,
+    at the stated high phase and the block's period, the settled capture in the block's high phase."""
     rise = clock(measures, "clock_rise_2")
     fall = clock(measures, "clock_fall_2")
     applied = clock(measures, "clock_rise_3") - rise
@@ -70,9 +82,21 @@ def capture_figures(measures, stated, period):
         raise OrderError(f"CLK has a period of {applied * 1e12:.1f} ps, not the block's {period * 1e12:.1f} ps")
     if abs(fall - rise - stated["high"]) > order.TIMING_TOLERANCE:
         raise OrderError(f"CLK is high for {(fall - rise) * 1e12:.1f} ps, not the stated {stated['high'] * 1e12:.1f} ps")
-    deltas = steady_deltas(measures)
+    for launch in (2, 3):
+        settled = clock(measures, f"settled_rise_{launch}")
+        ideal = clock(measures, f"clock_rise_{launch}")
+        if abs(settled - ideal) > order.TIMING_TOLERANCE:
+            raise OrderError(f"the settled clock rises {(settled - ideal) * 1e12:.1f} ps from CLK at launch {launch}")
+    settled_low = clock(measures, "settled_rise_2") - clock(measures, "settled_fall_1")
+    if abs(settled_low - (period - block_high)) > order.TIMING_TOLERANCE:
+        raise OrderError(f"the settled clock is low for {settled_low * 1e12:.1f} ps before the repeated capture, "
+                         f"not the block's {(period - block_high) * 1e12:.1f} ps")
+    deltas = settled_deltas(measures)
 
-    printed = {"high_ps": (fall - rise) * 1e12, "delta_1_ps": deltas[1] * 1e12, "delta_0_ps": deltas[0] * 1e12}
+    printed = {"high_ps": (fall - rise) * 1e12, "delta_1_ps": deltas[1] * 1e12, "delta_0_ps": deltas[0] * 1e12,
+               "settled_low_ps": settled_low * 1e12}
+    for bit, case in REPEAT_CASES.items():
+        printed[f"{case}_margin_pct"] = 100 * launch_margin(measures, case, bit, 3) / deltas[bit]
     for bit in (1, 0):
         setup = stated[f"setup_{bit}"]
         for short in (False, True):
@@ -93,11 +117,12 @@ def capture_figures(measures, stated, period):
 
 
 def reset_figures(measures):
-    """Count of reset cases with a launch other than 0, after a control case that keeps its 1."""
-    for launch in (2, 3):
-        if launch_margin(measures, RESET_CONTROL, 1, launch) <= 0:
-            raise OrderError(f"case {RESET_CONTROL}: without reset launch {launch} is not 1, so no reset case can be judged")
-    printed = {}
+    """Count of reset cases with a launch other than 0, and of the launches of the control case
+    without a reset that do not keep its 1 by the share of delta that a capture must keep."""
+    deltas = settled_deltas(measures)
+    shares = [launch_margin(measures, RESET_CONTROL, 1, launch) / deltas[1] for launch in CONTROL_LAUNCHES]
+    printed = {"reset_control_least_pct": 100 * order.least(zip(CONTROL_LAUNCHES, shares))[1],
+               "reset_control_wrong": sum(share < MARGIN_SHARE for share in shares)}
     wrong = 0
     for case, launches in RESET_CASES.items():
         margins = [launch_margin(measures, case, 0, launch) for launch in launches]
@@ -111,7 +136,7 @@ def reset_timing_figures(measures, stated):
     """Margins with RESET_B rising at its stated recovery and removal, and counts of the captures
     that go the way of the other check 30% short of each."""
     fall = clock(measures, "clock_fall_2")
-    deltas = steady_deltas(measures)
+    deltas = settled_deltas(measures)
     printed = {}
     for name, bit in RESET_CONSTRAINTS.items():
         value = stated[name]
@@ -263,7 +288,7 @@ def main(argv=None):
             printed, case = separation_figures(measures, order.DELTA[corner])
             print(f"{CELL}: worse separation with {case.replace('_', ' ')}")
         else:
-            printed = capture_figures(measures, STATED[corner], block_period())
+            printed = capture_figures(measures, STATED[corner], *block_clock())
             printed.update(reset_figures(measures))
             printed.update(reset_timing_figures(measures, STATED[corner]))
     except OrderError as error:

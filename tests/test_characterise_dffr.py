@@ -4,6 +4,7 @@ from tel import definition, specify
 from tel.characterise import constraints, decks, flow, liberty, plan, register
 from tel.characterise.measure import Waves
 from tel.characterise.plan import CharacteriseError
+from tel.railtime.block import read_sdc_clock
 
 CORNER = plan.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 DELTAS = {1: 300e-12, 0: 250e-12}
@@ -66,9 +67,10 @@ def test_the_data_and_judged_values_of_each_kind():
              for kind, role in register.KINDS}
     assert table == {("setup", "true"): (1, 1), ("setup", "false"): (0, 0), ("hold", "true"): (1, 1),
                      ("hold", "false"): (0, 0), ("recovery", "reset"): (1, 1), ("removal", "reset"): (1, 0),
-                     ("pulse", "change"): (1, 1), ("pulse", "repeat"): (1, 1)}
+                     ("pulse", "change_1"): (1, 1), ("pulse", "repeat_1"): (1, 1),
+                     ("pulse", "change_0"): (0, 0), ("pulse", "repeat_0"): (0, 0)}
     with pytest.raises(CharacteriseError):
-        register.judged_value("width", "change")
+        register.judged_value("width", "change_1")
     with pytest.raises(CharacteriseError):
         register.data_value("setup", "reset")
     for kind_function in (register.data_value, register.judged_value, register.stored_before):
@@ -79,8 +81,15 @@ def test_the_data_and_judged_values_of_each_kind():
 def test_the_bit_stored_before_each_kind():
     before = {(kind, role): register.stored_before(kind, role) for kind, role in register.KINDS}
     assert before == {("setup", "true"): 0, ("setup", "false"): 1, ("hold", "true"): 0, ("hold", "false"): 1,
-                      ("recovery", "reset"): 0, ("removal", "reset"): 0, ("pulse", "change"): 0,
-                      ("pulse", "repeat"): 1}
+                      ("recovery", "reset"): 0, ("removal", "reset"): 0, ("pulse", "change_1"): 0,
+                      ("pulse", "repeat_1"): 1, ("pulse", "change_0"): 1, ("pulse", "repeat_0"): 0}
+
+
+def test_every_bit_stored_before_a_pulse_comes_from_a_capture_but_a_changed_0():
+    by_capture = {role for role in register.PULSE_ROLES if register.stored_by_capture("pulse", role)}
+    assert by_capture == {"repeat_1", "change_0", "repeat_0"}
+    assert not register.stored_by_capture("recovery", "reset")
+    assert register.stored_by_capture("setup", "false") and not register.stored_by_capture("setup", "true")
 
 
 def test_the_brackets_of_each_kind():
@@ -146,7 +155,7 @@ def test_the_late_rail_follows_the_asserted_one_by_the_nominal_delta(dffr):
 
 
 @pytest.mark.parametrize("kind, role, offset", [("setup", "true", 400e-12), ("recovery", "reset", 120e-12),
-                                                ("removal", "reset", -80e-12), ("pulse", "change", 900e-12)])
+                                                ("removal", "reset", -80e-12), ("pulse", "change_1", 900e-12)])
 def test_the_pair_discharges_after_the_clock_fall(dffr, kind, role, offset):
     point = (kind, role, 0.02, 0.15) if kind != "pulse" else (kind, role, None, 0.15)
     run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
@@ -161,7 +170,7 @@ def test_a_late_rail_that_would_rise_after_the_discharge_stays_low(dffr):
     assert [edge for edge in run.edges if edge.pin == "D_N" and edge.start > fall.start - 1e-9] == []
 
 
-@pytest.mark.parametrize("kind, role, offset", [("setup", "true", -200e-12), ("pulse", "change", 60e-12)])
+@pytest.mark.parametrize("kind, role, offset", [("setup", "true", -200e-12), ("pulse", "change_1", 60e-12)])
 def test_a_rail_that_rises_after_the_clock_fall_stays_up_before_it_falls(dffr, kind, role, offset):
     point = (kind, role, 0.15, 0.02) if kind != "pulse" else (kind, role, None, 0.02)
     run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
@@ -181,8 +190,9 @@ def test_a_hold_run_keeps_the_other_rail_high_past_the_discharge(dffr):
 
 @pytest.mark.parametrize("kind, role, stores_one", [("setup", "false", True), ("hold", "false", True),
                                                      ("setup", "true", False), ("recovery", "reset", False),
-                                                     ("removal", "reset", False), ("pulse", "change", False),
-                                                     ("pulse", "repeat", True)])
+                                                     ("removal", "reset", False), ("pulse", "change_1", False),
+                                                     ("pulse", "repeat_1", True), ("pulse", "change_0", True),
+                                                     ("pulse", "repeat_0", True)])
 def test_the_bit_before_the_capture_is_stored_by_a_capture_or_the_reset(dffr, kind, role, stores_one):
     point = (kind, role, 0.15, 0.02)
     offset = 300e-12 if kind == "pulse" else 0.0
@@ -196,16 +206,43 @@ def test_the_bit_before_the_capture_is_stored_by_a_capture_or_the_reset(dffr, ki
         assert resets[0].start == register.START
 
 
+@pytest.mark.parametrize("kind, role, stores_one", [("setup", "false", True), ("hold", "false", True),
+                                                     ("pulse", "repeat_1", True), ("pulse", "change_0", True),
+                                                     ("pulse", "repeat_0", True), ("setup", "true", False),
+                                                     ("hold", "true", False), ("pulse", "change_1", False)])
+def test_the_timed_capture_comes_a_low_phase_after_the_bit_before_it_is_stored(dffr, kind, role, stores_one):
+    point = (kind, role, 0.15, 0.02) if kind != "pulse" else (kind, role, None, 0.02)
+    offset = 400e-12 if kind == "pulse" else 0.0
+    run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
+    timed = _middle(run, "CLK", "rise", -2)
+    stored = _middle(run, "CLK", "fall", 0) if stores_one else _middle(run, "RESET_B", "rise", 0)
+    assert timed - stored == pytest.approx(register.LOW_PHASE)
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_a_reset_held_into_the_capture_leaves_no_low_phase_before_it(dffr, kind):
+    point = (kind, "reset", 0.15, 0.02)
+    run = register.capture_run(dffr, point, 100e-12, TIMING, flow.ramp, 0, ("step", *point))
+    first = [edge for edge in run.edges if edge.pin == "CLK"][0]
+    assert first.direction == "rise" and first.start == pytest.approx(register.START + register.PREP_RAMP + register.SETTLE)
+
+
+def test_the_low_phase_before_a_capture_is_that_of_the_blocks_clock():
+    clock = read_sdc_clock("block/sbox.sdc")
+    assert register.LOW_PHASE == pytest.approx((clock.period_ns - clock.high_ns) * 1e-9)
+
+
 @pytest.mark.parametrize("role", register.PULSE_ROLES)
 def test_a_pulse_run_has_its_width_between_the_clock_crossings(dffr, role):
     point = ("pulse", role, None, 0.15)
     run = register.capture_run(dffr, point, 400e-12, TIMING, flow.ramp, 0, ("step", *point))
     assert _capture_fall(run) - _middle(run, "CLK", "rise", -2) == pytest.approx(400e-12)
-    assert _middle(run, "D", "rise") - _middle(run, "CLK", "rise", -2) == pytest.approx(TIMING.asserted)
+    rail = "D" if register.data_value("pulse", role) else "D_N"
+    assert _middle(run, rail, "rise") - _middle(run, "CLK", "rise", -2) == pytest.approx(TIMING.asserted)
 
 
 def test_a_pulse_no_longer_than_its_edges_is_an_error(dffr):
-    point = ("pulse", "repeat", None, 0.15)
+    point = ("pulse", "repeat_1", None, 0.15)
     with pytest.raises(CharacteriseError, match="no longer than"):
         register.capture_run(dffr, point, flow.ramp(0.15), TIMING, flow.ramp, 0, ("step", *point))
 
@@ -247,7 +284,7 @@ def test_a_capture_of_the_wrong_bit_fails(dffr):
 @pytest.mark.parametrize("complete", [(None, 1e-9), (1e-9, None)])
 def test_a_pulse_fails_while_either_rail_has_not_completed(dffr, complete):
     search_plan = _plan(dffr)
-    point = ("pulse", "change", None, 0.02)
+    point = ("pulse", "change_1", None, 0.02)
     assert search_plan.judge(point, _found("Q", "Q_N", 300e-12))[0]
     assert not search_plan.judge(point, _found("Q", "Q_N", 300e-12, complete))[0]
 
@@ -278,8 +315,8 @@ def test_a_floored_pulse_that_fails_when_long_is_an_error(dffr):
 # a behavioural stand-in: the bisection of every point against known edges
 
 SETUP, HOLD, RECOVERY, REMOVAL = 85e-12, -12e-12, 40e-12, 30e-12
-# least high pulse after a change of the stored bit and repeating it
-WIDTHS = {"change": 380e-12, "repeat": 380e-12}
+# least high pulse capturing each bit after a change of the stored bit and repeating it
+WIDTHS = {role: 380e-12 for role in register.PULSE_ROLES}
 
 
 def _stand_in(run, widths=WIDTHS):
@@ -299,9 +336,7 @@ def _stand_in(run, widths=WIDTHS):
         release = _middle(run, "RESET_B", "rise") - fall
         stored = 1 if release <= -RECOVERY else 0 if release >= REMOVAL else None
     elif kind == "pulse":
-        rises = sum(edge.pin == "CLK" and edge.direction == "rise" for edge in run.edges)
-        width = widths["repeat" if rises == 3 else "change"]
-        stored = 1 if fall - _middle(run, "CLK", "rise", -2) >= width else None
+        stored = value if fall - _middle(run, "CLK", "rise", -2) >= widths[role] else None
     gap = {1: 300e-12, 0: -300e-12, None: 0.0}[stored]
     return {"clock": 0.0, "Q": 1e-10, "Q_N": 1e-10 + gap, "fall": fall, "complete": {"Q": 1e-9, "Q_N": 1e-9}}
 
@@ -310,8 +345,9 @@ def _behave(deck, widths=WIDTHS):
     return {run.windows[0].key: _stand_in(run, widths) for run in deck.runs}
 
 
-@pytest.mark.parametrize("pulses", [{"change": 380e-12, "repeat": 410e-12}, {"change": 410e-12, "repeat": 380e-12}])
-def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr, pulses):
+@pytest.mark.parametrize("longest", register.PULSE_ROLES)
+def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dffr, longest):
+    pulses = {role: 410e-12 if role == longest else 380e-12 for role in register.PULSE_ROLES}
     search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
     register.drive(search_plan, lambda deck: _behave(deck, pulses))
     tables = search_plan.tables()
@@ -333,6 +369,29 @@ def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dff
         assert 410e-12 <= widths[column] <= 410e-12 + (high - low) / 2 ** 10
 
 
+# the stand-in's master rail of the old bit is still high at a timed CLK rise that follows the
+# capture storing it by less than this, so that a repeating capture then needs only a change's pulse
+STALE = 1.0e-9
+
+
+def _stale_stand_in(run, widths):
+    rises = [edge for edge in run.edges if edge.pin == "CLK" and edge.direction == "rise"]
+    if run.windows[0].key[1] == "pulse" and len(rises) == 3:
+        low = _middle(run, "CLK", "rise", -2) - _middle(run, "CLK", "fall", 0)
+        if low < STALE:
+            widths = {**widths, "repeat_1": widths["change_1"]}
+    return _stand_in(run, widths)
+
+
+def test_a_repeating_pulse_is_searched_after_the_master_has_cleared(dffr):
+    pulses = {"change_1": 380e-12, "repeat_1": 410e-12, "change_0": 380e-12, "repeat_0": 380e-12}
+    search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
+    register.drive(search_plan, lambda deck: {run.windows[0].key: _stale_stand_in(run, pulses) for run in deck.runs})
+    width = search_plan.tables()[("pulse", "CLK")][0][0] - register.ALLOWANCE
+    low, high = register.bracket("pulse", 0, flow.ramp(search_plan.slews[0]), search_plan.late(search_plan.slews[0]))
+    assert 410e-12 <= width <= 410e-12 + (high - low) / 2 ** 10
+
+
 def test_each_table_figure_lies_the_allowance_past_its_search(dffr):
     search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=3)
     register.drive(search_plan, _behave)
@@ -341,7 +400,7 @@ def test_each_table_figure_lies_the_allowance_past_its_search(dffr):
     for kind, role, pin in (("setup", "true", "D"), ("removal", "reset", "RESET_B")):
         found = search_plan.searches[(kind, role, slew, slew)].result("test")
         assert tables[(kind, pin)][0][0] - found == pytest.approx(register.ALLOWANCE)
-    found = search_plan.searches[("pulse", "change", None, slew)].result("test")
+    found = search_plan.searches[("pulse", "change_1", None, slew)].result("test")
     assert tables[("pulse", "CLK")][0][0] >= found + register.ALLOWANCE - 1e-18
 
 

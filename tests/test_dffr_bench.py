@@ -17,23 +17,26 @@ STATED = dffr.STATED[CORNER]
 DELTA = 300e-12
 RISE = 2.325e-9
 PERIOD = 6e-9
+BLOCK_HIGH = 4e-9
 LAUNCH = {2: RISE, 3: RISE + PERIOD}
 ASSERTED = 105e-12
 STEADY = {1: 306e-12, 0: 304e-12}
 
 
 def capture_log(margins=None, drop=(), replace=(), high=None):
-    """A capture and reset log, each launch at its bit's steady delta unless given by (case, launch).
+    """A capture and reset log, each launch at its bit's settled delta unless given by (case, launch).
 
     A given margin is that of the launch's own bit, the one its case judges, so a negative one
     launches the other bit."""
     margins = margins or {}
-    bits = {"steady_1": (1, 1), "steady_0": (0, 0), "setup_1": (1, 1), "setup_0": (0, 0),
+    bits = {"repeat_1": (1, 1), "repeat_0": (0, 0), "setup_1": (1, 1), "setup_0": (0, 0),
             "setup_1_short": (0, 1), "setup_0_short": (1, 0), "reset_none": (1, 1),
             "reset_low": (0, 0), "reset_high": (1, 0), "reset_held": (0, 0),
             "recovery": (0, 1), "recovery_short": (0, 0), "removal": (0, 0), "removal_short": (0, 1)}
     fall = RISE + (STATED["high"] if high is None else high)
-    lines = [f"clock_rise_2 = {RISE:.6e}", f"clock_fall_2 = {fall:.6e}", f"clock_rise_3 = {LAUNCH[3]:.6e}"]
+    lines = [f"clock_rise_2 = {RISE:.6e}", f"clock_fall_2 = {fall:.6e}", f"clock_rise_3 = {LAUNCH[3]:.6e}",
+             f"settled_fall_1 = {RISE - (PERIOD - BLOCK_HIGH):.6e}", f"settled_rise_2 = {RISE:.6e}",
+             f"settled_rise_3 = {LAUNCH[3]:.6e}"]
     for case, launched in bits.items():
         for launch, bit in zip((2, 3), launched):
             asserted, late = dffr.RAILS[bit].lower(), dffr.RAILS[1 - bit].lower()
@@ -61,7 +64,7 @@ def _short(value):
 
 
 def capture(text, period=PERIOD):
-    return dffr.capture_figures(order.read_measures(text), STATED, period)
+    return dffr.capture_figures(order.read_measures(text), STATED, period, BLOCK_HIGH)
 
 
 def reset(text):
@@ -74,7 +77,7 @@ def reset_timing(text):
 
 # capture
 
-def test_margins_in_percent_of_the_steady_delta():
+def test_margins_in_percent_of_the_settled_delta():
     printed = capture(capture_log({("setup_1", 3): 244.8e-12, ("setup_0", 3): 245e-12}))
     assert printed["setup_1_margin_pct"] == pytest.approx(80)
     assert printed["setup_0_margin_pct"] == pytest.approx(100 * 245 / 304)
@@ -140,14 +143,77 @@ def test_asserted_rail_off_the_stated_setup(shift, fails):
         capture(text)
 
 
-def test_steady_case_in_the_wrong_order_fails():
-    with pytest.raises(order.OrderError, match="with 0 stored in every cycle the rails cross in the wrong order"):
-        capture(capture_log({("steady_0", 3): -304e-12}))
+def test_settled_capture_in_the_wrong_order_fails():
+    with pytest.raises(order.OrderError, match="case repeat_0: after a settled capture of 0 the rails cross in the wrong order"):
+        capture(capture_log({("repeat_0", 2): -304e-12}))
+
+
+def test_settled_delta_is_that_of_the_launch_after_the_settled_capture():
+    # launch 3 of a repeat case is judged, not taken as the measure
+    printed = capture(capture_log({("repeat_1", 2): 320e-12, ("repeat_1", 3): 160e-12}))
+    assert printed["delta_1_ps"] == pytest.approx(320)
+    assert printed["repeat_1_margin_pct"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("percent, passes", [(79.9, False), (80.1, True)])
+def test_repeat_margin_just_past_the_row_bound(percent, passes):
+    printed = capture(capture_log({("repeat_1", 3): percent / 100 * STEADY[1], ("repeat_0", 3): percent / 100 * STEADY[0]}))
+    rows = tomllib.loads((ROOT / "signoff" / "tel.toml").read_text())["spec"]
+    for bit in (1, 0):
+        bound = next(row["min"] for row in rows if row["name"] == f"dffr_repeat_{bit}")
+        assert printed[f"repeat_{bit}_margin_pct"] == pytest.approx(percent)
+        assert (printed[f"repeat_{bit}_margin_pct"] >= bound) is passes
+
+
+@pytest.mark.parametrize("margins", [{("repeat_1", 3): 100e-12, ("repeat_0", 3): 290e-12},
+                                     {("repeat_1", 3): 290e-12, ("repeat_0", 3): 100e-12}])
+def test_each_repeat_is_judged_on_its_own_bit(margins):
+    printed = capture(capture_log(margins))
+    for bit in (1, 0):
+        assert printed[f"repeat_{bit}_margin_pct"] == pytest.approx(100 * margins[(f"repeat_{bit}", 3)] / STEADY[bit])
+
+
+def test_both_rails_together_after_a_repeat_give_no_margin():
+    assert capture(capture_log({("repeat_1", 3): 0.0}))["repeat_1_margin_pct"] == 0
+
+
+@pytest.mark.parametrize("launch, shift, fails", [(2, 0.4e-12, False), (2, 0.6e-12, True), (3, -0.6e-12, True)])
+def test_settled_clock_off_the_clock_at_a_launch(launch, shift, fails):
+    rise = {2: RISE, 3: LAUNCH[3]}[launch]
+    text = capture_log(replace=[(f"settled_rise_{launch}", f"settled_rise_{launch} = {rise + shift:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match=f"the settled clock rises .* ps from CLK at launch {launch}"):
+            capture(text)
+    else:
+        capture(text)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
+def test_settled_low_phase_off_the_blocks_one(shift, fails):
+    text = capture_log(replace=[("settled_fall_1", f"settled_fall_1 = {RISE - (PERIOD - BLOCK_HIGH) + shift:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match="the settled clock is low for .* not the block's 2000.0 ps"):
+            capture(text)
+    else:
+        assert capture(text)["settled_low_ps"] == pytest.approx(2000 - shift * 1e12)
+
+
+def test_block_clock_from_the_sdc(tmp_path):
+    sdc = tmp_path / "block.sdc"
+    sdc.write_text("create_clock -name clk -period 5.5 -waveform {0 3.5} [get_ports clk]\n")
+    assert dffr.block_clock(sdc) == (pytest.approx(5.5e-9), pytest.approx(3.5e-9))
+
+
+def test_capture_deck_settles_in_the_blocks_high_phase():
+    deck = CAPTURE_DECK.read_text()
+    assert f".param block_high = {dffr.block_clock(ROOT / dffr.SDC)[1] * 1e9:g}n" in deck
 
 
 @pytest.mark.parametrize(
     "drop, message",
-    [("setup_1_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case setup_1"), ("setup_1_short_d", "no crossing of D measured"), ("clock_fall_2", "no clock fall 2 measured")],
+    [("setup_1_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case setup_1"), ("setup_1_short_d", "no crossing of D measured"),
+     ("clock_fall_2", "no clock fall 2 measured"), ("settled_fall_1", "no settled fall 1 measured"),
+     ("repeat_0_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case repeat_0")],
 )
 def test_missing_capture_measure_voids_the_run(drop, message):
     with pytest.raises(order.OrderError, match=message):
@@ -156,7 +222,7 @@ def test_missing_capture_measure_voids_the_run(drop, message):
 
 def test_garbled_capture_value_fails():
     with pytest.raises(order.OrderError, match="cannot read a number"):
-        capture(capture_log(replace=[("steady_1_q_launch_3", "steady_1_q_launch_3 = 4.4x-09")]))
+        capture(capture_log(replace=[("repeat_1_q_launch_2", "repeat_1_q_launch_2 = 4.4x-09")]))
 
 
 # reset
@@ -188,9 +254,24 @@ def test_every_reset_case_wrong():
     assert reset(capture_log(margins))["reset_wrong"] == 3
 
 
-def test_control_that_loses_its_one_voids_the_run():
-    with pytest.raises(order.OrderError, match="case reset_none: without reset launch 3 is not 1"):
-        reset(capture_log({("reset_none", 3): -306e-12}))
+@pytest.mark.parametrize("share, wrong", [(0.799, 1), (0.801, 0), (0.0, 1), (-1.0, 1)])
+def test_control_launch_short_of_the_capture_share_is_counted(share, wrong):
+    for launch in (2, 3):
+        printed = reset(capture_log({("reset_none", launch): share * STEADY[1]}))
+        assert printed["reset_control_wrong"] == wrong
+        assert printed["reset_control_least_pct"] == pytest.approx(min(100, 100 * share))
+
+
+@pytest.mark.parametrize("second, third", [(0.5, 0.7), (0.7, 0.5)])
+def test_control_counts_each_launch_and_gives_the_least(second, third):
+    printed = reset(capture_log({("reset_none", 2): second * STEADY[1], ("reset_none", 3): third * STEADY[1]}))
+    assert printed["reset_control_wrong"] == 2
+    assert printed["reset_control_least_pct"] == pytest.approx(50)
+
+
+def test_control_is_judged_against_the_settled_delta_of_1():
+    printed = reset(capture_log({("repeat_1", 2): 400e-12, ("reset_none", 2): 0.79 * 400e-12, ("reset_none", 3): 400e-12}))
+    assert printed["reset_control_wrong"] == 1
 
 
 def test_missing_reset_measure_voids_the_run():
@@ -265,7 +346,7 @@ def test_d_too_close_to_the_fall_fails(lead, fails):
     "drop, message",
     [("recovery_short_reset_b", "no crossing of RESET_B measured in case recovery_short"),
      ("removal_q_n_launch_3", "no crossing of Q_N_LAUNCH_3 measured in case removal"),
-     ("steady_0_q_launch_3", "no crossing of Q_LAUNCH_3 measured in case steady_0")],
+     ("repeat_0_q_launch_2", "no crossing of Q_LAUNCH_2 measured in case repeat_0")],
 )
 def test_missing_reset_timing_measure_voids_the_run(drop, message):
     with pytest.raises(order.OrderError, match=message):
@@ -440,9 +521,13 @@ def _run(tmp_path, deck, cells):
 
 def test_capture_deck_on_a_behavioural_cell(tmp_path):
     measures = _run(tmp_path, CAPTURE_DECK, CELLS.read_text())
-    printed = dffr.capture_figures(measures, STATED, dffr.block_period(ROOT / dffr.SDC))
+    printed = dffr.capture_figures(measures, STATED, *dffr.block_clock(ROOT / dffr.SDC))
     printed.update(dffr.reset_figures(measures))
     assert printed["delta_1_ps"] == pytest.approx(300, abs=0.5)
+    assert printed["settled_low_ps"] == pytest.approx(2000, abs=0.5)
+    assert printed["repeat_1_margin_pct"] == pytest.approx(100, abs=0.5)
+    assert printed["repeat_0_margin_pct"] == pytest.approx(100, abs=0.5)
+    assert printed["reset_control_wrong"] == 0
     assert printed["setup_1_margin_pct"] == pytest.approx(100, abs=0.5)
     assert printed["setup_0_margin_pct"] == pytest.approx(100, abs=0.5)
     # the behavioural arbiter and master settle within picoseconds, so 30% short still stores

@@ -53,10 +53,10 @@ module TEL_DFFR (D, D_N, CLK, RESET_B, Q, Q_N);
     ifnone (CLK => Q) = (0.413, 0.094);
     ifnone (CLK => Q_N) = (0.415, 0.094);
     $setup(posedge D, negedge CLK, 0.117);
-    $hold(negedge CLK, negedge D, -0.205);
+    $hold(negedge CLK, negedge D, -0.207);
     $setup(posedge D_N, negedge CLK, 0.117);
     $hold(negedge CLK, negedge D_N, -0.204);
     $recrem(posedge RESET_B, negedge CLK, 0.118, -0.087);
-    $width(posedge CLK, 0.528);
+    $width(posedge CLK, 0.535);
   endspecify
 endmodule

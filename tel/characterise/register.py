@@ -6,15 +6,22 @@ from .decks import Deck, Edge, Run, Window
 from .plan import CharacteriseError
 
 # (kind, constrained pin role): the rail pair's two pins, the reset against the CLK fall, and the
-# high pulse of CLK, once after a change of the stored bit and once repeating it
+# high pulse of CLK capturing each bit, once after a change of the stored bit and once repeating it
+PULSE_ROLES = ("change_1", "repeat_1", "change_0", "repeat_0")
 KINDS = (("setup", "true"), ("setup", "false"), ("hold", "true"), ("hold", "false"),
-         ("recovery", "reset"), ("removal", "reset"), ("pulse", "change"), ("pulse", "repeat"))
-PULSE_ROLES = ("change", "repeat")
+         ("recovery", "reset"), ("removal", "reset"), *(("pulse", role) for role in PULSE_ROLES))
 
 START = 0.2e-9
 PREP_RAMP = 50e-12
 PREP_HIGH = 1.0e-9
 SETTLE = 0.25e-9
+# The timed CLK rise follows, 50% to 50%, the CLK fall of the settled capture that stores the old
+# bit, or the release of the reset that stores it, by the low phase of the block's clock (6 ns, 4 ns
+# high), and a test holds it to that clock. The master rail that the old bit set floats high after
+# the CLK fall until DELAY3 clears it, which at slow takes longer than half a nanosecond. A timed
+# capture that found it still high would keep the old bit, so one that repeats the bit would pass
+# with a high phase that cannot set the master again, and one that changes it would need more setup.
+LOW_PHASE = 2.0e-9
 GUARD = constraints.GUARD
 LOAD = constraints.LOAD
 LATE_ALLOWANCE = constraints.LATE_ALLOWANCE
@@ -54,9 +61,11 @@ def data_value(kind, role):
         if role not in ("true", "false"):
             raise CharacteriseError(f"{kind} of a {role} pin")
         return 1 if role == "true" else 0
-    if kind == "pulse" and role not in PULSE_ROLES:
-        raise CharacteriseError(f"pulse of a {role} capture")
-    if kind in ("recovery", "removal", "pulse"):
+    if kind == "pulse":
+        if role not in PULSE_ROLES:
+            raise CharacteriseError(f"pulse of a {role} capture")
+        return int(role[-1])
+    if kind in ("recovery", "removal"):
         return 1
     raise CharacteriseError(f"constraint kind {kind!r} is not one of a register's")
 
@@ -70,9 +79,17 @@ def stored_before(kind, role):
     value = data_value(kind, role)
     if kind in ("recovery", "removal"):
         return 0
-    if kind == "pulse" and role == "repeat":
+    if kind == "pulse" and role.startswith("repeat"):
         return value
     return 1 - value
+
+
+def stored_by_capture(kind, role):
+    """Whether a settled capture stores the bit ahead of the capture, rather than the reset: every
+    1, and the 0 that a pulse repeats, which a block's flip-flop holds from a capture."""
+    if kind in ("recovery", "removal"):
+        return False
+    return stored_before(kind, role) == 1 or (kind == "pulse" and role.startswith("repeat"))
 
 
 def judged_value(kind, role):
@@ -81,9 +98,9 @@ def judged_value(kind, role):
         if role not in ("true", "false"):
             raise CharacteriseError(f"{kind} of a {role} pin")
         return 1 if role == "true" else 0
-    if kind == "pulse" and role not in PULSE_ROLES:
-        raise CharacteriseError(f"pulse of a {role} capture")
-    if kind in ("recovery", "pulse"):
+    if kind == "pulse":
+        return data_value(kind, role)
+    if kind == "recovery":
         return 1
     if kind == "removal":
         return 0
@@ -129,8 +146,9 @@ def store_edges(cell, value, start):
 def capture_run(cell, point, offset, timing, ramp, number, key):
     """One run: a bit stored, one capture with the constrained edge at offset, and a launch that shows it.
 
-    The reset stores 0 before the capture, or 1 is stored by a settled capture first (see
-    stored_before). The reset runs hold the reset from the start and release it at the offset.
+    The reset stores 0 before the capture, or a settled capture stores the bit first (see
+    stored_by_capture), a low phase of the block's clock ahead of the capture's CLK rise. The
+    reset runs hold the reset from the start and release it at the offset.
     """
     kind, role, data_slew, clock_slew = point
     register = cell.register
@@ -142,12 +160,17 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     late = register.false_rail if value else register.true_rail
 
     resets = kind in ("recovery", "removal")
-    if stored_before(kind, role):
-        edges, end = store_edges(cell, 1, START)
+    if resets:
+        # the reset holds the 0 until its release at the offset, so nothing is left to clear
+        edges = []
+        capture = START + PREP_RAMP + SETTLE
+    elif stored_by_capture(kind, role):
+        edges, _ = store_edges(cell, stored_before(kind, role), START)
+        stored = next(edge.start + edge.ramp / 2 for edge in edges if edge.pin == cell.clock and edge.direction == "fall")
+        capture = stored + LOW_PHASE - clock_ramp / 2
     else:
-        edges = [] if resets else [Edge(register.reset, "rise", START, PREP_RAMP)]
-        end = START + PREP_RAMP
-    capture = end + SETTLE
+        edges = [Edge(register.reset, "rise", START, PREP_RAMP)]
+        capture = START + PREP_RAMP / 2 + LOW_PHASE - clock_ramp / 2
     rise = capture + clock_ramp / 2
     early = rise + clock_ramp / 2 + data_ramp / 2 + GUARD
     if kind == "pulse":
@@ -263,8 +286,9 @@ class Plan:
 
     def pin(self, role):
         register = self.cell.register
-        return {"true": register.true_rail, "false": register.false_rail, "reset": register.reset,
-                "change": self.cell.clock, "repeat": self.cell.clock}[role]
+        if role in PULSE_ROLES:
+            return self.cell.clock
+        return {"true": register.true_rail, "false": register.false_rail, "reset": register.reset}[role]
 
     def points(self):
         points = []
@@ -416,8 +440,8 @@ class Plan:
         kind, role, data_slew, clock_slew = point
         pin = self.pin(role)
         if kind == "pulse":
-            return (f"{self.cell.name} {self.corner.name} high pulse width of {pin} with "
-                    f"{stored_before(kind, role)} stored, {clock_slew} ns")
+            return (f"{self.cell.name} {self.corner.name} high pulse width of {pin} capturing "
+                    f"{data_value(kind, role)} with {stored_before(kind, role)} stored, {clock_slew} ns")
         return (f"{self.cell.name} {self.corner.name} {kind} of {pin}, {data_slew} ns on {pin} "
                 f"and {clock_slew} ns on {self.cell.clock}")
 

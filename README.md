@@ -143,10 +143,11 @@ asserted-rail and its late-rail delay, and the Verilog model takes them as
 state-dependent path delays (see `doc/tel_dffr.rst`). The order bench, with
 50 ps full-swing edges, times the asserted rail at 113.3 and 113.9 ps at
 typ. The Liberty gives D and D_N a setup against the CLK
-fall of 116.6 and 116.6 ps at typ (193.0 and 199.0 ps at slow), a hold of
--205.5 and -204.0 ps (-341.8 and -338.8 ps), RESET_B a recovery of 118.2 ps
+fall of 116.6 and 116.6 ps at typ (193.0 and 191.5 ps at slow), a hold of
+-207.0 and -204.0 ps (-341.8 and -338.8 ps), RESET_B a recovery of 118.2 ps
 and a removal of -86.9 ps (209.4 and -152.9 ps), all at 0.02 ns on both
-pins, and CLK a minimum high pulse of 528.4 ps (739.3 ps) at 0.02 ns. The
+pins, and CLK a minimum high pulse of 534.7 ps (895.6 ps) at 0.02 ns. These
+hold after a CLK low phase of at least 2 ns, the block's. The
 arbiter stores the first rail from a separation of 1.41 ps at typ and
 2.34 ps at slow (D first, the wider direction), and at most 6.1 ps over
 30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
