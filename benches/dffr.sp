@@ -2,9 +2,9 @@
 
 * The deck can tell the corner only by its supply, so 1.2 V takes the typical values and anything
 * lower the slow ones. The high phase is the Liberty's min pulse width of CLK, the setups are its
-* setup of D and D_N against the CLK fall, and recovery and removal are those of RESET_B rising
-* against the CLK fall, each at the 30 ps transition of the edges below, and a test holds them to
-* the committed Liberty. As in Liberty, a setup or recovery is the time by which the 50% crossing
+* setup of D and D_N against the CLK fall, recovery and removal are those of RESET_B rising
+* against the CLK fall, and the reset pulse is the min pulse width of RESET_B low, each at the
+* 30 ps transition of the edges below, and a test holds them to the committed Liberty. As in Liberty, a setup or recovery is the time by which the 50% crossing
 * of the input leads that of the CLK fall, and a removal the time by which it follows it. Short is
 * the value less 30% of its size.
 .param typical = {vdd > 1.14 ? 1 : 0}
@@ -14,6 +14,7 @@
 .param setup_0 = {typical ? 120.327p : 194.754p}
 .param recovery = {typical ? 120.230p : 211.970p}
 .param removal = {typical ? -87.877p : -154.551p}
+.param reset_width = {typical ? 162.478p : 243.336p}
 .param short = 0.3
 
 .param edge = 50p
@@ -22,7 +23,6 @@
 .param first_clock = 0.3n
 .param arrival = 100p
 .param release = 100p
-.param reset_width = 200p
 .param load = 5f
 
 vclk clk 0 pulse(0 {vdd} {first_clock} {edge} {edge} {high - edge} {period})
@@ -95,6 +95,7 @@ xrepeat_0 clk_settled supply capture_case first=0 second=0 at={arrival} first_hi
 * reset, every case after a stored 1
 xreset_none clk supply capture_case first=1 second=1 at={arrival} first_high={high}
 xreset_low clk supply capture_case first=1 second=2 start={low_middle - reset_width / 2} stop={low_middle + reset_width / 2} first_high={high}
+xreset_low_short clk supply capture_case first=1 second=2 start={low_middle - (1 - short) * reset_width / 2} stop={low_middle + (1 - short) * reset_width / 2} first_high={high}
 xreset_high clk supply capture_case first=1 second=2 start={period + (high - reset_width) / 2} stop={period + (high + reset_width) / 2} first_high={high}
 xreset_held clk supply capture_case first=1 second=1 at={arrival} start={low_middle} stop={period + low_middle} first_high={high}
 
@@ -114,6 +115,8 @@ set third = launch_3
 set true_rail = d
 set false_rail = d_n
 set reset_rail = reset_b
+set falling = fall
+set rising = rise
 
 tran 1p 13.4n 0 10p
 
@@ -126,7 +129,7 @@ meas tran settled_rise_2 when v(clk_settled)=$&vmid rise=2
 meas tran settled_rise_3 when v(clk_settled)=$&vmid rise=3
 
 * launches at the second and third CLK rise, and the rails of the tested capture
-foreach case repeat_1 repeat_0 setup_1 setup_0 setup_1_short setup_0_short reset_none reset_low reset_high reset_held recovery recovery_short removal removal_short
+foreach case repeat_1 repeat_0 setup_1 setup_0 setup_1_short setup_0_short reset_none reset_low reset_low_short reset_high reset_held recovery recovery_short removal removal_short
   foreach rail q q_n
     meas tran $case$separator$rail$separator$second when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_rise_2
     meas tran $case$separator$rail$separator$third when v(x$case$dot$rail)=$&vmid rise=1 td=$&clock_rise_3
@@ -140,6 +143,10 @@ foreach case setup_0 setup_0_short
 end
 foreach case recovery recovery_short removal removal_short
   meas tran $case$separator$reset_rail when v(x$case$dot$reset_rail)=$&vmid rise=1 td=$&clock_rise_2
+end
+foreach case reset_low reset_low_short reset_high
+  meas tran $case$separator$reset_rail$separator$falling when v(x$case$dot$reset_rail)=$&vmid fall=1
+  meas tran $case$separator$reset_rail$separator$rising when v(x$case$dot$reset_rail)=$&vmid rise=1
 end
 .endc
 

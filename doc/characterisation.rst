@@ -308,9 +308,14 @@ The checks are written against the CLK fall, which is the capture edge:
      - ``rise_constraint``
      - shortest high phase, between the 50% crossings, that captures and
        completes
+   * - RESET_B
+     - ``min_pulse_width``
+     - ``fall_constraint``
+     - shortest low pulse, between the 50% crossings, that clears a stored
+       1 in the low phase
 
-The constraint tables are 3 by 3 on the same index as SR2TEL_X1's, and the
-pulse width is a single row over the CLK transition.
+The constraint tables are 3 by 3 on the same index as SR2TEL_X1's, and each
+pulse width is a single row over the transition of its own pin.
 
 Every search run but the repeating pulses and the reset checks stores the
 other bit first (0 by RESET_B, 1 by a settled capture), so a capture that
@@ -356,12 +361,20 @@ captured bit rises after the CLK rise by the cell's own asserted-rail delay
 at 0.05 ns (its earliest arrival from a like cell) with a 0.05 ns edge. The
 pulse passes when that bit is stored and both Q and Q_N have reached 90% of
 VDD before the 50% crossing of the CLK fall.
+The reset pulse is searched three times, with RESET_B falling 0.25, 0.5 and
+1.0 ns after the CLK fall of a settled capture of 1, and the Liberty takes
+the longest of the three at each RESET_B transition. The launch comes 2 ns
+after that CLK fall, or 0.8 ns after RESET_B has risen where that is later,
+and the pulse passes when it launches 0 with at least 80% of delta. RESET_BI
+must stay low long enough for MP21 to raise SLAVE_B over the slave's keeper,
+whose CLK_B footer is on through the low phase; a shorter pulse sets SLAVE_N
+and leaves SLAVE high, and the launch then raises both rails together.
 A pulse cannot be shorter than its own two edges, so a pulse whose edges
-meet (with 1 ps at VDD) and that passes is written at that length, which is
-what the kit's libraries give for their slow clock edges.
+meet (with 1 ps at VDD, or at 0 V) and that passes is written at that
+length, which is what the kit's libraries give for their slow clock edges.
 
-The searches are bisections as for SR2TEL_X1, over these brackets (d and c
-are the full ramps of the pin and of CLK, and G is 0.15 ns):
+The searches are bisections as for SR2TEL_X1, over these brackets (d, c and
+r are the full ramps of the pin, of CLK and of RESET_B, and G is 0.15 ns):
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +398,9 @@ are the full ramps of the pin and of CLK, and G is 0.15 ns):
    * - pulse width
      - c + 1 ps
      - c + late-rail delay + 0.4 ns
+   * - reset pulse width
+     - r + 1 ps
+     - r + 0.8 ns
 
 Only the point at 0.02 ns on both indexes is searched over the full bracket,
 with its two ends and nine halving steps (11 runs). The other points follow
@@ -408,10 +424,11 @@ points. The points at 0.02 ns on both indexes came out unchanged, and the
 others moved by at most 4.9 ps, inside the resolution of either search. All
 four cells took 1017 s on two workers, of which TEL_DFFR was 1649 s of
 ngspice, with other ngspice jobs running on the machine. The committed
-libraries come from a run on six workers on 2026-12-22 (623 s), on the
-dual-rail TEL_DFFR, whose searches wait for the delay stage after every
-capture and start 2 ns after the bit before the capture is stored, so
-TEL_DFFR took 1464 s of ngspice of the 1668 s in all. The
+libraries come from a run on five workers on 2026-12-22 (799 s, while
+another characterisation ran on the machine), on the dual-rail TEL_DFFR,
+whose searches wait for the delay stage after every capture and start 2 ns
+after the bit before the capture is stored, so TEL_DFFR took 1817 s of
+ngspice of the 2030 s in all. The
 characterisation line of 15 minutes on two workers is not met; signoff/pending lists it.
 
 In the full sign-off run against these libraries (``signoff run
@@ -421,11 +438,10 @@ and when !IQ arcs among them. The
 arcs check does not simulate TEL_DFFR's setup, hold, recovery, removal and
 pulse width, since the settled outputs equal CLK whatever is stored. The
 capture bench applies the setups, the pulse width, the recovery and the
-removal instead (see the Order bench). Its rows hold at both corners but
-two at slow: a RESET_B pulse of 200 ps in the low phase does not clear a
-stored 1, and with CLK high for the minimum pulse width the reset wins
-only from about 1.5 ps after the Liberty's removal, which is searched with
-a longer high phase. signoff/pending lists both.
+removal and the reset pulse instead (see the Order bench). Its rows hold at
+both corners but one at slow: with CLK high for the minimum pulse width the
+reset wins only from about 1.5 ps after the Liberty's removal, which is
+searched with a longer high phase. signoff/pending lists it.
 
 What is not characterised
 -------------------------

@@ -493,3 +493,8 @@ calculations and the kit's rule decks. Five more cases came out of it.
        pulse is searched for both bits
      - ``dffr_repeat_1``, ``dffr_repeat_0``, ``dffr_reset_control``
      - none
+   * - U8. A 200 ps RESET_B pulse left a stored 1 at slow
+     - The characteriser finds RESET_B's least low pulse; the Liberty and
+       model carry it, and the capture bench applies it
+     - ``dffr_reset_wrong``, ``dffr_reset_short``
+     - none

@@ -932,20 +932,28 @@ setup.
    * - dffr_reset_wrong
      - dffr.reset_wrong
      - max 0
+   * - dffr_reset_short
+     - dffr.reset_short_kept
+     - max 0
 
 The stated high phase, setups, recovery and removal are the Liberty's min
 pulse width of CLK, setup_falling of D and D_N, and recovery_falling and
-removal_falling of RESET_B (rise constraints), interpolated at the deck's
+removal_falling of RESET_B (rise constraints), and the stated reset pulse
+its min pulse width of RESET_B (fall constraint), interpolated at the deck's
 0.03 ns transitions. A test (``tel.dffr.liberty_capture``) holds the deck's
 values to the committed libraries.
 
 Reset is judged in three cases, each after a stored 1, with RESET_B low for
-200 ps in the middle of the low phase, for 200 ps in the middle of the next
-high phase while the pair stays low, and from the middle of one low phase to
-the middle of the next while D rises first in the high phase between. A case
-counts as wrong if any launch after RESET_B falls is not 0: the next launch
-for a pulse in the low phase, the launch after the high phase for a pulse
-in it, and both for the held reset. A control case without reset must
+the stated reset pulse in the middle of the low phase, for it in the middle
+of the next high phase while the pair stays low, and from the middle of one
+low phase to the middle of the next while D rises first in the high phase
+between. A case counts as wrong if any launch after RESET_B falls does not
+lead with Q_N by at least 80% of delta: the next launch for a pulse in the
+low phase, the launch after the high phase for a pulse in it, and both for
+the held reset. A fourth case pulses RESET_B in the low phase for 30% less
+than the stated pulse, and the stored 1 or rails within 10% of delta of
+each other are then expected. The post script stops the run if a pulse is
+more than 0.5 ps off its stated width. A control case without reset must
 launch its 1 at both rises with at least 80% of delta, and a launch that
 does not is counted in dffr_reset_control.
 
@@ -982,10 +990,8 @@ more than 0.5 ps off its stated time.
      - max 0
 
 On the extracted cell (``signoff run signoff/tel.toml`` of 2026-12-22)
-every row of the bench holds at typ. At slow two miss, and both are on the
-pending list. RESET_B low for 200 ps in the middle of the low phase after a
-stored 1 leaves both bits set, and the next launch raises Q and Q_N together
-(dffr_reset_wrong). With CLK high for the stated 896.1 ps, RESET_B rising at
+every row of the bench holds at typ. At slow one misses, and it is on the
+pending list. With CLK high for the stated 896.1 ps, RESET_B rising at
 the stated removal, 154.6 ps before the CLK fall, leaves both rails
 together at the launch; runs of the same deck with the removal moved store
 the reset's 0 from 153.0 ps before the fall and not at 153.5 ps

@@ -7,8 +7,8 @@ that rail's value (1 for D, 0 for D_N). At the next CLK rise it launches the
 stored bit as a TEL pair: the rail of the bit (Q for 1, Q_N for 0) rises
 after the clock-to-rail delay, and the other rail follows after the cell's
 own delay stage. Delta at the outputs is therefore made anew in every
-flip-flop, whatever was left of it at D and D_N. RESET_B low stores 0 in
-either phase of CLK.
+flip-flop, whatever was left of it at D and D_N. RESET_B low for at least
+its minimum pulse width stores 0 in either phase of CLK.
 
 Both outputs are high at the end of every evaluation and low while CLK is
 low, so their settled value is CLK whatever the stored bit is, as for
@@ -106,6 +106,11 @@ cuts MASTER's set path, and RESET_BI raises MASTER_N and cuts MASTER_N's
 clearing path, so no pull-up fights a pull-down. RESET_BI also raises
 SLAVE_B over the slave's keeper, so SLAVE falls. While CLK is low, MASTER_N
 sets SLAVE_N through the slave's input, so 0 is stored in that low phase.
+The keeper's CLK_B footer is on through the low phase, so RESET_BI must
+stay low long enough for MP21 to overcome it: a shorter pulse sets SLAVE_N
+and leaves SLAVE high, and both data branches of the launch stage then
+conduct at the next CLK rise. The Liberty gives RESET_B a minimum low pulse
+for this, and the model a ``$width``.
 The reset thus passes five stages (the two reset inverters, MP14, the
 slave's input and its inverter) before SLAVE_N is set, and it must fall that
 long before a CLK rise for the launch to be 0. While CLK is high the slave
@@ -429,6 +434,9 @@ of 2026-12-22), constraints at 0.02 ns on both pins and delays at 0.05 ns and
    * - minimum high pulse of CLK (ps)
      - 534.7
      - 895.6
+   * - minimum low pulse of RESET_B (ps)
+     - 154.9
+     - 242.3
    * - capacitance of D, D_N, CLK, RESET_B (fF)
      - 1.54, 1.56, 14.3, 1.95
      - 1.49, 1.52, 13.8, 1.90
@@ -453,18 +461,20 @@ old bit is launched or both rails rise together (``dffr_setup_1_short``,
 block's clock is captured again after the block's 2 ns low phase, with CLK
 high for the minimum pulse width (534.5 ps at typ, 896.1 ps at slow, read
 at its transitions), and launched again with the full delta (``dffr_repeat_1``
-and ``dffr_repeat_0``). The same bench releases RESET_B at the Liberty's
+and ``dffr_repeat_0``). It pulses RESET_B low for the Liberty's minimum low
+pulse (162.5 ps at typ, 243.3 ps at slow, read at its transitions) after a
+stored 1, and the next launch is 0 with the full delta (``dffr_reset_wrong``);
+30% shorter in the low phase, the 1 is launched again (``dffr_reset_short``).
+The same bench releases RESET_B at the Liberty's
 recovery (120.2 ps before the CLK fall at typ, 212.0 ps at slow, read at
 its transitions), where the 1 is stored, and at its removal (87.9 ps and
 154.6 ps before the fall), where the reset wins, and 30% short of each the
 other way does not hold (rows ``dffr_recovery`` to ``dffr_removal_short``).
-Two rows miss at slow. RESET_B low for 200 ps in the low phase after a
-stored 1 leaves both bits set, so the next launch raises both rails together
-(``dffr_reset_wrong``). With CLK high for the minimum pulse width, the reset
+One row misses at slow. With CLK high for the minimum pulse width, the reset
 wins only with RESET_B rising 153.0 ps or less before the CLK fall, and at
 the Liberty's removal of 154.6 ps both rails rise together
 (``dffr_removal_wrong``); the characteriser searches the removal with a
-longer high phase, where it holds. Both are on the pending list
+longer high phase, where it holds. It is on the pending list
 (``signoff run signoff/tel.toml`` of 2026-12-22).
 
 Views against the stored bit
@@ -607,12 +617,11 @@ resolves, so the comparison takes D first.
 Reset
 -----
 
-The capture bench (``benches/dffr.sp``) pulses RESET_B low for 200 ps
-after a 1 is stored, once while CLK is low and once while it is high, and
-holds it low through a high phase in which D rises first. The next launch
-is 0 in every case at typ. At slow the pulse in the low phase leaves both
-bits set and the next launch raises both rails together, so the row
-``dffr_reset_wrong`` misses there and is on the pending list. A decision
+The capture bench (``benches/dffr.sp``) pulses RESET_B low for its minimum
+low pulse after a 1 is stored, once while CLK is low and once while it is
+high, and holds it low through a high phase in which D rises first. The
+next launch is 0 with the full delta in every case at both corners (row
+``dffr_reset_wrong``). A decision
 of the arbiter that RESET_B leaves in place is still captured if RESET_B
 rises before the CLK fall less the recovery time of the Liberty.
 
@@ -643,6 +652,9 @@ every one of them was caught by the check named.
        first rail; the order row ``order_wrong_tel_dffr``
    * - ``dffr_arbiter_swapped_layout``
      - the same crossing in the generator alone; lvs of TEL_DFFR
+   * - ``dffr_reset_width_short``
+     - the capture bench's slow RESET_B pulse cut from the stated 243.3 ps
+       to 200 ps; the row ``dffr_reset_wrong``
    * - ``dffr_repeat_high``
      - the capture bench's slow high phase put back to 748.519 ps, the least
        high pulse that the characteriser found while its runs left 0.49 ns

@@ -11,19 +11,23 @@ RAILS = order.FLIP_FLOPS[CELL]
 INPUTS = {1: "D", 0: "D_N"}
 
 # Least high phase of CLK, setup of the asserted rail and recovery and removal of RESET_B, each
-# against the CLK fall, in seconds, as the capture deck applies them. A test holds them to the
-# Liberty's at the deck's 30 ps transitions.
+# against the CLK fall, and least low pulse of RESET_B, in seconds, as the capture deck applies
+# them. A test holds them to the Liberty's at the deck's 30 ps transitions.
 STATED = {
     "typ_1p20V_25C": {"high": 534.498e-12, "setup_1": 120.467e-12, "setup_0": 120.327e-12,
-                      "recovery": 120.230e-12, "removal": -87.877e-12},
+                      "recovery": 120.230e-12, "removal": -87.877e-12, "reset_width": 162.478e-12},
     "slow_1p08V_125C": {"high": 896.064e-12, "setup_1": 196.392e-12, "setup_0": 194.754e-12,
-                        "recovery": 211.970e-12, "removal": -154.551e-12},
+                        "recovery": 211.970e-12, "removal": -154.551e-12, "reset_width": 243.336e-12},
 }
 SHORT_FRACTION = order.SHORT_FRACTION
 MARGIN_SHARE = order.MARGIN_SHARE
 TOGETHER_SHARE = order.TOGETHER_SHARE
 # reset cases, and the launches after RESET_B falls that must be 0
 RESET_CASES = {"reset_low": (2,), "reset_high": (3,), "reset_held": (2, 3)}
+# the reset cases whose RESET_B is low for the stated least pulse, and the case whose pulse in the
+# low phase is 30% short of it, after which the stored 1 or both rails together are expected
+RESET_PULSES = ("reset_low", "reset_high")
+RESET_SHORT = "reset_low_short"
 # the case that keeps its 1 without a reset, and its launches that must show it
 RESET_CONTROL = "reset_none"
 CONTROL_LAUNCHES = (2, 3)
@@ -116,9 +120,16 @@ def capture_figures(measures, stated, period, block_high):
     return printed
 
 
-def reset_figures(measures):
-    """Count of reset cases with a launch other than 0, and of the launches of the control case
-    without a reset that do not keep its 1 by the share of delta that a capture must keep."""
+def reset_figures(measures, stated):
+    """Count of reset cases with a launch that is not 0 by the share of delta that a capture must
+    keep, and of the launches of the control case without a reset that do not keep its 1 by it.
+    The pulsed cases hold RESET_B low for the stated least pulse."""
+    short = stated["reset_width"] * (1 - SHORT_FRACTION)
+    for case, expected in [*((case, stated["reset_width"]) for case in RESET_PULSES), (RESET_SHORT, short)]:
+        width = measure(measures, case, "reset_b_rise") - measure(measures, case, "reset_b_fall")
+        if abs(width - expected) > order.TIMING_TOLERANCE:
+            raise OrderError(f"case {case}: RESET_B is low for {width * 1e12:.1f} ps, not the stated "
+                             f"{expected * 1e12:.1f} ps")
     deltas = settled_deltas(measures)
     shares = [launch_margin(measures, RESET_CONTROL, 1, launch) / deltas[1] for launch in CONTROL_LAUNCHES]
     printed = {"reset_control_least_pct": 100 * order.least(zip(CONTROL_LAUNCHES, shares))[1],
@@ -126,9 +137,14 @@ def reset_figures(measures):
     wrong = 0
     for case, launches in RESET_CASES.items():
         margins = [launch_margin(measures, case, 0, launch) for launch in launches]
-        printed[f"{case}_margin_ps"] = order.least((launch, margin) for launch, margin in zip(launches, margins))[1] * 1e12
-        wrong += any(margin <= 0 for margin in margins)
+        least = order.least((launch, margin) for launch, margin in zip(launches, margins))[1]
+        printed[f"{case}_margin_ps"] = least * 1e12
+        printed[f"{case}_margin_pct"] = 100 * least / deltas[0]
+        wrong += any(margin < MARGIN_SHARE * deltas[0] for margin in margins)
     printed["reset_wrong"] = wrong
+    share = launch_margin(measures, RESET_SHORT, 0, 2) / deltas[0]
+    printed[f"{RESET_SHORT}_margin_pct"] = 100 * share
+    printed["reset_short_kept"] = int(share >= TOGETHER_SHARE)
     return printed
 
 
@@ -222,11 +238,11 @@ def _pin_timings(library, pin, source):
     raise OrderError(f"{source}: {CELL} has no pin {pin}")
 
 
-def _one_table(timings, kind, table_kind, where):
+def _one_table(timings, kind, table_kind, where, related="CLK"):
     tables = [table for timing in timings if timing.attributes.get("timing_type") == kind
-              and timing.attributes.get("related_pin") == "CLK" for table in timing.groups if table.kind == table_kind]
+              and timing.attributes.get("related_pin") == related for table in timing.groups if table.kind == table_kind]
     if len(tables) != 1:
-        raise OrderError(f"{where}: {len(tables)} {kind} {table_kind} tables against CLK")
+        raise OrderError(f"{where}: {len(tables)} {kind} {table_kind} tables against {related}")
     return tables[0]
 
 
@@ -245,18 +261,24 @@ def interpolate_line(table, transition, where):
     return values[position] + share * (values[position + 1] - values[position])
 
 
+def _pulse_width(library, pin, edge, ramp, source):
+    """The least pulse of pin, high for a rise_constraint and low for a fall_constraint, at the
+    transition of a straight ramp of that edge, in seconds."""
+    where = f"{source}: {CELL} min_pulse_width of {pin}"
+    table = _one_table(_pin_timings(library, pin, source), "min_pulse_width", f"{edge}_constraint", where, related=pin)
+    templates = [group for group in library.named("lu_table_template") if group.arguments == table.arguments]
+    if len(templates) != 1 or templates[0].attributes.get("variable_1") not in ("constrained_pin_transition", "related_pin_transition"):
+        raise OrderError(f"{where}: template {table.arguments} is not indexed by the transition of {pin}")
+    return interpolate_line(table, order.ramp_transition(library, ramp, edge, source), where) * 1e-9
+
+
 def liberty_capture(library, data_ramp, clock_ramp, source, reset_ramp=None):
     """Least high phase of CLK, setup of D and D_N rising and recovery and removal of RESET_B rising,
-    all against the CLK fall, in seconds, at the transitions of straight ramps lasting data_ramp,
-    clock_ramp and reset_ramp (data_ramp unless given)."""
+    all against the CLK fall, and the least low pulse of RESET_B, in seconds, at the transitions of
+    straight ramps lasting data_ramp, clock_ramp and reset_ramp (data_ramp unless given)."""
     reset_ramp = data_ramp if reset_ramp is None else reset_ramp
     try:
-        where = f"{source}: {CELL} min_pulse_width of CLK"
-        table = _one_table(_pin_timings(library, "CLK", source), "min_pulse_width", "rise_constraint", where)
-        templates = [group for group in library.named("lu_table_template") if group.arguments == table.arguments]
-        if len(templates) != 1 or templates[0].attributes.get("variable_1") not in ("constrained_pin_transition", "related_pin_transition"):
-            raise OrderError(f"{where}: template {table.arguments} is not indexed by the transition of CLK")
-        found = {"high": interpolate_line(table, order.ramp_transition(library, clock_ramp, "rise", source), where) * 1e-9}
+        found = {"high": _pulse_width(library, "CLK", "rise", clock_ramp, source)}
         clock_fall = order.ramp_transition(library, clock_ramp, "fall", source)
         data = order.ramp_transition(library, data_ramp, "rise", source)
         for bit, pin in INPUTS.items():
@@ -270,6 +292,7 @@ def liberty_capture(library, data_ramp, clock_ramp, source, reset_ramp=None):
             table = _one_table(_pin_timings(library, "RESET_B", source), f"{name}_falling", "rise_constraint", where)
             order._constraint_axes(library, table, where)
             found[name] = specify.interpolate(table, reset, clock_fall, where) * 1e-9
+        found["reset_width"] = _pulse_width(library, "RESET_B", "fall", reset_ramp, source)
     except specify.LibertyError as error:
         raise OrderError(str(error)) from None
     return found
@@ -289,7 +312,7 @@ def main(argv=None):
             print(f"{CELL}: worse separation with {case.replace('_', ' ')}")
         else:
             printed = capture_figures(measures, STATED[corner], *block_clock())
-            printed.update(reset_figures(measures))
+            printed.update(reset_figures(measures, STATED[corner]))
             printed.update(reset_timing_figures(measures, STATED[corner]))
     except OrderError as error:
         print(f"dffr {arguments.bench}: {error}", file=sys.stderr)

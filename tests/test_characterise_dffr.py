@@ -68,9 +68,14 @@ def test_the_data_and_judged_values_of_each_kind():
     assert table == {("setup", "true"): (1, 1), ("setup", "false"): (0, 0), ("hold", "true"): (1, 1),
                      ("hold", "false"): (0, 0), ("recovery", "reset"): (1, 1), ("removal", "reset"): (1, 0),
                      ("pulse", "change_1"): (1, 1), ("pulse", "repeat_1"): (1, 1),
-                     ("pulse", "change_0"): (0, 0), ("pulse", "repeat_0"): (0, 0)}
+                     ("pulse", "change_0"): (0, 0), ("pulse", "repeat_0"): (0, 0),
+                     ("reset_pulse", "after_0p25"): (1, 0), ("reset_pulse", "after_0p5"): (1, 0),
+                     ("reset_pulse", "after_1p0"): (1, 0)}
     with pytest.raises(CharacteriseError):
         register.judged_value("width", "change_1")
+    for kind_function in (register.data_value, register.judged_value, register.stored_before):
+        with pytest.raises(CharacteriseError, match="reset pulse after_3p0 is not at a known place"):
+            kind_function("reset_pulse", "after_3p0")
     with pytest.raises(CharacteriseError):
         register.data_value("setup", "reset")
     for kind_function in (register.data_value, register.judged_value, register.stored_before):
@@ -82,13 +87,16 @@ def test_the_bit_stored_before_each_kind():
     before = {(kind, role): register.stored_before(kind, role) for kind, role in register.KINDS}
     assert before == {("setup", "true"): 0, ("setup", "false"): 1, ("hold", "true"): 0, ("hold", "false"): 1,
                       ("recovery", "reset"): 0, ("removal", "reset"): 0, ("pulse", "change_1"): 0,
-                      ("pulse", "repeat_1"): 1, ("pulse", "change_0"): 1, ("pulse", "repeat_0"): 0}
+                      ("pulse", "repeat_1"): 1, ("pulse", "change_0"): 1, ("pulse", "repeat_0"): 0,
+                      ("reset_pulse", "after_0p25"): 1, ("reset_pulse", "after_0p5"): 1,
+                      ("reset_pulse", "after_1p0"): 1}
 
 
 def test_every_bit_stored_before_a_pulse_comes_from_a_capture_but_a_changed_0():
     by_capture = {role for role in register.PULSE_ROLES if register.stored_by_capture("pulse", role)}
     assert by_capture == {"repeat_1", "change_0", "repeat_0"}
     assert not register.stored_by_capture("recovery", "reset")
+    assert all(register.stored_by_capture("reset_pulse", role) for role in register.RESET_PULSE_PLACES)
     assert register.stored_by_capture("setup", "false") and not register.stored_by_capture("setup", "true")
 
 
@@ -241,6 +249,46 @@ def test_a_pulse_run_has_its_width_between_the_clock_crossings(dffr, role):
     assert _middle(run, rail, "rise") - _middle(run, "CLK", "rise", -2) == pytest.approx(TIMING.asserted)
 
 
+@pytest.mark.parametrize("role", list(register.RESET_PULSE_PLACES))
+def test_a_reset_pulse_run_clears_a_settled_1_at_its_place(dffr, role):
+    point = ("reset_pulse", role, None, 0.02)
+    run = register.capture_run(dffr, point, 150e-12, TIMING, flow.ramp, 0, ("step", *point))
+    stored = _middle(run, "CLK", "fall", 0)
+    assert [edge.direction for edge in run.edges if edge.pin == "D"] == ["rise", "fall"]
+    assert _middle(run, "RESET_B", "fall", -1) - stored == pytest.approx(register.RESET_PULSE_PLACES[role])
+    assert _middle(run, "RESET_B", "rise", -1) - _middle(run, "RESET_B", "fall", -1) == pytest.approx(150e-12)
+    # a short pulse leaves the launch a low phase of the block's clock after the CLK fall
+    assert _middle(run, "CLK", "rise", -1) - stored == pytest.approx(register.LOW_PHASE)
+    assert run.windows[0].launch == [edge.start for edge in run.edges if edge.pin == "CLK"][-1]
+
+
+def test_the_launch_after_a_long_reset_pulse_waits_for_the_reset_to_clear(dffr):
+    point = ("reset_pulse", "after_1p0", None, 1.0)
+    offset = flow.ramp(1.0) + 100e-12
+    run = register.capture_run(dffr, point, offset, TIMING, flow.ramp, 0, ("step", *point))
+    release = [edge for edge in run.edges if edge.pin == "RESET_B"][-1]
+    assert _middle(run, "CLK", "rise", -1) - (release.start + release.ramp) == pytest.approx(register.RESET_CLEAR)
+    assert _middle(run, "CLK", "rise", -1) - _middle(run, "CLK", "fall", 0) > register.LOW_PHASE
+
+
+def test_a_reset_pulse_no_longer_than_its_edges_is_an_error(dffr):
+    point = ("reset_pulse", "after_0p5", None, 0.15)
+    with pytest.raises(CharacteriseError, match="a low pulse of 250.0 ps is no longer than its 250.0 ps edges"):
+        register.capture_run(dffr, point, flow.ramp(0.15), TIMING, flow.ramp, 0, ("step", *point))
+
+
+@pytest.mark.parametrize("deltas", [{1: 300e-12, 0: 250e-12}, {1: 250e-12, 0: 300e-12}])
+def test_a_reset_pulse_passes_on_a_launch_of_0_with_its_share_of_delta(dffr, deltas):
+    search_plan = _plan(dffr, deltas)
+    point = ("reset_pulse", "after_0p5", None, 0.02)
+    needed = constraints.MARGIN_SHARE * deltas[0]
+    assert search_plan.judge(point, _found("Q_N", "Q", needed))[0]
+    assert not search_plan.judge(point, _found("Q_N", "Q", needed - 0.1e-12))[0]
+    assert not search_plan.judge(point, _found("Q", "Q_N", 300e-12))[0]
+    assert search_plan.timing(point) is search_plan.timings[0]
+    assert "low pulse width of RESET_B 0.5 ns after the CLK fall with 1 stored" in search_plan.where(point)
+
+
 def test_a_pulse_no_longer_than_its_edges_is_an_error(dffr):
     point = ("pulse", "repeat_1", None, 0.15)
     with pytest.raises(CharacteriseError, match="no longer than"):
@@ -315,11 +363,13 @@ def test_a_floored_pulse_that_fails_when_long_is_an_error(dffr):
 # a behavioural stand-in: the bisection of every point against known edges
 
 SETUP, HOLD, RECOVERY, REMOVAL = 85e-12, -12e-12, 40e-12, 30e-12
-# least high pulse capturing each bit after a change of the stored bit and repeating it
+# least high pulse capturing each bit after a change of the stored bit and repeating it, and least
+# low pulse of the reset at each place
 WIDTHS = {role: 380e-12 for role in register.PULSE_ROLES}
+RESET_WIDTHS = {role: 300e-12 for role in register.RESET_PULSE_PLACES}
 
 
-def _stand_in(run, widths=WIDTHS):
+def _stand_in(run, widths=WIDTHS, reset_widths=RESET_WIDTHS):
     """Stored bit of an ideal register with the edges above, read from the run's own inputs."""
     kind = run.windows[0].key[1]
     role = run.windows[0].key[2]
@@ -337,6 +387,9 @@ def _stand_in(run, widths=WIDTHS):
         stored = 1 if release <= -RECOVERY else 0 if release >= REMOVAL else None
     elif kind == "pulse":
         stored = value if fall - _middle(run, "CLK", "rise", -2) >= widths[role] else None
+    elif kind == "reset_pulse":
+        width = _middle(run, "RESET_B", "rise", -1) - _middle(run, "RESET_B", "fall", -1)
+        stored = 0 if width >= reset_widths[role] else None
     gap = {1: 300e-12, 0: -300e-12, None: 0.0}[stored]
     return {"clock": 0.0, "Q": 1e-10, "Q_N": 1e-10 + gap, "fall": fall, "complete": {"Q": 1e-9, "Q_N": 1e-9}}
 
@@ -361,6 +414,10 @@ def test_the_searches_find_the_edges_of_a_behavioural_register_within_a_step(dff
                 found = tables[(kind, pin)][row][column]
                 found -= register.ALLOWANCE
                 assert edge <= found + 1e-18 and found <= edge + abs(high - low) / 2 ** 10 + 1e-18, (kind, pin, data_slew, clock_slew)
+    resets = [width - register.ALLOWANCE for width in tables[("pulse", "RESET_B")][0]]
+    low, high = register.bracket("reset_pulse", 0, flow.ramp(search_plan.slews[0]), 0)
+    assert 300e-12 <= resets[0] <= 300e-12 + (high - low) / 2 ** 10
+    assert resets[-1] == pytest.approx(flow.ramp(1.0) + register.FLOOR)
     widths = [width - register.ALLOWANCE for width in tables[("pulse", "CLK")][0]]
     assert widths[-1] == pytest.approx(flow.ramp(1.0) + register.FLOOR)
     # the longer of the two pulses
@@ -381,6 +438,16 @@ def _stale_stand_in(run, widths):
         if low < STALE:
             widths = {**widths, "repeat_1": widths["change_1"]}
     return _stand_in(run, widths)
+
+
+@pytest.mark.parametrize("longest", list(register.RESET_PULSE_PLACES))
+def test_the_reset_pulse_table_takes_the_longest_place(dffr, longest):
+    widths = {role: 330e-12 if role == longest else 300e-12 for role in register.RESET_PULSE_PLACES}
+    search_plan = _plan(dffr, {1: 300e-12, 0: 300e-12}, steps=10)
+    register.drive(search_plan, lambda deck: {run.windows[0].key: _stand_in(run, reset_widths=widths) for run in deck.runs})
+    found = search_plan.tables()[("pulse", "RESET_B")][0][0] - register.ALLOWANCE
+    low, high = register.bracket("reset_pulse", 0, flow.ramp(search_plan.slews[0]), 0)
+    assert 330e-12 <= found <= 330e-12 + (high - low) / 2 ** 10
 
 
 def test_a_repeating_pulse_is_searched_after_the_master_has_cleared(dffr):
@@ -462,6 +529,7 @@ def _result(dffr):
     result.constraints = {key: [[value + 1e-12 * (row + column) for column in range(3)] for row in range(3)]
                           for key, value in values.items()}
     result.constraints[("pulse", "CLK")] = [[0.38e-9, 0.42e-9, 1.67e-9]]
+    result.constraints[("pulse", "RESET_B")] = [[0.24e-9, 0.26e-9, 1.68e-9]]
     return result
 
 
@@ -483,13 +551,18 @@ def test_the_liberty_carries_the_checks_against_the_clock_fall(dffr):
         assert [[table.kind for table in timing.groups] for timing in timings] == [["rise_constraint"],
                                                                                   ["fall_constraint"]]
     timings = pins["RESET_B"].named("timing")
-    assert [timing.attributes["timing_type"] for timing in timings] == ["recovery_falling", "removal_falling"]
+    assert [timing.attributes["timing_type"] for timing in timings] == ["recovery_falling", "removal_falling",
+                                                                        "min_pulse_width"]
+    assert timings[2].attributes["related_pin"] == "RESET_B"
+    assert [table.kind for table in timings[2].groups] == ["fall_constraint"]
+    assert timings[2].groups[0].complex["values"] == ["0.24, 0.26, 1.68"]
     width = pins["CLK"].named("timing")[0]
     assert width.attributes == {"related_pin": "CLK", "timing_type": "min_pulse_width"}
+    assert [table.kind for table in width.groups] == ["rise_constraint"]
     assert width.groups[0].complex["values"] == ["0.38, 0.42, 1.67"]
 
 
-@pytest.mark.parametrize("missing", [("hold", "D_N"), ("removal", "RESET_B"), ("pulse", "CLK")])
+@pytest.mark.parametrize("missing", [("hold", "D_N"), ("removal", "RESET_B"), ("pulse", "CLK"), ("pulse", "RESET_B")])
 def test_a_register_without_one_of_its_tables_is_an_error(dffr, missing):
     result = _result(dffr)
     del result.constraints[missing]
@@ -513,6 +586,7 @@ def test_specify_gives_each_stored_bit_its_delays_and_the_checks_against_the_clo
         "$hold(negedge CLK, negedge D_N, -0.010);",
         "$recrem(posedge RESET_B, negedge CLK, 0.040, 0.030);",
         "$width(posedge CLK, 0.380);",
+        "$width(negedge RESET_B, 0.240);",
     ]
 
 

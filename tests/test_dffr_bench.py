@@ -31,7 +31,7 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
     margins = margins or {}
     bits = {"repeat_1": (1, 1), "repeat_0": (0, 0), "setup_1": (1, 1), "setup_0": (0, 0),
             "setup_1_short": (0, 1), "setup_0_short": (1, 0), "reset_none": (1, 1),
-            "reset_low": (0, 0), "reset_high": (1, 0), "reset_held": (0, 0),
+            "reset_low": (0, 0), "reset_low_short": (1, 1), "reset_high": (1, 0), "reset_held": (0, 0),
             "recovery": (0, 1), "recovery_short": (0, 0), "removal": (0, 0), "removal_short": (0, 1)}
     fall = RISE + (STATED["high"] if high is None else high)
     lines = [f"clock_rise_2 = {RISE:.6e}", f"clock_fall_2 = {fall:.6e}", f"clock_rise_3 = {LAUNCH[3]:.6e}",
@@ -48,6 +48,10 @@ def capture_log(margins=None, drop=(), replace=(), high=None):
         rail = dffr.INPUTS[bit].lower()
         lines.append(f"setup_{bit}_{rail} = {fall - setup:.6e}")
         lines.append(f"setup_{bit}_short_{rail} = {fall - setup * (1 - dffr.SHORT_FRACTION):.6e}")
+    for case, middle, share in (("reset_low", RISE - 1e-9, 1), ("reset_low_short", RISE - 1e-9, 1 - dffr.SHORT_FRACTION),
+                                ("reset_high", LAUNCH[3] - PERIOD / 2, 1)):
+        lines.append(f"{case}_reset_b_fall = {middle - share * STATED['reset_width'] / 2:.6e}")
+        lines.append(f"{case}_reset_b_rise = {middle + share * STATED['reset_width'] / 2:.6e}")
     for name, sign in (("recovery", -1), ("removal", 1)):
         value = STATED[name]
         for case, applied in ((name, value), (f"{name}_short", value - dffr.SHORT_FRACTION * abs(value))):
@@ -68,7 +72,7 @@ def capture(text, period=PERIOD):
 
 
 def reset(text):
-    return dffr.reset_figures(order.read_measures(text))
+    return dffr.reset_figures(order.read_measures(text), STATED)
 
 
 def reset_timing(text):
@@ -238,6 +242,56 @@ def test_reset_case_launching_one_is_counted(case, launch):
     printed = reset(capture_log({(case, launch): -1e-12}))
     assert printed["reset_wrong"] == 1
     assert printed[f"{case}_margin_ps"] == pytest.approx(-1)
+
+
+@pytest.mark.parametrize("share, wrong", [(0.799, 1), (0.801, 0)])
+def test_reset_launch_short_of_the_capture_share_is_counted(share, wrong):
+    for case, launch in (("reset_low", 2), ("reset_high", 3), ("reset_held", 3)):
+        printed = reset(capture_log({(case, launch): share * STEADY[0]}))
+        assert printed["reset_wrong"] == wrong
+        assert printed[f"{case}_margin_pct"] == pytest.approx(100 * share)
+
+
+@pytest.mark.parametrize("second, third", [(0.5, 0.9), (0.9, 0.5)])
+def test_held_reset_gives_its_least_launch(second, third):
+    printed = reset(capture_log({("reset_held", 2): second * STEADY[0], ("reset_held", 3): third * STEADY[0]}))
+    assert printed["reset_held_margin_pct"] == pytest.approx(50)
+    assert printed["reset_wrong"] == 1
+
+
+@pytest.mark.parametrize("case, shift, fails", [("reset_low", 0.4e-12, False), ("reset_low", 0.6e-12, True),
+                                                ("reset_high", -0.6e-12, True)])
+def test_reset_pulse_off_the_stated_width(case, shift, fails):
+    text = capture_log()
+    fall = order.read_measures(text)[f"{case}_reset_b_fall"]
+    text = capture_log(replace=[(f"{case}_reset_b_rise", f"{case}_reset_b_rise = {fall + STATED['reset_width'] + shift:.6e}")])
+    if fails:
+        with pytest.raises(order.OrderError, match=f"case {case}: RESET_B is low for .* not the stated {STATED['reset_width'] * 1e12:.1f} ps"):
+            reset(text)
+    else:
+        reset(text)
+
+
+@pytest.mark.parametrize("share, kept", [(0.101, 1), (0.099, 0), (0.0, 0), (-1.0, 0), (0.9, 1)])
+def test_short_reset_pulse_kept_from_a_tenth_of_delta(share, kept):
+    # the case launches 1 unless given, so its margin for 1 is the negative of the one for 0
+    margin = -share * (STEADY[0] if share > 0 else STEADY[1])
+    printed = reset(capture_log({("reset_low_short", 2): margin}))
+    assert printed["reset_short_kept"] == kept
+
+
+def test_short_reset_pulse_off_its_width_fails():
+    text = capture_log()
+    fall = order.read_measures(text)["reset_low_short_reset_b_fall"]
+    short = STATED["reset_width"] * (1 - dffr.SHORT_FRACTION)
+    text = capture_log(replace=[("reset_low_short_reset_b_rise", f"reset_low_short_reset_b_rise = {fall + short + 0.6e-12:.6e}")])
+    with pytest.raises(order.OrderError, match=f"case reset_low_short: RESET_B is low for .* not the stated {short * 1e12:.1f} ps"):
+        reset(text)
+
+
+def test_missing_reset_pulse_measure_voids_the_run():
+    with pytest.raises(order.OrderError, match="no reset b fall measured in case reset_high|no crossing of RESET_B_FALL measured in case reset_high"):
+        reset(capture_log(drop=["reset_high_reset_b_fall"]))
 
 
 def test_reset_launch_before_the_reset_is_not_judged():
@@ -522,7 +576,7 @@ def _run(tmp_path, deck, cells):
 def test_capture_deck_on_a_behavioural_cell(tmp_path):
     measures = _run(tmp_path, CAPTURE_DECK, CELLS.read_text())
     printed = dffr.capture_figures(measures, STATED, *dffr.block_clock(ROOT / dffr.SDC))
-    printed.update(dffr.reset_figures(measures))
+    printed.update(dffr.reset_figures(measures, STATED))
     assert printed["delta_1_ps"] == pytest.approx(300, abs=0.5)
     assert printed["settled_low_ps"] == pytest.approx(2000, abs=0.5)
     assert printed["repeat_1_margin_pct"] == pytest.approx(100, abs=0.5)
@@ -554,7 +608,7 @@ def test_capture_deck_catches_a_reset_that_spares_the_master(tmp_path):
     cells = CELLS.read_text()
     spared = cells.replace("min(max(2 * v(master) / v(VDD) - 0.5, 0), 1) * min(max(2 * v(reset_late) / v(VDD) - 0.5, 0), 1))", "min(max(2 * v(master) / v(VDD) - 0.5, 0), 1))")
     assert spared != cells
-    printed = dffr.reset_figures(_run(tmp_path, CAPTURE_DECK, spared))
+    printed = dffr.reset_figures(_run(tmp_path, CAPTURE_DECK, spared), STATED)
     # the slave is cleared, but it takes the master's 1 again at its next transfer in every case
     assert printed["reset_wrong"] == 3
 
@@ -580,7 +634,8 @@ def test_deck_applies_the_stated_values():
             assert float(found.group(2 - typical)) * 1e-12 == pytest.approx(value)
 
 
-def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transition", "related_pin_transition"), setup_d_n=True, removal=True):
+def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transition", "related_pin_transition"), setup_d_n=True, removal=True,
+                 reset_mpw="0.240, 0.300, 1.700", reset_edge="fall"):
     header = ('  time_unit : "1ns";\n  slew_derate_from_library : 1;\n'
               + "".join(f"  slew_{end}_threshold_pct_{edge} : {value};\n" for edge in ("rise", "fall") for end, value in (("lower", 20), ("upper", 80))))
     table = ('rise_constraint (constraint_3x3) {\n index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n'
@@ -588,7 +643,9 @@ def dffr_library(mpw="0.500, 0.520, 0.600", setup_axes=("constrained_pin_transit
     setup = lambda pin: f'pin ({pin}) {{\n timing () {{\n related_pin : "CLK";\n timing_type : setup_falling;\n{table} }}\n}}\n'
     reset_table = lambda sign: table.replace('"0.08, 0.09, 0.1", "0.1, 0.11, 0.12", "0.2, 0.21, 0.22"', f'"{sign}0.07, {sign}0.13, {sign}0.4", "{sign}0.04, {sign}0.1, {sign}0.37", "{sign}0.01, {sign}0.07, {sign}0.33"')
     reset_timing = lambda kind, sign: f' timing () {{\n related_pin : "CLK";\n timing_type : {kind}_falling;\n{reset_table(sign)} }}\n'
-    reset_pin = f'pin (RESET_B) {{\n{reset_timing("recovery", "-")}{reset_timing("removal", "") if removal else ""}}}\n'
+    reset_width = (f' timing () {{\n related_pin : "RESET_B";\n timing_type : min_pulse_width;\n'
+                   f'    {reset_edge}_constraint (mpw_3) {{\n index_1 ("0.02, 0.15, 1");\n values ("{reset_mpw}");\n }}\n }}\n')
+    reset_pin = f'pin (RESET_B) {{\n{reset_timing("recovery", "-")}{reset_timing("removal", "") if removal else ""}{reset_width}}}\n'
     text = (f"library (case) {{\n{header}"
             f"  lu_table_template (constraint_3x3) {{\n variable_1 : {setup_axes[0]};\n variable_2 : {setup_axes[1]};\n"
             f'    index_1 ("0.02, 0.15, 1");\n index_2 ("0.02, 0.15, 1");\n }}\n'
@@ -608,6 +665,8 @@ def test_liberty_capture_between_table_points():
     # RESET_B 1/13 up index_1 adds 0.03/13, the CLK fall 1/13 along index_2 takes off 0.06/13
     assert found["recovery"] == pytest.approx(-(0.07 + 0.03 / 13) * 1e-9)
     assert found["removal"] == pytest.approx(-found["recovery"])
+    # a 50 ps fall of RESET_B is 0.03 ns, 1/13 of the way from 0.02 to 0.15
+    assert found["reset_width"] == pytest.approx((0.24 + 0.06 / 13) * 1e-9)
 
 
 def test_liberty_capture_on_a_table_point():
@@ -624,6 +683,8 @@ def test_liberty_capture_on_a_table_point():
         (dict(mpw="0.5, 0.5x2, 0.6"), "not a number"),
         (dict(setup_d_n=False), "TEL_DFFR has no pin D_N"),
         (dict(removal=False), "0 removal_falling rise_constraint tables against CLK"),
+        (dict(reset_edge="rise"), "0 min_pulse_width fall_constraint tables against RESET_B"),
+        (dict(reset_mpw="0.24, 0.3"), "2 values for 3 index points"),
         (dict(setup_axes=("related_pin_transition", "constrained_pin_transition")), "indexes"),
     ],
 )

@@ -58,5 +58,6 @@ module TEL_DFFR (D, D_N, CLK, RESET_B, Q, Q_N);
     $hold(negedge CLK, negedge D_N, -0.204);
     $recrem(posedge RESET_B, negedge CLK, 0.118, -0.087);
     $width(posedge CLK, 0.535);
+    $width(negedge RESET_B, 0.155);
   endspecify
 endmodule

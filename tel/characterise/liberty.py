@@ -207,14 +207,16 @@ def _register_checks(result, pin):
         lines += ["      timing () {", f'        related_pin : "{cell.clock}";', f"        timing_type : {timing_type};"]
         lines += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews, slews, result.constraints[(kind, pin)], 1e9, 8)
         lines.append("      }")
-    if pin == cell.clock:
+    # the high pulse of CLK and the low pulse of the reset
+    pulses = {cell.clock: "rise", cell.register.reset: "fall"}
+    if pin in pulses:
         if ("pulse", pin) not in result.constraints:
             raise CharacteriseError(f"{cell.name}: no pulse width table of {pin}")
         widths = result.constraints[("pulse", pin)]
         if len(widths) != 1 or len(widths[0]) != len(slews):
             raise CharacteriseError(f"{cell.name}: the pulse width table of {pin} is not one row of {len(slews)}")
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
-                  f"        rise_constraint ({WIDTH_TEMPLATE}) {{", f"          index_1 ({_index(slews)});",
+                  f"        {pulses[pin]}_constraint ({WIDTH_TEMPLATE}) {{", f"          index_1 ({_index(slews)});",
                   f'          values ("' + ", ".join(_number(value * 1e9) for value in widths[0]) + '");',
                   "        }", "      }"]
     return lines

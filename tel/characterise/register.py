@@ -5,11 +5,17 @@ from . import constraints, decks
 from .decks import Deck, Edge, Run, Window
 from .plan import CharacteriseError
 
-# (kind, constrained pin role): the rail pair's two pins, the reset against the CLK fall, and the
-# high pulse of CLK capturing each bit, once after a change of the stored bit and once repeating it
+# (kind, constrained pin role): the rail pair's two pins, the reset against the CLK fall, the high
+# pulse of CLK capturing each bit, once after a change of the stored bit and once repeating it, and
+# the low pulse of the reset that clears a stored 1, at three places in the low phase
 PULSE_ROLES = ("change_1", "repeat_1", "change_0", "repeat_0")
+# where the reset pulse's fall lies after the CLK fall of the capture that stores the 1, 50% to 50%
+RESET_PULSE_PLACES = {"after_0p25": 0.25e-9, "after_0p5": 0.5e-9, "after_1p0": 1.0e-9}
 KINDS = (("setup", "true"), ("setup", "false"), ("hold", "true"), ("hold", "false"),
-         ("recovery", "reset"), ("removal", "reset"), *(("pulse", role) for role in PULSE_ROLES))
+         ("recovery", "reset"), ("removal", "reset"), *(("pulse", role) for role in PULSE_ROLES),
+         *(("reset_pulse", role) for role in RESET_PULSE_PLACES))
+# the kinds whose figure is a pulse width, searched over the transition of the pulsed pin alone
+WIDTH_KINDS = ("pulse", "reset_pulse")
 
 START = 0.2e-9
 PREP_RAMP = 50e-12
@@ -34,6 +40,10 @@ REACH = 0.4e-9
 # launch that reads the stored bit out is a CLK edge of the same transition at every point
 PULSE_DATA_SLEW = 0.05
 LAUNCH_SLEW = 0.05
+
+# The launch after a reset pulse comes at least this long after RESET_B has risen, past the five
+# stages from RESET_B to the slave, so that only the pulse's width is judged.
+RESET_CLEAR = 0.8e-9
 
 # the shortest high pulse is its two edges and this flat top, as in the kit's libraries
 FLOOR = 1e-12
@@ -65,6 +75,10 @@ def data_value(kind, role):
         if role not in PULSE_ROLES:
             raise CharacteriseError(f"pulse of a {role} capture")
         return int(role[-1])
+    if kind == "reset_pulse":
+        if role not in RESET_PULSE_PLACES:
+            raise CharacteriseError(f"reset pulse {role} is not at a known place")
+        return 1
     if kind in ("recovery", "removal"):
         return 1
     raise CharacteriseError(f"constraint kind {kind!r} is not one of a register's")
@@ -79,7 +93,7 @@ def stored_before(kind, role):
     value = data_value(kind, role)
     if kind in ("recovery", "removal"):
         return 0
-    if kind == "pulse" and role.startswith("repeat"):
+    if (kind == "pulse" and role.startswith("repeat")) or kind == "reset_pulse":
         return value
     return 1 - value
 
@@ -100,6 +114,9 @@ def judged_value(kind, role):
         return 1 if role == "true" else 0
     if kind == "pulse":
         return data_value(kind, role)
+    if kind == "reset_pulse":
+        data_value(kind, role)
+        return 0
     if kind == "recovery":
         return 1
     if kind == "removal":
@@ -118,6 +135,9 @@ def bracket(kind, data_ramp, clock_ramp, late):
         return -(after + REACH), after + REACH
     if kind == "pulse":
         return clock_ramp + FLOOR, clock_ramp + late + REACH
+    if kind == "reset_pulse":
+        # clock_ramp is the ramp of the pulsed pin, RESET_B
+        return clock_ramp + FLOOR, clock_ramp + 2 * REACH
     raise CharacteriseError(f"constraint kind {kind!r} is not one of a register's")
 
 
@@ -143,6 +163,35 @@ def store_edges(cell, value, start):
     return edges, fall + 2 * PREP_RAMP + GUARD
 
 
+def reset_pulse_run(cell, point, offset, timing, ramp, number, key):
+    """One run: 1 stored by a settled capture, RESET_B low for offset in the low phase after it, and
+    the launch at the next CLK rise, which must be 0.
+
+    The pulse falls at its place after the capture's CLK fall and is offset long, both 50% to 50%.
+    The launch comes a low phase of the block's clock after the CLK fall, or later where RESET_B
+    has risen less than RESET_CLEAR before it.
+    """
+    kind, role, _, reset_slew = point
+    register = cell.register
+    reset_ramp = ramp(reset_slew)
+    launch_ramp = ramp(LAUNCH_SLEW)
+    if offset <= reset_ramp:
+        raise CharacteriseError(f"a low pulse of {offset * 1e12:.1f} ps is no longer than its "
+                                f"{reset_ramp * 1e12:.1f} ps edges")
+    edges, _ = store_edges(cell, stored_before(kind, role), START)
+    capture = next(edge.start for edge in edges if edge.pin == cell.clock and edge.direction == "rise")
+    stored = next(edge.start + edge.ramp / 2 for edge in edges if edge.pin == cell.clock and edge.direction == "fall")
+    low = stored + RESET_PULSE_PLACES[role]
+    high = low + offset
+    edges += [Edge(register.reset, "fall", low - reset_ramp / 2, reset_ramp),
+              Edge(register.reset, "rise", high - reset_ramp / 2, reset_ramp)]
+    launch = max(stored + LOW_PHASE, high + reset_ramp / 2 + RESET_CLEAR) - launch_ramp / 2
+    edges.append(Edge(cell.clock, "rise", launch, launch_ramp))
+    stop = launch + launch_ramp / 2 + LATE_ALLOWANCE * timing.late + GUARD
+    window = Window("launch", cell.clock, "rise", capture, stop, key=key, launch=launch)
+    return Run(number, {}, edges, LOAD * 1e-12, [window], stop, tuple(cell.inputs))
+
+
 def capture_run(cell, point, offset, timing, ramp, number, key):
     """One run: a bit stored, one capture with the constrained edge at offset, and a launch that shows it.
 
@@ -151,6 +200,8 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
     reset runs hold the reset from the start and release it at the offset.
     """
     kind, role, data_slew, clock_slew = point
+    if kind == "reset_pulse":
+        return reset_pulse_run(cell, point, offset, timing, ramp, number, key)
     register = cell.register
     value = data_value(kind, role)
     clock_ramp = ramp(clock_slew)
@@ -288,12 +339,14 @@ class Plan:
         register = self.cell.register
         if role in PULSE_ROLES:
             return self.cell.clock
+        if role in RESET_PULSE_PLACES:
+            return register.reset
         return {"true": register.true_rail, "false": register.false_rail, "reset": register.reset}[role]
 
     def points(self):
         points = []
         for kind, role in KINDS:
-            data_slews = (None,) if kind == "pulse" else self.slews
+            data_slews = (None,) if kind in WIDTH_KINDS else self.slews
             points += [(kind, role, data_slew, clock_slew) for data_slew in data_slews for clock_slew in self.slews]
         return points
 
@@ -316,8 +369,9 @@ class Plan:
                                          crossings[late] - crossings["clock"])
 
     def timing(self, point):
+        """The nominal figures of the bit that the run's launch carries when it passes."""
         kind, role, _, _ = point
-        return self.timings[data_value(kind, role)]
+        return self.timings[judged_value(kind, role) if kind == "reset_pulse" else data_value(kind, role)]
 
     def late(self, clock_slew):
         return max(timing.late for timing in self.timings.values())
@@ -401,7 +455,7 @@ class Plan:
 
     def _check_full(self, point, low_passes, high_passes, high_margin):
         search = self.searches[point]
-        if point[0] == "pulse" and low_passes:
+        if point[0] in WIDTH_KINDS and low_passes:
             # the pulse cannot be shorter than its own edges, so that is its width
             search.floor(high_passes, high_margin, self.where(point))
             return
@@ -442,6 +496,9 @@ class Plan:
         if kind == "pulse":
             return (f"{self.cell.name} {self.corner.name} high pulse width of {pin} capturing "
                     f"{data_value(kind, role)} with {stored_before(kind, role)} stored, {clock_slew} ns")
+        if kind == "reset_pulse":
+            return (f"{self.cell.name} {self.corner.name} low pulse width of {pin} "
+                    f"{RESET_PULSE_PLACES[role] * 1e9:g} ns after the CLK fall with 1 stored, {clock_slew} ns")
         return (f"{self.cell.name} {self.corner.name} {kind} of {pin}, {data_slew} ns on {pin} "
                 f"and {clock_slew} ns on {self.cell.clock}")
 
@@ -453,10 +510,11 @@ class Plan:
         out = {}
         for kind, role in KINDS:
             pin = self.pin(role)
-            if kind == "pulse":
-                row = [self.figure((kind, role, None, clock_slew)) for clock_slew in self.slews]
-                kept = out.get((kind, pin), [row])[0]
-                out[(kind, pin)] = [[max(pair) for pair in zip(kept, row)]]
+            if kind in WIDTH_KINDS:
+                # the longest of the pin's pulses at each of its transitions
+                row = [self.figure((kind, role, None, slew)) for slew in self.slews]
+                kept = out.get(("pulse", pin), [row])[0]
+                out[("pulse", pin)] = [[max(pair) for pair in zip(kept, row)]]
                 continue
             out[(kind, pin)] = [[self.figure((kind, role, data_slew, clock_slew)) for clock_slew in self.slews]
                                 for data_slew in self.slews]

@@ -59,7 +59,7 @@ is not signed off yet.
 | TEL_INV | Y = CLK & A_N, Y_N = CLK & A | 7 sites, 3.36 by 7.56 um | 25.40 um2 | 4.67 times sg13g2_inv_1 (5.44 um2), budget 6 times |
 | TEL_AND2 | Y = CLK & A & B, Y_N = CLK & (A_N \| B_N) | 8 sites, 3.84 by 7.56 um | 29.03 um2 | 1.60 times sg13g2_and2_1 plus sg13g2_or2_1 (18.14 um2), budget 2.5 times |
 | SR2TEL_X1 | Y = Y_N = CLK; the rail that D selects rises first, the other after the cell's delay stage | 15 sites, 7.20 by 7.56 um | 54.43 um2 | no kit counterpart |
-| TEL_DFFR | Q = Q_N = CLK; the rail of the stored bit rises first, the other after the cell's delay stage. The first rail of (D, D_N) to rise while CLK is high is stored when CLK falls, and RESET_B low stores 0 | 36 sites, 17.28 by 7.56 um | 130.64 um2 | 2.48 times sg13g2_dfrbp_1 (52.62 um2), budget 2.5 times |
+| TEL_DFFR | Q = Q_N = CLK; the rail of the stored bit rises first, the other after the cell's delay stage. The first rail of (D, D_N) to rise while CLK is high is stored when CLK falls, and RESET_B low for at least its minimum pulse stores 0 | 36 sites, 17.28 by 7.56 um | 130.64 um2 | 2.48 times sg13g2_dfrbp_1 (52.62 um2), budget 2.5 times |
 
 The areas are the figures TEL_INV.area_um2, TEL_AND2.area_um2,
 SR2TEL_X1.area_um2 and TEL_DFFR.area_um2 of `signoff run signoff/tel.toml`
@@ -146,8 +146,9 @@ typ. The Liberty gives D and D_N a setup against the CLK
 fall of 116.6 and 116.6 ps at typ (193.0 and 191.5 ps at slow), a hold of
 -207.0 and -204.0 ps (-341.8 and -338.8 ps), RESET_B a recovery of 118.2 ps
 and a removal of -86.9 ps (209.4 and -152.9 ps), all at 0.02 ns on both
-pins, and CLK a minimum high pulse of 534.7 ps (895.6 ps) at 0.02 ns. These
-hold after a CLK low phase of at least 2 ns, the block's. The
+pins, CLK a minimum high pulse of 534.7 ps (895.6 ps) and RESET_B a minimum
+low pulse of 154.9 ps (242.3 ps), both at 0.02 ns. These hold after a CLK
+low phase of at least 2 ns, the block's. The
 arbiter stores the first rail from a separation of 1.41 ps at typ and
 2.34 ps at slow (D first, the wider direction), and at most 6.1 ps over
 30 mismatch samples at typ. The kit's sg13g2_dfrbp_1 is compared here by
