@@ -428,8 +428,10 @@ libraries come from a run on five workers on 2026-12-22 (799 s, while
 another characterisation ran on the machine), on the dual-rail TEL_DFFR,
 whose searches wait for the delay stage after every capture and start 2 ns
 after the bit before the capture is stored, so TEL_DFFR took 1817 s of
-ngspice of the 2030 s in all. The
-characterisation line of 15 minutes on two workers is not met; signoff/pending lists it.
+ngspice of the 2030 s in all. In ``.ci/run`` on a clean clone of
+7dfead8 (2026-12-22) the characterise stage took 810 s on two workers,
+inside the characterisation line of 15 minutes; on the clone of 7a5e8ae the
+same day it took 958 s, while another characterisation ran beside it.
 
 In the full sign-off run against these libraries (``signoff run
 signoff/tel.toml``, 2026-12-22) the liberty, arcs and logic checks pass for
