@@ -428,10 +428,11 @@ libraries come from a run on five workers on 2026-12-22 (799 s, while
 another characterisation ran on the machine), on the dual-rail TEL_DFFR,
 whose searches wait for the delay stage after every capture and start 2 ns
 after the bit before the capture is stored, so TEL_DFFR took 1817 s of
-ngspice of the 2030 s in all. In ``.ci/run`` on a clean clone of
-7dfead8 (2026-12-22) the characterise stage took 810 s on two workers,
-inside the characterisation line of 15 minutes; on the clone of 7a5e8ae the
-same day it took 958 s, while another characterisation ran beside it.
+ngspice of the 2030 s in all. In ``.ci/run`` on clean clones the
+characterise stage took 810 s (7dfead8) and 1048 s (8589770) on two workers
+for the same searches, with nothing else running, so the characterisation
+line of 15 minutes on two workers is not met reliably; signoff/pending lists
+it.
 
 In the full sign-off run against these libraries (``signoff run
 signoff/tel.toml``, 2026-12-22) the liberty, arcs and logic checks pass for
