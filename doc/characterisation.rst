@@ -429,8 +429,8 @@ another characterisation ran on the machine), on the dual-rail TEL_DFFR,
 whose searches wait for the delay stage after every capture and start 2 ns
 after the bit before the capture is stored, so TEL_DFFR took 1817 s of
 ngspice of the 2030 s in all. In ``.ci/run`` on clean clones the
-characterise stage took 810 s (7dfead8) and 1048 s (8589770) on two workers
-for the same searches, with nothing else running, so the characterisation
+characterise stage took 810 s (7dfead8), 1048 s (8589770) and 901 s (94a47e7)
+on two workers for the same searches, with nothing else running, so the characterisation
 line of 15 minutes on two workers is not met reliably; signoff/pending lists
 it.
 

@@ -71,11 +71,6 @@ def block_clock(path=SDC):
     return found.period_ns * 1e-9, found.high_ns * 1e-9
 
 
-def block_period(path=SDC):
-    """Period of the block's clock in seconds."""
-    return block_clock(path)[0]
-
-
 def capture_figures(measures, stated, period, block_high):
     """Margins at the stated setup and 30% short of it, and of a capture that repeats a settled bit,
     at the stated high phase and the block's period, the settled capture in the block's high phase."""

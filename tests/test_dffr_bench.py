@@ -67,6 +67,15 @@ def _short(value):
     return value - dffr.SHORT_FRACTION * abs(value)
 
 
+def judged(fails, message, function, *arguments):
+    """function(*arguments), which must stop the run with message where fails and return otherwise."""
+    if fails:
+        with pytest.raises(order.OrderError, match=message):
+            function(*arguments)
+        return None
+    return function(*arguments)
+
+
 def capture(text, period=PERIOD):
     return dffr.capture_figures(order.read_measures(text), STATED, period, BLOCK_HIGH)
 
@@ -103,48 +112,36 @@ def test_short_setup_kept_from_a_tenth_of_delta(share, kept):
 @pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
 def test_period_off_the_blocks_one(shift, fails):
     text = capture_log()
-    if fails:
-        with pytest.raises(order.OrderError, match=f"CLK has a period of .* not the block's {(PERIOD + shift) * 1e12:.1f} ps"):
-            capture(text, PERIOD + shift)
-    else:
-        capture(text, PERIOD + shift)
+    judged(fails, f"CLK has a period of .* not the block's {(PERIOD + shift) * 1e12:.1f} ps", capture, text, PERIOD + shift)
 
 
 def test_block_period_from_the_sdc(tmp_path):
     sdc = tmp_path / "block.sdc"
     sdc.write_text("create_clock -name clk -period 5.5 -waveform {0 3.5} [get_ports clk]\n")
-    assert dffr.block_period(sdc) == pytest.approx(5.5e-9)
+    assert dffr.block_clock(sdc)[0] == pytest.approx(5.5e-9)
     with pytest.raises(order.OrderError, match="no such SDC"):
-        dffr.block_period(tmp_path / "none.sdc")
+        dffr.block_clock(tmp_path / "none.sdc")
     sdc.write_text("create_clock -name clk -period fast [get_ports clk]\n")
     with pytest.raises(order.OrderError):
-        dffr.block_period(sdc)
+        dffr.block_clock(sdc)
 
 
 def test_capture_deck_runs_at_the_blocks_period():
     deck = CAPTURE_DECK.read_text()
-    assert f".param period = {dffr.block_period(ROOT / dffr.SDC) * 1e9:g}n" in deck
+    assert f".param period = {dffr.block_clock(ROOT / dffr.SDC)[0] * 1e9:g}n" in deck
 
 
 @pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
 def test_high_phase_off_the_stated_one(shift, fails):
     text = capture_log(high=STATED["high"] + shift)
-    if fails:
-        with pytest.raises(order.OrderError, match=f"CLK is high for .* not the stated {STATED['high'] * 1e12:.1f} ps"):
-            capture(text)
-    else:
-        capture(text)
+    judged(fails, f"CLK is high for .* not the stated {STATED['high'] * 1e12:.1f} ps", capture, text)
 
 
 @pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
 def test_asserted_rail_off_the_stated_setup(shift, fails):
     fall = RISE + STATED["high"]
     text = capture_log(replace=[("setup_0_d_n", f"setup_0_d_n = {fall - STATED['setup_0'] + shift:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match=f"case setup_0: D_N crosses .* before the CLK fall, not the stated {STATED['setup_0'] * 1e12:.1f} ps"):
-            capture(text)
-    else:
-        capture(text)
+    judged(fails, f"case setup_0: D_N crosses .* before the CLK fall, not the stated {STATED['setup_0'] * 1e12:.1f} ps", capture, text)
 
 
 def test_settled_capture_in_the_wrong_order_fails():
@@ -185,21 +182,15 @@ def test_both_rails_together_after_a_repeat_give_no_margin():
 def test_settled_clock_off_the_clock_at_a_launch(launch, shift, fails):
     rise = {2: RISE, 3: LAUNCH[3]}[launch]
     text = capture_log(replace=[(f"settled_rise_{launch}", f"settled_rise_{launch} = {rise + shift:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match=f"the settled clock rises .* ps from CLK at launch {launch}"):
-            capture(text)
-    else:
-        capture(text)
+    judged(fails, f"the settled clock rises .* ps from CLK at launch {launch}", capture, text)
 
 
 @pytest.mark.parametrize("shift, fails", [(0.4e-12, False), (0.6e-12, True), (-0.6e-12, True)])
 def test_settled_low_phase_off_the_blocks_one(shift, fails):
     text = capture_log(replace=[("settled_fall_1", f"settled_fall_1 = {RISE - (PERIOD - BLOCK_HIGH) + shift:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match="the settled clock is low for .* not the block's 2000.0 ps"):
-            capture(text)
-    else:
-        assert capture(text)["settled_low_ps"] == pytest.approx(2000 - shift * 1e12)
+    found = judged(fails, "the settled clock is low for .* not the block's 2000.0 ps", capture, text)
+    if not fails:
+        assert found["settled_low_ps"] == pytest.approx(2000 - shift * 1e12)
 
 
 def test_block_clock_from_the_sdc(tmp_path):
@@ -265,11 +256,7 @@ def test_reset_pulse_off_the_stated_width(case, shift, fails):
     text = capture_log()
     fall = order.read_measures(text)[f"{case}_reset_b_fall"]
     text = capture_log(replace=[(f"{case}_reset_b_rise", f"{case}_reset_b_rise = {fall + STATED['reset_width'] + shift:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match=f"case {case}: RESET_B is low for .* not the stated {STATED['reset_width'] * 1e12:.1f} ps"):
-            reset(text)
-    else:
-        reset(text)
+    judged(fails, f"case {case}: RESET_B is low for .* not the stated {STATED['reset_width'] * 1e12:.1f} ps", reset, text)
 
 
 @pytest.mark.parametrize("share, kept", [(0.101, 1), (0.099, 0), (0.0, 0), (-1.0, 0), (0.9, 1)])
@@ -378,22 +365,14 @@ def test_reset_b_off_the_stated_value(case, shift, fails):
     value = _short(STATED[name]) if case.endswith("short") else STATED[name]
     fall = RISE + STATED["high"]
     text = capture_log(replace=[(f"{case}_reset_b", f"{case}_reset_b = {fall + sign * value + shift:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match=f"case {case}: RESET_B rises .* the CLK fall, not the stated {value * 1e12:.1f} ps"):
-            reset_timing(text)
-    else:
-        reset_timing(text)
+    judged(fails, f"case {case}: RESET_B rises .* the CLK fall, not the stated {value * 1e12:.1f} ps", reset_timing, text)
 
 
 @pytest.mark.parametrize("lead, fails", [(STATED["setup_1"] + 100.5e-12, False), (STATED["setup_1"] + 99.5e-12, True)])
 def test_d_too_close_to_the_fall_fails(lead, fails):
     fall = RISE + STATED["high"]
     text = capture_log(replace=[("removal_d", f"removal_d = {fall - lead:.6e}")])
-    if fails:
-        with pytest.raises(order.OrderError, match="case removal: D leads the CLK fall by .* less than its setup and 100 ps"):
-            reset_timing(text)
-    else:
-        reset_timing(text)
+    judged(fails, "case removal: D leads the CLK fall by .* less than its setup and 100 ps", reset_timing, text)
 
 
 @pytest.mark.parametrize(

@@ -163,6 +163,11 @@ def store_edges(cell, value, start):
     return edges, fall + 2 * PREP_RAMP + GUARD
 
 
+def settled_fall(cell, edges):
+    """The 50% crossing of the CLK fall of the settled capture among store_edges' edges."""
+    return next(edge.start + edge.ramp / 2 for edge in edges if edge.pin == cell.clock and edge.direction == "fall")
+
+
 def reset_pulse_run(cell, point, offset, timing, ramp, number, key):
     """One run: 1 stored by a settled capture, RESET_B low for offset in the low phase after it, and
     the launch at the next CLK rise, which must be 0.
@@ -180,7 +185,7 @@ def reset_pulse_run(cell, point, offset, timing, ramp, number, key):
                                 f"{reset_ramp * 1e12:.1f} ps edges")
     edges, _ = store_edges(cell, stored_before(kind, role), START)
     capture = next(edge.start for edge in edges if edge.pin == cell.clock and edge.direction == "rise")
-    stored = next(edge.start + edge.ramp / 2 for edge in edges if edge.pin == cell.clock and edge.direction == "fall")
+    stored = settled_fall(cell, edges)
     low = stored + RESET_PULSE_PLACES[role]
     high = low + offset
     edges += [Edge(register.reset, "fall", low - reset_ramp / 2, reset_ramp),
@@ -217,8 +222,7 @@ def capture_run(cell, point, offset, timing, ramp, number, key):
         capture = START + PREP_RAMP + SETTLE
     elif stored_by_capture(kind, role):
         edges, _ = store_edges(cell, stored_before(kind, role), START)
-        stored = next(edge.start + edge.ramp / 2 for edge in edges if edge.pin == cell.clock and edge.direction == "fall")
-        capture = stored + LOW_PHASE - clock_ramp / 2
+        capture = settled_fall(cell, edges) + LOW_PHASE - clock_ramp / 2
     else:
         edges = [Edge(register.reset, "rise", START, PREP_RAMP)]
         capture = START + PREP_RAMP / 2 + LOW_PHASE - clock_ramp / 2
